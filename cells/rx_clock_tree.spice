@@ -1,0 +1,95 @@
+* RX clock gate and buffers
+.subckt rx_clock_tree clk_pi clk_pi_b en ck_de ck_do ck_ee ck_eo ck_div vdd vss
+
+* static latch, transparent while c is high, q follows d
+.subckt rx_clock_tree_latch d c cb q vdd vss
+* 0.42u pass gate, n and p alike so that clk_pi and clk_pi_b see equal loads
+XTN d c m vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.143p as=0.143p pd=1.52u ps=1.52u
+XTP d cb m vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 ad=0.143p as=0.143p pd=1.52u ps=1.52u
+XIN mb m vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.143p as=0.143p pd=1.52u ps=1.52u
+XIP mb m vdd vdd sg13_lv_pmos w=0.64u l=0.13u ng=1 ad=0.218p as=0.218p pd=1.96u ps=1.96u
+XON q mb vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.143p as=0.143p pd=1.52u ps=1.52u
+XOP q mb vdd vdd sg13_lv_pmos w=0.64u l=0.13u ng=1 ad=0.218p as=0.218p pd=1.96u ps=1.96u
+* 0.3u keeper path, weak against the pass gate
+XKN q cb m vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XKP q c m vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+.ends rx_clock_tree_latch
+
+* same latch with a clear, q falls while clr is high
+.subckt rx_clock_tree_latch_clear d c cb clr q vdd vss
+XTN d c m vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.143p as=0.143p pd=1.52u ps=1.52u
+XTP d cb m vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 ad=0.143p as=0.143p pd=1.52u ps=1.52u
+XIN mb m vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.143p as=0.143p pd=1.52u ps=1.52u
+XIP mb m vdd vdd sg13_lv_pmos w=0.64u l=0.13u ng=1 ad=0.218p as=0.218p pd=1.96u ps=1.96u
+XON q mb vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.143p as=0.143p pd=1.52u ps=1.52u
+XOP q mb vdd vdd sg13_lv_pmos w=0.64u l=0.13u ng=1 ad=0.218p as=0.218p pd=1.96u ps=1.96u
+XKN q cb m vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XKP q c m vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* 1u clear, overrides the 0.3u keeper
+XCN m clr vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+.ends rx_clock_tree_latch_clear
+
+* gate and buffer one clock phase, out = ck while gate is high
+.subckt rx_clock_tree_phase ck gate a b vdd vss
+* 1.2u nand, series pair twice the width of the inverter it replaces
+XNN1 nb ck x vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.204p pd=3.08u ps=1.54u
+XNN2 x gate vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.204p as=0.408p pd=1.54u ps=3.08u
+XNP1 nb ck vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+XNP2 nb gate vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+* fanout of about 3 per stage into the final drivers
+XAN a nb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XAP a nb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u
+XBN b a vss vss sg13_lv_nmos w=2.4u l=0.13u ng=2 ad=0.408p as=0.816p pd=3.08u ps=6.16u
+XBP b a vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=4 ad=0.816p as=1.224p pd=6.16u ps=9.24u
+.ends rx_clock_tree_phase
+
+* final driver, out = not in
+.subckt rx_clock_tree_drive in out vdd vss
+* 2.5u/5u: about 35 ps edges into a 20 fF slicer clock plus 60 um of wire
+XDN out in vss vss sg13_lv_nmos w=2.5u l=0.13u ng=2 ad=0.425p as=0.85p pd=3.18u ps=6.36u
+XDP out in vdd vdd sg13_lv_pmos w=5u l=0.13u ng=4 ad=0.85p as=1.275p pd=6.36u ps=9.54u
+.ends rx_clock_tree_drive
+
+* smaller driver for ck_div, scaled to its lighter load for equal delay
+.subckt rx_clock_tree_drive_div in out vdd vss
+* 1u/2u: divider clock input plus 60 um of wire, about 40 % of a slicer load
+XDN out in vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XDP out in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u
+.ends rx_clock_tree_drive_div
+
+* latch en while clk_pi is low, so the clk_pi gate opens only between pulses
+Xle en clk_pi_b clk_pi gate_e vdd vss rx_clock_tree_latch
+
+* pass gate_e on while clk_pi is high, so the clk_pi_b gate opens between its pulses
+Xlo gate_e clk_pi clk_pi_b clear_o gate_o vdd vss rx_clock_tree_latch_clear
+
+* clear gate_o when clk_pi has stayed low for over 2 ns with the gate closed
+* A parked clk_pi holds clk_pi_b high and never opens the odd latch, so without
+* this a gate_o left high at power-up or at park would hold ck_do and ck_eo high.
+* 0.15u/4u charger into a 10 fF PMOS gate: about 6 ns to the inverter threshold,
+* over ten times the 500 ps low phase of a running clock
+XSP stall clk_pi vdd vdd sg13_lv_pmos w=0.15u l=4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XSN stall clk_pi vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.143p as=0.143p pd=1.52u ps=1.52u
+XSC vdd stall vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XS1N stall_b stall vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.143p as=0.143p pd=1.52u ps=1.52u
+XS1P stall_b stall vdd vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 ad=0.143p as=0.143p pd=1.52u ps=1.52u
+* clear_o = stall and not gate_e, as a nor of stall_b and gate_e
+XS2N1 clear_o stall_b vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.143p as=0.143p pd=1.52u ps=1.52u
+XS2N2 clear_o gate_e vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.143p as=0.143p pd=1.52u ps=1.52u
+XS2P1 cx stall_b vdd vdd sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.286p as=0.143p pd=2.36u ps=1.18u
+XS2P2 clear_o gate_e cx vdd sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.143p as=0.286p pd=1.18u ps=2.36u
+
+* gate and buffer both phases
+Xpe clk_pi gate_e ae be vdd vss rx_clock_tree_phase
+Xpo clk_pi_b gate_o ao bo vdd vss rx_clock_tree_phase
+
+* drive the slicers and the divider
+Xde be ck_de vdd vss rx_clock_tree_drive
+Xee be ck_ee vdd vss rx_clock_tree_drive
+Xdv be ck_div vdd vss rx_clock_tree_drive_div
+Xdo bo ck_do vdd vss rx_clock_tree_drive
+Xeo bo ck_eo vdd vss rx_clock_tree_drive
+
+* load bo like be, the dummy output is left unloaded
+Xdm bo dummy vdd vss rx_clock_tree_drive_div
+.ends rx_clock_tree
