@@ -37,36 +37,49 @@ XNN2 x gate vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.204p as=0.408p pd=1.54
 XNP1 nb ck vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 XNP2 nb gate vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 * fanout of about 3 per stage into the final drivers
-XAN a nb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XAP a nb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u
-XBN b a vss vss sg13_lv_nmos w=2.4u l=0.13u ng=2 ad=0.408p as=0.816p pd=3.08u ps=6.16u
-XBP b a vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=4 ad=0.816p as=1.224p pd=6.16u ps=9.24u
+XAN a nb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=2 ad=0.255p as=0.51p pd=2.18u ps=4.36u
+XAP a nb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.51p as=1.02p pd=3.68u ps=7.36u
+XBN b a vss vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u
+XBP b a vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u
 .ends rx_clock_tree_phase
 
 * final driver, out = not in
 .subckt rx_clock_tree_drive in out vdd vss
-* 2.5u/5u: about 35 ps edges into a 20 fF slicer clock plus 60 um of wire
-XDN out in vss vss sg13_lv_nmos w=2.5u l=0.13u ng=2 ad=0.425p as=0.85p pd=3.18u ps=6.36u
-XDP out in vdd vdd sg13_lv_pmos w=5u l=0.13u ng=4 ad=0.85p as=1.275p pd=6.36u ps=9.54u
+* 6u/12u: about 35 ps edges into a 60 fF slicer clock, a deserialiser and 60 um of wire
+XDN out in vss vss sg13_lv_nmos w=6u l=0.13u ng=4 ad=1.02p as=1.53p pd=7.36u ps=11.04u
+XDP out in vdd vdd sg13_lv_pmos w=12u l=0.13u ng=8 ad=2.04p as=2.55p pd=14.72u ps=18.4u
 .ends rx_clock_tree_drive
 
 * smaller driver for ck_div, scaled to its lighter load for equal delay
 .subckt rx_clock_tree_drive_div in out vdd vss
-* 1u/2u: divider clock input plus 60 um of wire, about 40 % of a slicer load
+* 1u/2u: divider clock input plus 60 um of wire, about a sixth of a slicer load
 XDN out in vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XDP out in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u
 .ends rx_clock_tree_drive_div
 
-* latch en while clk_pi is low, so the clk_pi gate opens only between pulses
-Xle en clk_pi_b clk_pi gate_e vdd vss rx_clock_tree_latch
+* clear the synchroniser while en is low
+XCN en_b en vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.143p as=0.143p pd=1.52u ps=1.52u
+XCP en_b en vdd vdd sg13_lv_pmos w=0.64u l=0.13u ng=1 ad=0.218p as=0.218p pd=1.96u ps=1.96u
+
+* sample en on falling clk_pi and again one period later, in two flops of two latches each
+* en is asynchronous to clk_pi, so the first flop can go metastable. The second flop gives it
+* a whole period to settle, so gate_e moves only early in a low phase of clk_pi and the gate
+* never cuts a pulse. The fall of en clears the first three latches at once and closes the
+* gate at the next low phase.
+Xs1 en clk_pi clk_pi_b en_b sync1 vdd vss rx_clock_tree_latch_clear
+Xs2 sync1 clk_pi_b clk_pi en_b sync2 vdd vss rx_clock_tree_latch_clear
+Xs3 sync2 clk_pi clk_pi_b en_b sync3 vdd vss rx_clock_tree_latch_clear
+
+* latch sync3 while clk_pi is low, so the clk_pi gate opens only between pulses
+Xle sync3 clk_pi_b clk_pi gate_e vdd vss rx_clock_tree_latch
 
 * pass gate_e on while clk_pi is high, so the clk_pi_b gate opens between its pulses
 Xlo gate_e clk_pi clk_pi_b clear_o gate_o vdd vss rx_clock_tree_latch_clear
 
-* clear gate_o when clk_pi has stayed low for over 2 ns with the gate closed
+* clear gate_o when clk_pi has stayed low for several ns with the gate closed
 * A parked clk_pi holds clk_pi_b high and never opens the odd latch, so without
 * this a gate_o left high at power-up or at park would hold ck_do and ck_eo high.
-* 0.15u/4u charger into a 10 fF PMOS gate: about 6 ns to the inverter threshold,
+* 0.15u/4u charger into a 10 fF PMOS gate: about 8 ns to the inverter threshold at tt,
 * over ten times the 500 ps low phase of a running clock
 XSP stall clk_pi vdd vdd sg13_lv_pmos w=0.15u l=4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XSN stall clk_pi vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.143p as=0.143p pd=1.52u ps=1.52u

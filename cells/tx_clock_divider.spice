@@ -41,8 +41,8 @@ XLAN b a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.10p as=0.10p pd=1.28u ps=
 XLAP b a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.20p as=0.20p pd=1.88u ps=1.88u $ half of a: aligns a and b, sets the duty
 XLBN a b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.10p as=0.10p pd=1.28u ps=1.28u $ half of b
 XLBP a b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.20p as=0.20p pd=1.88u ps=1.88u $ half of b
-XON out a vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ 1.5u/3u: 55 ps edges into 30 fF
-XOP out a vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.51p as=1.02p pd=3.68u ps=7.36u $ 1.5u/3u: 55 ps edges into 30 fF
+XON out a vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ 1.5u/3u: under 60 ps edges into 30 fF
+XOP out a vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.51p as=1.02p pd=3.68u ps=7.36u $ 1.5u/3u: under 60 ps edges into 30 fF
 XOBN out_b b vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ same as out
 XOBP out_b b vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.51p as=1.02p pd=3.68u ps=7.36u $ same as out
 .ends tx_clock_divider_stage

@@ -4,15 +4,15 @@
 * bias both inputs at the trip point of a replica inverter
 XMRN vm vm vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ half of stage 1, same trip point
 XMRP vm vm vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ half of stage 1, same trip point
-XRP vm inp vss rppd w=0.5u l=40u b=0 $ 80 squares, about 21 kohm: 2 ns with the coupling cap
-XRN vm inn vss rppd w=0.5u l=40u b=0 $ 80 squares, about 21 kohm: 2 ns with the coupling cap
+XRP vm inp vss rppd w=0.5u l=40u b=0 $ 80 squares, 20 kohm: 2 ns with the coupling cap
+XRN vm inn vss rppd w=0.5u l=40u b=0 $ 80 squares, 20 kohm: 2 ns with the coupling cap
 
 * couple the bench clock in
-XCP inp ckref_p cap_cmim w=8u l=8u $ about 100 fF against 10 fF of stage 1 gate
-XCN inn ckref_n cap_cmim w=8u l=8u $ about 100 fF against 10 fF of stage 1 gate
+XCP inp ckref_p cap_cmim w=8u l=8u $ 97 fF, large against the stage 1 gate
+XCN inn ckref_n cap_cmim w=8u l=8u $ 97 fF, large against the stage 1 gate
 
 * amplify each side around the trip point
-XM1PN x1p inp vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 1u/2u: rail to rail from 0.3 Vpp at 0.1 mA
+XM1PN x1p inp vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 1u/2u: nearly rail to rail from 0.3 Vpp
 XM1PP x1p inp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 1u/2u: trip point near 0.6 V
 XM1NN x1n inn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ matches the p side
 XM1NP x1n inn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ matches the p side
@@ -33,7 +33,7 @@ XM3PP x3p x2p vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u 
 XM3NN x3n x2n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ matches the p side
 XM3NP x3n x2n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ matches the p side
 
-XMYPN x3n x3p vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ half of stage 3: second alignment, 0.76 to 0.41 % duty error
+XMYPN x3n x3p vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ half of stage 3: second alignment, halves the duty error
 XMYPP x3n x3p vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ half of stage 3
 XMYNN x3p x3n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ half of stage 3
 XMYNP x3p x3n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ half of stage 3

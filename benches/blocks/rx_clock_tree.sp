@@ -2,6 +2,7 @@
 vddt vddt 0 {vdd}
 vddd vddd 0 {vdd}
 vddlog vddlog 0 {vdd}
+vdds vdds 0 {vdd}
 
 * clk_pi pair, 1 GHz, 40 ps 20-80 % edges, 50 ohm per side, 20 um of wire
 vsp srcp 0 pulse(0 {vdd} 0.2n 66.7p 66.7p 433.3p 1n)
@@ -23,11 +24,18 @@ xen en enin vddlog 0 sg13g2_inv_1
 
 xtree clk_pi clk_pi_b en ck_de ck_do ck_ee ck_eo ck_div vddt 0 rx_clock_tree
 
-* each slicer clock: 20 fF slicer, 2 fF deserialiser clock input, 60 um of wire
-xsde ck_de 0 cparasitic c=22f
-xsdo ck_do 0 cparasitic c=22f
-xsee ck_ee 0 cparasitic c=22f
-xseo ck_eo 0 cparasitic c=22f
+* each slicer clock: a slicer deciding on 10 mV, a 2 fF deserialiser clock input, 60 um of wire
+vip sin_p 0 0.905
+vin sin_n 0 0.895
+vref sref 0 0.9
+xsde sin_p sin_n sref sref ck_de xde_p xde_n qde qde_b vdds 0 slicer
+xsdo sin_p sin_n sref sref ck_do xdo_p xdo_n qdo qdo_b vdds 0 slicer
+xsee sin_p sin_n sref sref ck_ee xee_p xee_n qee qee_b vdds 0 slicer
+xseo sin_p sin_n sref sref ck_eo xeo_p xeo_n qeo qeo_b vdds 0 slicer
+xdde ck_de 0 cparasitic c=2f
+xddo ck_do 0 cparasitic c=2f
+xdee ck_ee 0 cparasitic c=2f
+xdeo ck_eo 0 cparasitic c=2f
 xwde ck_de 0 cparasitic c=9f
 xwdo ck_do 0 cparasitic c=9f
 xwee ck_ee 0 cparasitic c=9f
@@ -65,10 +73,10 @@ rpn parkn pk_pi_b 50
 ven2 en2in 0 pwl(0 1.2 8n 1.2 8.05n 0 19.75n 0 19.8n 1.2)
 xen2 en2 en2in vddlog 0 sg13g2_inv_1
 xpark pk_pi pk_pi_b en2 pk_de pk_do pk_ee pk_eo pk_div vddlog 0 rx_clock_tree
-xpkde pk_de 0 cparasitic c=31f
-xpkdo pk_do 0 cparasitic c=31f
-xpkee pk_ee 0 cparasitic c=31f
-xpkeo pk_eo 0 cparasitic c=31f
+xpkde pk_de 0 cparasitic c=71f
+xpkdo pk_do 0 cparasitic c=71f
+xpkee pk_ee 0 cparasitic c=71f
+xpkeo pk_eo 0 cparasitic c=71f
 xpkdv pk_div 0 cparasitic c=14f
 .ic v(xpark.gate_o)=1.2
 

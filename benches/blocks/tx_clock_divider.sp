@@ -3,14 +3,14 @@ vddin vddin 0 {vdd}
 vdddiv vdddiv 0 {vdd}
 vddlog vddlog 0 {vdd}
 
-* bench clock through the real receiver
+* drive ck1g from the bench clock through the real receiver, loaded by two tx_mux2 cells and 60 um
 vsrcp srcp 0 pulse(0.45 0.75 0.2n 66.7p 66.7p 433.3p 1n)
 vsrcn srcn 0 pulse(0.75 0.45 0.2n 66.7p 66.7p 433.3p 1n)
 rsrcp srcp ckref_p 50
 rsrcn srcn ckref_n 50
 xin ckref_p ckref_n ck1g ck1g_b vddin 0 tx_clock_input
-xmuxp ck1g 0 cparasitic c=20f
-xmuxn ck1g_b 0 cparasitic c=20f
+xmuxd vddlog 0 ck1g ck1g_b muxd muxd_b vddlog 0 tx_mux2
+xmuxc vddlog 0 ck1g ck1g_b muxc muxc_b vddlog 0 tx_mux2
 xwirep ck1g 0 cparasitic c=9f
 xwiren ck1g_b 0 cparasitic c=9f
 
@@ -20,13 +20,15 @@ xrst rst rstin vddlog 0 sg13g2_inv_1
 
 xdiv ck1g ck1g_b rst ck500 ck500_b ck250 ck250_b ck125 ck125_b vdddiv 0 tx_clock_divider
 
-* load with two tx_serialiser clock inputs and 60 um each
-xw500 ck500 0 cparasitic c=29f
-xw500b ck500_b 0 cparasitic c=29f
-xw250 ck250 0 cparasitic c=29f
-xw250b ck250_b 0 cparasitic c=29f
+* load ck500 and ck250 with two tx_serialiser cells and 60 um (9 fF) each
+xserd vddlog 0 vddlog 0 ck250 ck250_b ck500 ck500_b serd vddlog 0 tx_serialiser
+xserc vddlog 0 vddlog 0 ck250 ck250_b ck500 ck500_b serc vddlog 0 tx_serialiser
+xw500 ck500 0 cparasitic c=9f
+xw500b ck500_b 0 cparasitic c=9f
+xw250 ck250 0 cparasitic c=9f
+xw250b ck250_b 0 cparasitic c=9f
 
-* load clk_word with a kit buffer and 60 um each
+* load ck125 and its complement with a kit buffer and 60 um each
 xw125 ck125 0 cparasitic c=9f
 xw125b ck125_b 0 cparasitic c=9f
 xbuf125 word ck125 vddlog 0 sg13g2_buf_4
@@ -36,7 +38,7 @@ xbuf125b wordb ck125_b vddlog 0 sg13g2_buf_4
 set num_threads=1
 
 * start from zero, because the DC point of the cross-coupled chain is metastable
-tran 0.5p 32n uic
+tran 2p 32n 0 5p uic
 
 * find the thresholds
 meas tran vsup avg v(vdddiv) from=1n to=2n

@@ -3,7 +3,7 @@ vddin vddin 0 {vdd}
 vdddiv vdddiv 0 {vdd}
 vddlog vddlog 0 {vdd}
 
-* bench clock, 300 mV per side, 40 ps 20-80 % edges, 50 ohm per side
+* drive the bench clock, 300 mV per side, 40 ps 20-80 % edges, 50 ohm per side
 vsrcp srcp 0 pulse(0.45 0.75 0.2n 66.7p 66.7p 433.3p 1n)
 vsrcn srcn 0 pulse(0.75 0.45 0.2n 66.7p 66.7p 433.3p 1n)
 rsrcp srcp ckref_p 50
@@ -11,18 +11,22 @@ rsrcn srcn ckref_n 50
 
 xin ckref_p ckref_n ck1g ck1g_b vddin 0 tx_clock_input
 
-* load with the divider, two tx_mux2 clock inputs and 60 um of wire
+* load with the divider, two tx_mux2 cells and 60 um of wire (9 fF) per net
 vrst rstin 0 pwl(0 0 3n 0 3.05n 1.2)
 xrst rst rstin vddlog 0 sg13g2_inv_1
 xdiv ck1g ck1g_b rst ck500 ck500_b ck250 ck250_b ck125 ck125_b vdddiv 0 tx_clock_divider
-xmuxp ck1g 0 cparasitic c=20f
-xmuxn ck1g_b 0 cparasitic c=20f
+xmuxd vddlog 0 ck1g ck1g_b muxd muxd_b vddlog 0 tx_mux2
+xmuxc vddlog 0 ck1g ck1g_b muxc muxc_b vddlog 0 tx_mux2
 xwirep ck1g 0 cparasitic c=9f
 xwiren ck1g_b 0 cparasitic c=9f
-xw500 ck500 0 cparasitic c=29f
-xw500b ck500_b 0 cparasitic c=29f
-xw250 ck250 0 cparasitic c=29f
-xw250b ck250_b 0 cparasitic c=29f
+
+* load the divider outputs with two tx_serialiser cells, a kit buffer and 60 um each
+xserd vddlog 0 vddlog 0 ck250 ck250_b ck500 ck500_b serd vddlog 0 tx_serialiser
+xserc vddlog 0 vddlog 0 ck250 ck250_b ck500 ck500_b serc vddlog 0 tx_serialiser
+xw500 ck500 0 cparasitic c=9f
+xw500b ck500_b 0 cparasitic c=9f
+xw250 ck250 0 cparasitic c=9f
+xw250b ck250_b 0 cparasitic c=9f
 xw125 ck125 0 cparasitic c=9f
 xw125b ck125_b 0 cparasitic c=9f
 xbuf125 word ck125 vddlog 0 sg13g2_buf_4
@@ -32,7 +36,7 @@ xbuf125b wordb ck125_b vddlog 0 sg13g2_buf_4
 set num_threads=1
 
 * start from zero, because the DC point of the cross-coupled chain is metastable
-tran 0.5p 30n uic
+tran 2p 30n 0 5p uic
 
 * find the half-supply threshold
 meas tran vsup avg v(vddin) from=1n to=2n

@@ -134,7 +134,7 @@ echo "v_park_n = $&v_park_n"
 * differential 20-80 % rise time at one edge, swing about +/-0.63 V
 let vdiff = v(txd_p) - v(txd_n)
 meas tran t20 when vdiff=-0.38 rise=1 td=20n
-meas tran t80 when vdiff=0.38 rise=1 td=20n
+meas tran t80 when vdiff=0.38 rise=1 td=$&t20
 let rise_ps = 1e12 * (t80 - t20)
 echo "rise_20_80_ps = $&rise_ps"
 

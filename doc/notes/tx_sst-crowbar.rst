@@ -13,7 +13,8 @@ The last pre-driver stage is now split into two inverters, one for each
 switch gate. Each turns its switch off with a strong device and on with a
 weak one, so one switch is off before the other conducts.
 ``benches/blocks/tx_sst.sp`` now prints ``sst_pre_data_mw`` = 0.96 and
-``sst_pre_clock_mw`` = 1.92, so 2.88 mW for the two drivers at tt.
+``sst_pre_clock_mw`` = 1.92, so 2.88 mW for the two drivers at tt, and
+the differential 20 to 80 % edge at the pads is 59 ps (``rise_20_80_ps``).
 
 Note that this gate drive made the chained transient stop with "timestep
 too small" at 21.3 ns when the deck ran with a 5 ps step. It runs with a
