@@ -56,7 +56,7 @@ xl250b r250b 0 cparasitic c=15f
 xl125 r125 0 cparasitic c=20f
 
 .control
-* pulses are counted from tcount, and only those that rise before tlast, so that every
+* count pulses from tcount, and only those that rise before tlast, so that every
 * counted pulse also falls inside the run
 let tstop = 9.7n
 let tcount = 1.5n

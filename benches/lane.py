@@ -15,6 +15,8 @@ WORD = 4e-9
 PI_STEP = 15.625e-12
 
 # bench timing: reset release, first clk_250 edge, preamble and compared words
+RAMP = 1e-9
+STEP = 10e-12
 RESET_FALL = 3.0e-9
 FIRST_WORD = 3.45e-9
 PREAMBLE_WORDS = 11
@@ -64,16 +66,18 @@ class Bench:
         self.vdd = vdd
         self.runs = 0
 
-    def header(self, title):
-        return [f"* {title}", f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}", f".include {STDCELLS}",
-                f".include {ROOT}/top/tx.spice", f".include {ROOT}/top/rx.spice", f".include {ROOT}/top/lane.spice",
-                ".param vdd_bench={}".format(self.vdd), "vdd vdd 0 {vdd_bench}", "vss vss 0 0"]
+    def header(self, title, ramp=False):
+        supply = f"pwl(0 0 {RAMP} {self.vdd})" if ramp else f"{self.vdd}"
+        return [f"* {title}", f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
+                f".include {STDCELLS}", f".include {ROOT}/top/tx.spice", f".include {ROOT}/top/rx.spice",
+                f".include {ROOT}/top/lane.spice", f"vdd vdd 0 {supply}", "vss vss 0 0"]
 
-    def controls(self, values):
+    def controls(self, values, ramp=False):
         """Static controls, each from a kit buffer as a register would drive it."""
         lines = []
         for name, bit in values.items():
-            lines.append(f"vset_{name} set_{name} 0 {bit * self.vdd}")
+            level = f"pwl(0 0 {RAMP} {bit * self.vdd})" if ramp else f"{bit * self.vdd}"
+            lines.append(f"vset_{name} set_{name} 0 {level}")
             lines.append(f"xset_{name} {name} set_{name} vdd vss sg13g2_buf_1")
         return lines
 
@@ -151,7 +155,7 @@ class Bench:
     def level_curve(self):
         controls = {"bias_en": 1} | {f"l{k}": 0 for k in range(6)}
         lines = self.header("level DAC curve") + [line for line in self.controls(controls) if not line.startswith("vset_l")]
-        lines += [f"vset_l{k} set_l{k} 0 {{b{k}*vdd_bench}}" for k in range(6)]
+        lines += [f"vset_l{k} set_l{k} 0 {{b{k}*{self.vdd}}}" for k in range(6)]
         lines += [f".param b{k}=0" for k in range(6)]
         lines += ["iiref vdd iref 50u",
                   "xbias iref bias_en ib_fe_d ib_fe_c ib_pp ib_pib ib_pi ib_pob ib_lvl vdd vss bias",
@@ -168,7 +172,7 @@ class Bench:
         return curve
 
     # lane on transistors; the searches leave out the deserialisers, which they don't read
-    def lane_run(self, name, code, trims, level, words, whole, step=5e-12):
+    def lane_run(self, name, code, trims, level, words, whole):
         weights, sign_i, sign_q = pi_bits(code)
         controls = {"fwd_en": 1, "sst_park": 0, "sst_mid": 0, "bias_en": 1, "rxck_en": 1, "pi_park": 0,
                     "sign_i": sign_i, "sign_q": sign_q} | {f"w{k}": bit for k, bit in enumerate(weights)}
@@ -183,10 +187,11 @@ class Bench:
         flops = [f"xflop_{lane} {lane} {lane}_b ck250 stim_{lane} tie_hi vdd vss sg13g2_dfrbp_1"
                  for lane in ("e0", "e1", "e2", "e3", "o0", "o1", "o2", "o3")]
         supplies = [f"vsup_{group} vdd vdd_{group} 0" for group in SUPPLIES]
-        lines = self.header(f"lane {name}") + self.controls(controls) + supplies + flops + [
+        # Power up from zero: the bistable clock input and the unreset dividers have no unique DC point.
+        lines = self.header(f"lane {name}", ramp=True) + self.controls(controls, ramp=True) + supplies + flops + [
             f".include {stimulus}",
             "xtie tie_hi vdd vss sg13g2_tiehi",
-            f"vrst set_rst 0 pwl(0 {self.vdd} {RESET_FALL} {self.vdd} {RESET_FALL + 50e-12} 0)",
+            f"vrst set_rst 0 pwl(0 0 {RAMP} {self.vdd} {RESET_FALL} {self.vdd} {RESET_FALL + 50e-12} 0)",
             "xrst rst set_rst vdd vss sg13g2_buf_1",
             "vckp ckp_src 0 pulse(0.45 0.75 0.25n 66.7p 66.7p 433.3p 1n)",
             "vckn ckn_src 0 pulse(0.75 0.45 0.25n 66.7p 66.7p 433.3p 1n)",
@@ -225,7 +230,7 @@ class Bench:
             # Kit buffers stand in for the deserialisers' inputs and the divider's clock.
             lines += [f"xdes_{net} {net}_in {net} vdd vss sg13g2_buf_1" for net in ("sde", "sdo", "see", "seo", "ck_div")]
             probes = {"dp": "v(xdata.dp)", "dn": "v(xdata.dn)", "ck": "v(ck_de)"}
-        lines += [f".tran {step:.3g} {end:.4g}"]
+        lines += [f".tran {STEP:.3g} {end:.4g} uic"]
         if whole:
             lines += [f".meas tran i_{group} avg i(vsup_{group}) from={SETTLED:.4g} to={end:.4g}" for group in SUPPLIES]
             lines += [f".meas tran slicer_cm avg par('({probes['dp']}+{probes['dn']})/2') from={SETTLED:.4g} to={end:.4g}"]
@@ -271,7 +276,7 @@ def main():
 
     # place the sampling phase at the eye centre, at the interpolator's nominal step
     search_total = PREAMBLE_WORDS + SEARCH_WORDS + 1
-    first = bench.lane_run("search", 0, trims, 32, search_total, False, step=10e-12)
+    first = bench.lane_run("search", 0, trims, 32, search_total, False)
     eye = bench.eye(first, SEARCH_WORDS)
     centre = float(eye["eye_center_ns"]) * 1e-9
     phase0 = bench.clock_phase(first)

@@ -52,9 +52,9 @@ XDP out in vdd vdd sg13_lv_pmos w=12u l=0.13u ng=8 ad=2.04p as=2.55p pd=14.72u p
 
 * smaller driver for ck_div, scaled to its lighter load for equal delay
 .subckt rx_clock_tree_drive_div in out vdd vss
-* 1u/2u: divider clock input plus 60 um of wire, about a sixth of a slicer load
-XDN out in vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XDP out in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u
+* 1.5u/3u: matches the ck_de delay within 1 ps into the divider clock input and 60 um of wire
+XDN out in vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XDP out in vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.51p as=1.02p pd=3.68u ps=7.36u
 .ends rx_clock_tree_drive_div
 
 * clear the synchroniser while en is low

@@ -14,7 +14,7 @@ xwn clk_pi_b 0 cparasitic c=3f
 
 * rxck_en from a kit inverter, eight windows of 5 ns whose rising edge steps 125 ps
 * against the clock each time, then a longer window that opens on the clk_pi
-* rising edge itself, where the latch closes, and is used for delay and power
+* rising edge itself and is used for delay and power
 ven enin 0 pwl(0 1.2 5.000n 1.2 5.050n 0 10.000n 0 10.050n 1.2 15.125n 1.2 15.175n 0
 + 20.125n 0 20.175n 1.2 25.250n 1.2 25.300n 0 30.250n 0 30.300n 1.2 35.375n 1.2 35.425n 0
 + 40.375n 0 40.425n 1.2 45.500n 1.2 45.550n 0 50.500n 0 50.550n 1.2 55.625n 1.2 55.675n 0
