@@ -35,7 +35,7 @@ def main():
 
     # fold the compared bits over two UI around each bit's centre
     first = 8 * PREAMBLE_WORDS
-    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=120)
+    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=90)
     for bit in range(first, first + 8 * COMPARED_WORDS):
         centre = FIRST_WORD + (bit + 0.5) * UI + lag
         window = (time > centre - UI) & (time < centre + UI)
