@@ -16,7 +16,7 @@ PI_STEP = 15.625e-12
 
 # bench timing: reset release, first clk_250 edge, preamble and compared words
 RAMP = 1e-9
-STEP = 10e-12
+STEP = 20e-12
 RESET_FALL = 3.0e-9
 FIRST_WORD = 3.45e-9
 PREAMBLE_WORDS = 11

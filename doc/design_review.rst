@@ -166,19 +166,25 @@ with its state.
      - ``rxck_en`` reaches the latch-based gate unsynchronised to clk_pi, so
        at a few interpolator codes the first pulse is a runt.
      - Serious
-     - The rise of ``rxck_en`` passes two flops on the ungated clk_pi before
-       the gate, cleared when it falls.
-     - See the clock tree's note on the enable. Pending: the ``wake`` bench,
-       sweeping the enable time across 1 ns.
+     - The rise of ``rxck_en`` passes two flops on the falling edge of the
+       ungated clk_pi before the gate, cleared at once when it falls.
+     - Held. The deck ``benches/gate.sp`` sweeps the enable across one
+       clk_pi period with real slicer loads. Before the fix it found pulses
+       of 48 ps at tt and 11 ps at ss_cold, after it none under 500 ps at the
+       four corners. Row ``gate_runts`` (every corner). Pending: the same
+       sweep on the ``wake`` bench.
    * - S5
      - A trim found at -40 C is wrong at 125 C, because the millivolts per
        code follow the slicer's overdrive, which grows as the threshold
        falls.
      - Serious
-     - The front end's output common mode follows the NMOS threshold, so
-       the slicer overdrive stays nearly constant.
-     - Pending: a mismatch case trimmed at -40 C and measured at 125 C with
-       the same codes.
+     - The front end's common-mode reference stacks a diode-connected NMOS
+       on a divider, so its output common mode follows the NMOS threshold.
+     - Open. The ``slicer`` bench gives a trim span of 68.0 mV at ss_cold and
+       76.9 mV at ss_hot, so the millivolts per code grow by 13 %, and a
+       30 mV correction found cold would leave about 4 mV hot, against the
+       14 mV of the case. Pending: a mismatch case trimmed at -40 C and
+       measured at 125 C with the same codes, on the ``trim`` bench.
    * - S6
      - The transmit side has no ready signal, so the user cannot tell which
        words are sent after ``idle_req`` falls.

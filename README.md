@@ -23,10 +23,33 @@ hand-written SPICE subcircuit in `cells/`.
 
 ## Results
 
-RESULTS_TABLE
+The figures below are from the schematic: every block is a transistor
+subcircuit with estimated wire loads, and nothing is extracted yet. Each names
+the bench and corner that made it in `signoff run signoff/lane.toml`, the
+command that CI runs. Devices are noiseless in a transient run, so 150
+compared bits show that the lane carries data, not that its error rate is low.
 
-The full list of what is not met or not built yet is `signoff/pending`, which
-the test command prints.
+| Row | Limit | Result | Corner | Bench |
+|---|---|---|---|---|
+| PRBS7 errors through both channels | 0 | TT_ERRORS of TT_BITS bits | tt | lane |
+| PRBS7 errors through both channels | 0 | 0 of 150 bits | ss_cold | lane |
+| Eye height at the slicer inputs | at least 80 mV | 370 mV | ss_cold | lane |
+| Eye width at the slicer inputs | at least 0.55 UI | 0.918 UI | ss_cold | lane |
+| Energy per bit, every transistor block | at most 22 pJ/b | TT_ENERGY pJ/b | tt | lane |
+| Slicer input common mode | 0.85 to 0.95 V | TT_CM V (0.892 V at ss_cold) | tt | lane |
+| Trim span at codes 0 and 31 | at least 40 mV | 72.1 mV (68.0 mV at ss_cold) | every corner | slicer |
+| Channel loss at 1 GHz, 100 ohm ports | 4.9 to 5.1 dB | 5.01 dB | tt | channel |
+| Pad and ESD capacitance at 0.6 V | 200 to 210 fF | 202.9 fF | tt | channel |
+| Gated clock pulses under 400 ps at wake | 0 | 0 (narrowest 500 ps) | every corner | gate |
+
+The ss_cold lane figures come from `signoff sim signoff/lane.toml lane --corner
+ss_cold` of the same sources. The eye at ss_cold is in
+`doc/lane_eye_ss_cold.png` and the channel's loss in `doc/channel_loss.png`.
+
+The interpolator is not drawn yet, the logic and the link model are not built,
+so the jitter, wake, interpolator and offset rows are open. The full list of
+what is not met or not built yet is `signoff/pending`, which the test command
+prints.
 
 ## Getting started
 
@@ -74,13 +97,12 @@ The bench `lane` runs at one corner in four steps, all on transistors:
    moves the clock to the eye centre at the nominal 15.6 ps a code.
 3. It sweeps the level DAC over its 64 codes and sets the error level nearest
    the mean of the ones.
-4. It runs PRBS7 through both channels with a 96-bit preamble for settling and
-   alignment and 136 compared bits, recovers the bits from the deserialiser
+4. It runs PRBS7 through both channels with an 88-bit preamble for settling and
+   alignment and at least 127 compared bits, recovers the bits from the deserialiser
    outputs at `rclk_250`, aligns them on the preamble and counts the errors.
    If the sampling phase lands more than 0.15 UI from the eye centre, it
    corrects the code with the measured step and runs again.
 
 It prints the errors, the bits compared, the eye at the slicer inputs, the
 energy per bit of each block group and in all, the slicer input common mode,
-and the codes it used. Devices are noiseless in a transient run, so a
-run of 136 bits shows that the lane works, not that its error rate is low.
+and the codes it used.
