@@ -85,8 +85,10 @@ First review
      - The slicer common mode is 0.85 to 0.95 V, the trim is sized at
        ss_cold, the threshold pair matches the main pair, and the level's
        reach exceeds the largest cursor by 25 %.
-     - Row ``trim_span`` (``slicer`` bench, every corner). Run: the lane
-       prints ``slicer_cm_v``. Pending: ``level_margin`` in the model.
+     - Row ``trim_span`` (``slicer`` bench, every corner): 72.1 mV at tt,
+       68.0 mV at ss_cold. Run: the ``lane`` bench prints ``slicer_cm_v``,
+       0.908 V at tt, 0.870 V at ss_hot, 0.892 V at ss_cold and 0.939 V at ff_cold. Pending:
+       ``level_margin`` in the model.
    * - R8
      - CI time was undercounted: block runs were repeated, faults rerun
        their rows at every corner, and a trim search with 64-decision votes
@@ -101,16 +103,18 @@ First review
      - Medium
      - The LSB is two minimum MIMs in series, or the node is sized to it,
        and the slicer power is rebudgeted.
-     - Rows ``energy`` and ``trim_span``. Run: the lane prints the energy of
-       each block group.
+     - Rows ``energy`` and ``trim_span``. The trim uses about 80 fF nodes
+       and a 4.8 mV step (see the slicer notes). Run: the ``lane`` bench
+       prints the energy of each group, 0.80 pJ/b for the slicers, trims and
+       level DAC at tt (Energy page).
    * - R10
      - The energy budget dropped the drivers' real DC current and the
        pre-driver load, about 35 mW in all.
      - Low for the binding row
      - The budget is 35.9 mW (18.0 pJ/b). The 12 pJ/b stretch needs a
        regulated SST rail and a leaner clock path.
-     - Rows ``energy`` and ``energy_stretch``, with the split by block group
-       that the lane prints.
+     - Rows ``energy`` and ``energy_stretch``: 11.8 pJ/b at tt from the
+       ``lane`` bench, with the split by block group on the Energy page.
    * - R11
      - Parking the data lane during offset calibration pulls the front
        end's input common mode to 0 V, so the trim is found at the wrong
@@ -118,8 +122,9 @@ First review
      - Serious
      - Each SST line is two equal segments, and ``mid`` drives it to VDD/2
        at 50 ohm during OFFSET_CAL.
-     - Run: ``benches/blocks/tx_sst.sp`` (see the note on ``mid``). The lane
-       bench's trim search holds ``mid``. Pending: ``offset_residual``.
+     - Run: ``benches/blocks/tx_sst.sp`` at tt holds both lines at 0.602 V
+       open and 0.583 V loaded, at 51.3 ohm (see the note on ``mid``). The
+       lane bench's trim search holds ``mid``. Pending: ``offset_residual``.
 
 Second review
 -------------

@@ -26,25 +26,30 @@ hand-written SPICE subcircuit in `cells/`.
 The figures below are from the schematic: every block is a transistor
 subcircuit with estimated wire loads, and nothing is extracted yet. Each names
 the bench and corner that made it in `signoff run signoff/lane.toml`, the
-command that CI runs. Devices are noiseless in a transient run, so 150
-compared bits show that the lane carries data, not that its error rate is low.
+command that CI runs, from a clean clone of this tree. Devices are noiseless
+in a transient run, so about 150 compared bits a corner show that the lane
+carries data, not that its error rate is low.
 
 | Row | Limit | Result | Corner | Bench |
 |---|---|---|---|---|
-| PRBS7 errors through both channels | 0 | TT_ERRORS of TT_BITS bits | tt | lane |
+| PRBS7 errors through both channels | 0 | 0 of 147 bits | tt | lane |
+| PRBS7 errors through both channels | 0 | 0 of 148 bits | ss_hot | lane |
 | PRBS7 errors through both channels | 0 | 0 of 150 bits | ss_cold | lane |
-| Eye height at the slicer inputs | at least 80 mV | 370 mV | ss_cold | lane |
-| Eye width at the slicer inputs | at least 0.55 UI | 0.918 UI | ss_cold | lane |
-| Energy per bit, every transistor block | at most 22 pJ/b | TT_ENERGY pJ/b | tt | lane |
-| Slicer input common mode | 0.85 to 0.95 V | TT_CM V (0.892 V at ss_cold) | tt | lane |
+| PRBS7 errors through both channels | 0 | 0 of 149 bits | ff_cold | lane |
+| Eye height at the slicer inputs | at least 80 mV | 360 mV (369 mV at ss_cold, 388 mV at tt) | ss_hot | lane |
+| Eye width at the slicer inputs | at least 0.55 UI | 0.884 UI (0.916 UI at ss_cold, 0.938 UI at tt) | ss_hot | lane |
+| Energy per bit, every transistor block | at most 22 pJ/b | 11.8 pJ/b | tt | lane |
+| Slicer input common mode | 0.85 to 0.95 V | 0.908 V (0.870 V to 0.939 V over the corners) | tt | lane |
 | Trim span at codes 0 and 31 | at least 40 mV | 72.1 mV (68.0 mV at ss_cold) | every corner | slicer |
 | Channel loss at 1 GHz, 100 ohm ports | 4.9 to 5.1 dB | 5.01 dB | tt | channel |
 | Pad and ESD capacitance at 0.6 V | 200 to 210 fF | 202.9 fF | tt | channel |
 | Gated clock pulses under 400 ps at wake | 0 | 0 (narrowest 500 ps) | every corner | gate |
 
-The ss_cold lane figures come from `signoff sim signoff/lane.toml lane --corner
-ss_cold` of the same sources. The eye at ss_cold is in
-`doc/lane_eye_ss_cold.png` and the channel's loss in `doc/channel_loss.png`.
+The eyes at tt and ss_cold are in `doc/lane_eye_tt.png` and
+`doc/lane_eye_ss_cold.png`, made by `doc/plots/lane_eye.py` from the
+waveforms of that run, and the channel's loss is in `doc/channel_loss.png`,
+made by `doc/plots/channel_loss.py`. The energy of each block group is on the
+Energy page in `doc/`.
 
 The interpolator is not drawn yet, the logic and the link model are not built,
 so the jitter, wake, interpolator and offset rows are open. The full list of
@@ -71,8 +76,9 @@ Run the project's tests, then the whole sign-off, and print the pending list:
 make test
 ```
 
-`make lane CORNER=ss_cold` runs another corner. The lane at one corner takes
-roughly half an hour of one core.
+`make lane CORNER=ss_cold` runs another corner. The lane bench at one corner
+takes about an hour of one core, and `make test` runs the four corners side by
+side.
 
 ## Layout of the project
 
