@@ -64,7 +64,6 @@ class Bench:
     def __init__(self, folder, vdd):
         self.folder = folder
         self.vdd = vdd
-        self.runs = 0
 
     def header(self, title, ramp=False):
         supply = f"pwl(0 0 {RAMP} {self.vdd})" if ramp else f"{self.vdd}"
@@ -82,7 +81,6 @@ class Bench:
         return lines
 
     def run(self, name, lines):
-        self.runs += 1
         deck = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
         deck.write_text("\n".join(lines + [".end", ""]))
@@ -292,9 +290,10 @@ def main():
     # run the lane, and once more at a corrected code if the phase landed far from the centre
     total = PREAMBLE_WORDS + COMPARED_WORDS + 3
     final = bench.lane_run("lane", code, trims, level, total, True)
-    offset = wrap(bench.clock_phase(final) - centre, UI)
+    phase = bench.clock_phase(final)
+    offset = wrap(phase - centre, UI)
     if abs(offset) > 0.15 * UI and code != 0:
-        slope = wrap(bench.clock_phase(final) - phase0, 2 * UI) / wrap(code, 64)
+        slope = wrap(phase - phase0, 2 * UI) / wrap(code, 64)
         if abs(slope) < PI_STEP / 4:
             fail(f"the interpolator moved the clock by {slope * 1e12:.1f} ps per code")
         code = (code - round(offset / slope)) % 64
