@@ -8,6 +8,9 @@ MODEL_HEADERS := $(wildcard model/*.hpp)
 
 .PHONY: all tools test lane clean
 
+# each part's own rules
+include $(sort $(wildcard mk/*.mk))
+
 all: tools
 
 tools: $(BUILD)/bin/lane_tools
