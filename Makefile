@@ -8,9 +8,6 @@ MODEL_HEADERS := $(wildcard model/*.hpp)
 
 .PHONY: all tools test lane clean
 
-# each part's own rules
-include $(sort $(wildcard mk/*.mk))
-
 all: tools
 
 tools: $(BUILD)/bin/lane_tools
@@ -33,3 +30,6 @@ lane: tools
 
 clean:
 	rm -rf $(BUILD)
+
+# each part's own rules
+include $(sort $(wildcard mk/*.mk))
