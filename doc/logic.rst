@@ -1,59 +1,487 @@
 Logic
 =====
 
-The logic is not built yet. This page holds the rules that it must keep, so
-that each can be tested as its module is written. Until then the lane bench
-finds the interpolator code, the trims and the level by its own short
-transistor search.
+The logic is synthesisable SystemVerilog in ``rtl/`` with one top,
+``lastrack_logic``. It trains the link, sends and receives the user's words,
+runs the timing and level loops, and takes the link in and out of idle. The
+same sources compile in Verilator, Icarus (``iverilog -g2012``) and Yosys
+(``read_slang``), and ``RTL_SOURCES`` in ``mk/logic.mk`` lists them in order,
+top last.
 
-The logic is synthesisable SystemVerilog with one top, ``lastrack_logic``.
-Everything in the port's domain runs on ``clk_word`` (125 MHz). The timing
-loop, level adaptation and interpolator decoder run on the recovered
-``rclk_125`` ahead of the FIFO.
-
-Rules
------
+Modules
+-------
 
 .. list-table::
    :header-rows: 1
 
    * - Module
-     - Rule
-     - Case that must test it
-   * - timing_loop
-     - At most two word clocks from a word's last decision to its code
-       change, at most one code step per word.
-     - Latency measured in word clocks (R1).
-   * - timing_loop
-     - The detector is e(k)d(k-1) - e(k-1)d(k), with e(k) valid only where
-       d(k) is 1. Swapped signs must lose lock.
-     - Planted sign swap.
-   * - tx_gearbox, rx_gearbox
-     - User words are scrambled with a PRBS seeded at ALIGN and by the wake
-       marker, and descrambled after alignment, so that steady words still
-       give the detector transitions.
-     - Constant 0x0000, 0xFFFF and 0x5555 words under drift (S1).
-   * - idle_control
-     - After the last word before idle the forwarded clock keeps running
-       with data at 0 until that word has left the FIFO and the freeze is
-       acknowledged. Only then ``fwd_en`` falls.
-     - The last word before idle is received (S2).
-   * - idle_control
-     - A 64-word tracking burst after every 32 us of idle.
-     - A long idle under drift (R5).
-   * - rx_gearbox
-     - The wake marker is searched at all 16 bit offsets. A marker outside
-       the window of +/-4 bits around the held boundary sets STATUS.slip.
-     - A slip beyond the window (R2, S3).
-   * - offset_calibration
-     - A slicer whose trim ends at 0 or 31 and still fails is retried, so
-       an offset beyond the range ends in the OFFSET_CAL time-out, with
-       STATUS naming the phase and the slicer, and the sequencer in FAULT.
-     - An offset beyond the trim range (R4).
-   * - offset_calibration
-     - The data lane holds ``mid`` during OFFSET_CAL.
-     - Calibration against a driven line (R11).
-   * - register_block, tx_gearbox
-     - ``tx_ready`` on clk_word is high exactly when ``tx_word`` is taken,
-       and ``rx_valid`` is low for markers and tracking-burst words.
-     - Words sent straight after ``idle_req`` falls (S6).
+     - Clock
+     - Job
+   * - ``lastrack_pkg``
+     -
+     - Register addresses, states, marker words and the PRBS step function
+   * - ``bringup_sequencer``
+     - clk_word
+     - RESET, BIAS, OFFSET_CAL, ACQUIRE, ALIGN, READY and FAULT, with the time-outs
+       and the lock rule
+   * - ``offset_calibration``
+     - clk_word
+     - Successive approximation of the four trims, density check and retries
+   * - ``decision_counter``
+     - rclk_125
+     - Ones count of one slicer over 64 decisions for each calibration vote
+   * - ``idle_control``
+     - clk_word
+     - Idle entry, wake, tracking bursts, re-framing on a mode change, ``tx_ready``
+       and the registered controls to the analog blocks
+   * - ``tx_gearbox``
+     - clk_word, clk_250
+     - Word source, additive scrambler, and the 16 to 8 bit gearbox
+   * - ``prbs_generator``
+     - clk_word
+     - PRBS7 and PRBS31 test patterns
+   * - ``rx_gearbox``
+     - rclk_250, rclk_125
+     - Capture of the decisions, 16 data and 16 error bits a word, and the marker
+       search at all 16 offsets
+   * - ``timing_loop``
+     - rclk_125
+     - Mueller-Muller detector and the proportional-integral phase accumulator
+   * - ``pi_decoder``
+     - rclk_125
+     - Interpolator code to ``pi_w``, ``pi_sign_i`` and ``pi_sign_q``
+   * - ``level_adapt``
+     - rclk_125
+     - Sign-sign adaptation of the error-slicer level
+   * - ``rx_fifo``
+     - rclk_125 to clk_word
+     - Four entries with Gray-coded pointers
+   * - ``rx_deframer``
+     - clk_word
+     - Descrambling, ``rx_word`` and ``rx_valid``, boundary and slip check
+   * - ``prbs_checker``
+     - clk_word
+     - Self-synchronising PRBS7 and PRBS31 checker with a saturating error count
+   * - ``register_block``
+     - clk_word
+     - The register map below
+   * - ``reset_synchronizer``, ``sync_bits``, ``sync_bus``
+     -
+     - Reset release, two-flop synchronisers and the quasi-static bus synchroniser
+
+Clock domains
+-------------
+
+``clk_word`` (125 MHz) runs the sequencer, calibration, idle control, the
+registers and the read side of the FIFO. The transmit gearbox launches
+``tx_even`` and ``tx_odd`` on ``clk_250``. The recovered ``rclk_125`` runs the
+receive gearbox, the timing loop, level adaptation and the interpolator
+decoder ahead of the FIFO, and the first half of each word is captured on
+``rclk_250``. Every output to an analog block comes from a flop. The
+interpolator code and the level change on ``rclk_125``, every other control on
+``clk_word``.
+
+``rst_n`` resets the logic asynchronously. Each domain releases it through its
+own two-flop synchroniser, so the recovered domain stays in reset until
+``rclk_125`` runs.
+
+.. list-table:: Crossings
+   :header-rows: 1
+
+   * - Signals
+     - Direction
+     - Method
+   * - Loop enable, freeze, calibrate, gains, overrides, search and vote requests
+     - clk_word to rclk_125
+     - ``sync_bus``: three flops, taken when two resolved samples agree
+   * - Interpolator code and level
+     - rclk_125 to clk_word
+     - Gray code through ``sync_bits``; each moves one step at a time
+   * - Freeze acknowledge, vote done, level at full scale
+     - rclk_125 to clk_word
+     - ``sync_bits``
+   * - Vote count
+     - rclk_125 to clk_word
+     - Held stable before its done toggle flips
+   * - Received words
+     - rclk_125 to clk_word
+     - ``rx_fifo``
+
+Bring-up
+--------
+
+After reset the sequencer starts by itself while CONTROL.run is set. Clearing
+run returns it to RESET with the bias off and both drivers parked, and setting
+it again trains the link from the start.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - What happens
+     - Time-out (words)
+   * - RESET
+     - Everything off, drivers parked
+     -
+   * - BIAS
+     - ``bias_en`` rises and the drivers leave park with the data lane at
+       ``mid``. ``fwd_en`` rises at word 13. Lasts 16 words
+     -
+   * - OFFSET_CAL
+     - ``pi_park`` falls, then ``rxck_en`` rises. The level is held at 0 and the
+       loops are frozen. After 8 words the four trims are calibrated
+     - 4096 (TIMEOUT_CAL)
+   * - ACQUIRE
+     - ``mid`` is released and the TX sends scrambled zeros. The timing loop and
+       the level adapt until the lock rule holds
+     - 16384 (TIMEOUT_ACQUIRE)
+   * - ALIGN
+     - The receiver is armed, one marker pair is sent, and the sequencer waits
+       for it at the read side, retrying every 49 words
+     - 1024 (TIMEOUT_ALIGN)
+   * - READY
+     - User words or the test pattern flow, and ``idle_control`` runs idle and wake
+     -
+   * - FAULT
+     - Entered from any time-out. The controls and codes hold, STATUS records
+       the phase and, for OFFSET_CAL, the slicer being calibrated
+     -
+
+The lock rule is judged on windows of 256 words. A window is steady when the
+interpolator code has moved by at most 12 codes and the level by at most
+2 codes across it, and the level is at least 4. Two steady windows in a row
+end ACQUIRE. The code allowance leaves room for 0.3 UIpp of sinusoidal
+jitter, which moves the code by about 10 codes peak to peak.
+
+Offset calibration
+------------------
+
+Each slicer is calibrated in turn (de, do, ee, eo) with the data lane at
+``mid`` and the level at 0. The trim is found from the MSB down. For each
+trial bit the slicer's next 64 decisions are counted, after two words that
+may still carry the old trim, and the bit stays when at least 33 are 1. At the
+final code one more count checks the ones density. A slicer that ends at code
+31 with at least 56 ones, or at code 0 with at most 8 ones, still has its
+threshold on the wrong side of zero at the end of the range. That slicer is
+searched again, so an offset beyond the trim range runs into the OFFSET_CAL
+time-out and FAULT with the slicer named in STATUS. CAL_STATUS counts the
+retries.
+
+Timing loop
+-----------
+
+The detector forms z(k) = e(k)d(k-1) - e(k-1)d(k) in sign form for the 16
+bit pairs of each word, the first pair using the last bit of the word before.
+An error decision counts only where its own data decision is 1, because the
+error slicers compare against +level. A positive sum means the slicers sample
+early, and the code rises, which delays the sampling clock.
+
+The loop's word is the two groups of eight decisions captured on the
+``rclk_250`` edges before an ``rclk_125`` edge, so it ends half a word clock
+before that edge. Summed over the word, the detector regroups by error
+decision into z = d(15) - d(-1) + 4 times the sum over j = 0 to 14 of
+e(j)d(j)(d(j-1) - d(j+1)), plus 2e(15)d(15)D(14) - 2e(-1)d(-1)D(0) with
+D = 2d - 1. The same value therefore needs two counts in place of four. The
+first group's early and late votes are counted while the second group is
+captured, and the second group's in the half word before the ``rclk_125``
+edge.
+
+The sum z (-32 to 32) drives a phase accumulator of 6 integer and 4 fractional
+bits. The proportional step is (z << kp) >> 2 sixteenths of a code, limited
+to 64. The integrator adds z << (ki - 1) each word and contributes its value
+divided by 1024, limited to 32, and ki = 0 clears it. The step is limited to
+one code a word, and the decoder picks the pattern of the held code or its
+neighbour. The code wraps from 63 to 0 freely, because the interpolator's
+phase is continuous there.
+
+The filter runs in the next word clock and the code leaves on the following
+``rclk_125`` edge. The latency from a word's last decision to its code change
+is therefore about 1.8 word clocks, which the bench measures.
+
+With a pi override the accumulator walks to the override code one step a word,
+and the loop continues from there when the override is cleared. Freeze and a
+cleared loop enable hold the accumulator and the integrator.
+
+Level adaptation
+----------------
+
+Where d(k) is 1, an error decision of 1 votes the level up and 0 votes it
+down. The votes are summed, and the level moves one code when the sum reaches
+32 << decimation (LOOP_GAINS), so it moves at most once in several words. The
+level saturates at 0 and 63, and a level at 63 sets STATUS.level_full.
+
+Framing and scrambling
+----------------------
+
+The receiver finds the word boundary from a two-word marker (0x52E6, then
+0xF2A followed by a mode nibble: 0x5 user, 0xA PRBS7, 0x3 PRBS31). The pair
+has no border with itself or its other mode variants, so no window shifted by
+1 to 31 bits can match it, and no 32-bit window of PRBS7 equals it. The search
+runs at all 16 offsets, but only while armed. It is armed at ALIGN, on each
+idle entry, and before a mode change.
+
+User words are scrambled with PRBS31 (x^31 + x^28 + 1), additive and 16 bits a
+word, restarted from all ones on the word after each marker. The read side
+restarts its descrambler on the marker entry and steps it on every data entry,
+so both stay in step as long as no word is lost. A mode change while READY
+waits until every user word sent has been delivered, then sends a marker with
+the new mode.
+
+The FIFO writes one entry every ``rclk_125`` cycle and the read side takes
+one entry a word once entries arrive. A reader that finds the FIFO empty after
+it has started, or three entries behind, sets STATUS.fifo_error, and the
+reader skips an entry in the second case. The reader restarts at every wake.
+
+``tx_ready`` is high on ``clk_word`` exactly when ``tx_word`` is taken.
+``rx_valid`` is high only for user words. The read side counts the words sent
+after a marker ahead of the first user word and the user words not yet
+delivered, so fill words, markers, the drain after the last user word and the
+tracking bursts all arrive with ``rx_valid`` low.
+
+Idle and wake
+-------------
+
+Raising ``idle_req`` while READY starts idle entry. The word presented in the
+same word clock is still taken.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step (words)
+     - Action
+   * - Entry
+     - ``tx_ready`` falls. The TX sends scrambled zeros with the forwarded clock running
+   * - Until drained
+     - Every user word has left the FIFO (at most 64 words), then the freeze of
+       the loop and the level is requested and the search is armed. The freeze
+       is acknowledged through its synchroniser (at most 16 words)
+   * - Close 0
+     - ``rxck_en`` falls while the forwarded clock still runs
+   * - Close 2
+     - ``pi_park`` rises
+   * - Close 4
+     - ``fwd_en`` falls and the TX sends zeros
+   * - Close 5
+     - ``bias_en`` falls and both drivers park
+   * - Wake 0
+     - ``bias_en`` rises, the drivers leave park, the freeze is released
+   * - Wake 13
+     - ``fwd_en`` rises
+   * - Wake 19
+     - ``pi_park`` falls
+   * - Wake 20
+     - ``rxck_en`` rises and the FIFO read side restarts
+   * - Wake 21
+     - The loop resumes from its held state once ``rclk_125`` runs. The TX sends
+       12 words of scrambled zeros
+   * - Wake 33
+     - Two marker words
+   * - Wake 35
+     - User words with ``tx_ready`` high
+
+While ``idle_req`` stays high, the link wakes for a tracking burst after every
+4000 words (32 us) of idle, when CONTROL.burst_enable is set. A burst follows
+the wake steps to word 20, sends 64 words of scrambled zeros and a marker
+pair, and enters idle again. If ``idle_req`` has fallen by then, the burst
+carries on as a wake.
+
+Idle never changes a code. The recovered domain stops, so the interpolator
+code, the level, the integrator and the accumulator hold. Waking never
+retrains. The sequencer stays in READY, and the trims are untouched.
+
+Every marker records its boundary in STATUS. The first wake after ALIGN
+learns the boundary's move across a restart of the divider (WAKE.learned_shift).
+At each later wake, STATUS.slip is set when the move departs from the learned
+one by more than the allowance. The allowance is 0 while the code is within 8
+codes of the code at learning, and 2 bits (one ``clk_pi`` edge) once it has
+moved further, because the gate's first pulse can then fall one edge apart.
+A marker sent for a mode change, with no restart, must leave the boundary
+where it was.
+
+Registers
+---------
+
+The register port runs on ``clk_word``. A write takes effect on the clock
+edge where ``reg_write`` is high, and ``reg_rdata`` is a combinational read
+of ``reg_addr``. Unlisted addresses read 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Bits
+     - Reset
+     - Access
+   * - 0x00
+     - CONTROL
+     - [1:0] mode (0 user, 1 PRBS7, 2 PRBS31), [2] loop_enable, [3] level_enable,
+       [4] pi_override, [5] level_override, [6] trim_override, [7] run,
+       [8] burst_enable
+     - 0x018C
+     - read, write
+   * - 0x01
+     - STATUS
+     - [2:0] state (0 RESET to 6 FAULT), [3] idle, [5:4] fault phase
+       (1 OFFSET_CAL, 2 ACQUIRE, 3 ALIGN), [7:6] fault slicer (0 de, 1 do, 2 ee, 3 eo),
+       [8] level_full, [9] slip, [10] fifo_error, [11] shift learned,
+       [15:12] boundary found at the last marker
+     - 0
+     - read; writing 1 clears bits 8 to 10
+   * - 0x02
+     - PI_CODE
+     - [5:0] interpolator code; a write sets the override code
+     - 0
+     - read, write
+   * - 0x03 to 0x06
+     - TRIM_DE, TRIM_DO, TRIM_EE, TRIM_EO
+     - [4:0] trim at the slicer; a write sets the override trim
+     - 0 (override value 16)
+     - read, write
+   * - 0x07
+     - LEVEL
+     - [5:0] level code; a write sets the override level
+     - 0
+     - read, write
+   * - 0x08
+     - LOOP_GAINS
+     - [2:0] kp, [6:4] ki, [9:8] level decimation
+     - 0x0112
+     - read, write
+   * - 0x09
+     - ERROR_COUNT
+     - [15:0] PRBS errors, saturating at 0xFFFF; any write clears it. A marker
+       that changes the mode also clears it
+     - 0
+     - read, write
+   * - 0x0A
+     - TIMEOUT_CAL
+     - [15:0] words
+     - 4096
+     - read, write
+   * - 0x0B
+     - TIMEOUT_ACQUIRE
+     - [15:0] words
+     - 16384
+     - read, write
+   * - 0x0C
+     - TIMEOUT_ALIGN
+     - [15:0] words
+     - 1024
+     - read, write
+   * - 0x0D
+     - WAKE
+     - [3:0] boundary, [7:4] learned shift, [8] shift learned
+     - 0
+     - read
+   * - 0x0E
+     - WAKE_COUNT
+     - [15:0] wakes from idle
+     - 0
+     - read
+   * - 0x0F
+     - BURST_COUNT
+     - [15:0] tracking bursts
+     - 0
+     - read
+   * - 0x10
+     - CAL_STATUS
+     - [1:0] slicer being calibrated, [2] calibration finished, [15:8] retries
+     - 0
+     - read
+   * - 0x11
+     - IDLE_STATUS
+     - [2:0] idle state (0 run, 1 re-frame, 2 drain, 3 hold, 4 close, 5 idle, 6 wake)
+     - 0
+     - read
+
+Overrides act while their CONTROL bit is set. The trim override applies on
+the next word, and the interpolator and level overrides walk to their target
+one code a word.
+
+Verification
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - What it does
+   * - ``make logic-lint``
+     - Verilator ``--lint-only -Wall``. The only waivers cover the oldest 16
+       bits of an extended PRBS history, which leave the register by design
+   * - ``make logic-synth``
+     - Yosys synthesis to the kit's typical standard-cell library, failing on
+       any latch. It prints the cell, flop and latch counts
+   * - ``make logic-reset``
+     - The Icarus reset test. All inputs are driven, ``rst_n`` is pulsed, and
+       every output bit is checked for 0 or 1 at every ``clk_word`` and
+       ``rclk_125`` falling edge for 3000 word clocks after release. It prints
+       ``reset_x`` and fails on any unknown bit
+   * - ``python3 benches/logic.py``
+     - The logic bench: the three checks above and the C++ cases on every
+       ``tests/cases/model_*.params`` file. It prints ``failures``, ``cases``
+       and ``reset_x``
+
+The C++ cases in ``benches/logic/`` run the Verilated logic inside the link
+model, with the loops closed through its channel, slicers and interpolator,
+random jitter and the drift on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Checks
+   * - bring_up
+     - READY with the trims and level inside their ranges, PRBS7 and PRBS31
+       error-free over 96,000 bits each, the checker counting when two words
+       are sampled at the eye edge, then 6000 user words received in order
+   * - offset_beyond_range
+     - +60 mV on de and -60 mV on eo: FAULT at the OFFSET_CAL time-out with the
+       phase and the slicer in STATUS, retries counted, the search ending at
+       the range end (R4)
+   * - decision_to_code_latency
+     - Level overridden to 63 (every error decision 0, so each word's sum is
+       d(15) - d(-1)), kp 6 and ki 0: every code step follows its word's sum
+       with rising code for a positive sum, and the latency from the word's
+       last decision to the code change is at most 2 word clocks (R1)
+   * - wake_boundary
+     - The first wake learns the shift, an ordinary wake lands on it with no
+       slip, a wake with a gained divider edge lands 2 bits away and sets
+       STATUS.slip, and words pass all three (R2, S3, V5)
+   * - long_idle_bursts
+     - 100 us of idle under drift: three bursts, the code follows the drift,
+       no slip, and the first valid word within 64 words of the wake (R5)
+   * - constant_words
+     - 0x0000, 0xFFFF and 0x5555 for 100 us each under drift, received
+       error-free while the code follows the drift (S1)
+   * - last_word_before_idle
+     - Every word up to the one taken with ``idle_req`` is received before
+       ``rxck_en`` falls, with the forwarded clock still running (S2)
+   * - ready_and_valid_around_idle
+     - ``tx_ready`` low through idle and the burst, ``rx_valid`` low for the
+       burst and markers, ``tx_ready`` rising at wake step 35, and the words
+       sent straight after it received (S6)
+   * - idle_keeps_codes
+     - Codes held while idle, the wake opening at the held code and level, the
+       trims unchanged and the sequencer in READY throughout
+   * - registers
+     - Reset values, write and read-back, field masks, the three overrides,
+       loop enable, and clearing and setting run
+
+The planted fault ``tests/faults/mm_sign_swap.patch`` swaps the signs of the
+detector's terms. Applied to a copy of the tree, the bench reports 9 failed
+cases on the synthetic parameters: the loop settles near the eye crossing, so
+words are lost, the checker sees no change when two words are sampled at the
+edge, wakes land on the wrong offsets, and one bring-up ends in the ALIGN
+time-out.
+
+On the synthetic parameters the loop settles about 6 codes (0.19 UI) ahead of
+the late eye crossing and about 10 codes late of the middle of the error-free
+range, where the postcursor equals the precursor. A phase step of more than
+about +125 ps makes it slip one UI. With sinusoidal jitter at 2 MHz, random
+jitter and drift on, over four seeds of 40,000 decisions each, 0.15 UIpp
+gives no wrong decision with the default gains, 0.2 UIpp gives 3, and 0.25
+and 0.3 UIpp make the loop slip. A kp of 4 (LOOP_GAINS 0x0114) slips least,
+in one run of four at 0.25 UIpp and three of four at 0.3 UIpp. The jitter
+tolerance row is judged by the model.
