@@ -1,5 +1,6 @@
 // Lane bench tools
 
+#include <algorithm>
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
@@ -112,23 +113,54 @@ void bits(const Options& options) {
                 result.compared, result.align_mismatches, result.offset);
 }
 
-void eye(const Options& options) {
-    Table table = read_table(options.text("waves"));
-    std::vector<int> sent = read_bits(options.text("sent"));
+// Refuse an option the command does not read, so that a misspelt one is not passed over
+void only(const Options& options, const std::vector<std::string>& known) {
+    for (const auto& [name, value] : options.values)
+        if (std::find(known.begin(), known.end(), name) == known.end()) throw std::runtime_error("unknown option --" + name);
+}
+
+// Differential of the named columns, positive minus negative
+std::vector<double> differential(const Table& table, const Options& options) {
     const auto& positive = table.column(options.text("pos"));
     const auto& negative = table.column(options.text("neg"));
     std::vector<double> difference(positive.size());
     for (size_t k = 0; k < positive.size(); ++k) difference[k] = positive[k] - negative[k];
+    return difference;
+}
 
+EyeSpec eye_spec(const Options& options) {
     EyeSpec spec;
     spec.ui = options.number("ui");
     spec.start = options.number("start");
     spec.max_lag = options.number("max-lag");
     spec.first = options.whole("first");
     spec.last = options.whole("last");
-    Eye result = measure_eye(table.time, difference, sent, spec);
-    std::printf("eye_height_mv = %.2f\neye_width_ui = %.4f\neye_center_ns = %.4f\neye_lag_ns = %.4f\neye_one_mv = %.2f\n",
-                result.height * 1e3, result.width_ui, result.center * 1e9, result.lag * 1e9, result.mean_one * 1e3);
+    return spec;
+}
+
+void eye(const Options& options) {
+    only(options, {"waves", "sent", "pos", "neg", "ui", "start", "max-lag", "first", "last"});
+    Table table = read_table(options.text("waves"));
+    std::vector<int> sent = read_bits(options.text("sent"));
+    Eye result = measure_eye(table.time, differential(table, options), sent, eye_spec(options));
+    std::printf("eye_height_mv = %.2f\neye_width_ui = %.4f\neye_center_ns = %.4f\neye_left_ns = %.4f\n"
+                "eye_right_ns = %.4f\neye_lag_ns = %.4f\neye_one_mv = %.2f\n",
+                result.height * 1e3, result.width_ui, result.center * 1e9, result.left * 1e9, result.right * 1e9,
+                result.lag * 1e9, result.mean_one * 1e3);
+}
+
+// Eye at the rising edges of a slicer's clock
+void eye_edges(const Options& options) {
+    only(options, {"waves", "sent", "pos", "neg", "clock", "level", "lag-ps", "ui", "start", "max-lag", "first", "last"});
+    Table table = read_table(options.text("waves"));
+    std::vector<int> sent = read_bits(options.text("sent"));
+    double lag = options.values.count("lag-ps") ? options.number("lag-ps") * 1e-12 : 0.0;
+    EdgeEye result = measure_edge_eye(table.time, differential(table, options), table.column(options.text("clock")),
+                                      options.number("level"), lag, sent, eye_spec(options));
+    std::printf("eye_edge_height_mv = %.2f\neye_edge_one_mv = %.2f\neye_edge_zero_mv = %.2f\n"
+                "eye_edge_position_ui = %.4f\neye_edge_samples = %d\neye_edge_lag_ns = %.4f\n",
+                result.height * 1e3, result.low_one * 1e3, result.high_zero * 1e3, result.position_ui,
+                result.ones + result.zeros, result.lag * 1e9);
 }
 
 void edge(const Options& options) {
@@ -142,12 +174,13 @@ void edge(const Options& options) {
 
 int main(int argc, char** argv) {
     try {
-        if (argc < 2) throw std::runtime_error("usage: lane_tools stimulus|bits|eye|edge --name value ...");
+        if (argc < 2) throw std::runtime_error("usage: lane_tools stimulus|bits|eye|eye-edges|edge --name value ...");
         std::string command = argv[1];
         Options options = parse(argc, argv);
         if (command == "stimulus") stimulus(options);
         else if (command == "bits") bits(options);
         else if (command == "eye") eye(options);
+        else if (command == "eye-edges") eye_edges(options);
         else if (command == "edge") edge(options);
         else throw std::runtime_error("unknown command " + command);
     } catch (const std::exception& error) {

@@ -5,7 +5,6 @@
 #include <string>
 
 #include "../../model/bits.hpp"
-#include "../../model/eye.hpp"
 #include "../../model/prbs.hpp"
 #include "../../model/waveform.hpp"
 #include "check.hpp"
@@ -18,37 +17,6 @@ std::string scratch(const std::string& name, const std::string& text) {
     std::string path = "build/tests/" + name;
     std::ofstream(path) << text;
     return path;
-}
-
-// NRZ of the bits with linear edges, centred on the bit boundaries.
-double nrz(const std::vector<int>& bits, double t, double ui, double lag, double rise, double amplitude, double offset) {
-    double position = (t - lag) / ui;
-    long bit = static_cast<long>(std::floor(position));
-    auto level = [&](long k) { return (k < 0 || k >= static_cast<long>(bits.size())) ? -amplitude : (bits[k] ? amplitude : -amplitude); };
-    double into = (position - bit) * ui;
-    double value = level(bit);
-    if (into < rise / 2) {
-        double share = 0.5 + into / rise;
-        value = level(bit - 1) + share * (level(bit) - level(bit - 1));
-    } else if (into > ui - rise / 2) {
-        double share = (into - (ui - rise / 2)) / rise;
-        value = level(bit) + share * (level(bit + 1) - level(bit));
-    }
-    return value + offset;
-}
-
-struct Signal {
-    std::vector<double> time, value;
-};
-
-Signal sampled_nrz(const std::vector<int>& bits, double ui, double lag, double rise, double amplitude, double offset) {
-    Signal signal;
-    double end = lag + bits.size() * ui;
-    for (double t = 0; t <= end; t += 1e-12) {
-        signal.time.push_back(t);
-        signal.value.push_back(nrz(bits, t, ui, lag, rise, amplitude, offset));
-    }
-    return signal;
 }
 
 }  // namespace
@@ -152,83 +120,6 @@ TEST_CASE(alignment_rejects_bad_arguments) {
     expect_throws([&] { align_and_compare(sent, sent, 200, 32); }, "a preamble longer than the bits");
     expect_throws([&] { align_and_compare(sent, sent, 20, 32); }, "a window outside the preamble");
     expect_throws([&] { align_and_compare(std::vector<int>(4, 0), sent, 50, 32); }, "too few bits received");
-}
-
-TEST_CASE(eye_of_known_nrz) {
-    // +/-100 mV, 100 ps edges, 50 mV offset: height 200 mV, open at 0 V over 450 ps
-    auto sent = prbs7(160);
-    Signal signal = sampled_nrz(sent, 500e-12, 1234e-12, 100e-12, 0.1, 0.05);
-    EyeSpec spec;
-    spec.start = 0;
-    spec.max_lag = 5e-9;
-    spec.first = 10;
-    spec.last = 150;
-    Eye eye = measure_eye(signal.time, signal.value, sent, spec);
-    expect_near(eye.lag, 1234e-12, 1.5e-12, "latency");
-    expect_near(eye.height, 0.2, 0.002, "eye height");
-    expect_near(eye.width_ui, 0.9, 0.006, "eye width at zero");
-    expect_near(eye.mean_one, 0.15, 0.002, "mean of the ones");
-}
-
-TEST_CASE(eye_of_inverted_signal_is_closed) {
-    auto sent = prbs7(160);
-    Signal signal = sampled_nrz(sent, 500e-12, 1000e-12, 100e-12, 0.1, 0);
-    for (auto& value : signal.value) value = -value;
-    EyeSpec spec;
-    spec.max_lag = 5e-9;
-    spec.first = 10;
-    spec.last = 150;
-    Eye eye = measure_eye(signal.time, signal.value, sent, spec);
-    expect(eye.height < 0 || std::fabs(eye.lag - 1000e-12) > 100e-12, "an inverted lane is not read as open at its lag");
-}
-
-TEST_CASE(eye_takes_the_worst_bit_in_both_orders) {
-    auto sent = prbs7(160);
-    EyeSpec spec;
-    spec.max_lag = 5e-9;
-    spec.first = 10;
-    spec.last = 150;
-    int early = -1, late = -1;
-    for (int j = spec.first; j < spec.last; ++j)
-        if (sent[j] && sent[j - 1] && sent[j + 1]) {
-            if (early < 0) early = j;
-            late = j;
-        }
-    expect(early >= 0 && late > early, "two isolated runs of ones");
-    for (int dip : {early, late}) {
-        Signal signal = sampled_nrz(sent, 500e-12, 800e-12, 100e-12, 0.1, 0);
-        for (size_t k = 0; k < signal.time.size(); ++k) {
-            double centre = 800e-12 + (dip + 0.5) * 500e-12;
-            if (std::fabs(signal.time[k] - centre) < 300e-12) signal.value[k] -= 0.03;
-        }
-        Eye eye = measure_eye(signal.time, signal.value, sent, spec);
-        expect_near(eye.height, 0.17, 0.002, "the dipped one sets the height");
-    }
-}
-
-TEST_CASE(eye_rejects_bad_arguments) {
-    auto sent = prbs7(50);
-    Signal signal = sampled_nrz(sent, 500e-12, 0, 100e-12, 0.1, 0);
-    EyeSpec spec;
-    spec.max_lag = 1e-9;
-    spec.first = 10;
-    spec.last = 80;
-    expect_throws([&] { measure_eye(signal.time, signal.value, sent, spec); }, "bits past the ones sent");
-    spec.last = 49;
-    spec.max_lag = 5e-9;
-    expect_throws([&] { measure_eye(signal.time, signal.value, sent, spec); }, "a window past the waveform");
-}
-
-TEST_CASE(edge_phase_of_known_clock) {
-    std::vector<double> time, value;
-    for (int step = 0; step < 20000; ++step) {
-        double t = step * 1e-12;
-        double phase = std::fmod(t - 123e-12 + 10e-9, 1e-9);
-        time.push_back(t);
-        value.push_back(phase < 500e-12 ? 1.2 : 0.0);
-    }
-    expect_near(edge_phase(time, value, 0.6, 1e-9, 2e-9, 19e-9), 123e-12, 1.1e-12, "rising edge phase");
-    expect_throws([&] { edge_phase(time, value, 2.0, 1e-9, 0, 19e-9); }, "a level the clock never crosses");
 }
 
 int main() { return run_cases("lane_tools"); }

@@ -1,0 +1,143 @@
+Link model
+==========
+
+The link model is a bit-by-bit C++ simulator built around the Verilated
+``lastrack_logic``. It runs the logic's own bring-up, loop, level adaptation
+and idle control against a slicer-input waveform made from block measurements
+at one corner, and it gives the figures of the ``model`` bench: the codes that
+the lane runs at, the jitter tolerance and the wake time. Every figure that it
+prints comes from the model, and it prints its assumptions with them.
+
+Building and running
+--------------------
+
+``make model`` verilates the logic (``RTL_SOURCES``) and builds
+``build/bin/lastrack_model``. ``make model-test`` runs the model's own tests,
+and ``make model-all PARAMS=FILE`` runs the whole bench on one parameter file
+(the synthetic file when none is given).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Prints
+   * - ``train --params FILE [--seed N] [--trace CSV]``
+     - pi_code, trim_de, trim_do, trim_ee, trim_eo, level_code,
+       level_margin_codes, model_eye_height_mv, model_eye_width_ui
+   * - ``jtol --params FILE``
+     - jtol_uipp
+   * - ``wake --params FILE``
+     - wake_words
+   * - ``all --params FILE``
+     - all of the above
+   * - ``eye --params FILE --sent BITS --first N --last M``
+     - eye_height_mv, eye_width_ui, eye_lag_ns
+   * - ``bathtub --params FILE``
+     - error rate against sampling phase at the trained codes, as CSV
+
+The whole ``all`` costs about 5 CPU seconds on the synthetic parameters.
+``doc/plots/training.py`` and ``doc/plots/bathtub.py`` draw the training trace
+and the bathtub from the program (matplotlib is needed).
+
+What the model takes from ngspice
+---------------------------------
+
+The parameter file holds, for one corner, the data pulse response and the
+all-zeros baseline at the slicer inputs (clock-pair crosstalk and kickback
+included), each slicer's clock edge at code 0, the slicer's sampling lag, the
+interpolator's phase at all 64 codes, the trim and level DAC curves referred
+to the slicer input, the input-referred noise and the bias settling time.
+The reader is strict: a missing, repeated, unknown or unreadable key, or an
+array of the wrong length, stops the program. The file
+``tests/cases/model_synthetic.params`` is synthetic (an RC-like channel with
+peaking, written by ``tests/cases/model_synthetic.py``) and is used only by
+the tests.
+
+How the link is simulated
+-------------------------
+
+Time runs in picoseconds with one event queue, so a run is repeatable for a
+given seed. On a tie the TX clocks go first.
+
+* The TX clocks are ideal: ``clk_word`` at 8 ns and ``clk_250`` at 4 ns, both
+  rising at time zero. The 8 bits read after each ``clk_250`` rising edge
+  leave the line one per UI, the first 4 ns later. ``sst_mid`` and
+  ``sst_park`` put the line at zero differential (half a bit), and ``fwd_en``
+  starts and stops the forwarded clock with the same latency.
+* The slicer input is v(t) = baseline(t mod 1 ns) + sum of b(j) q(t - t(j)),
+  the superposition of the measured pulse response.
+* The clock's rising edge n falls at n ns plus the de clock edge, the
+  interpolator phase of the decoded code, whole turns of the code past 63,
+  the sinusoidal jitter (A/2 UI, 2 MHz), the drift ramp (0.2 UI per 100 us,
+  also through idle) and a seeded Gaussian random jitter of 0.01 UI rms per
+  edge. do and eo decide on the falling edge, each at its own measured edge.
+  The code comes from decoding ``pi_w``, ``pi_sign_i`` and ``pi_sign_q``; a
+  pattern that gives no code stops the run once the clock runs.
+* Each slicer decides at its edge plus the sampling lag. Data slicers compare
+  against the threshold of their trim code plus their own random offset,
+  error slicers also add the level DAC, and every decision gets seeded
+  Gaussian noise. Until the bias has settled the decisions are random.
+* ``rxck_en`` passes two flops on the falling edge of the ungated clock and
+  a gate latch, so only whole pulses pass; ``pi_park`` holds the clock low.
+  The divider has no reset and starts from a state drawn from the seed. It
+  counts the pulses that pass, and ``rclk_250`` and ``rclk_125`` are /4 and /8
+  of that count. The deserialisers launch the decisions of the last four
+  pulses on ``rclk_250`` falling, and the logic takes them on its rising
+  edge.
+
+What the model adds and leaves out
+----------------------------------
+
+The model adds the random, sinusoidal and drift jitter, the slicers' random
+offsets (drawn with 8 mV sigma from the seed until the mismatch run provides
+them) and the divider's power-up state. It leaves out the clock path's whole
+nanoseconds of delay (the edges are known modulo 1 ns), the settling of the
+AC-coupled clock path after the forwarded clock restarts, duty-cycle error
+beyond the measured edges, the slicers' metastability and any nonlinearity of
+the front end. It relies on the front end being linear enough for pulse
+responses to superpose.
+
+Error rate and jitter tolerance
+-------------------------------
+
+After ``tx_ready`` the model sends user words for 100 us (200,000 bits). For
+each data decision it takes the noiseless sample at the decision instant
+without the random jitter, its signed margin to the slicer's threshold and the
+waveform's slope there. The error rate estimate is the mean of
+Q(margin / sigma), with sigma the root sum of squares of the noise and the
+random jitter times the slope. The jitter tolerance is the largest 2 MHz
+amplitude whose estimate stays at or below 1e-12, found by bisection over 0 to
+1.28 UIpp to 0.01 UIpp, with a new bring-up at each amplitude. A run that
+never reaches ``tx_ready`` fails. This is an estimate, not a count of errors.
+
+The ``train`` command reports the codes at ``tx_ready``. Its pi_code is the
+code nearest the phase that the loop held over its last 256 words with the
+sinusoidal jitter and drift taken out, so that the lane can run at it without
+jitter. The eye figures are taken at the data slicers' own instants for those
+codes over PRBS7, the height as the lowest one less the highest zero and the
+width as the opening at each slicer's threshold.
+
+Wake
+----
+
+After ``tx_ready`` and 2,000 words of traffic the link goes idle for 40 us,
+long enough for a tracking burst, and leaves idle at one of 8 instants spread
+over the 2 MHz period, with jitter and drift on. Each instant runs three times:
+as it comes, with one divider edge gained and with one lost at the gate's
+first pulse. No slip is assumed otherwise, because the divider's phase after
+wake follows from the pulses that pass the gate. ``wake_words`` is the worst
+count of word clocks from the first clock edge that sees ``idle_req`` low to
+the first valid received word that is the next word taken for sending.
+
+Using the model in a testbench
+------------------------------
+
+``model/link.hpp`` wraps the logic and the channel in ``lastrack::Link``.
+You construct it from a parameter file and ``LinkOptions`` (seed, slicer
+offsets, jitter, drift, a gained or lost edge at the next wake), step it by
+word clocks, drive and read the port and the registers, and read the analog
+codes and the time. For the decision-to-code latency, ``rx_groups()`` records
+each ``rclk_250`` rising edge with the instant of the last decision that it
+hands over, and ``code_changes()`` records each code change at its
+``rclk_125`` edge. Build with ``MODEL_INCLUDES`` and link with
+``MODEL_LIBRARIES`` from ``mk/model.mk``.

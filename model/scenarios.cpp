@@ -1,0 +1,338 @@
+// Model runs: training, jitter tolerance, wake, eye
+
+#include "scenarios.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <deque>
+#include <limits>
+#include <random>
+#include <stdexcept>
+
+#include "eye.hpp"
+#include "margin.hpp"
+#include "prbs.hpp"
+
+namespace lastrack {
+
+namespace {
+
+constexpr double ui = 500;
+
+void trace_word(std::FILE* trace, Link& link) {
+    Codes codes = link.codes();
+    std::fprintf(trace, "%ld,%.3f,%d,%d,%d,%d,%d,%d,%d,%d,%d,%d\n", link.words(), link.time_ps() * 1e-3, codes.pi_code,
+                 codes.trim[0], codes.trim[1], codes.trim[2], codes.trim[3], codes.level, codes.bias_en, codes.rxck_en,
+                 codes.sst_mid, link.tx_ready());
+}
+
+// Seeded user words, so that a wrong word shows
+struct WordSource {
+    std::mt19937 random;
+    explicit WordSource(unsigned seed) : random(seed * 7919u + 17u) {}
+    uint16_t next() { return static_cast<uint16_t>(random() & 0xffff); }
+};
+
+}  // namespace
+
+LinkOptions link_options(const Conditions& conditions) {
+    LinkOptions options;
+    options.seed = conditions.seed;
+    options.sj_uipp = conditions.sj_uipp;
+    options.rj_ui_rms = conditions.rj_ui_rms;
+    options.drift = conditions.drift;
+
+    // Draw the slicers' random offsets from their own stream of the seed
+    std::mt19937_64 random(conditions.seed * 1000003ull + 11);
+    std::normal_distribution<double> gauss(0.0, conditions.offset_sigma_mv);
+    for (double& offset : options.offset_mv) offset = gauss(random);
+    return options;
+}
+
+long bring_up(Link& link, long limit_words, std::FILE* trace) {
+    long start = link.words();
+    while (!link.tx_ready()) {
+        if (link.words() - start >= limit_words)
+            throw std::runtime_error("no tx_ready within " + std::to_string(limit_words) + " word clocks");
+        link.step();
+        if (trace) trace_word(trace, link);
+    }
+    return link.words() - start;
+}
+
+SlicerEye eye_at_codes(const Params& params, const Codes& codes, const std::array<double, 4>& offset_mv) {
+    Channel channel(params, 0);
+    std::vector<int> bits = prbs7(127 * 4);
+    for (int bit : bits) channel.launch(bit);
+
+    // Sample each data slicer at its own instant, skipping the first 127 bits while the line fills
+    struct Sample {
+        double t;
+        double threshold;
+        int sent;
+    };
+    std::vector<Sample> samples;
+    for (int slicer : {data_even, data_odd}) {
+        double phase = params.clock_edge_ps[slicer] + params.pi_phase_ps[codes.pi_code] + params.decision_lag_ps;
+        double threshold = params.threshold_mv[codes.trim[slicer]] + offset_mv[slicer];
+        for (long k = 0; k * 1000.0 + phase < channel.launch_time(channel.bits()); ++k) {
+            double t = k * 1000.0 + phase;
+            long bit = channel.bit_at(t);
+            if (bit >= 127 && bit < 127 * 3) samples.push_back({t, threshold, bits[bit]});
+        }
+    }
+
+    // Take the height at the instants, then widen both sides while the eye stays open at the thresholds
+    auto extremes = [&](double shift, double& low_one, double& high_zero, bool& open) {
+        low_one = std::numeric_limits<double>::infinity();
+        high_zero = -low_one;
+        open = true;
+        for (const auto& sample : samples) {
+            double v = channel.voltage(sample.t + shift);
+            if (sample.sent) low_one = std::min(low_one, v);
+            else high_zero = std::max(high_zero, v);
+            if ((v > sample.threshold) != (sample.sent == 1)) open = false;
+        }
+    };
+    SlicerEye eye;
+    double low_one, high_zero;
+    bool open;
+    extremes(0, low_one, high_zero, open);
+    eye.height_mv = low_one - high_zero;
+    if (!open) return eye;
+    double left = 0, right = 0;
+    for (double shift = -1; shift > -ui; shift -= 1) {
+        extremes(shift, low_one, high_zero, open);
+        if (!open) break;
+        left = shift;
+    }
+    for (double shift = 1; shift < ui; shift += 1) {
+        extremes(shift, low_one, high_zero, open);
+        if (!open) break;
+        right = shift;
+    }
+    eye.width_ui = (right - left) / ui;
+    return eye;
+}
+
+TrainResult train(const Params& params, const Conditions& conditions, std::FILE* trace) {
+    Link link(params, link_options(conditions));
+    if (trace) std::fprintf(trace, "word,time_ns,pi_code,trim_de,trim_do,trim_ee,trim_eo,level,bias_en,rxck_en,sst_mid,tx_ready\n");
+
+    // Follow the clock phase that the loop holds, with the jitter and drift taken out, over the last words
+    constexpr size_t averaged_words = 256;
+    std::deque<double> phases;
+    link.on_word = [&](Link& l) {
+        phases.push_back(l.clock_phase_ps(l.time_ps()) - params.clock_edge_ps[data_even]);
+        if (phases.size() > averaged_words) phases.pop_front();
+    };
+    TrainResult result;
+    result.ready_words = bring_up(link, conditions.bring_up_limit_words, trace);
+    result.codes = link.codes();
+    result.code_at_ready = result.codes.pi_code;
+
+    // Report the code whose phase is nearest the circular mean of the held phase
+    double sine = 0, cosine = 0;
+    for (double phase : phases) {
+        sine += std::sin(2 * M_PI * phase / 1000);
+        cosine += std::cos(2 * M_PI * phase / 1000);
+    }
+    double mean = std::fmod(std::atan2(sine, cosine) / (2 * M_PI) * 1000 + 1000, 1000);
+    double nearest = 1e9;
+    for (int code = 0; code < 64; ++code) {
+        double distance = std::fabs(std::remainder(params.pi_phase_ps[code] - mean, 1000.0));
+        if (distance < nearest) {
+            nearest = distance;
+            result.codes.pi_code = code;
+        }
+    }
+    result.held_phase_ps = mean;
+
+    SlicerEye eye = eye_at_codes(params, result.codes, link.options().offset_mv);
+    result.eye_height_mv = eye.height_mv;
+    result.eye_width_ui = eye.width_ui;
+    return result;
+}
+
+RateResult error_rate_at(const Params& params, const Conditions& conditions, double sj_uipp) {
+    Conditions here = conditions;
+    here.sj_uipp = sj_uipp;
+    Link link(params, link_options(here));
+    RateResult result;
+    try {
+        bring_up(link, conditions.bring_up_limit_words);
+    } catch (const std::runtime_error&) {
+        return result;
+    }
+    result.locked = true;
+
+    // Send user words and collect the data decisions over the measured span
+    WordSource words(conditions.seed);
+    link.on_word = [&](Link& l) { l.set_tx_word(words.next()); };
+    link.record_decisions(true);
+    link.step(conditions.measure_words);
+    link.record_decisions(false);
+    std::vector<double> margins, sigmas;
+    for (const auto& decision : link.decisions()) {
+        margins.push_back(decision.margin_mv);
+        sigmas.push_back(decision.sigma_mv);
+        result.wrong += decision.decided != decision.sent;
+    }
+    result.decisions = static_cast<long>(margins.size());
+    result.error_rate = mean_error_rate(margins, sigmas);
+    return result;
+}
+
+JtolResult jitter_tolerance(const Params& params, const Conditions& conditions, double upper_uipp, double tolerance) {
+    JtolResult result;
+    auto passes = [&](double amplitude) {
+        RateResult rate = error_rate_at(params, conditions, amplitude);
+        result.steps.push_back({amplitude, rate});
+        std::printf("model: sj %.4f UIpp: %s, error rate estimate %.3g over %ld decisions, %ld wrong\n", amplitude,
+                    rate.locked ? "ready" : "no tx_ready", rate.error_rate, rate.decisions, rate.wrong);
+        std::fflush(stdout);
+        return rate.locked && rate.error_rate <= conditions.target_error_rate;
+    };
+    try {
+        result.jtol_uipp = bisect_largest(passes, 0.0, upper_uipp, tolerance);
+    } catch (const std::runtime_error&) {
+        result.jtol_uipp = 0;
+    }
+    return result;
+}
+
+WakeResult wake(const Params& params, const Conditions& conditions, int instants, double idle_us) {
+    const double sj_period_ps = 1e12 / 2e6;
+    Link link(params, link_options(conditions));
+    bring_up(link, conditions.bring_up_limit_words);
+    std::printf("model: ready after %ld word clocks\n", link.words());
+
+    // Match valid words against the words taken, in order; a valid word that is not the next one taken
+    // counts as wrong and the next one taken is still awaited
+    WordSource source(conditions.seed);
+    std::deque<uint16_t> sent;
+    long received = 0, first_good = -1, errors = 0;
+    link.on_word = [&](Link& l) {
+        if (!l.rx_valid()) return;
+        ++received;
+        if (!sent.empty() && l.rx_word() == sent.front()) {
+            sent.pop_front();
+            if (first_good < 0) first_good = l.words();
+        } else {
+            ++errors;
+        }
+    };
+    auto traffic = [&](long words) {
+        for (long k = 0; k < words; ++k) {
+            if (link.tx_ready()) {
+                uint16_t word = source.next();
+                link.set_tx_word(word);
+                sent.push_back(word);
+            }
+            link.step();
+        }
+    };
+    traffic(2000);
+    std::printf("model: %ld valid words before the first idle, %ld of them not the next word taken, %zu in flight\n",
+                received, errors, sent.size());
+
+    WakeResult result;
+    for (int slip : {0, 1, -1}) {
+        for (int instant = 0; instant < instants; ++instant) {
+            // Enter idle, stay past a tracking burst, then leave at the chosen point of the sinusoid
+            link.set_idle_req(true);
+            traffic(static_cast<long>(idle_us * 1e6 / 8000));
+            double target = sj_period_ps * instant / instants;
+            while (std::fmod(link.time_ps(), sj_period_ps) < target ||
+                   std::fmod(link.time_ps(), sj_period_ps) >= target + 8000)
+                traffic(1);
+            sent.clear();
+            link.options().wake_slip_edges = slip;
+            link.set_idle_req(false);
+            traffic(1);
+            long left = link.words();
+            first_good = -1;
+            while (first_good < 0 && link.words() - left < 400) traffic(1);
+
+            WakeCase wake_case;
+            wake_case.slip = slip;
+            wake_case.sj_phase_ns = target * 1e-3;
+            wake_case.words = first_good < 0 ? -1 : first_good - left;
+            result.cases.push_back(wake_case);
+            std::printf("model: wake at %.1f ns of the jitter period, slip %+d edge: ", target * 1e-3, slip);
+            if (wake_case.words < 0) std::printf("no error-free word within 400 word clocks\n");
+            else std::printf("first error-free word after %ld word clocks\n", wake_case.words);
+            std::fflush(stdout);
+            traffic(500);
+        }
+    }
+    result.worst_words = 0;
+    for (const auto& wake_case : result.cases) {
+        if (wake_case.words < 0) {
+            result.worst_words = -1;
+            break;
+        }
+        result.worst_words = std::max(result.worst_words, wake_case.words);
+    }
+    return result;
+}
+
+ModelEye model_eye(const Params& params, const std::vector<int>& sent, int first, int last) {
+    Channel channel(params, 0);
+    for (int bit : sent) {
+        if (bit != 0 && bit != 1) throw std::runtime_error("a sent bit is neither 0 nor 1");
+        channel.launch(bit);
+    }
+
+    // Sample the waveform on a 1 ps grid in seconds and volts, as the lane's eye code takes it
+    double end = channel.launch_time(channel.bits()) + channel.span_ps();
+    std::vector<double> time, value;
+    for (double t = 0; t <= end; t += 1) {
+        time.push_back(t * 1e-12);
+        value.push_back(channel.voltage(t) * 1e-3);
+    }
+    EyeSpec spec;
+    spec.ui = params.ui_ps * 1e-12;
+    spec.start = 0;
+    spec.max_lag = (channel.peak_ps() + 1000) * 1e-12;
+    spec.first = first;
+    spec.last = last;
+    spec.step = 1e-12;
+    Eye eye = measure_eye(time, value, sent, spec);
+    return {eye.height * 1e3, eye.width_ui, eye.lag * 1e12};
+}
+
+Bathtub bathtub_at_codes(const Params& params, const Codes& codes, const std::array<double, 4>& offset_mv) {
+    Channel channel(params, 0);
+    std::vector<int> bits = prbs7(127 * 3);
+    for (int bit : bits) channel.launch(bit);
+    std::vector<double> time, value;
+    for (double t = 0; t < channel.launch_time(channel.bits()); t += 1) {
+        time.push_back(t * 1e-12);
+        value.push_back(channel.voltage(t) * 1e-3);
+    }
+
+    // Start at the first bit from 128 on that the even slicer decides
+    EyeSpec spec;
+    spec.ui = ui * 1e-12;
+    double phase = params.clock_edge_ps[data_even] + params.pi_phase_ps[codes.pi_code] + params.decision_lag_ps;
+    double center = 0;
+    for (long k = 0; k < channel.bits() / 2 && center == 0; ++k) {
+        double t = k * 1000.0 + phase;
+        long bit = channel.bit_at(t);
+        if (bit == 128 || bit == 129) {
+            center = t;
+            spec.first = static_cast<int>(bit);
+        }
+    }
+    spec.last = spec.first + 127;
+    Bathtub result;
+    for (double offset = -ui; offset <= ui; offset += 5) result.offset_ps.push_back(offset);
+    std::vector<double> offsets;
+    for (double offset : result.offset_ps) offsets.push_back(offset * 1e-12);
+    double threshold = (params.threshold_mv[codes.trim[data_even]] + offset_mv[data_even]) * 1e-3;
+    result.error_rate = bathtub(time, value, bits, spec, center * 1e-12, offsets, threshold, params.noise_mv_rms * 1e-3);
+    return result;
+}
+
+}  // namespace lastrack

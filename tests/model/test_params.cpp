@@ -1,0 +1,89 @@
+// Parameter file tests
+
+#include <sstream>
+#include <string>
+
+#include "check.hpp"
+#include "params.hpp"
+#include "square_params.hpp"
+
+using namespace lastrack;
+
+namespace {
+
+std::string case_file = "tests/cases/model_synthetic.params";
+
+Params parse(const std::string& text) {
+    std::istringstream input(text);
+    return parse_params(input, "test.params");
+}
+
+}  // namespace
+
+TEST_CASE(square_file_reads_every_key) {
+    Params params = parse(square_params());
+    expect(params.source == "synthetic" && params.corner == "test", "source and corner");
+    expect(params.pulse_mv.size() == 12000 && params.baseline_mv.size() == 1000, "pulse and baseline lengths");
+    expect_near(params.pulse_mv[100], 300, 1e-9, "pulse inside the bit");
+    expect_near(params.pulse_mv[600], 0, 1e-9, "pulse after the bit");
+    expect_near(params.pi_phase_ps[63], 984.375, 1e-9, "last interpolator phase");
+    expect_near(params.clock_edge_ps[data_odd], 600, 1e-9, "do clock edge is the second value");
+    expect_near(params.clock_edge_ps[error_even], 110, 1e-9, "ee clock edge is the third value");
+    expect_near(params.threshold_mv[16], 0, 1e-9, "trim code 16 threshold");
+    expect_near(params.bias_settle_ns, 60, 1e-9, "bias settling");
+}
+
+TEST_CASE(synthetic_case_reads) {
+    Params params = read_params(case_file);
+    expect(params.source == "synthetic", "the case file says it is synthetic");
+    expect_near(params.pi_phase_ps[1], 15.625, 1e-6, "15.625 ps a code");
+    expect_near(params.level_mv[1] - params.level_mv[0], 8, 1e-6, "8 mV a level code");
+    double peak = 0;
+    for (double value : params.pulse_mv) peak = std::max(peak, value);
+    expect_near(peak, 300, 1, "main cursor");
+}
+
+TEST_CASE(missing_key_fails) {
+    expect_throws([] { parse(square_params({{"noise_mv_rms", ""}})); }, "a file without noise_mv_rms");
+    expect_throws([] { parse(square_params({{"pulse_mv", ""}})); }, "a file without pulse_mv");
+}
+
+TEST_CASE(repeated_key_fails) {
+    expect_throws([] { parse(square_params() + "vdd_v 1.2\n"); }, "a second vdd_v");
+}
+
+TEST_CASE(unknown_key_fails) {
+    expect_throws([] { parse(square_params() + "jitter_ui 0.1\n"); }, "an unknown key");
+}
+
+TEST_CASE(unparsable_value_fails) {
+    expect_throws([] { parse(square_params({{"vdd_v", "1.2V"}})); }, "a unit glued to a number");
+    expect_throws([] { parse(square_params({{"decision_lag_ps", "nan"}})); }, "a value that is not a number");
+    expect_throws([] { parse(square_params({{"source", "guessed"}})); }, "a source neither measured nor synthetic");
+}
+
+TEST_CASE(wrong_length_fails) {
+    expect_throws([] { parse(square_params({{"clock_edge_ps", "100 600 110"}})); }, "three clock edges");
+    expect_throws([] { parse(square_params({{"threshold_mv", "1 2 3"}})); }, "three trim thresholds");
+    std::ostringstream short_pulse;
+    for (int k = 0; k < 11999; ++k) short_pulse << "0 ";
+    expect_throws([&] { parse(square_params({{"pulse_mv", short_pulse.str()}})); }, "a pulse under 12000 ps");
+    std::ostringstream long_phase;
+    for (int k = 0; k < 65; ++k) long_phase << k * 15.0 << " ";
+    expect_throws([&] { parse(square_params({{"pi_phase_ps", long_phase.str()}})); }, "65 interpolator phases");
+}
+
+TEST_CASE(out_of_range_values_fail) {
+    expect_throws([] { parse(square_params({{"ui_ps", "400"}})); }, "a UI other than 500 ps");
+    expect_throws([] { parse(square_params({{"clock_edge_ps", "100 1000 110 590"}})); }, "a clock edge of 1000 ps");
+    expect_throws([] { parse(square_params({{"noise_mv_rms", "-1"}})); }, "negative noise");
+}
+
+TEST_CASE(missing_file_fails) {
+    expect_throws([] { read_params("tests/cases/no_such.params"); }, "a missing file");
+}
+
+int main(int argc, char** argv) {
+    if (argc > 1) case_file = argv[1];
+    return run_cases("model_params");
+}
