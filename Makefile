@@ -21,7 +21,7 @@ $(BUILD)/tests/test_lane_tools: tests/model/test_lane_tools.cpp tests/model/chec
 	$(CXX) $(CXXFLAGS) -o $@ tests/model/test_lane_tools.cpp $(MODEL_SOURCES)
 
 # Run the project's own tests, then the whole sign-off
-test: tools $(BUILD)/tests/test_lane_tools
+test: tools model model-tests $(BUILD)/tests/test_lane_tools $(BUILD)/tests/test_eye $(BUILD)/tests/test_margin
 	bash tests/run_tests.sh
 
 # Run the lane bench at one corner

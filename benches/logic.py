@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Logic bench: lint, synthesis to the kit's cells, the Icarus reset test and the cases on the link model."""
+# Logic bench
 
 import argparse
 import re
@@ -16,8 +16,9 @@ def run(command, what):
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     output = result.stdout + result.stderr
     for line in output.splitlines():
+        # Echo the tools' own figures as "name: value", so that only the bench's totals read as figures
         if "sorry: constant selects" not in line:
-            print(f"  {line}")
+            print("  " + re.sub(r"^(\s*\w+) = ", r"\1: ", line))
     return result.returncode, output
 
 
@@ -27,7 +28,7 @@ def figure(output, name):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="lint, synthesis, the reset test and the cases on the link model")
     parser.add_argument("--build", default="build", help="build folder passed to make")
     args = parser.parse_args()
     make = ["make", "-s", "-j2", f"BUILD={args.build}"]

@@ -31,6 +31,11 @@ run_test() {
 }
 
 run_test lane_tools build/tests/test_lane_tools
+run_test eye build/tests/test_eye
+run_test margin build/tests/test_margin
+run_test params build/tests/test_params tests/cases/model_synthetic.params
+run_test channel build/tests/test_channel
+run_test link build/tests/test_link tests/cases/model_synthetic.params
 run_test pi_code python3 tests/test_pi_code.py
 run_test channel_pulse python3 tests/test_channel_pulse.py
 
