@@ -144,14 +144,17 @@ int run(int argc, char** argv) {
         throw std::runtime_error("unknown command " + command);
     assumptions(params, conditions);
 
+    // Train for the transistor lane under its own conditions; the model bench trains under jitter and drift
     if (all || command == "train") {
-        std::printf("model: training with %.2f UIpp sinusoidal jitter at 2 MHz\n", conditions.sj_uipp);
+        Conditions training = all ? conditions : lane_conditions(conditions);
+        std::printf("model: training with %.2f UIpp sinusoidal jitter at 2 MHz, drift %s, slicer offsets of %.1f mV sigma\n",
+                    training.sj_uipp, training.drift ? "on" : "off", training.offset_sigma_mv);
         std::FILE* trace = nullptr;
         if (options.has("trace")) {
             trace = std::fopen(options.text("trace").c_str(), "w");
             if (!trace) throw std::runtime_error("cannot write " + options.text("trace"));
         }
-        TrainResult result = train(params, conditions, trace);
+        TrainResult result = train(params, training, trace);
         if (trace) std::fclose(trace);
         print_train(result);
     }

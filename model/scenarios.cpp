@@ -35,6 +35,14 @@ struct WordSource {
 
 }  // namespace
 
+Conditions lane_conditions(const Conditions& conditions) {
+    Conditions lane = conditions;
+    lane.sj_uipp = 0;
+    lane.drift = false;
+    lane.offset_sigma_mv = 0;
+    return lane;
+}
+
 LinkOptions link_options(const Conditions& conditions) {
     LinkOptions options;
     options.seed = conditions.seed;

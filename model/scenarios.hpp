@@ -23,6 +23,10 @@ struct Conditions {
     double target_error_rate = 1e-12;
 };
 
+// Conditions of the transistor lane, which has no mismatch, no sinusoidal jitter and no drift, so that the
+// codes trained here are those that the lane runs at
+Conditions lane_conditions(const Conditions& conditions);
+
 LinkOptions link_options(const Conditions& conditions);
 
 // Step the link until tx_ready rises; returns the word clocks taken. Throws past the limit.
