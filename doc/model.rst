@@ -30,8 +30,10 @@ and ``make model-all PARAMS=FILE`` runs the whole bench on one parameter file
      - wake_words
    * - ``all --params FILE``
      - all of the above
-   * - ``eye --params FILE --sent BITS --first N --last M``
-     - eye_height_mv, eye_width_ui, eye_lag_ns
+   * - ``eye --params FILE --sent BITS --first N --last M [--pi-code C --trim-de T --trim-do T]``
+     - eye_height_mv, eye_width_ui, eye_lag_ns, with the clock's ripple and
+       kicks at code C (0 when not given) and the data slicers at trims T
+       (16 when not given)
    * - ``bathtub --params FILE``
      - error rate against sampling phase at the trained codes, as CSV
 
@@ -42,11 +44,20 @@ and the bathtub from the program (matplotlib is needed).
 What the model takes from ngspice
 ---------------------------------
 
-The parameter file holds, for one corner, the data pulse response and the
-all-zeros baseline at the slicer inputs (clock-pair crosstalk and kickback
-included), each slicer's clock edge at code 0, the slicer's sampling lag, the
-interpolator's phase at all 64 codes, the trim and level DAC curves referred
-to the slicer input, the input-referred noise and the bias settling time.
+The parameter file holds, for one corner, the clean data pulse response (the
+slicers present but unclocked), the all-zeros baseline at the slicer inputs
+from a de clock edge (clock-pair crosstalk and the zero decisions' kickback
+included), the kick of one decision of 1 from its pair's clock edge, each
+slicer's clock edge at code 0, the slicer's sampling lag, the interpolator's
+phase at all 64 codes, the trim and level DAC curves referred to the slicer
+input, the input-referred noise and the bias settling time.
+
+``benches/measure.py`` takes the clean pulse from a run with the slicers at
+rest, and the baseline and the kick from a run with the slicers clocked at code
+0. The kick is the clocked run less the clean pulse over 500 ps from the clock
+edge whose decision lies nearest the pulse's peak. The clocked slicers load the
+front end and delay the pulse by about 4 ps, so the clean pulse is moved by the
+delay that fits the clocked run before the kick.
 The reader is strict: a missing, repeated, unknown or unreadable key, or an
 array of the wrong length, stops the program. The file
 ``tests/cases/model_synthetic.params`` is synthetic (an RC-like channel with
@@ -64,8 +75,16 @@ given seed. On a tie the TX clocks go first.
   leave the line one per UI, the first 4 ns later. ``sst_mid`` and
   ``sst_park`` put the line at zero differential (half a bit), and ``fwd_en``
   starts and stops the forwarded clock with the same latency.
-* The slicer input is v(t) = baseline(t mod 1 ns) + sum of b(j) q(t - t(j)),
-  the superposition of the measured pulse response.
+* The decisions see d(t) = mean of the baseline + sum of b(j) q(t - t(j)),
+  the superposition of the clean pulse response. A slicer's kickback comes
+  after its decision and is part of the slicer whose threshold and lag were
+  measured with it present, so it stays out of the decisions.
+* The waveform at the slicer inputs, which the eye figures take, rides on the
+  clock: v(t) = d(t) + baseline(t - t(de)) - its mean + sum of kick(t - t(k)),
+  with t(de) the de clock edges at the code in use and t(k) the clock edges of
+  the data decisions of 1 (taken on d(t) against the data slicer's threshold).
+  Both pairs take the one measured kick, and the error slicers' own decisions
+  do not move it.
 * The clock's rising edge n falls at n ns plus the de clock edge, the
   interpolator phase of the decoded code, whole turns of the code past 63,
   the sinusoidal jitter (A/2 UI, 2 MHz), the drift ramp (0.2 UI per 100 us,
@@ -114,8 +133,10 @@ The ``train`` command reports the codes at ``tx_ready``. Its pi_code is the
 code nearest the phase that the loop held over its last 256 words with the
 sinusoidal jitter and drift taken out, so that the lane can run at it without
 jitter. The eye figures are taken at the data slicers' own instants for those
-codes over PRBS7, the height as the lowest one less the highest zero and the
-width as the opening at each slicer's threshold.
+codes over PRBS7 on the waveform at the slicer inputs, with the ripple and the
+kicks at that code, the height as the lowest one less the highest zero and the
+width as the opening at each slicer's threshold, the clock edges held where the
+code puts them. The bathtub and the error rate take the decisions' waveform.
 
 Wake
 ----

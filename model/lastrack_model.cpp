@@ -58,6 +58,8 @@ void assumptions(const Params& params, const Conditions& conditions) {
     std::printf("model: parameters from %s (%s, corner %s)\n", params.source == "measured" ? "ngspice" : "a synthetic file",
                 params.source.c_str(), params.corner.c_str());
     std::printf("model: assumes responses superpose: v(t) = baseline + sum of bits times one pulse response\n");
+    std::printf("model: decisions see the baseline's mean and the clean pulses; the eye adds the baseline's ripple and "
+                "the kick of each decision of 1 at its own clock edge\n");
     std::printf("model: assumes %.3f UI rms random jitter on every clock edge, %.2f mV rms noise at every decision\n",
                 conditions.rj_ui_rms, params.noise_mv_rms);
     std::printf("model: assumes a data-to-clock drift of %.1f UI per 100 us, continuing through idle\n",
@@ -113,10 +115,23 @@ int run(int argc, char** argv) {
     std::clock_t start = std::clock();
 
     if (command == "eye") {
-        Options options = parse(argc, argv, {"params", "sent", "first", "last"});
+        Options options = parse(argc, argv, {"params", "sent", "first", "last", "pi-code", "trim-de", "trim-do"});
         Params params = read_params(options.text("params"));
         std::vector<int> sent = read_bits(options.text("sent"));
-        ModelEye eye = model_eye(params, sent, static_cast<int>(options.whole("first")), static_cast<int>(options.whole("last")));
+
+        // Place the clock's ripple and kicks at the codes the lane runs at
+        Codes codes;
+        codes.pi_code = options.has("pi-code") ? static_cast<int>(options.whole("pi-code")) : 0;
+        codes.trim[data_even] = options.has("trim-de") ? static_cast<int>(options.whole("trim-de")) : 16;
+        codes.trim[data_odd] = options.has("trim-do") ? static_cast<int>(options.whole("trim-do")) : 16;
+        if (codes.pi_code < 0 || codes.pi_code > 63 || codes.trim[data_even] < 0 || codes.trim[data_even] > 31 ||
+            codes.trim[data_odd] < 0 || codes.trim[data_odd] > 31)
+            throw std::runtime_error("--pi-code lies in 0..63 and the trims in 0..31");
+        std::printf("model: eye with the slicer clock at pi code %d, data trims %d and %d%s\n", codes.pi_code,
+                    codes.trim[data_even], codes.trim[data_odd],
+                    options.has("pi-code") ? "" : " (no --pi-code given: code 0 assumed)");
+        ModelEye eye = model_eye(params, sent, static_cast<int>(options.whole("first")), static_cast<int>(options.whole("last")),
+                                 codes);
         std::printf("eye_height_mv = %.2f\neye_width_ui = %.4f\neye_lag_ns = %.4f\n", eye.height_mv, eye.width_ui,
                     eye.lag_ps * 1e-3);
         return 0;

@@ -14,6 +14,7 @@ namespace lastrack {
 namespace {
 
 constexpr int pulse_minimum = 12000;
+constexpr int kick_samples = 500;
 
 struct Entry {
     std::vector<std::string> words;
@@ -33,7 +34,8 @@ double number(const std::string& word, const std::string& where) {
 Params parse_params(std::istream& input, const std::string& name) {
     static const std::map<std::string, int> lengths = {
         {"source", 1},       {"corner", 1},          {"vdd_v", 1},           {"ui_ps", 1},
-        {"pulse_dt_ps", 1},  {"pulse_mv", -1},       {"baseline_mv", 1000},  {"clock_edge_ps", 4},
+        {"pulse_dt_ps", 1},  {"pulse_mv", -1},       {"baseline_mv", 1000},  {"kick_mv", kick_samples},
+        {"clock_edge_ps", 4},
         {"decision_lag_ps", 1}, {"pi_phase_ps", 64}, {"threshold_mv", 32},   {"level_mv", 64},
         {"noise_mv_rms", 1}, {"bias_settle_ns", 1}};
 
@@ -81,6 +83,7 @@ Params parse_params(std::istream& input, const std::string& name) {
     params.pulse_dt_ps = scalar("pulse_dt_ps");
     params.pulse_mv = array("pulse_mv");
     params.baseline_mv = array("baseline_mv");
+    params.kick_mv = array("kick_mv");
     auto edges = array("clock_edge_ps");
     for (int k = 0; k < 4; ++k) params.clock_edge_ps[k] = edges[k];
     params.decision_lag_ps = scalar("decision_lag_ps");

@@ -16,8 +16,9 @@ struct Params {
     double vdd_v = 0;
     double ui_ps = 0;
     double pulse_dt_ps = 0;
-    std::vector<double> pulse_mv;       // q(t) at t = i * pulse_dt_ps after the bit's select edge
-    std::vector<double> baseline_mv;    // v(all zeros) at t = i ps after an even select edge, modulo 1 ns
+    std::vector<double> pulse_mv;       // q(t) at t = i * pulse_dt_ps after the bit's select edge, slicers unclocked
+    std::vector<double> baseline_mv;    // v(all zeros) at t = i ps after a de clock edge, modulo 1 ns
+    std::vector<double> kick_mv;        // kick of a 0 to 1 decision at t = i ps after its pair's clock edge
     std::array<double, 4> clock_edge_ps{};  // de do ee eo at code 0, modulo 1 ns
     double decision_lag_ps = 0;
     std::vector<double> pi_phase_ps;    // 64 codes, unwrapped

@@ -68,10 +68,27 @@ long bring_up(Link& link, long limit_words, std::FILE* trace) {
     return link.words() - start;
 }
 
+FixedClock fixed_clock(const Params& params, const Channel& channel, const Codes& codes,
+                       const std::array<double, 4>& offset_mv, double end_ps) {
+    FixedClock clock;
+    clock.de_edge_ps = params.clock_edge_ps[data_even] + params.pi_phase_ps[codes.pi_code];
+
+    // Decide at each data edge on the kick-free waveform, as the link does
+    for (int slicer : {data_even, data_odd}) {
+        double edge = params.clock_edge_ps[slicer] + params.pi_phase_ps[codes.pi_code];
+        double threshold = params.threshold_mv[codes.trim[slicer]] + offset_mv[slicer];
+        for (double t = edge - 1000; t < end_ps; t += 1000)
+            if (channel.voltage(t + params.decision_lag_ps) > threshold) clock.kicks.push_back(t);
+    }
+    std::sort(clock.kicks.begin(), clock.kicks.end());
+    return clock;
+}
+
 SlicerEye eye_at_codes(const Params& params, const Codes& codes, const std::array<double, 4>& offset_mv) {
     Channel channel(params, 0);
     std::vector<int> bits = prbs7(127 * 4);
     for (int bit : bits) channel.launch(bit);
+    FixedClock clock = fixed_clock(params, channel, codes, offset_mv, channel.launch_time(channel.bits()) + 1000);
 
     // Sample each data slicer at its own instant, skipping the first 127 bits while the line fills
     struct Sample {
@@ -96,7 +113,7 @@ SlicerEye eye_at_codes(const Params& params, const Codes& codes, const std::arra
         high_zero = -low_one;
         open = true;
         for (const auto& sample : samples) {
-            double v = channel.voltage(sample.t + shift);
+            double v = channel.slicer_input(sample.t + shift, clock.de_edge_ps, clock.kicks);
             if (sample.sent) low_one = std::min(low_one, v);
             else high_zero = std::max(high_zero, v);
             if ((v > sample.threshold) != (sample.sent == 1)) open = false;
@@ -285,19 +302,20 @@ WakeResult wake(const Params& params, const Conditions& conditions, int instants
     return result;
 }
 
-ModelEye model_eye(const Params& params, const std::vector<int>& sent, int first, int last) {
+ModelEye model_eye(const Params& params, const std::vector<int>& sent, int first, int last, const Codes& codes) {
     Channel channel(params, 0);
     for (int bit : sent) {
         if (bit != 0 && bit != 1) throw std::runtime_error("a sent bit is neither 0 nor 1");
         channel.launch(bit);
     }
+    double end = channel.launch_time(channel.bits()) + channel.span_ps();
+    FixedClock clock = fixed_clock(params, channel, codes, {0, 0, 0, 0}, end);
 
     // Sample the waveform on a 1 ps grid in seconds and volts, as the lane's eye code takes it
-    double end = channel.launch_time(channel.bits()) + channel.span_ps();
     std::vector<double> time, value;
     for (double t = 0; t <= end; t += 1) {
         time.push_back(t * 1e-12);
-        value.push_back(channel.voltage(t) * 1e-3);
+        value.push_back(channel.slicer_input(t, clock.de_edge_ps, clock.kicks) * 1e-3);
     }
     EyeSpec spec;
     spec.ui = params.ui_ps * 1e-12;

@@ -43,7 +43,17 @@ struct TrainResult {
     double eye_width_ui = 0;
 };
 
-// Eye at the slicers' own sampling instants for the codes found, against each data slicer's threshold
+// The data slicers' clock at fixed codes without jitter: the de edge and the edges whose data decision,
+// taken on the kick-free waveform, was 1 (in rising order)
+struct FixedClock {
+    double de_edge_ps = 0;
+    std::vector<double> kicks;
+};
+FixedClock fixed_clock(const Params& params, const Channel& channel, const Codes& codes,
+                       const std::array<double, 4>& offset_mv, double end_ps);
+
+// Eye at the slicers' own sampling instants for the codes found, against each data slicer's threshold, on the
+// waveform at the slicer inputs (ripple and kicks included)
 struct SlicerEye {
     double height_mv = 0;
     double width_ui = 0;
@@ -79,13 +89,14 @@ struct WakeResult {
 };
 WakeResult wake(const Params& params, const Conditions& conditions, int instants, double idle_us);
 
-// Eye of the model over sent bits [first, last), bit 0 launched at time zero
+// Eye of the model over sent bits [first, last), bit 0 launched at time zero, on the waveform at the slicer
+// inputs with the ripple and kicks of the clock at the given codes
 struct ModelEye {
     double height_mv = 0;
     double width_ui = 0;
     double lag_ps = 0;
 };
-ModelEye model_eye(const Params& params, const std::vector<int>& sent, int first, int last);
+ModelEye model_eye(const Params& params, const std::vector<int>& sent, int first, int last, const Codes& codes);
 
 // Error rate against the data slicers' sampling phase at the codes found, voltage noise only
 struct Bathtub {

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 # Synthetic model parameters
-# Writes tests/cases/model_synthetic.params: an RC-like channel with front-end peaking, a linear
-# interpolator, trim and level DAC. No simulation stands behind these numbers.
+# Writes tests/cases/model_synthetic.params: an RC-like channel with front-end peaking, a slicer kick,
+# a linear interpolator, trim and level DAC. No simulation stands behind these numbers.
 
 import math
 from pathlib import Path
@@ -17,6 +17,10 @@ TAIL_TAU = 1800.0      # slow dielectric tail, ps
 TAIL_SHARE = 0.08
 MAIN_CURSOR = 300.0    # mV
 DT = 0.05              # integration step, ps
+CLOCK_EDGES = (130, 631, 132, 629)  # de do ee eo at code 0, ps after an even select edge
+KICK_DEPTH = -40.0     # mV, the dip of a 0 to 1 decision
+KICK_START = 15.0      # ps after the clock edge
+KICK_TAU = 30.0        # ps
 
 
 def step_response():
@@ -44,9 +48,18 @@ def main():
     scale = MAIN_CURSOR / max(raw)
     pulse = [scale * value for value in raw]
 
-    # Put the zero level at minus half the swing, with 2 mV of clock-pair ripple at 1 GHz
+    # Shape the kick as an alpha function that peaks at KICK_DEPTH one time constant after it starts
+    def kick_at(t):
+        x = (t - KICK_START) / KICK_TAU
+        return KICK_DEPTH * x * math.exp(1 - x) if x > 0 else 0.0
+    kick = [kick_at(t) for t in range(500)]
+
+    # Put the zero level at minus half the swing, with 2 mV of clock-pair ripple at 1 GHz and the zero
+    # decisions' kicks (half a kick of the other sign) of both pairs, referred to the de clock edge
     swing = scale
-    baseline = [-swing / 2 + 2.0 * math.sin(2 * math.pi * (t - 120) / 1000.0) for t in range(1000)]
+    de, do = CLOCK_EDGES[0], CLOCK_EDGES[1]
+    baseline = [-swing / 2 + 2.0 * math.sin(2 * math.pi * (t + de - 120) / 1000.0)
+                - kick_at(t) / 2 - kick_at((t - (do - de)) % 1000) / 2 for t in range(1000)]
 
     pi_phase = [15.625 * code for code in range(64)]
     threshold = [2.6 * (code - 16) + 1.2 for code in range(32)]
@@ -64,7 +77,8 @@ def main():
         "pulse_dt_ps 1",
         f"pulse_mv {row(pulse)}",
         f"baseline_mv {row(baseline)}",
-        "clock_edge_ps 130 631 132 629",
+        f"kick_mv {row(kick)}",
+        "clock_edge_ps " + " ".join(str(edge) for edge in CLOCK_EDGES),
         "decision_lag_ps 20",
         f"pi_phase_ps {row(pi_phase)}",
         f"threshold_mv {row(threshold)}",
@@ -77,7 +91,8 @@ def main():
     peak = max(range(SAMPLES), key=lambda t: pulse[t])
     cursors = [pulse[peak + k * int(UI)] for k in (-1, 1, 2)]
     print(f"wrote {out.name}: main cursor {pulse[peak]:.1f} mV at {peak} ps, "
-          f"pre {cursors[0]:.1f}, post {cursors[1]:.1f} and {cursors[2]:.1f} mV, swing {swing:.1f} mV")
+          f"pre {cursors[0]:.1f}, post {cursors[1]:.1f} and {cursors[2]:.1f} mV, swing {swing:.1f} mV, "
+          f"kick {min(kick):.1f} mV at {min(range(500), key=lambda t: kick[t])} ps")
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@
 #include <string>
 
 // A 300 mV pulse from 100 to 600 ps after its select edge on a -150 mV baseline, so that the line
-// swings between -150 and +150 mV with no intersymbol interference. Linear pi, trim and level curves.
+// swings between -150 and +150 mV with no intersymbol interference, and no kick. Linear pi, trim and level curves.
 // Keys in `replace` take the given text instead; an empty text drops the key.
 inline std::string square_params(const std::map<std::string, std::string>& replace = {}) {
     std::map<std::string, std::string> keys;
@@ -24,6 +24,7 @@ inline std::string square_params(const std::map<std::string, std::string>& repla
     keys["pulse_dt_ps"] = "1";
     keys["pulse_mv"] = pulse.str();
     keys["baseline_mv"] = series(1000, -150, 0);
+    keys["kick_mv"] = series(500, 0, 0);
     keys["clock_edge_ps"] = "100 600 110 590";
     keys["decision_lag_ps"] = "20";
     keys["pi_phase_ps"] = series(64, 0, 15.625);

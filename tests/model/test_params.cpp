@@ -1,5 +1,6 @@
 // Parameter file tests
 
+#include <algorithm>
 #include <sstream>
 #include <string>
 
@@ -13,6 +14,12 @@ namespace {
 
 std::string case_file = "tests/cases/model_synthetic.params";
 
+std::string samples(int count, const std::string& value) {
+    std::string text;
+    for (int k = 0; k < count; ++k) text += " " + value;
+    return text;
+}
+
 Params parse(const std::string& text) {
     std::istringstream input(text);
     return parse_params(input, "test.params");
@@ -24,6 +31,7 @@ TEST_CASE(square_file_reads_every_key) {
     Params params = parse(square_params());
     expect(params.source == "synthetic" && params.corner == "test", "source and corner");
     expect(params.pulse_mv.size() == 12000 && params.baseline_mv.size() == 1000, "pulse and baseline lengths");
+    expect(params.kick_mv.size() == 500, "kick length");
     expect_near(params.pulse_mv[100], 300, 1e-9, "pulse inside the bit");
     expect_near(params.pulse_mv[600], 0, 1e-9, "pulse after the bit");
     expect_near(params.pi_phase_ps[63], 984.375, 1e-9, "last interpolator phase");
@@ -41,24 +49,32 @@ TEST_CASE(synthetic_case_reads) {
     double peak = 0;
     for (double value : params.pulse_mv) peak = std::max(peak, value);
     expect_near(peak, 300, 1, "main cursor");
+    double deepest = 0;
+    for (double value : params.kick_mv) deepest = std::min(deepest, value);
+    expect(params.kick_mv.size() == 500 && deepest < -10, "a kick of 500 samples with its dip");
 }
 
 TEST_CASE(missing_key_fails) {
     expect_throws([] { parse(square_params({{"noise_mv_rms", ""}})); }, "a file without noise_mv_rms");
     expect_throws([] { parse(square_params({{"pulse_mv", ""}})); }, "a file without pulse_mv");
+    expect_throws([] { parse(square_params({{"kick_mv", ""}})); }, "a file without kick_mv");
+    expect_throws([] { parse(square_params({{"baseline_mv", ""}})); }, "a file without baseline_mv");
 }
 
 TEST_CASE(repeated_key_fails) {
     expect_throws([] { parse(square_params() + "vdd_v 1.2\n"); }, "a second vdd_v");
+    expect_throws([] { parse(square_params() + "kick_mv" + samples(500, "0") + "\n"); }, "a second kick_mv");
 }
 
 TEST_CASE(unknown_key_fails) {
     expect_throws([] { parse(square_params() + "jitter_ui 0.1\n"); }, "an unknown key");
+    expect_throws([] { parse(square_params() + "kickback_mv 1\n"); }, "a key near a known one");
 }
 
 TEST_CASE(unparsable_value_fails) {
     expect_throws([] { parse(square_params({{"vdd_v", "1.2V"}})); }, "a unit glued to a number");
     expect_throws([] { parse(square_params({{"decision_lag_ps", "nan"}})); }, "a value that is not a number");
+    expect_throws([] { parse(square_params({{"kick_mv", samples(499, "0") + " -3mV"}})); }, "a kick sample with a unit");
     expect_throws([] { parse(square_params({{"source", "guessed"}})); }, "a source neither measured nor synthetic");
 }
 
@@ -71,6 +87,9 @@ TEST_CASE(wrong_length_fails) {
     std::ostringstream long_phase;
     for (int k = 0; k < 65; ++k) long_phase << k * 15.0 << " ";
     expect_throws([&] { parse(square_params({{"pi_phase_ps", long_phase.str()}})); }, "65 interpolator phases");
+    for (int count : {499, 501})
+        expect_throws([&] { parse(square_params({{"kick_mv", samples(count, "-1")}})); }, std::to_string(count) + " kick samples");
+    expect_throws([] { parse(square_params({{"baseline_mv", samples(999, "-150")}})); }, "999 baseline samples");
 }
 
 TEST_CASE(out_of_range_values_fail) {

@@ -1,0 +1,848 @@
+#!/usr/bin/env python3
+# Block measurements for the link model
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import threading
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+UI_PS = 500
+PERIOD_PS = 1000
+PULSE_SAMPLES = 12000
+CODES = 64
+MEASURED_CODES = CODES // 2 + 1
+TRIMS = 32
+TRIM_CODES = (0, 1, 2, 4, 8, 16, 31)
+TRIM_RANGE_V = 0.12
+THRESHOLD_STEPS = 10
+LAG_STEPS = 9
+LAG_STEP_V = 0.01
+LEVEL_CODE = 32
+CLOCK_AT_NS = 0.15
+DECIDE_AT_NS = 0.5
+NOISE_START = 1e6
+NOISE_STOP = 20e9
+BIAS_ENABLE_NS = 2
+BIAS_RUN_NS = 150
+BIAS_BAND = 0.02
+KIT_CELLS = ("sg13g2_buf_1", "sg13g2_buf_4")
+
+# clocked pulse run: the even select edge after the fifth ck1g high phase launches the bit, and the run
+# ends once the kick of the pulse's decision has passed
+FIRST_EDGE_NS = 0.2
+MID_RELEASE_NS = 0.3
+WARM_PERIODS = 5
+CLOCKED_AFTER_NS = 2.2
+KICK_SAMPLES = 500
+ONSET_FRACTION = 0.01
+SHIFT_RANGE_PS = 15
+# clean pulse run with the slicers unclocked
+TAIL_SELECT_NS = 0.8
+TAIL_MAX_STEP_PS = 20
+
+SLICERS = ("de", "do", "ee", "eo")
+BIAS_LINES = ("ib_fe_d", "ib_fe_c", "ib_pp", "ib_pib", "ib_pi", "ib_pob", "ib_lvl")
+PADS = ("txd_p", "txd_n", "txc_p", "txc_n", "rxd_p", "rxd_n", "rxc_p", "rxc_n")
+
+
+class MeasureError(Exception):
+    pass
+
+
+def code_bits(value, width):
+    return [(value >> k) & 1 for k in range(width)]
+
+
+def pi_bits(code):
+    """Weights and signs of the interpolator code, as the logic's decoder sets them."""
+    quadrant, step = divmod(code % 64, 16)
+    on_i = 16 - step if quadrant % 2 == 0 else step
+    weights = [1 if k < on_i else 0 for k in range(16)]
+    sign_i = 1 if quadrant in (0, 3) else 0
+    sign_q = 1 if quadrant in (0, 1) else 0
+    return weights, sign_i, sign_q
+
+
+def ties(bits):
+    return " ".join("hi" if bit else "lo" for bit in bits)
+
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    lines = Path(path).read_text().split("\n")
+    names = lines[0].split()
+    columns = {name: [] for name in names}
+    for line in lines[1:]:
+        values = line.split()
+        if len(values) != len(names):
+            continue
+        for name, value in zip(names, values):
+            columns[name].append(float(value))
+    if not names or not columns[names[0]]:
+        raise MeasureError(f"{path} holds no data")
+    return columns
+
+
+def crossings(times, values, level, rising):
+    """Interpolated times where values cross level in one direction."""
+    found = []
+    for k in range(1, len(times)):
+        a, b = values[k - 1] - level, values[k] - level
+        if (rising and a < 0 <= b) or (not rising and a > 0 >= b):
+            found.append(times[k - 1] + (times[k] - times[k - 1]) * a / (a - b))
+    return found
+
+
+def interpolate(values, position):
+    """Linear interpolation of a uniform series at a fractional index, zero before it starts."""
+    if position <= 0:
+        return 0.0 if position < 0 else values[0]
+    i = int(position)
+    if i + 1 >= len(values):
+        return values[-1]
+    return values[i] + (position - i) * (values[i + 1] - values[i])
+
+
+def resample(times, values, start, step, count):
+    """Linear interpolation of a waveform onto a uniform grid."""
+    if start < times[0] or start + (count - 1) * step > times[-1]:
+        raise MeasureError("a resampled window leaves the simulated time")
+    out = []
+    k = 0
+    for i in range(count):
+        t = start + i * step
+        while k + 2 < len(times) and times[k + 1] < t:
+            k += 1
+        t0, t1 = times[k], times[k + 1]
+        out.append(values[k] + (values[k + 1] - values[k]) * (t - t0) / (t1 - t0))
+    return out
+
+
+class Measure:
+    def __init__(self, folder, vdd, corner):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.vdd = vdd
+        self.corner = corner
+        self.header_file = os.environ.get("SIGNOFF_HEADER")
+        self.netlist_file = os.environ.get("SIGNOFF_NETLIST")
+        if not self.header_file or not self.netlist_file:
+            raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's models and the cells")
+        self.kit_file = self.kit_cells()
+        self.cpu = {}
+        self.lock = threading.Lock()
+
+    def log(self, message):
+        print(f"measure: {message}", flush=True)
+
+    def kit_cells(self):
+        """Copy the few kit cells the decks use, so that no run parses the whole library."""
+        library = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / \
+            "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+        if not library.exists():
+            raise MeasureError(f"the kit's standard cells are missing at {library}")
+        text = library.read_text()
+        cells = []
+        for name in KIT_CELLS:
+            found = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.M | re.S | re.I)
+            if not found:
+                raise MeasureError(f"{name} is missing from {library}")
+            cells.append(found[0])
+        target = self.folder / "kit_cells.spice"
+        target.write_text(f"* {', '.join(KIT_CELLS)}, copied from {library} by benches/measure.py\n"
+                          + "\n".join(cells) + "\n")
+        return target
+
+    def header(self, title):
+        vdd = self.vdd
+        return [f"* {title}", f".include {self.header_file}", f".include {self.netlist_file}",
+                f".include {self.kit_file}", f".include {ROOT}/top/rx.spice",
+                f"vdd vdd 0 {vdd}", "vss vss 0 0",
+                "* static controls from one kit buffer each level, as a register bank drives them",
+                f"vset_hi set_hi 0 {vdd}", "xset_hi hi set_hi vdd vss sg13g2_buf_4",
+                "vset_lo set_lo 0 0", "xset_lo lo set_lo vdd vss sg13g2_buf_4"]
+
+    def run(self, name, lines, block):
+        """Run one batch deck, charge its CPU time to block, return its output."""
+        deck = self.folder / f"{name}.sp"
+        log = self.folder / f"{name}.log"
+        errors = self.folder / f"{name}.err"
+        deck.write_text("\n".join(lines + [".end", ""]))
+        self.log(f"running {name}")
+        with open(log, "w") as out, open(errors, "w") as err:
+            process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=self.folder, stdout=out, stderr=err)
+            _, status, usage = os.wait4(process.pid, 0)
+        seconds = usage.ru_utime + usage.ru_stime
+        with self.lock:
+            self.cpu[block] = self.cpu.get(block, 0.0) + seconds
+        text = log.read_text()
+        bad = [line for line in (text + errors.read_text()).splitlines()
+               if re.search(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|Timestep too small|"
+                            r"no such vector|Unable to open|Too (few|many) parameters|could not find|"
+                            r"singular matrix|iteration limit reached|[Nn]o convergence|non-existent node|"
+                            r"not available", line)]
+        code = os.waitstatus_to_exitcode(status)
+        if code != 0 or bad:
+            raise MeasureError(f"ngspice failed in {name}: {bad[:2] or 'exit ' + str(code)}; see {log}")
+        self.log(f"{name} done in {seconds:.1f} CPU s")
+        return text
+
+    def figure(self, text, key, name):
+        found = re.findall(rf"^{key}\s*=\s*(\S+)\s*$", text, re.M)
+        if not found:
+            raise MeasureError(f"{name}: {key} was not measured")
+        try:
+            value = float(found[-1])
+        except ValueError:
+            raise MeasureError(f"{name}: {key} reads {found[-1]}") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{name}: {key} is {found[-1]}")
+        return value
+
+    def receiver_lines(self, data_clocks, clock_path):
+        """Bias, data path with its slicers, trims at code 16 and level code 32, and the clock path."""
+        lines = ["iiref vdd iref 50u",
+                 "xbias iref hi ib_fe_d ib_fe_c ib_pp ib_pib ib_pi ib_pob ib_lvl vdd vss bias"]
+        lines += [f"xw_{net} {net} vss cparasitic c=15f" for net in BIAS_LINES]
+        lines += [f"xdata rxd_p rxd_n hi ib_fe_d ib_lvl {data_clocks} {ties(code_bits(16, 5) * 4)}",
+                  f"+ {ties(code_bits(LEVEL_CODE, 6))} sde sdo see seo vdd vdd vss rx_data"]
+        lines += clock_path
+        lines += ["* kit buffers stand in for the deserialiser inputs"]
+        lines += [f"xload_s{name} s{name}_in s{name} vdd vss sg13g2_buf_1" for name in SLICERS]
+        lines.append(".nodeset " + " ".join(f"v(s{name})=0 v(xdata.s{name}_b)={self.vdd}" for name in SLICERS))
+        return lines
+
+    def line_lines(self):
+        lines = [f"xw_{net} {net} vss cparasitic c=3f" for net in ("txd_p", "txd_n", "txc_p", "txc_n")]
+        lines += [f"xpad_{pin} {pin} vdd vss pad_esd" for pin in PADS]
+        lines += ["xchannel txd_p txd_n txc_p txc_n rxd_p rxd_n rxc_p rxc_n vss channel_12mm"]
+        lines += [f"xw_{pin} {pin} vss cparasitic c=7.5f" for pin in PADS[4:]]
+        return lines
+
+    # data pulse with the slicers clocked by the forwarded clock through the interpolator at code 0
+    def pulse_clocked(self):
+        vdd = self.vdd
+        first = FIRST_EDGE_NS
+        select = first + 0.5 + WARM_PERIODS
+        release = first + MID_RELEASE_NS
+        end = select + CLOCKED_AFTER_NS
+        lines = self.header("data pulse with the slicers clocked") + [
+            "* bench clock in place of ck1g, 40 ps edges, low at the operating point",
+            f"vckp ckp_src 0 pulse(0 {vdd} {first}n 40p 40p 460p 1n)",
+            f"vckn ckn_src 0 pulse({vdd} 0 {first}n 40p 40p 460p 1n)",
+            "xckp ck1g ckp_src vdd vss sg13g2_buf_4", "xckn ck1g_b ckn_src vdd vss sg13g2_buf_4",
+            "xw_ck1g ck1g vss cparasitic c=9f", "xw_ck1g_b ck1g_b vss cparasitic c=9f",
+            "* one even bit at 1 among zeros",
+            f"vser ser_src 0 pwl(0 0 {select - 0.3:.3f}n 0 {select - 0.26:.3f}n {vdd} {select + 0.7:.3f}n {vdd} "
+            f"{select + 0.74:.3f}n 0)",
+            "xser ser_e ser_src vdd vss sg13g2_buf_1", "xw_ser_e ser_e vss cparasitic c=3f",
+            "* The clock lane holds mid, the running clock's mean, until a quarter period after the first",
+            "* edge, so the clock path's AC couplings start near their running charge.",
+            f"vmid mid_src 0 pwl(0 {vdd} {release}n {vdd} {release + 0.04:.3f}n 0)",
+            "xmid mid_c mid_src vdd vss sg13g2_buf_1",
+            "xmuxd ser_e lo ck1g ck1g_b dd dd_b vdd vss tx_mux2",
+            "xmuxc hi vss ck1g ck1g_b cc cc_b vdd vss tx_mux2",
+            "xsstd dd dd_b lo lo txd_p txd_n vdd vss tx_sst",
+            "xsstc cc cc_b lo mid_c txc_p txc_n vdd vss tx_sst",
+            "xw_dd dd vss cparasitic c=3f", "xw_dd_b dd_b vss cparasitic c=3f",
+            "xw_cc cc vss cparasitic c=3f", "xw_cc_b cc_b vss cparasitic c=3f"]
+        lines += self.line_lines()
+        clock = ["xclock rxc_p rxc_n hi ib_fe_c ib_pp ib_pib ib_pi ib_pob hi lo " + ties(pi_bits(0)[0] + [1, 1]),
+                 "+ ck_de ck_do ck_ee ck_eo ck_div vdd vdd vdd vdd vss rx_clock",
+                 "* kit buffers stand in for the deserialisers' clock inputs and the divider's"]
+        clock += [f"xload_{net} {net}_in {net} vdd vss sg13g2_buf_1" for net in ("ck_de", "ck_do", "ck_ee", "ck_eo",
+                                                                                 "ck_div")]
+        clock += ["* start the bistable cells where the running clock leaves them",
+                  f".nodeset v(xclock.xpob.c_p)=0 v(xclock.xpob.c_n)={vdd}",
+                  ".nodeset " + " ".join(f"v(xclock.xtree.{net})={vdd}"
+                                         for net in ("sync1", "sync2", "sync3", "gate_e", "gate_o"))]
+        lines += self.receiver_lines("ck_de ck_do ck_ee ck_eo", clock)
+        probes = "v(xdata.dp) v(xdata.dn) v(ck1g) " + " ".join(f"v(ck_{name}) v(s{name})" for name in SLICERS)
+        lines += [".control", "set num_threads=1", f"save {probes}",
+                  f"tran 10p {end:.3f}n 0 10p",
+                  "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
+                  f"wrdata pulse_clocked.txt {probes}", "echo pulse_done = 1", "quit", ".endc"]
+        text = self.run("pulse_clocked", lines, "pulse")
+        self.figure(text, "pulse_done", "pulse_clocked")
+        return read_table(self.folder / "pulse_clocked.txt"), select
+
+    def clocked_figures(self, columns, nominal, clean, lag_ps):
+        """Clock edges, the baseline from a de clock edge, and the kick of the pulse's decision from its pair's
+        clock edge, as the clocked run less the clean pulse."""
+        half = self.vdd / 2
+        step = 1e-12
+        times = columns["time"]
+        differential = [(p - n) * 1e3 for p, n in zip(columns["v(xdata.dp)"], columns["v(xdata.dn)"])]
+        selects = crossings(times, columns["v(ck1g)"], half, rising=False)
+        near = [t for t in selects if abs(t - nominal * 1e-9) < 0.2e-9]
+        if len(near) != 1:
+            raise MeasureError(f"no single select edge near {nominal} ns ({len(near)} found)")
+        launch = near[0]
+        rises, edges, moved = {}, {}, {}
+        for name in SLICERS:
+            # take the last two rising edges before the launch, wherever they fall in the period
+            rises[name] = crossings(times, columns[f"v(ck_{name})"], half, rising=True)
+            before = [t for t in rises[name] if t < launch]
+            if len(before) < 2 or abs(before[-1] - before[-2] - PERIOD_PS * step) > 0.1 * PERIOD_PS * step:
+                raise MeasureError(f"ck_{name} does not run at 1 GHz before the launch")
+            edges[name] = ((before[-1] - launch) / step) % PERIOD_PS
+            moved[name] = (before[-1] - before[-2]) / step - PERIOD_PS
+
+        # take the baseline over the last whole period from a de edge before the pulse arrives
+        peak = max(range(len(clean)), key=lambda i: clean[i])
+        onset = next(i for i in range(len(clean)) if abs(clean[i]) > ONSET_FRACTION * clean[peak])
+        start = max(t for t in rises["de"] if t + PERIOD_PS * step <= launch + onset * step)
+        baseline = resample(times, differential, start, step, PERIOD_PS)
+        earlier = resample(times, differential, start - PERIOD_PS * step, step, PERIOD_PS)
+
+        # pick the data clock edge whose decision instant lies nearest the pulse's peak
+        candidates = [t for name in ("de", "do") for t in rises[name] if t > launch]
+        edge = min(candidates, key=lambda t: abs(t + lag_ps * step - launch - peak * step))
+        pair = "de" if edge in rises["de"] else "do"
+        count = int((times[-1] - launch) / step)
+        response = resample(times, differential, launch, step, count)
+        offset = int(round((launch - start) / step))
+        clocked = [value - baseline[(i + offset) % PERIOD_PS] for i, value in enumerate(response)]
+        first = int(math.ceil((edge - launch) / step))
+        if first + KICK_SAMPLES > count:
+            raise MeasureError(f"the clocked run ends {(first + KICK_SAMPLES - count)} ps before the kick has passed")
+
+        # The clocked slicers load the front end and delay the pulse by a few ps against the run at rest. Move
+        # the clean pulse by the delay that fits the clocked run from the pulse's onset to the kick edge.
+        front = range(onset, first - 5)
+        shifts = [k / 10 for k in range(-SHIFT_RANGE_PS * 10, SHIFT_RANGE_PS * 10 + 1)]
+        shift = min(shifts, key=lambda d: sum((clocked[i] - interpolate(clean, i - d)) ** 2 for i in front))
+        if abs(shift) >= SHIFT_RANGE_PS:
+            raise MeasureError(f"the clocked pulse is more than {SHIFT_RANGE_PS} ps from the clean one")
+        pulse = [interpolate(clean, i - shift) for i in range(len(clean))]
+        kick_from = edge - launch
+        kick = [interpolate(clocked, kick_from / step + i) - interpolate(pulse, kick_from / step + i)
+                for i in range(KICK_SAMPLES)]
+        residual = max(abs(clocked[i] - pulse[i]) for i in front)
+
+        # read the pair's decisions late in the edge's period against the period before
+        decisions = {}
+        for name in (pair, "ee" if pair == "de" else "eo"):
+            output = columns[f"v(s{name})"]
+            decisions[name] = [resample(times, output, edge + shift * step, step, 1)[0] > half
+                               for shift in (-PERIOD_PS + 450, 450)]
+        return {"pulse": pulse, "shift_ps": shift, "baseline": baseline, "kick": kick, "edges": edges, "moved": moved,
+                "pair": pair, "after_mv": max((abs(clocked[i] - pulse[i]) for i in range(first + KICK_SAMPLES, count)),
+                                               default=0.0),
+                "kick_edge_ps": kick_from / step, "residual_mv": residual, "decisions": decisions,
+                "repeat_mv": max(abs(a - b) for a, b in zip(baseline, earlier)),
+                "mean_shift_mv": sum(baseline) / PERIOD_PS - sum(earlier) / PERIOD_PS,
+                "clocked_peak_mv": clocked[peak]}
+
+    # clean data pulse with the slicers at rest; no clock runs after the bit
+    def pulse_tail(self):
+        vdd = self.vdd
+        select = TAIL_SELECT_NS
+        end = select + PULSE_SAMPLES * 1e-3 + 0.1
+        lines = self.header("data pulse with the slicers at rest") + [
+            "* three bench clock edges select one even bit, then the mux holds its latched zero",
+            f"vckp ckp_src 0 pwl(0 0 {select - 0.59:.3f}n 0 {select - 0.55:.3f}n {vdd} {select - 0.09:.3f}n {vdd} "
+            f"{select - 0.05:.3f}n 0 {select + 0.41:.3f}n 0 {select + 0.45:.3f}n {vdd})",
+            f"vckn ckn_src 0 pwl(0 {vdd} {select - 0.59:.3f}n {vdd} {select - 0.55:.3f}n 0 {select - 0.09:.3f}n 0 "
+            f"{select - 0.05:.3f}n {vdd} {select + 0.41:.3f}n {vdd} {select + 0.45:.3f}n 0)",
+            "xckp ck1g ckp_src vdd vss sg13g2_buf_4", "xckn ck1g_b ckn_src vdd vss sg13g2_buf_4",
+            "xw_ck1g ck1g vss cparasitic c=9f", "xw_ck1g_b ck1g_b vss cparasitic c=9f",
+            f"vser ser_src 0 pwl(0 0 {select - 0.3:.3f}n 0 {select - 0.26:.3f}n {vdd} {select + 0.7:.3f}n {vdd} "
+            f"{select + 0.74:.3f}n 0)",
+            "xser ser_e ser_src vdd vss sg13g2_buf_1", "xw_ser_e ser_e vss cparasitic c=3f",
+            "* the clock lane rests at mid, the running clock's mean",
+            "xmuxd ser_e lo ck1g ck1g_b dd dd_b vdd vss tx_mux2",
+            "xmuxc hi vss ck1g ck1g_b cc cc_b vdd vss tx_mux2",
+            "xsstd dd dd_b lo lo txd_p txd_n vdd vss tx_sst",
+            "xsstc cc cc_b lo hi txc_p txc_n vdd vss tx_sst",
+            "xw_dd dd vss cparasitic c=3f", "xw_dd_b dd_b vss cparasitic c=3f",
+            "xw_cc cc vss cparasitic c=3f", "xw_cc_b cc_b vss cparasitic c=3f"]
+        lines += self.line_lines()
+        clock = ["* clock front end loaded by the polyphase driver",
+                 "xfe_c rxc_p rxc_n hi ib_fe_c cp cn vdd vss rx_front_end",
+                 "xw_cp cp vss cparasitic c=6f", "xw_cn cn vss cparasitic c=6f",
+                 "xpp cp cn ib_pp i_p i_n q_p q_n vdd vss rx_polyphase"]
+        lines += self.receiver_lines("lo lo lo lo", clock)
+        lines += [".control", "set num_threads=1", "save v(xdata.dp) v(xdata.dn) v(ck1g)",
+                  f"tran 10p {end:.3f}n 0 {TAIL_MAX_STEP_PS}p",
+                  "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
+                  "wrdata pulse_tail.txt v(xdata.dp) v(xdata.dn) v(ck1g)", "echo tail_done = 1", "quit", ".endc"]
+        text = self.run("pulse_tail", lines, "pulse")
+        self.figure(text, "tail_done", "pulse_tail")
+        columns = read_table(self.folder / "pulse_tail.txt")
+        times = columns["time"]
+        selects = crossings(times, columns["v(ck1g)"], vdd / 2, rising=False)
+        if len(selects) != 1:
+            raise MeasureError(f"the tail run has {len(selects)} select edges, not one")
+        differential = [(p - n) * 1e3 for p, n in zip(columns["v(xdata.dp)"], columns["v(xdata.dn)"])]
+        response = resample(times, differential, selects[0], 1e-12, PULSE_SAMPLES)
+        return [value - differential[0] for value in response]
+
+    # data front end at rest: operating point, gain, output impedance and noise
+    def frontend(self):
+        vdd = self.vdd
+        lines = self.header("data front end at rest") + [
+            "* the line: 50 ohm per side at the driver's mid level, as a matched line looks from the pads",
+            f"vlp lp 0 dc {vdd / 2} ac 0.5", f"vln ln 0 dc {vdd / 2} ac 0.5 180",
+            "rlp lp rxd_p 50", "rln ln rxd_n 50",
+            "xpad_rxd_p rxd_p vdd vss pad_esd", "xpad_rxd_n rxd_n vdd vss pad_esd",
+            "xw_rxd_p rxd_p vss cparasitic c=7.5f", "xw_rxd_n rxd_n vss cparasitic c=7.5f",
+            "* a test current into the slicer inputs for the output impedance",
+            "izp vss xdata.dp dc 0 ac 0", "izn vss xdata.dn dc 0 ac 0 180"]
+        lines += self.receiver_lines("lo lo lo lo", [])
+        lines += [
+            ".control", "set num_threads=1",
+            "op",
+            "let cm = (v(xdata.dp) + v(xdata.dn)) / 2", "let offset = v(xdata.dp) - v(xdata.dn)",
+            "let reference = v(xdata.ref)",
+            "echo fe_cm_v = $&cm", "echo fe_offset_v = $&offset", "echo ref_v = $&reference",
+            "* gain from the pins to the slicer inputs",
+            "ac lin 3 1e7 1e9",
+            "let gain = vm(xdata.dp, xdata.dn) / vm(rxd_p, rxd_n)",
+            "let low = gain[0]", "let high = gain[2]", "echo gain_10m = $&low", "echo gain_1g = $&high",
+            "* output impedance of one side",
+            "alter vlp acmag = 0", "alter vln acmag = 0", "alter izp acmag = 1", "alter izn acmag = 1",
+            "ac lin 3 1e7 1e9",
+            "let zside = vm(xdata.dp, xdata.dn) / 2",
+            "let low = zside[0]", "let high = zside[2]", "echo zout_10m = $&low", "echo zout_1g = $&high",
+            "ac lin 1 2e10 2e10",
+            "let zside = vm(xdata.dp, xdata.dn) / 2", "echo zout_20g = $&zside",
+            "alter izp acmag = 0", "alter izn acmag = 0", "alter vlp acmag = 0.5", "alter vln acmag = 0.5",
+            "* noise at the slicer inputs, the slicers at rest",
+            f"noise v(xdata.dp, xdata.dn) vlp dec 20 {NOISE_START:g} {NOISE_STOP:g}",
+            "let total = onoise_total", "echo noise_v = $&total", "quit", ".endc"]
+        text = self.run("frontend", lines, "frontend")
+        return {key: self.figure(text, key, "frontend")
+                for key in ("fe_cm_v", "fe_offset_v", "ref_v", "gain_10m", "gain_1g", "zout_10m", "zout_1g",
+                            "zout_20g", "noise_v")}
+
+    # level DAC output over all codes, loaded by the error slicers' threshold pairs
+    def level_curve(self, cm):
+        vdd = self.vdd
+        lines = self.header("level DAC against code")
+        for k in range(6):
+            lines += [f"vset_l{k} set_l{k} 0 0", f"xset_l{k} l{k} set_l{k} vdd vss sg13g2_buf_1"]
+        lines += [
+            "iiref vdd iref 50u",
+            "xbias iref hi ib_fe_d ib_fe_c ib_pp ib_pib ib_pi ib_pob ib_lvl vdd vss bias",
+            "xw_ib_lvl ib_lvl vss cparasitic c=15f",
+            "xlvl l0 l1 l2 l3 l4 l5 ib_lvl lv_p lv_n ref vdd vss level_dac",
+            "xw_lv_p lv_p vss cparasitic c=9f", "xw_lv_n lv_n vss cparasitic c=9f", "xw_ref ref vss cparasitic c=9f",
+            f"vin fe_cm 0 {cm:.5f}",
+            "xsee fe_cm fe_cm lv_p lv_n lo xee_p xee_n see see_b vdd vss slicer",
+            "* 100 Mohm from every node to ground spares most operating points the gmin stepping and moves",
+            "* the level by under 0.05 mV at ss_cold",
+            ".option rshunt=1e8",
+            "xseo fe_cm fe_cm lv_p lv_n lo xeo_p xeo_n seo seo_b vdd vss slicer",
+            ".control", "set num_threads=1"]
+        for code in range(CODES):
+            lines += [f"alter vset_l{k} dc = {bit * vdd}" for k, bit in enumerate(code_bits(code, 6))]
+            lines += ["op", "let level = v(lv_p) - v(lv_n)", f"echo level_{code} = $&level"]
+        lines += ["quit", ".endc"]
+        text = self.run("level_curve", lines, "level")
+        return [self.figure(text, f"level_{code}", "level_curve") for code in range(CODES)]
+
+    def slicer_lines(self, title, slicers, cm, source_ohm, source_ff):
+        """Slicers with trims, each driven from its own source through the front end's output resistance and
+        capacitance, threshold pairs on a real level DAC, clocked once from rest by a kit buffer."""
+        vdd = self.vdd
+        lines = self.header(title) + [
+            "iiref vdd iref 50u",
+            "xbias iref hi ib_fe_d ib_fe_c ib_pp ib_pib ib_pi ib_pob ib_lvl vdd vss bias",
+            "xw_ib_lvl ib_lvl vss cparasitic c=15f",
+            f"xlvl {ties(code_bits(LEVEL_CODE, 6))} ib_lvl lv_p lv_n ref vdd vss level_dac",
+            "xw_lv_p lv_p vss cparasitic c=9f", "xw_lv_n lv_n vss cparasitic c=9f", "xw_ref ref vss cparasitic c=9f",
+            f"vck ck_src 0 pulse(0 {vdd} {CLOCK_AT_NS}n 40p 40p 1n 2n)"]
+        for name, slicer in slicers.items():
+            th_p, th_n = slicer["threshold"]
+            kind = "pwl(0 {0} 1n {0})" if slicer.get("step") else "{0}"
+            lines += [
+                f"* slicer {name}",
+                f"vip_{name} ip_{name} 0 " + kind.format(cm), f"vin_{name} in_{name} 0 " + kind.format(cm),
+                f"rip_{name} ip_{name} sp_{name} {source_ohm:.1f}", f"rin_{name} in_{name} sn_{name} {source_ohm:.1f}",
+                f"xwp_{name} sp_{name} vss cparasitic c={source_ff:.1f}f",
+                f"xwn_{name} sn_{name} vss cparasitic c={source_ff:.1f}f",
+                f"xck_{name} ck_{name} ck_src vdd vss sg13g2_buf_4", f"xwck_{name} ck_{name} vss cparasitic c=9f",
+                f"xs_{name} sp_{name} sn_{name} {th_p} {th_n} ck_{name} xp_{name} xn_{name} q_{name} qb_{name} "
+                "vdd vss slicer",
+                f"xt_{name} xp_{name} xn_{name} {ties(code_bits(slicer['trim'], 5))} vdd vss slicer_trim",
+                f"xq_{name} q_{name}_in q_{name} vdd vss sg13g2_buf_1", f"xwq_{name} q_{name} vss cparasitic c=3f"]
+        lines.append(".nodeset " + " ".join(f"v(q_{name})=0 v(qb_{name})={vdd}" for name in slicers))
+        return lines
+
+    def bisection(self, slicers, steps):
+        """Control lines of a bisection with one decision a step for every slicer at once."""
+        lines = ["let undecided = 0"]
+        lines += [f"let low_{name} = {slicer['low']}" for name, slicer in slicers.items()]
+        lines += [f"let high_{name} = {slicer['high']}" for name, slicer in slicers.items()]
+        lines += ["let step = 0", f"while step < {steps}", "destroy all"]
+        for name, slicer in slicers.items():
+            lines.append(f"let middle_{name} = (low_{name} + high_{name}) / 2")
+            lines += slicer["apply"]
+        lines += [f"tran 5p {DECIDE_AT_NS + CLOCK_AT_NS}n 0 20p", "let last = length(time) - 1"]
+        for name, slicer in slicers.items():
+            # the latch nodes carry the decision's sign before the SR latch has moved
+            lines += [f"let decided = v(xs_{name}.lat_n)[last] - v(xs_{name}.lat_p)[last]",
+                      "if abs(decided) < 1e-3", "let undecided = undecided + 1", "end",
+                      f"if decided {'>' if slicer['sense'] > 0 else '<'} 0",
+                      f"let {slicer['on_one']}_{name} = middle_{name}", "else",
+                      f"let {'low' if slicer['on_one'] == 'high' else 'high'}_{name} = middle_{name}", "end"]
+        lines += ["let step = step + 1", "end"]
+        for name, slicer in slicers.items():
+            lines += [f"let found = (low_{name} + high_{name}) / 2", f"echo found_{name} = $&found",
+                      f"let margin = min(high_{name} - ({slicer['low']}), ({slicer['high']}) - low_{name})",
+                      f"echo margin_{name} = $&margin"]
+        lines.append("echo undecided = $&undecided")
+        return lines
+
+    def bisection_results(self, text, slicers, steps, name):
+        found = {}
+        for slicer in slicers:
+            found[slicer] = self.figure(text, f"found_{slicer}", name)
+            width = slicers[slicer]["high"] - slicers[slicer]["low"]
+            if self.figure(text, f"margin_{slicer}", name) < width * 2 ** -(steps - 1):
+                raise MeasureError(f"{name}: the search of slicer {slicer} ended at the edge of its range")
+        undecided = self.figure(text, "undecided", name)
+        if undecided:
+            self.log(f"{name}: {undecided:.0f} decisions had under 1 mV on the latch at the read time")
+        return found
+
+    # input-referred threshold against trim code, and the threshold pair's gain at one level code
+    def threshold(self, cm, source_ohm, source_ff):
+        slicers = {}
+        for code in TRIM_CODES:
+            slicers[f"c{code}"] = {"trim": code, "threshold": ("ref", "ref"), "low": -TRIM_RANGE_V,
+                                   "high": TRIM_RANGE_V}
+        slicers["level"] = {"trim": 16, "threshold": ("lv_p", "lv_n"), "low": 0.0, "high": 0.6}
+        for name, slicer in slicers.items():
+            slicer |= {"sense": 1, "on_one": "high",
+                       "apply": [f"let plus = {cm} + middle_{name} / 2", f"let minus = {cm} - middle_{name} / 2",
+                                 f"alter vip_{name} dc = $&plus", f"alter vin_{name} dc = $&minus"]}
+        lines = self.slicer_lines("slicer thresholds by bisection, one decision a step", slicers, cm, source_ohm,
+                                  source_ff)
+        lines += [".control", "set num_threads=1",
+                  "save " + " ".join(f"v(xs_{name}.lat_p) v(xs_{name}.lat_n)" for name in slicers) + " v(lv_p) v(lv_n)"]
+        lines += self.bisection(slicers, THRESHOLD_STEPS)
+        lines += ["op", "let level = v(lv_p) - v(lv_n)", "echo level_v = $&level", "quit", ".endc"]
+        text = self.run("threshold", lines, "threshold")
+        found = self.bisection_results(text, slicers, THRESHOLD_STEPS, "threshold")
+        found["level_v"] = self.figure(text, "level_v", "threshold")
+        return found
+
+    # effective sampling instant: a small step across the threshold, its time searched around the clock edge
+    def decision_lag(self, cm, source_ohm, source_ff, threshold):
+        slicers = {}
+        for name, sign in (("rise", 1), ("fall", -1)):
+            start, final = threshold - sign * LAG_STEP_V / 2, threshold + sign * LAG_STEP_V / 2
+            apply = ["let edge_start = (middle_{0} - 0.01) * 1e-9".format(name),
+                     "let edge_end = (middle_{0} + 0.01) * 1e-9".format(name)]
+            for pin, factor in (("ip", 0.5), ("in", -0.5)):
+                before, after = cm + factor * start, cm + factor * final
+                apply.append(f"alter @v{pin}_{name}[pwl] = [ 0 {before:.6f} $&edge_start {before:.6f} "
+                             f"$&edge_end {after:.6f} ]")
+            # a step before the sampling instant decides for its final level
+            slicers[name] = {"trim": 16, "threshold": ("ref", "ref"), "step": True, "sense": sign, "on_one": "low",
+                             "low": CLOCK_AT_NS - 0.1, "high": CLOCK_AT_NS + 0.4, "apply": apply}
+        lines = self.slicer_lines("slicer sampling lag by bisection on the time of a step", slicers, cm,
+                                  source_ohm, source_ff)
+        lines += [".control", "set num_threads=1",
+                  "save " + " ".join(f"v(xs_{name}.lat_p) v(xs_{name}.lat_n) v(sp_{name}) v(sn_{name}) v(ck_{name})"
+                                     for name in slicers)]
+        lines += self.bisection(slicers, LAG_STEPS)
+        # time the input crossing and the clock edge of the last step
+        for name in slicers:
+            lines += [f"let input_{name} = v(sp_{name}) - v(sn_{name}) - {threshold}",
+                      f"let crossed_{name} = -1", f"let clocked_{name} = -1",
+                      f"meas tran crossed_{name} when input_{name}=0 cross=1",
+                      f"meas tran clocked_{name} when v(ck_{name})={self.vdd / 2} rise=1",
+                      f"echo crossed_{name} = $&crossed_{name}", f"echo clocked_{name} = $&clocked_{name}"]
+        lines += ["quit", ".endc"]
+        text = self.run("decision_lag", lines, "lag")
+        self.bisection_results(text, slicers, LAG_STEPS, "decision_lag")
+        lags = {}
+        for name in slicers:
+            crossed = self.figure(text, f"crossed_{name}", "decision_lag")
+            clocked = self.figure(text, f"clocked_{name}", "decision_lag")
+            if crossed <= 0 or clocked <= 0:
+                raise MeasureError(f"decision_lag: the last {name} step was not timed")
+            lags[name] = (crossed - clocked) * 1e12
+        return lags
+
+    # interpolator phase at 1 GHz against code, small signal
+    def pi_phase(self):
+        vdd = self.vdd
+        pins = [f"w{k}" for k in range(16)] + ["sign_i", "sign_q"]
+        lines = self.header("interpolator phase against code at 1 GHz")
+        lines.append("* static code levels straight from sources: a buffer's output is the same level at DC and AC")
+        lines += [f"vset_{pin} {pin} 0 {vdd}" for pin in pins]
+        lines += [
+            "* Off units leave their pair's sources on leakage; 100 Mohm from every node to ground, under",
+            "* 10 nA, steadies their operating points. Every code's operating point needs gmin stepping, so",
+            "* noopiter skips the direct Newton attempt that fails first (the same phases, 17 % less CPU).",
+            ".option rshunt=1e8 noopiter",
+            "* the clock line: 50 ohm per side at the driver's mid level",
+            f"vlp lp 0 dc {vdd / 2} ac 0.5", f"vln ln 0 dc {vdd / 2} ac 0.5 180",
+            "rlp lp rxc_p 50", "rln ln rxc_n 50",
+            "xpad_rxc_p rxc_p vdd vss pad_esd", "xpad_rxc_n rxc_n vdd vss pad_esd",
+            "xw_rxc_p rxc_p vss cparasitic c=7.5f", "xw_rxc_n rxc_n vss cparasitic c=7.5f",
+            "iiref vdd iref 50u",
+            "xbias iref hi ib_fe_d ib_fe_c ib_pp ib_pib ib_pi ib_pob ib_lvl vdd vss bias"]
+        lines += [f"xw_{net} {net} vss cparasitic c=15f" for net in ("ib_fe_c", "ib_pp", "ib_pib", "ib_pi", "ib_pob")]
+        lines += [
+            "* the clock path of top/rx.spice up to the output buffer, parked so its outputs rest",
+            "xfe rxc_p rxc_n hi ib_fe_c cp cn vdd vss rx_front_end",
+            "xpp cp cn ib_pp i_p i_n q_p q_n vdd vss rx_polyphase",
+            "xpib i_p i_n q_p q_n ib_pib ai_p ai_n aq_p aq_n vdd vss pi_input_buffer",
+            "xpi ai_p ai_n aq_p aq_n " + " ".join(pins) + " ib_pi pi_p pi_n vdd vss pi_core",
+            "xpob pi_p pi_n hi ib_pob clk_pi clk_pi_b vdd vss pi_output_buffer",
+            "xw_cp cp vss cparasitic c=6f", "xw_cn cn vss cparasitic c=6f"]
+        lines += [f"xw_{net} {net} vss cparasitic c=3f" for net in ("i_p", "i_n", "q_p", "q_n", "ai_p", "ai_n", "aq_p",
+                                                                     "aq_n", "pi_p", "pi_n", "clk_pi", "clk_pi_b")]
+        lines += [f".nodeset v(xpob.c_p)=0 v(xpob.c_n)={vdd}", ".control", "set num_threads=1"]
+        for code in range(MEASURED_CODES):
+            weights, sign_i, sign_q = pi_bits(code)
+            previous = pi_bits(code - 1) if code else None
+            for k, (pin, bit) in enumerate(zip(pins, weights + [sign_i, sign_q])):
+                if previous is None or bit != (previous[0] + [previous[1], previous[2]])[k]:
+                    lines.append(f"alter vset_{pin} dc = {bit * vdd}")
+            lines += ["ac lin 1 1e9 1e9", "let output = v(pi_p) - v(pi_n)",
+                      "let re = real(output)", "let im = imag(output)",
+                      f"echo pi_re_{code} = $&re", f"echo pi_im_{code} = $&im", "destroy all"]
+        lines += ["quit", ".endc"]
+        text = self.run("pi_phase", lines, "pi")
+        phases = []
+        for code in range(MEASURED_CODES):
+            phases.append(math.atan2(self.figure(text, f"pi_im_{code}", "pi_phase"),
+                                     self.figure(text, f"pi_re_{code}", "pi_phase")))
+        # a delay is a phase lag; each step is unwrapped into (-half period, half period]
+        delays = [0.0]
+        for code in range(1, MEASURED_CODES):
+            lag = (phases[code - 1] - phases[code]) / (2 * math.pi) * PERIOD_PS
+            delays.append(delays[-1] + (lag + PERIOD_PS / 2) % PERIOD_PS - PERIOD_PS / 2)
+        # Codes 32 to 63 swap both signs of codes 0 to 31, which inverts the output: the same phase plus
+        # half a period. A run of all 64 codes at tt agreed within 0.001 ps.
+        half = delays[CODES // 2]
+        delays += [delays[code] + half for code in range(1, CODES // 2 + 1)]
+        return delays
+
+    # bias settling from bias_en with both drivers leaving park at their steady levels
+    def bias_settle(self):
+        vdd = self.vdd
+        enable = BIAS_ENABLE_NS
+        lines = self.header("bias settling at wake step 0") + [
+            f"vben ben_src 0 pwl(0 0 {enable}n 0 {enable + 0.04}n {vdd})", "xben bias_en ben_src vdd vss sg13g2_buf_1",
+            f"vpark park_src 0 pwl(0 {vdd} {enable}n {vdd} {enable + 0.04}n 0)",
+            "xpark park park_src vdd vss sg13g2_buf_1",
+            "* data lane at its steady zero, clock lane at its steady clock-low level",
+            "xsstd lo hi park lo txd_p txd_n vdd vss tx_sst",
+            "xsstc lo hi park lo txc_p txc_n vdd vss tx_sst"]
+        lines += self.line_lines()
+        lines += ["iiref vdd iref 50u",
+                  "xbias iref bias_en ib_fe_d ib_fe_c ib_pp ib_pib ib_pi ib_pob ib_lvl vdd vss bias"]
+        lines += [f"xw_{net} {net} vss cparasitic c=15f" for net in BIAS_LINES]
+        lines += [
+            "* both front ends and the interpolator cells, the output buffer parked as at wake step 0",
+            "xfe_d rxd_p rxd_n bias_en ib_fe_d dp dn vdd vss rx_front_end",
+            "xw_dp dp vss cparasitic c=9f", "xw_dn dn vss cparasitic c=9f",
+            "xfe_c rxc_p rxc_n bias_en ib_fe_c cp cn vdd vss rx_front_end",
+            "xpp cp cn ib_pp i_p i_n q_p q_n vdd vss rx_polyphase",
+            "xpib i_p i_n q_p q_n ib_pib ai_p ai_n aq_p aq_n vdd vss pi_input_buffer",
+            "xpi ai_p ai_n aq_p aq_n " + ties(pi_bits(0)[0] + [1, 1]) + " ib_pi pi_p pi_n vdd vss pi_core",
+            "xpob pi_p pi_n hi ib_pob clk_pi clk_pi_b vdd vss pi_output_buffer",
+            "xw_cp cp vss cparasitic c=6f", "xw_cn cn vss cparasitic c=6f"]
+        lines += [f"xw_{net} {net} vss cparasitic c=3f" for net in ("i_p", "i_n", "q_p", "q_n", "ai_p", "ai_n", "aq_p",
+                                                                     "aq_n", "pi_p", "pi_n", "clk_pi", "clk_pi_b")]
+        lines.append(f".nodeset v(xpob.c_p)=0 v(xpob.c_n)={vdd}")
+        watched = {"fe_data_cm": "(v(dp) + v(dn)) / 2", "fe_clock_cm": "(v(cp) + v(cn)) / 2",
+                   "pp_bias": "v(ib_pp)", "pib_bias": "v(ib_pib)", "pi_bias": "v(ib_pi)", "pob_bias": "v(ib_pob)",
+                   "pib_tail": "v(xpib.tailgate)", "pi_cm": "(v(pi_p) + v(pi_n)) / 2"}
+        lines += [".control", "set num_threads=1",
+                  "* final values with bias on and the drivers out of park",
+                  f"alter @vben[pwl] = [ 0 {vdd} 1 {vdd} ]", "alter @vpark[pwl] = [ 0 0 1 0 ]", "op"]
+        for name, expression in watched.items():
+            lines += [f"let final = {expression}", f"echo final_{name} = $&final"]
+        lines += [f"alter @vben[pwl] = [ 0 0 {enable}e-9 0 {enable + 0.04}e-9 {vdd} ]",
+                  f"alter @vpark[pwl] = [ 0 {vdd} {enable}e-9 {vdd} {enable + 0.04}e-9 0 ]",
+                  "save v(bias_en) v(dp) v(dn) v(cp) v(cn) v(ib_pp) v(ib_pib) v(ib_pi) v(ib_pob) v(xpib.tailgate) "
+                  "v(pi_p) v(pi_n)",
+                  f"tran 0.1n {BIAS_RUN_NS}n 0 1n",
+                  "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
+        lines += [f"let {name} = {expression}" for name, expression in watched.items()]
+        lines += ["wrdata bias_settle.txt v(bias_en) " + " ".join(watched), "echo bias_done = 1", "quit", ".endc"]
+        text = self.run("bias_settle", lines, "bias")
+        self.figure(text, "bias_done", "bias_settle")
+        final = {name: self.figure(text, f"final_{name}", "bias_settle") for name in watched}
+        columns = read_table(self.folder / "bias_settle.txt")
+        times = columns["time"]
+        start = crossings(times, columns["v(bias_en)"], vdd / 2, rising=True)
+        if len(start) != 1:
+            raise MeasureError("bias_en did not rise once in the settling run")
+        settle = {}
+        for name in watched:
+            band = BIAS_BAND * abs(final[name])
+            outside = [t for t, v in zip(times, columns[name]) if abs(v - final[name]) > band]
+            if outside and outside[-1] >= times[-1]:
+                raise MeasureError(f"bias_settle: {name} is still outside 2 % of its final value at the end")
+            settle[name] = max(0.0, (outside[-1] - start[0]) * 1e9) if outside else 0.0
+        return settle
+
+
+def numbers(values, digits):
+    return " ".join(f"{value:.{digits}f}" for value in values)
+
+
+def measure(folder, vdd, corner, out=None, note=None):
+    """Run every block measurement at the corner whose models and cells signoff names in SIGNOFF_HEADER and
+    SIGNOFF_NETLIST, with decks in folder, and write the parameter file (out, else folder/params.txt).
+    Every figure comes from operating points, .ac, .noise and short transients from an operating point.
+    Return the file's path; raise MeasureError when a run or a measure fails."""
+    bench = Measure(folder, vdd, corner)
+    out = Path(out) if out else bench.folder / "params.txt"
+    bench.log(f"corner {corner} at {vdd} V in {bench.folder}")
+
+    # run the long clocked pulse beside the other decks, two ngspice runs at most
+    clocked = {}
+
+    def clocked_job():
+        try:
+            clocked["result"] = bench.pulse_clocked()
+        except MeasureError as error:
+            clocked["error"] = error
+
+    worker = threading.Thread(target=clocked_job)
+    worker.start()
+    try:
+        front = bench.frontend()
+        source_ohm = front["zout_10m"]
+        source_ff = 1e15 / (2 * math.pi * 20e9 * front["zout_20g"])
+        bench.log(f"front end: output common mode {front['fe_cm_v']:.4f} V, gain {front['gain_10m']:.3f} at 10 MHz "
+                  f"and {front['gain_1g']:.3f} at 1 GHz, output {source_ohm:.0f} ohm and {source_ff:.1f} fF a side")
+        tail = bench.pulse_tail()
+        level = bench.level_curve(front["fe_cm_v"])
+        found = bench.threshold(front["fe_cm_v"], source_ohm, source_ff)
+        lags = bench.decision_lag(front["fe_cm_v"], source_ohm, source_ff, found["c16"])
+        delays = bench.pi_phase()
+        settle = bench.bias_settle()
+    finally:
+        worker.join()
+    if "error" in clocked:
+        raise clocked["error"]
+    lag_ps = (lags["rise"] + lags["fall"]) / 2
+
+    # clean pulse from the unclocked slicers, timed by the clocked run; baseline and kick from the clocked run
+    pulsed = bench.clocked_figures(*clocked["result"], tail, lag_ps)
+    pulse = pulsed["pulse"]
+    main = max(range(PULSE_SAMPLES), key=lambda i: pulse[i])
+    kick = pulsed["kick"]
+    deepest = min(range(KICK_SAMPLES), key=lambda i: kick[i])
+    edges = pulsed["edges"]
+    baseline = pulsed["baseline"]
+    mean = sum(baseline) / PERIOD_PS
+
+    # estimate the baseline without the zero decisions' kicks, taken as half a kick of the other sign on
+    # each pair's edge
+    other = (edges["do"] - edges["de"]) % PERIOD_PS
+    def kick_at(since):
+        return kick[int(since)] if 0 <= since < KICK_SAMPLES else 0.0
+    quiet = [value + kick_at(i) / 2 + kick_at((i - other) % PERIOD_PS) / 2 for i, value in enumerate(baseline)]
+
+    # trim by superposition of the binary bits, code 31 as the check
+    mv = {code: found[f"c{code}"] * 1e3 for code in TRIM_CODES}
+    thresholds = [mv[0] + sum(mv[1 << k] - mv[0] for k in range(5) if code >> k & 1) for code in range(TRIMS)]
+    trim_check_mv = thresholds[31] - mv[31]
+
+    # level referred to the slicer input by the threshold pair's gain at one code
+    gain = (found["level"] - found["c16"]) / found["level_v"]
+    levels = [gain * value * 1e3 for value in level]
+
+    steps = [b - a for a, b in zip(delays, delays[1:])]
+    inl_deg = max(abs(delays[code] - code * PERIOD_PS / CODES) for code in range(CODES)) * 360 / PERIOD_PS
+    noise_mv = front["noise_v"] * 1e3
+    settle_ns = max(settle.values())
+
+    lines = [f"# block measurements at {corner} on the schematic, written by benches/measure.py"]
+    if note:
+        lines.append(f"# {note}")
+    lines += ["source measured", f"corner {corner}", f"vdd_v {vdd:g}", f"ui_ps {UI_PS}", "pulse_dt_ps 1",
+              f"pulse_mv {numbers(pulse, 4)}", f"baseline_mv {numbers(baseline, 4)}", f"kick_mv {numbers(kick, 4)}",
+              "clock_edge_ps " + numbers([edges[name] for name in SLICERS], 2),
+              f"decision_lag_ps {lag_ps:.2f}", f"pi_phase_ps {numbers(delays[:CODES], 3)}",
+              f"threshold_mv {numbers(thresholds, 4)}", f"level_mv {numbers(levels, 4)}",
+              f"noise_mv_rms {noise_mv:.4f}", f"bias_settle_ns {settle_ns:.2f}"]
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines) + "\n")
+
+    log = bench.log
+    log(f"pulse: main cursor {pulse[main]:.1f} mV at {main} ps, pre {pulse[main - UI_PS]:.1f} mV, "
+        f"post {pulse[main + UI_PS]:.1f} mV, next {pulse[main + 2 * UI_PS]:.1f} mV")
+    log(f"pulse: the clocked run lags the run at rest by {pulsed['shift_ps']:.1f} ps; moved by that, the clean pulse is "
+        f"{pulsed['residual_mv']:.2f} mV at most from the clocked run before the kick edge, "
+        f"{pulsed['clocked_peak_mv'] - pulse[main]:+.1f} mV at the peak and {pulsed['after_mv']:.2f} mV at most after the kick")
+    flips = ", ".join(f"{name} {int(before)} to {int(after)}" for name, (before, after) in pulsed["decisions"].items())
+    log(f"kick: from the {pulsed['pair']} edge at {pulsed['kick_edge_ps']:.1f} ps after the select edge ({flips}), "
+        f"{kick[deepest]:.1f} mV at {deepest} ps, {kick[int(lag_ps)]:.1f} mV at the decision lag, {kick[0]:.2f} mV at the "
+        f"edge and {kick[-1]:.2f} mV at {KICK_SAMPLES - 1} ps, largest {max(kick):.1f} mV")
+    log(f"baseline: from the de edge, mean {mean:.1f} mV, ripple {max(baseline) - min(baseline):.1f} mV peak to peak, "
+        f"{pulsed['repeat_mv']:.1f} mV at most from the period before (mean {pulsed['mean_shift_mv']:+.2f} mV); without "
+        f"the zero decisions' kicks (estimate) mean {sum(quiet) / PERIOD_PS:.1f} mV, ripple {max(quiet) - min(quiet):.1f} mV")
+    log("clock edges: " + ", ".join(f"{name} {edges[name]:.1f} ps (moved {pulsed['moved'][name]:+.1f} ps in the "
+                                      f"last period)" for name in SLICERS))
+    log(f"decision lag: {lag_ps:.1f} ps (rising step {lags['rise']:.1f}, falling step {lags['fall']:.1f})")
+    log(f"interpolator: codes 0 to 32 measured, {delays[CODES // 2]:.2f} ps at code 32 (half a period is 500); "
+        f"{delays[CODES - 1]:.1f} ps at code 63, {delays[CODES]:.1f} ps at code 64, largest step "
+        f"{max(steps):.1f} ps, smallest {min(steps):.1f} ps, INL {inl_deg:.1f} degrees")
+    if not 950 < delays[CODES] < 1050 or min(steps) <= 0:
+        log("interpolator: WARNING the phase does not rise by about 1000 ps over 64 codes in single steps")
+    log(f"trim: {thresholds[0]:.1f} mV at code 0, {thresholds[16]:.1f} mV at 16, {thresholds[31]:.1f} mV at 31; "
+        f"superposed code 31 is {trim_check_mv:+.2f} mV from its own bisection")
+    log(f"level: full scale {levels[-1]:.1f} mV, {levels[1]:.2f} mV at code 1, threshold pair gain {gain:.3f} "
+        f"at code {LEVEL_CODE}")
+    log(f"noise: {noise_mv:.3f} mV rms at the slicer inputs, {NOISE_START:g} to {NOISE_STOP:g} Hz")
+    log("bias settle: " + ", ".join(f"{name} {value:.1f} ns" for name, value in settle.items()))
+    for block, seconds in bench.cpu.items():
+        log(f"cpu {block}: {seconds:.1f} s")
+    log(f"cpu total: {sum(bench.cpu.values()):.1f} s")
+    log(f"wrote {out}")
+    figures = {"main_cursor_mv": pulse[main], "main_cursor_ps": main, "pre_cursor_mv": pulse[main - UI_PS],
+               "post_cursor_mv": pulse[main + UI_PS], "kick_mv": kick[deepest], "kick_ps": deepest,
+               "baseline_ripple_mv": max(baseline) - min(baseline), "clock_edge_de_ps": edges["de"],
+               "decision_lag_ps": lag_ps, "pi_max_step_ps": max(steps), "pi_inl_deg": inl_deg,
+               "trim_span_mv": min(thresholds[31] - thresholds[16], thresholds[16] - thresholds[0]),
+               "level_full_scale_mv": levels[-1], "noise_mv_rms": noise_mv, "bias_settle_ns": settle_ns,
+               "cpu_s": sum(bench.cpu.values())}
+    for name, value in figures.items():
+        print(f"{name} = {value:.3f}", flush=True)
+    return out
+
+
+def write_parameters(folder, vdd, corner, out=None, note=None):
+    """The call for other benches: decks in FOLDER/measure, the file at out or FOLDER/model.params."""
+    folder = Path(folder)
+    return measure(folder / "measure", vdd, corner, out or folder / "model.params", note)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Block measurements for the link model at the signoff corner")
+    parser.add_argument("--out", required=True, help="parameter file to write")
+    parser.add_argument("--note", help="a comment line for the file's head")
+    arguments = parser.parse_args()
+    needed = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        print("measure: not run by signoff: " + ", ".join(missing) + " unset", file=sys.stderr)
+        sys.exit(1)
+    try:
+        measure(Path(os.environ["SIGNOFF_DIR"]) / "measure", float(os.environ["SIGNOFF_VDD"]),
+                os.environ["SIGNOFF_CORNER"], arguments.out, arguments.note)
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
