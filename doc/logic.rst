@@ -148,10 +148,14 @@ it again trains the link from the start.
      -
 
 The lock rule is judged on windows of 256 words. A window is steady when the
-interpolator code has moved by at most 12 codes and the level by at most
-2 codes across it, and the level is at least 4. Two steady windows in a row
-end ACQUIRE. The code allowance leaves room for 0.3 UIpp of sinusoidal
-jitter, which moves the code by about 10 codes peak to peak.
+interpolator code's travel, unwrapped across 63 and 0, has spanned at most
+12 codes, the level has moved by at most 2 codes across it, and the level is
+at least 4. Two steady windows in a row end ACQUIRE. The code allowance leaves
+room for 0.3 UIpp of sinusoidal jitter, which moves the code by about 10 codes
+peak to peak. The travel is followed word by word because a loop that slips
+cycles returns to the same code after each turn: comparing only the codes at
+the window's ends took such a loop for locked, and every word after ALIGN then
+arrived shifted by the bits slipped.
 
 Offset calibration
 ------------------
@@ -186,17 +190,20 @@ first group's early and late votes are counted while the second group is
 captured, and the second group's in the half word before the ``rclk_125``
 edge.
 
-The sum z (-32 to 32) drives a phase accumulator of 6 integer and 4 fractional
-bits. The proportional step is (z << kp) >> 2 sixteenths of a code, limited
-to 64. The integrator adds z << (ki - 1) each word and contributes its value
+The sum z (-32 to 32), plus the signed detector bias of LOOP_GAINS, drives a
+phase accumulator of 6 integer and 4 fractional bits. The proportional step is
+(z << kp) >> 2 sixteenths of a code, limited to 64. The integrator adds z << (ki - 1) each word and contributes its value
 divided by 1024, limited to 32, and ki = 0 clears it. The step is limited to
 one code a word, and the decoder picks the pattern of the held code or its
 neighbour. The code wraps from 63 to 0 freely, because the interpolator's
 phase is continuous there.
 
-The filter runs in the next word clock and the code leaves on the following
-``rclk_125`` edge. The latency from a word's last decision to its code change
-is therefore about 1.8 word clocks, which the bench measures.
+The second group's counts and the filter share the half word between the
+``rclk_250`` edge that captures that group and the ``rclk_125`` edge, and the
+code leaves on that edge. The latency from a word's last decision to its code
+change is therefore about 0.8 word clocks, which the bench measures. This
+half-word path (4 ns) holds one count of seven, the vote sums, the shift and
+limit, and the accumulator's adders.
 
 With a pi override the accumulator walks to the override code one step a word,
 and the loop continues from there when the override is cleared. Freeze and a
@@ -345,8 +352,9 @@ of ``reg_addr``. Unlisted addresses read 0.
      - read, write
    * - 0x08
      - LOOP_GAINS
-     - [2:0] kp, [6:4] ki, [9:8] level decimation
-     - 0x0112
+     - [2:0] kp, [6:4] ki, [9:8] level decimation, [15:12] detector bias
+       (signed, added to each word's sum)
+     - 0x0114
      - read, write
    * - 0x09
      - ERROR_COUNT
@@ -468,20 +476,68 @@ random jitter and the drift on.
    * - registers
      - Reset values, write and read-back, field masks, the three overrides,
        loop enable, and clearing and setting run
+   * - turning_code_not_locked
+     - The code turned one code a word through ACQUIRE by the pi override, four
+       turns a lock window: the sequencer stays in ACQUIRE, then reaches READY
+       once the override is cleared
+   * - sinusoidal_jitter
+     - 0.3 UIpp at 2 MHz with random jitter and drift: READY, the code's
+       unwrapped travel within 24 codes (no cycle slip), no FIFO error, and
+       12,500 user words received in order
 
 The planted fault ``tests/faults/mm_sign_swap.patch`` swaps the signs of the
 detector's terms. Applied to a copy of the tree, the bench reports 9 failed
 cases on the synthetic parameters: the loop settles near the eye crossing, so
 words are lost, the checker sees no change when two words are sampled at the
-edge, wakes land on the wrong offsets, and one bring-up ends in the ALIGN
-time-out.
+edge, wakes land on the wrong offsets, and the code slips cycles under jitter.
 
-On the synthetic parameters the loop settles about 6 codes (0.19 UI) ahead of
-the late eye crossing and about 10 codes late of the middle of the error-free
-range, where the postcursor equals the precursor. A phase step of more than
-about +125 ps makes it slip one UI. With sinusoidal jitter at 2 MHz, random
-jitter and drift on, over four seeds of 40,000 decisions each, 0.15 UIpp
-gives no wrong decision with the default gains, 0.2 UIpp gives 3, and 0.25
-and 0.3 UIpp make the loop slip. A kp of 4 (LOOP_GAINS 0x0114) slips least,
-in one run of four at 0.25 UIpp and three of four at 0.3 UIpp. The jitter
-tolerance row is judged by the model.
+The sinusoidal_jitter case fails on the synthetic parameters: 3 of 12,499
+words arrive wrong at 0.3 UIpp, and the model's jitter tolerance there is
+0.15 UIpp.
+
+Where the loop locks
+--------------------
+
+The loop locks where the detector's mean is zero, near h(1) = h(-1), and the
+sign-sign detector has slope only within about 40 ps of that point. Elsewhere
+each bit pair gives its full vote, about 0.49 of a pair, so a word's sum sits
+near 8 whichever way the phase is off. On the measured pulses at tt and
+ss_cold the front end's peaking pulls h(1) to -35 mV and -18 mV at the pulse
+peak, so the zero lies on the pulse's rising edge:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pulse
+     - Lock (ps from the peak)
+     - Eye open at the mid threshold (ps)
+     - Eye centre (ps)
+   * - tt
+     - -100
+     - -172 to +305
+     - +66
+   * - ss_cold
+     - -112
+     - -226 to +255
+     - +15
+   * - synthetic
+     - +25
+     - -345 to +125
+     - -110
+
+A bias below the full vote moves the lock without jitter by at most 20 to
+25 ps, because the detector has no slope beyond that. Under jitter it makes the
+loop's dither lopsided: with kp 4 and a bias of +5 the median sampling instant
+at 0.3 UIpp moves from -98 to -57 ps at tt and from -112 to -72 ps at ss_cold,
+but a bias of +3 or +7 kept tt from a steady lock window, and on the synthetic
+pulse, whose lock lies late of its centre, a positive bias loses the eye. So the
+bias stays 0 by default, and no setting of the logic centres the lock at every
+corner. A pulse whose first postcursor equals its first precursor near the eye
+centre, a front end with less peaking, would move the lock there.
+
+The default kp of 4 makes each saturated word move the code by one step, which
+follows the 0.48 code a word of 0.3 UIpp at 2 MHz. Its dither, with about two
+words from a code change to the next change it causes, spans about 8 codes at
+0 UIpp: the earliest sampling instant at tt comes to -164 ps, 8 ps from the
+eye's early edge. A kp of 2 dithers less but slips cycles at 0.3 UIpp, and the
+integrator (ki) changes neither.

@@ -148,7 +148,9 @@ as it comes, with one divider edge gained and with one lost at the gate's
 first pulse. No slip is assumed otherwise, because the divider's phase after
 wake follows from the pulses that pass the gate. ``wake_words`` is the worst
 count of word clocks from the first clock edge that sees ``idle_req`` low to
-the first valid received word that is the next word taken for sending.
+the first valid received word that is the next word taken for sending. Each
+valid word is matched against the next word taken and both are dropped, so a
+wrong word counts once and the words after it are judged on their own.
 
 Using the model in a testbench
 ------------------------------

@@ -232,20 +232,25 @@ WakeResult wake(const Params& params, const Conditions& conditions, int instants
     bring_up(link, conditions.bring_up_limit_words);
     std::printf("model: ready after %ld word clocks\n", link.words());
 
-    // Match valid words against the words taken, in order; a valid word that is not the next one taken
-    // counts as wrong and the next one taken is still awaited
+    // Match valid words against the words taken, in order
+    // The logic delivers one valid word for each user word taken, so a wrong word still stands for the
+    // next one taken and is dropped with it; the words that follow are judged on their own.
     WordSource source(conditions.seed);
     std::deque<uint16_t> sent;
-    long received = 0, first_good = -1, errors = 0;
+    long received = 0, first_good = -1, errors = 0, unexpected = 0;
     link.on_word = [&](Link& l) {
         if (!l.rx_valid()) return;
         ++received;
-        if (!sent.empty() && l.rx_word() == sent.front()) {
-            sent.pop_front();
+        if (sent.empty()) {
+            ++unexpected;
+            return;
+        }
+        if (l.rx_word() == sent.front()) {
             if (first_good < 0) first_good = l.words();
         } else {
             ++errors;
         }
+        sent.pop_front();
     };
     auto traffic = [&](long words) {
         for (long k = 0; k < words; ++k) {
@@ -258,8 +263,8 @@ WakeResult wake(const Params& params, const Conditions& conditions, int instants
         }
     };
     traffic(2000);
-    std::printf("model: %ld valid words before the first idle, %ld of them not the next word taken, %zu in flight\n",
-                received, errors, sent.size());
+    std::printf("model: %ld valid words before the first idle, %ld of them wrong, %ld with no word taken, %zu in flight\n",
+                received, errors, unexpected, sent.size());
 
     WakeResult result;
     for (int slip : {0, 1, -1}) {

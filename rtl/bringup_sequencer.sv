@@ -42,17 +42,23 @@ module bringup_sequencer
 
   logic [15:0] words;
   logic [7:0]  window_words;
-  logic [5:0]  window_code, window_level;
-  logic [5:0]  code_change, level_change;
+  logic [5:0]  previous_code, window_level;
+  logic [5:0]  code_step, level_change;
+  logic signed [9:0] travel, travel_next, travel_high, travel_low;
   logic        window_steady;
   logic [1:0]  steady_windows;
   logic [5:0]  align_words;
   logic        timed_out;
 
+  // Follow the code's travel across the window, unwrapped
+  // The code moves at most a step or two a word, so each word's change is small. A loop that
+  // slips cycles returns to the same code every 64 steps, so only the travel shows it.
+  assign code_step   = code - previous_code;
+  assign travel_next = travel + {{4{code_step[5]}}, code_step};
+
   // Judge one lock window: code and level steady, level clear of zero
-  assign code_change   = code - window_code;
   assign level_change  = level - window_level;
-  assign window_steady = (code_change <= LOCK_CODE_SPAN || code_change >= 6'd0 - LOCK_CODE_SPAN) &&
+  assign window_steady = travel_high - travel_low <= $signed({4'b0, LOCK_CODE_SPAN}) &&
                          (level_change <= LOCK_LEVEL_SPAN || level_change >= 6'd0 - LOCK_LEVEL_SPAN) &&
                          level >= LOCK_LEVEL_MIN;
 
@@ -76,7 +82,10 @@ module bringup_sequencer
       fault_phase    <= PHASE_NONE;
       fault_slicer   <= '0;
       window_words   <= '0;
-      window_code    <= '0;
+      previous_code  <= '0;
+      travel         <= '0;
+      travel_high    <= '0;
+      travel_low     <= '0;
       window_level   <= '0;
       steady_windows <= '0;
       align_words    <= '0;
@@ -90,6 +99,7 @@ module bringup_sequencer
       rxck_en        <= 1'b0;
     end else begin
       search_request <= 1'b0;
+      previous_code  <= code;
       if (words != 16'hFFFF) words <= words + 16'd1;
 
       if (!run) begin
@@ -138,7 +148,9 @@ module bringup_sequencer
               sst_mid        <= 1'b0;
               source         <= SOURCE_FILL;
               window_words   <= '0;
-              window_code    <= code;
+              travel         <= '0;
+              travel_high    <= '0;
+              travel_low     <= '0;
               window_level   <= level;
               steady_windows <= '0;
             end
@@ -147,8 +159,13 @@ module bringup_sequencer
           // Adapt on scrambled zeros until two windows in a row are steady
           STATE_ACQUIRE: begin
             window_words <= window_words + 8'd1;
+            travel       <= travel_next;
+            if (travel_next > travel_high) travel_high <= travel_next;
+            if (travel_next < travel_low) travel_low <= travel_next;
             if (window_words == LOCK_WINDOW_LAST) begin
-              window_code  <= code;
+              travel       <= '0;
+              travel_high  <= '0;
+              travel_low   <= '0;
               window_level <= level;
               if (!window_steady) steady_windows <= '0;
               else if (steady_windows + 2'd1 == LOCK_WINDOWS) begin

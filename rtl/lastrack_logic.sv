@@ -45,6 +45,7 @@ module lastrack_logic
   logic [15:0] control;
   logic [2:0]  proportional_gain, integral_gain;
   logic [1:0]  decimation;
+  logic [3:0]  detector_bias;
   logic [15:0] timeout_cal, timeout_acquire, timeout_align;
   logic [5:0]  pi_override_code, level_override_code;
   logic [19:0] trim_override;
@@ -81,12 +82,13 @@ module lastrack_logic
   logic [6:0]  vote_ones;
 
   // Crossings
-  logic [29:0] word_controls, recovered_controls;
+  logic [33:0] word_controls, recovered_controls;
   logic [14:0] recovered_status, word_status;
   logic        loop_enable_r, level_enable_r, freeze_r, calibrate_r, pi_override_r, level_override_r;
   logic        search_toggle_r, vote_request_r;
   logic [2:0]  proportional_gain_r, integral_gain_r;
   logic [1:0]  decimation_r, vote_slicer_r;
+  logic [3:0]  detector_bias_r;
   logic [5:0]  pi_override_code_r, level_override_code_r;
   logic [5:0]  code_word, level_word;
   logic        level_full_word, freeze_echo_word, vote_done_word;
@@ -117,6 +119,7 @@ module lastrack_logic
       .proportional_gain  (proportional_gain),
       .integral_gain      (integral_gain),
       .decimation         (decimation),
+      .detector_bias      (detector_bias),
       .timeout_cal        (timeout_cal),
       .timeout_acquire    (timeout_acquire),
       .timeout_align      (timeout_align),
@@ -239,12 +242,12 @@ module lastrack_logic
 
   // Pass quasi-static controls into the recovered domain
   assign word_controls = {control[CONTROL_LOOP_ENABLE], control[CONTROL_LEVEL_ENABLE], freeze || calibrate, calibrate,
-                          proportional_gain, integral_gain, decimation,
+                          proportional_gain, integral_gain, decimation, detector_bias,
                           control[CONTROL_PI_OVERRIDE], pi_override_code,
                           control[CONTROL_LEVEL_OVERRIDE], level_override_code,
                           search_toggle, vote_request, cal_slicer};
 
-  sync_bus #(.WIDTH(30)) controls_to_recovered (
+  sync_bus #(.WIDTH(34)) controls_to_recovered (
       .clk  (rclk_125),
       .rst_n(rst_recovered_n),
       .in   (word_controls),
@@ -252,7 +255,7 @@ module lastrack_logic
   );
 
   assign {loop_enable_r, level_enable_r, freeze_r, calibrate_r,
-          proportional_gain_r, integral_gain_r, decimation_r,
+          proportional_gain_r, integral_gain_r, decimation_r, detector_bias_r,
           pi_override_r, pi_override_code_r,
           level_override_r, level_override_code_r,
           search_toggle_r, vote_request_r, vote_slicer_r} = recovered_controls;
@@ -289,6 +292,7 @@ module lastrack_logic
       .freeze           (freeze_r),
       .proportional_gain(proportional_gain_r),
       .integral_gain    (integral_gain_r),
+      .detector_bias    (detector_bias_r),
       .override_enable  (pi_override_r),
       .override_code    (pi_override_code_r),
       .code             (code),

@@ -18,6 +18,7 @@ module register_block
     output logic [2:0]  proportional_gain,
     output logic [2:0]  integral_gain,
     output logic [1:0]  decimation,
+    output logic [3:0]  detector_bias,
     output logic [15:0] timeout_cal,
     output logic [15:0] timeout_acquire,
     output logic [15:0] timeout_align,
@@ -46,7 +47,7 @@ module register_block
     input  logic [2:0]  idle_state
 );
 
-  localparam logic [15:0] LOOP_GAINS_RESET      = 16'h0112;
+  localparam logic [15:0] LOOP_GAINS_RESET      = 16'h0114;
   localparam logic [15:0] TIMEOUT_CAL_RESET     = 16'd4096;
   localparam logic [15:0] TIMEOUT_ACQUIRE_RESET = 16'd16384;
   localparam logic [15:0] TIMEOUT_ALIGN_RESET   = 16'd1024;
@@ -58,6 +59,7 @@ module register_block
   assign proportional_gain = loop_gains[2:0];
   assign integral_gain     = loop_gains[6:4];
   assign decimation        = loop_gains[9:8];
+  assign detector_bias     = loop_gains[15:12];
 
   assign status = {boundary, learned, fifo_error_seen, slip_seen, level_full_seen,
                    fault_slicer, fault_phase, in_idle, state};
@@ -95,7 +97,7 @@ module register_block
           ADDR_TRIM_EE:         trim_override[14:10] <= reg_wdata[4:0];
           ADDR_TRIM_EO:         trim_override[19:15] <= reg_wdata[4:0];
           ADDR_LEVEL:           level_override_code <= reg_wdata[5:0];
-          ADDR_LOOP_GAINS:      loop_gains <= reg_wdata & 16'h0377;
+          ADDR_LOOP_GAINS:      loop_gains <= reg_wdata & 16'hF377;
           ADDR_TIMEOUT_CAL:     timeout_cal <= reg_wdata;
           ADDR_TIMEOUT_ACQUIRE: timeout_acquire <= reg_wdata;
           ADDR_TIMEOUT_ALIGN:   timeout_align <= reg_wdata;

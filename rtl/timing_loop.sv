@@ -14,6 +14,7 @@ module timing_loop
     input  logic        freeze,
     input  logic [2:0]  proportional_gain,
     input  logic [2:0]  integral_gain,
+    input  logic [3:0]  detector_bias,
     input  logic        override_enable,
     input  logic [5:0]  override_code,
     output logic [5:0]  code,
@@ -26,9 +27,8 @@ module timing_loop
   logic [2:0]  early_inner_count, late_inner_count;
   logic [5:0]  first_early, first_late, second_early, second_late;
   logic [5:0]  earlier_first_early, earlier_first_late;
-  logic [5:0]  word_first_early, word_first_late, word_second_early, word_second_late;
   logic [6:0]  early_votes, late_votes;
-  logic signed [7:0]  detector;
+  logic signed [7:0]  detector, biased;
   logic signed [13:0] proportional;
   logic signed [19:0] integral, integral_sum;
   logic signed [7:0]  proportional_limited, integral_limited, step_wide;
@@ -72,9 +72,9 @@ module timing_loop
   assign second_late  = {{1'b0, late_inner_count} + {3'b0, late_inner[1]}, 2'b0} +
                         {4'b0, window_error[9] & window_data[9] & ~window_data[8], 1'b0};
 
-  // Hold the first group's counts on rclk_250 and both groups' counts at the rclk_125 edge
-  // The rclk_125 edge is also an rclk_250 edge, so both halves of the word meet there. The
-  // second group has half a word, and the filter adds the counts in the next word clock.
+  // Hold the first group's counts on rclk_250 and add the second group's before the rclk_125 edge
+  // The rclk_125 edge is also an rclk_250 edge, so both halves of the word meet there. The second
+  // group's counts and the filter share the half word before that edge, and the code leaves on it.
   always_ff @(posedge rclk_250 or negedge rst_n) begin
     if (!rst_n) begin
       earlier_first_early <= '0;
@@ -85,30 +85,19 @@ module timing_loop
     end
   end
 
-  always_ff @(posedge rclk_125 or negedge rst_n) begin
-    if (!rst_n) begin
-      word_first_early  <= '0;
-      word_first_late   <= '0;
-      word_second_early <= '0;
-      word_second_late  <= '0;
-    end else begin
-      word_first_early  <= earlier_first_early;
-      word_first_late   <= earlier_first_late;
-      word_second_early <= second_early;
-      word_second_late  <= second_late;
-    end
-  end
-
-  assign early_votes = {1'b0, word_first_early} + {1'b0, word_second_early};
-  assign late_votes  = {1'b0, word_first_late} + {1'b0, word_second_late};
+  assign early_votes = {1'b0, earlier_first_early} + {1'b0, second_early};
+  assign late_votes  = {1'b0, earlier_first_late} + {1'b0, second_late};
   assign detector    = $signed({1'b0, early_votes}) - $signed({1'b0, late_votes});
+
+  // Add the programmable bias, which moves the lock where the detector has slope
+  assign biased = detector + {{4{detector_bias[3]}}, detector_bias};
 
   // Scale the proportional and integral paths into sixteenths of a code
   // Both are limited before they are added, so the adder stays short. The limits only bind where
   // the step would be clamped to one code anyway, unless the integral alone exceeds two codes a word.
-  assign proportional = ($signed({{6{detector[7]}}, detector}) <<< proportional_gain) >>> 2;
+  assign proportional = ($signed({{6{biased[7]}}, biased}) <<< proportional_gain) >>> 2;
   assign integral_sum = integral + (integral_gain == 3'd0 ? 20'sd0 :
-                        ($signed({{12{detector[7]}}, detector}) <<< (integral_gain - 3'd1)));
+                        ($signed({{12{biased[7]}}, biased}) <<< (integral_gain - 3'd1)));
   assign proportional_limited = proportional > 14'sd64 ? 8'sd64 :
                                 proportional < -14'sd64 ? -8'sd64 : proportional[7:0];
   assign integral_limited = $signed(integral[19:10]) > 10'sd32 ? 8'sd32 :

@@ -455,6 +455,65 @@ bool case_idle_keeps_codes() {
     return test.passed();
 }
 
+// (k) A loop that slips cycles is not taken for lock
+// The bench turns the code with the pi override throughout ACQUIRE, one code a word, so that it
+// passes through every code four times a lock window and comes back to where the window began.
+bool case_turning_code_not_locked() {
+    Case test("turning_code_not_locked");
+    Link link(params_path, ordinary_options(111));
+    long waited = 0;
+    while (state_of(link.read_register(STATUS)) != ACQUIRE && waited++ < 8000) link.step(1);
+    if (!test.check(state_of(link.read_register(STATUS)) == ACQUIRE, "ACQUIRE reached")) return false;
+    link.write_register(CONTROL, link.read_register(CONTROL) | PI_OVERRIDE);
+    bool left = false;
+    int turned = 0;
+    int previous = link.codes().pi_code;
+
+    // Keep the target 24 codes ahead, rewritten every 8 words so that it crosses its synchroniser
+    for (int i = 0; i < 1600 && !left; ++i) {
+        if (i % 8 == 0) link.write_register(PI_CODE, (link.codes().pi_code + 24) % 64);
+        else link.step(1);
+        turned += code_step(previous, link.codes().pi_code);
+        previous = link.codes().pi_code;
+        left = state_of(link.read_register(STATUS)) != ACQUIRE;
+    }
+    test.note("code turned by " + text(turned) + " codes");
+    test.check(turned >= 1500, "code kept turning, one code a word over six lock windows");
+    test.check(!left, "sequencer stayed in ACQUIRE while the code turned");
+    link.write_register(CONTROL, link.read_register(CONTROL) & ~PI_OVERRIDE);
+    bring_up(link, test);
+    return test.passed();
+}
+
+// (l) Sinusoidal jitter of 0.3 UIpp at 2 MHz with random jitter and drift
+// A loop that slips a cycle shifts every word by a bit, so the words after it arrive wrong.
+bool case_sinusoidal_jitter() {
+    Case test("sinusoidal_jitter");
+    LinkOptions options = ordinary_options(121);
+    options.sj_uipp = 0.3;
+    Link link(params_path, options);
+    if (!bring_up(link, test)) return false;
+
+    // Follow the code's travel, unwrapped, against what the jitter and drift ask of it
+    Traffic traffic;
+    int previous = link.codes().pi_code;
+    long travel = 0, high = 0, low = 0;
+    for (int i = 0; i < 12500; ++i) {
+        traffic.step(link);
+        int code = link.codes().pi_code;
+        travel += code_step(previous, code);
+        previous = code;
+        high = std::max(high, travel);
+        low = std::min(low, travel);
+    }
+    test.note("code travel from " + text(low) + " to " + text(high) + " codes, ending at " + text(travel));
+    test.check(high - low <= 24, "code stays within 24 codes, no cycle slip (about 10 codes of jitter, 6 of drift)");
+    test.check(!fifo_error_of(link.read_register(STATUS)), "no FIFO error");
+    test.check(traffic.bad == 0 && traffic.extra == 0 && traffic.good >= traffic.taken - 16,
+               "user words: " + traffic.summary());
+    return test.passed();
+}
+
 // (j) Register writes, reads and overrides
 bool case_registers() {
     Case test("registers");
@@ -463,7 +522,7 @@ bool case_registers() {
 
     // Reset values
     test.check(link.read_register(CONTROL) == 0x018C, "CONTROL resets to 0x018C");
-    test.check(link.read_register(LOOP_GAINS) == 0x0112, "LOOP_GAINS resets to 0x0112");
+    test.check(link.read_register(LOOP_GAINS) == 0x0114, "LOOP_GAINS resets to 0x0114");
     test.check(link.read_register(TIMEOUT_CAL) == 4096, "TIMEOUT_CAL resets to 4096");
     test.check(link.read_register(TIMEOUT_ACQUIRE) == 16384, "TIMEOUT_ACQUIRE resets to 16384");
     test.check(link.read_register(TIMEOUT_ALIGN) == 1024, "TIMEOUT_ALIGN resets to 1024");
@@ -473,8 +532,8 @@ bool case_registers() {
     test.check(link.read_register(TIMEOUT_ALIGN) == 0x0345, "TIMEOUT_ALIGN reads back");
     link.write_register(TIMEOUT_ALIGN, 1024);
     link.write_register(LOOP_GAINS, 0xFFFF);
-    test.check(link.read_register(LOOP_GAINS) == 0x0377, "LOOP_GAINS keeps only its fields");
-    link.write_register(LOOP_GAINS, 0x0112);
+    test.check(link.read_register(LOOP_GAINS) == 0xF377, "LOOP_GAINS keeps only its fields");
+    link.write_register(LOOP_GAINS, 0x0114);
     if (!bring_up(link, test)) return false;
 
     // Interpolator override walks one code a word to the target and holds it
@@ -555,7 +614,8 @@ int main(int argc, char** argv) {
     std::vector<std::function<bool()>> cases = {case_bring_up,       case_offset_beyond_range, case_latency,
                                                 case_wake_boundary,  case_long_idle,           case_constant_words,
                                                 case_last_word,      case_ready_valid,         case_idle_keeps_codes,
-                                                case_registers};
+                                                case_registers,      case_turning_code_not_locked,
+                                                case_sinusoidal_jitter};
     int failures = 0;
     for (auto& run : cases) {
         bool passed = false;
