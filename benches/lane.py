@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-# Lane bench
+# Lane and model benches
 
+import math
 import os
 import re
 import subprocess
@@ -9,41 +10,42 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 TOOLS = ROOT / "build" / "bin" / "lane_tools"
-STDCELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+MODEL = ROOT / "build" / "bin" / "lastrack_model"
 UI = 500e-12
 WORD = 4e-9
-PI_STEP = 15.625e-12
-
-# bench timing: reset release, first clk_250 edge, preamble and compared words
-RAMP = 1e-9
 STEP = 20e-12
-RESET_FALL = 3.0e-9
-FIRST_WORD = 3.45e-9
-PREAMBLE_WORDS = 11
-COMPARED_WORDS = 16
-SEARCH_WORDS = 4
-MAX_LAG = 10e-9
-SETTLED = 45e-9
+
+# bench timing: reset release, first ck250 edge, its latency to the slicers, bits before the compared ones
+RESET_FALL = 0.9e-9
+FIRST_WORD = 1.7e-9
+TX_LATENCY = 6.0e-9
+SETTLED = 12e-9
+PREAMBLE_BITS = 8
+COMPARED_BITS = 128
+ALIGN_WINDOW = 8
+LAG_SPAN = 3e-9
+DESERIALISER_LATENCY = 12e-9
+START = FIRST_WORD + TX_LATENCY - LAG_SPAN / 2
+CAPTURE_MARGIN = 0.8e-9
+MODEL_SEED = 1
+
+# register outputs through about a kit flop's output resistance, and the logic's pins from the kit's Liberty
+# (sg13g2_dfrbp_1 D and CLK, sg13g2_buf_4 A)
+SOURCE_OHMS = 2000
+DATA_EDGE = 80e-12
+CLOCK_TO_Q = 150e-12
+FLOP_D_FF = 1.55
+FLOP_CLOCK_FF = 2.80
+CLOCK_ROOT_FF = 3.70
 
 SUPPLIES = ["clk", "ser", "sst", "fe", "sl", "pp", "pi", "tree", "des", "bias"]
 OUTPUTS = [f"{lane}{k}" for k in range(4) for lane in ("de", "do")]
+SLICERS = ["de", "do", "ee", "eo"]
 
 
 def fail(message):
     print(f"lane: {message}", file=sys.stderr)
     sys.exit(1)
-
-
-def environment():
-    needed = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
-    missing = [name for name in needed if not os.environ.get(name)]
-    if missing:
-        fail("not run by signoff: " + ", ".join(missing) + " unset")
-    if not TOOLS.exists():
-        fail(f"{TOOLS} is missing; run make tools")
-    if not STDCELLS.exists():
-        fail(f"the kit's standard cells are missing at {STDCELLS}")
-    return Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
 
 
 def pi_bits(code):
@@ -60,266 +62,307 @@ def code_bits(value, width):
     return [(value >> k) & 1 for k in range(width)]
 
 
-class Bench:
-    def __init__(self, folder, vdd):
+def prbs7(count):
+    """PRBS7 as model/prbs.cpp makes it, x^7 + x^6 + 1 from all ones."""
+    state, bits = 0x7F, []
+    for _ in range(count):
+        bit = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | bit) & 0x7F
+        bits.append(bit)
+    return bits
+
+
+def environment():
+    needed = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        fail("not run by signoff: " + ", ".join(missing) + " unset")
+    return Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
+
+
+def figures(text, names, source):
+    values = dict(re.findall(r"^(\w+) = (\S+)\s*$", text, re.M))
+    missing = [name for name in names if name not in values]
+    if missing:
+        fail(f"{source} printed no " + ", ".join(missing))
+    return values
+
+
+def command(arguments, source):
+    print(f"lane: running {source}", flush=True)
+    done = subprocess.run([str(part) for part in arguments], capture_output=True, text=True)
+    for line in done.stdout.splitlines():
+        if not re.match(r"^\w+ = ", line):
+            print(line, flush=True)
+    if done.returncode != 0:
+        fail(f"{source} failed (exit {done.returncode}): {done.stderr.strip()[-2000:]}")
+    return done.stdout
+
+
+def ngspice(folder, name, lines):
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text("\n".join(lines + [".end", ""]))
+    print(f"lane: running {name}", flush=True)
+    # time the simulator alone, its user plus system CPU
+    before = os.times()
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    after = os.times()
+    cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    bad = [line for line in text.splitlines()
+           if re.search(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|Timestep too small|no such vector|"
+                        r"Unable to open|Too (few|many) parameters|could not find|failed!|singular matrix|not available|"
+                        r"non-existent", line)]
+    if done.returncode != 0 or bad:
+        fail(f"ngspice failed in {name}: {bad[:3] or 'exit ' + str(done.returncode)}; see {log}")
+    print(f"lane: {name} took {cpu / 60:.1f} CPU minutes", flush=True)
+    return text, cpu
+
+
+def tool(*arguments):
+    done = subprocess.run([str(TOOLS), *map(str, arguments)], capture_output=True, text=True)
+    if done.returncode != 0:
+        fail(done.stderr.strip())
+    return dict(re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M))
+
+
+class Lane:
+    """The whole lane on transistors at fixed codes, from an operating point."""
+
+    def __init__(self, folder, vdd, name="lane"):
         self.folder = folder
         self.vdd = vdd
+        self.name = name
+        self.words = math.ceil((PREAMBLE_BITS + COMPARED_BITS) / 8) + 2
+        self.end = FIRST_WORD + TX_LATENCY + (PREAMBLE_BITS + COMPARED_BITS) * UI + DESERIALISER_LATENCY
 
-    def header(self, title, ramp=False):
-        supply = f"pwl(0 0 {RAMP} {self.vdd})" if ramp else f"{self.vdd}"
-        return [f"* {title}", f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
-                f".include {STDCELLS}", f".include {ROOT}/top/tx.spice", f".include {ROOT}/top/rx.spice",
-                f".include {ROOT}/top/lane.spice", f"vdd vdd 0 {supply}", "vss vss 0 0"]
-
-    def controls(self, values, ramp=False):
-        """Static controls, each from a kit buffer as a register would drive it."""
+    def controls(self, values):
+        """Static controls, each a register output at rest: a DC level through its source resistance."""
         lines = []
         for name, bit in values.items():
-            level = f"pwl(0 0 {RAMP} {bit * self.vdd})" if ramp else f"{bit * self.vdd}"
-            lines.append(f"vset_{name} set_{name} 0 {level}")
-            lines.append(f"xset_{name} {name} set_{name} vdd vss sg13g2_buf_1")
+            lines.append(f"vset_{name} set_{name} 0 {bit * self.vdd}")
+            lines.append(f"rset_{name} set_{name} {name} {SOURCE_OHMS}")
         return lines
 
-    def run(self, name, lines):
-        deck = self.folder / f"{name}.sp"
-        log = self.folder / f"{name}.log"
-        deck.write_text("\n".join(lines + [".end", ""]))
-        print(f"lane: running {name}", flush=True)
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder, capture_output=True, text=True)
-        log.write_text(done.stdout + done.stderr)
-        text = done.stdout + done.stderr
-        bad = [line for line in text.splitlines()
-               if re.search(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|Timestep too small|no such vector|"
-                            r"Unable to open|Too (few|many) parameters|could not find", line)]
-        if done.returncode != 0 or bad:
-            fail(f"ngspice failed in {name}: {bad[:2] or 'exit ' + str(done.returncode)}; see {log}")
-        return text
+    def stimulus(self, bits):
+        """TX gearbox outputs on ck250 rising, as PWL sources with real edges through the register's resistance."""
+        lines = []
+        for lane in range(8):
+            name = f"{'o' if lane % 2 else 'e'}{lane // 2}"
+            held = bits[lane]
+            points = [f"0 {held * self.vdd}"]
+            for word in range(1, self.words):
+                bit = bits[8 * word + 2 * (lane // 2) + lane % 2]
+                if bit == held:
+                    continue
+                change = FIRST_WORD + word * WORD + CLOCK_TO_Q
+                points.append(f"{change:.4g} {held * self.vdd} {change + DATA_EDGE:.4g} {bit * self.vdd}")
+                held = bit
+            lines.append(f"vgear_{name} gear_{name} 0 pwl(" + " ".join(points) + ")")
+            lines.append(f"rgear_{name} gear_{name} {name} {SOURCE_OHMS}")
+        return lines
 
-    def tool(self, *arguments):
-        done = subprocess.run([str(TOOLS), *map(str, arguments)], capture_output=True, text=True)
-        if done.returncode != 0:
-            fail(done.stderr.strip())
-        return dict(re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M))
+    def pins(self):
+        """Nodes held during the operating point and released at time zero."""
+        vdd = self.vdd
+        # Break the two self-biased converters' symmetric solutions, which the op cannot reach at ss_cold.
+        pins = {"xlane.xtx.xckin.x2p": 0, "xlane.xtx.xckin.x2n": vdd, "xlane.xtx.xckin.x3p": vdd, "xlane.xtx.xckin.x3n": 0,
+                "xlane.xrx.xclock.xpob.c_p": 0, "xlane.xrx.xclock.xpob.c_n": vdd}
+        # Hold the lines at their mean, so the clock path's AC couplings start as the running clock leaves them.
+        for line in ("txd_p", "txd_n", "xlane.txc_p", "xlane.txc_n", "rxd_p", "rxd_n", "rxc_p", "rxc_n"):
+            pins[line] = vdd / 2
+        items = [f"v({node})={value:g}" for node, value in pins.items()]
+        return [".ic " + " ".join(items[k:k + 7]) for k in range(0, len(items), 7)]
 
-    # transistor search for the slicer trims, one decision per step at a zero line signal
-    def trim_search(self):
-        slicers = ["de", "do", "ee", "eo"]
-        codes = {name: 0 for name in slicers}
-        for bit in reversed(range(5)):
-            trial = {name: codes[name] | (1 << bit) for name in slicers}
-            decided = self.trim_run(f"trim_bit{bit}", trial)
-            for name in slicers:
-                # a one still means the threshold lies below zero, so the bit stays
-                if decided[name]:
-                    codes[name] = trial[name]
-            print(f"lane: trim step {bit}: " + " ".join(f"{name}={codes[name]}" for name in slicers), flush=True)
-        return codes
-
-    def trim_run(self, name, trims):
-        controls = {"d": 0, "d_b": 1, "park": 0, "mid": 1, "bias_en": 1}
-        for slicer, code in trims.items():
-            controls |= {f"t{slicer}{k}": bit for k, bit in enumerate(code_bits(code, 5))}
-        controls |= {f"l{k}": 0 for k in range(6)}
-        lines = self.header(f"trim search {name}") + self.controls(controls) + [
-            "xsst d d_b park mid txd_p txd_n vdd vss tx_sst",
-            "xpad_txd_p txd_p vdd vss pad_esd", "xpad_txd_n txd_n vdd vss pad_esd",
-            "xpad_rxd_p rxd_p vdd vss pad_esd", "xpad_rxd_n rxd_n vdd vss pad_esd",
-            "xchannel txd_p txd_n txc_p txc_n rxd_p rxd_n rxc_p rxc_n vss channel_12mm",
-            "rtc_p txc_p vss 50", "rtc_n txc_n vss 50", "rrc_p rxc_p vss 50", "rrc_n rxc_n vss 50",
-            "iiref vdd iref 50u",
-            "xbias iref bias_en ib_fe_d ib_fe_c ib_pp ib_pib ib_pi ib_pob ib_lvl vdd vss bias",
-            "xdata rxd_p rxd_n bias_en ib_fe_d ib_lvl ck_de ck_do ck_ee ck_eo",
-            "+ tde0 tde1 tde2 tde3 tde4 tdo0 tdo1 tdo2 tdo3 tdo4 tee0 tee1 tee2 tee3 tee4 teo0 teo1 teo2 teo3 teo4",
-            "+ l0 l1 l2 l3 l4 l5 sde sdo see seo vdd vdd vss rx_data",
-            f"vclk clk_src 0 pulse(0 {self.vdd} 1n 40p 40p 460p 1n)",
-            "xclk_p ck_p clk_src vdd vss sg13g2_buf_4", "xclk_n ck_n clk_src vdd vss sg13g2_inv_4",
-            "xck_de ck_de ck_p vdd vss sg13g2_buf_4", "xck_ee ck_ee ck_p vdd vss sg13g2_buf_4",
-            "xck_do ck_do ck_n vdd vss sg13g2_buf_4", "xck_eo ck_eo ck_n vdd vss sg13g2_buf_4",
-            "xload_de q_de sde vdd vss sg13g2_inv_1", "xload_do q_do sdo vdd vss sg13g2_inv_1",
-            "xload_ee q_ee see vdd vss sg13g2_inv_1", "xload_eo q_eo seo vdd vss sg13g2_inv_1",
-            ".tran 10p 5n",
-            ".meas tran q_de find v(sde) at=4.9n", ".meas tran q_do find v(sdo) at=4.9n",
-            ".meas tran q_ee find v(see) at=4.9n", ".meas tran q_eo find v(seo) at=4.9n"]
-        text = self.run(name, lines)
-        decided = {}
-        for slicer in trims:
-            found = re.search(rf"^q_{slicer}\s*=\s*(\S+)", text, re.M)
-            if not found:
-                fail(f"{name}: the decision of slicer {slicer} was not measured")
-            decided[slicer] = float(found[1]) > self.vdd / 2
-        return decided
-
-    # level DAC output over all codes, on transistors
-    def level_curve(self):
-        controls = {"bias_en": 1} | {f"l{k}": 0 for k in range(6)}
-        lines = self.header("level DAC curve") + [line for line in self.controls(controls) if not line.startswith("vset_l")]
-        lines += [f"vset_l{k} set_l{k} 0 {{b{k}*{self.vdd}}}" for k in range(6)]
-        lines += [f".param b{k}=0" for k in range(6)]
-        lines += ["iiref vdd iref 50u",
-                  "xbias iref bias_en ib_fe_d ib_fe_c ib_pp ib_pib ib_pi ib_pob ib_lvl vdd vss bias",
-                  "xlvl l0 l1 l2 l3 l4 l5 ib_lvl lv_p lv_n ref vdd vss level_dac",
-                  "cl_p lv_p 0 20f", "cl_n lv_n 0 20f", ".control", "let code = 0", "while code < 64"]
-        lines += [f"let bit{k} = floor(code / {2 ** k}) - 2 * floor(code / {2 ** (k + 1)})" for k in range(6)]
-        lines += [f"alterparam b{k} = $&bit{k}" for k in range(6)]
-        lines += ["reset", "op", "let level = v(lv_p) - v(lv_n)", "echo level_code $&code $&level", "let code = code + 1",
-                  "end", ".endc"]
-        text = self.run("level_curve", lines)
-        curve = {int(code): float(value) for code, value in re.findall(r"^level_code (\d+) (\S+)$", text, re.M)}
-        if len(curve) != 64:
-            fail(f"the level DAC curve has {len(curve)} codes, not 64")
-        return curve
-
-    # lane on transistors; the searches leave out the deserialisers, which they don't read
-    def lane_run(self, name, code, trims, level, words, whole):
-        weights, sign_i, sign_q = pi_bits(code)
+    def deck(self, codes, bits, analysis):
+        weights, sign_i, sign_q = pi_bits(codes["pi_code"])
         controls = {"fwd_en": 1, "sst_park": 0, "sst_mid": 0, "bias_en": 1, "rxck_en": 1, "pi_park": 0,
                     "sign_i": sign_i, "sign_q": sign_q} | {f"w{k}": bit for k, bit in enumerate(weights)}
-        for slicer, value in trims.items():
-            controls |= {f"t{slicer}{k}": bit for k, bit in enumerate(code_bits(value, 5))}
-        controls |= {f"l{k}": bit for k, bit in enumerate(code_bits(level, 6))}
-        stimulus = self.folder / f"{name}_stimulus.spice"
-        sent = self.folder / f"{name}_sent.txt"
-        self.tool("stimulus", "--words", words, "--start", FIRST_WORD, "--vdd", self.vdd, "--edge", 50e-12,
-                  "--out", stimulus, "--sent", sent)
-        end = FIRST_WORD + words * WORD + 12e-9
-        flops = [f"xflop_{lane} {lane} {lane}_b ck250 stim_{lane} tie_hi vdd vss sg13g2_dfrbp_1"
-                 for lane in ("e0", "e1", "e2", "e3", "o0", "o1", "o2", "o3")]
+        for slicer in SLICERS:
+            controls |= {f"t{slicer}{k}": bit for k, bit in enumerate(code_bits(codes[f"trim_{slicer}"], 5))}
+        controls |= {f"l{k}": bit for k, bit in enumerate(code_bits(codes["level_code"], 6))}
         supplies = [f"vsup_{group} vdd vdd_{group} 0" for group in SUPPLIES]
-        # Power up from zero: the bistable clock input and the unreset dividers have no unique DC point.
-        lines = self.header(f"lane {name}", ramp=True) + self.controls(controls, ramp=True) + supplies + flops + [
-            f".include {stimulus}",
-            "xtie tie_hi vdd vss sg13g2_tiehi",
-            f"vrst set_rst 0 pwl(0 0 {RAMP} {self.vdd} {RESET_FALL} {self.vdd} {RESET_FALL + 50e-12} 0)",
-            "xrst rst set_rst vdd vss sg13g2_buf_1",
-            "vckp ckp_src 0 pulse(0.45 0.75 0.25n 66.7p 66.7p 433.3p 1n)",
-            "vckn ckn_src 0 pulse(0.75 0.45 0.25n 66.7p 66.7p 433.3p 1n)",
+        lines = [f"* lane {self.name}", f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
+                 f".include {ROOT}/top/tx.spice", f".include {ROOT}/top/rx.spice", f".include {ROOT}/top/lane.spice",
+                 f"vdd vdd 0 {self.vdd}", "vss vss 0 0"]
+        lines += supplies + self.controls(controls) + self.stimulus(bits)
+        lines += [
+            f"vrst set_rst 0 pwl(0 {self.vdd} {RESET_FALL} {self.vdd} {RESET_FALL + DATA_EDGE} 0)",
+            f"rrst set_rst rst {SOURCE_OHMS}",
+            # Start the bench clock at its mean, as the lines, so tx_clock_input's AC coupling starts settled.
+            "vckp ckp_src 0 pwl(0 0.6 0.2167n 0.6 0.25n 0.75 0.6833n 0.75 0.75n 0.45 1.1833n 0.45 1.25n 0.75) r=0.25n",
+            "vckn ckn_src 0 pwl(0 0.6 0.2167n 0.6 0.25n 0.45 0.6833n 0.45 0.75n 0.75 1.1833n 0.75 1.25n 0.45) r=0.25n",
             "rckp ckp_src ckref_p 50", "rckn ckn_src ckref_n 50",
-            "iiref vdd iref 50u",
-            "xclk_word ck125_load ck125 vdd vss sg13g2_buf_4"]
-        if whole:
-            # The logic's input flops load each output like a kit inverter, so a buffer stands in for each.
-            lines += [f"xlogic_{out} {out}_in {out} vdd vss sg13g2_buf_1"
-                      for out in [f"{lane}{k}" for lane in ("de", "do", "ee", "eo") for k in range(4)]]
-            lines += [
-                "xlane ckref_p ckref_n rst e0 e1 e2 e3 o0 o1 o2 o3 fwd_en sst_park sst_mid ck250 ck125",
-                "+ iref bias_en rxck_en pi_park w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 sign_i sign_q",
-                "+ tde0 tde1 tde2 tde3 tde4 tdo0 tdo1 tdo2 tdo3 tdo4 tee0 tee1 tee2 tee3 tee4 teo0 teo1 teo2 teo3 teo4",
-                "+ l0 l1 l2 l3 l4 l5",
-                "+ de0 de1 de2 de3 do0 do1 do2 do3 ee0 ee1 ee2 ee3 eo0 eo1 eo2 eo3 rclk_250 rclk_125",
-                "+ txd_p txd_n rxd_p rxd_n rxc_p rxc_n",
-                "+ vdd " + " ".join(f"vdd_{group}" for group in SUPPLIES) + " vss lane"]
-            probes = {"dp": "v(xlane.xrx.xdata.dp)", "dn": "v(xlane.xrx.xdata.dn)", "ck": "v(xlane.xrx.ck_de)"}
-        else:
-            lines += [
-                "xtx ckref_p ckref_n rst e0 e1 e2 e3 o0 o1 o2 o3 fwd_en sst_park sst_mid txd_p txd_n txc_p txc_n ck250 ck125",
-                "+ vdd_clk vdd_ser vdd_sst vss tx"]
-            lines += [f"xpad_{pin} {pin} vdd vss pad_esd" for pin in ("txd_p", "txd_n", "txc_p", "txc_n",
-                                                                       "rxd_p", "rxd_n", "rxc_p", "rxc_n")]
-            lines += [f"xw_{pin} {pin} vss cparasitic c=7.5f" for pin in ("rxd_p", "rxd_n", "rxc_p", "rxc_n")]
-            lines += [
-                "xchannel txd_p txd_n txc_p txc_n rxd_p rxd_n rxc_p rxc_n vss channel_12mm",
-                "xbias iref bias_en ib_fe_d ib_fe_c ib_pp ib_pib ib_pi ib_pob ib_lvl vdd_bias vss bias",
-                "xdata rxd_p rxd_n bias_en ib_fe_d ib_lvl ck_de ck_do ck_ee ck_eo",
-                "+ tde0 tde1 tde2 tde3 tde4 tdo0 tdo1 tdo2 tdo3 tdo4 tee0 tee1 tee2 tee3 tee4 teo0 teo1 teo2 teo3 teo4",
-                "+ l0 l1 l2 l3 l4 l5 sde sdo see seo vdd_fe vdd_sl vss rx_data",
-                "xclock rxc_p rxc_n bias_en ib_fe_c ib_pp ib_pib ib_pi ib_pob rxck_en pi_park",
-                "+ w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 sign_i sign_q",
-                "+ ck_de ck_do ck_ee ck_eo ck_div vdd_fe vdd_pp vdd_pi vdd_tree vss rx_clock"]
-            # Kit buffers stand in for the deserialisers' inputs and the divider's clock.
-            lines += [f"xdes_{net} {net}_in {net} vdd vss sg13g2_buf_1" for net in ("sde", "sdo", "see", "seo", "ck_div")]
-            probes = {"dp": "v(xdata.dp)", "dn": "v(xdata.dn)", "ck": "v(ck_de)"}
-        lines += [f".tran {STEP:.3g} {end:.4g} uic"]
-        if whole:
-            lines += [f".meas tran i_{group} avg i(vsup_{group}) from={SETTLED:.4g} to={end:.4g}" for group in SUPPLIES]
-            lines += [f".meas tran slicer_cm avg par('({probes['dp']}+{probes['dn']})/2') from={SETTLED:.4g} to={end:.4g}"]
-        lines += [".control", "run", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-                  f"wrdata {name}_slicer.txt {probes['dp']} {probes['dn']} {probes['ck']}"]
-        if whole:
-            lines += [f"wrdata {name}_deser.txt v(rclk_250) " + " ".join(f"v({out})" for out in OUTPUTS)]
-        lines += [".endc"]
-        text = self.run(name, lines)
-        result = {"sent": sent, "slicer": self.folder / f"{name}_slicer.txt", "deser": self.folder / f"{name}_deser.txt",
-                  "end": end, "probes": probes}
-        if whole:
-            for key in [f"i_{group}" for group in SUPPLIES] + ["slicer_cm"]:
-                found = re.search(rf"^{key}\s*=\s*(\S+)", text, re.M)
-                if not found:
-                    fail(f"{name}: the measure {key} did not run")
-                result[key] = float(found[1])
+            "iiref vdd iref 50u"]
+
+        # logic's pins: flop D inputs, the gearbox's clock pins and the port clock's root buffer
+        lines += [f"xpin_{out} {out} vss cparasitic c={FLOP_D_FF}f" for lane in SLICERS for out in
+                  [f"{lane}{k}" for k in range(4)]]
+        lines += [f"xpin_ck250 ck250 vss cparasitic c={8 * FLOP_CLOCK_FF:.2f}f",
+                  f"xpin_ck125 ck125 vss cparasitic c={CLOCK_ROOT_FF}f"]
+        lines += [
+            "xlane ckref_p ckref_n rst e0 e1 e2 e3 o0 o1 o2 o3 fwd_en sst_park sst_mid ck250 ck125",
+            "+ iref bias_en rxck_en pi_park w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 sign_i sign_q",
+            "+ tde0 tde1 tde2 tde3 tde4 tdo0 tdo1 tdo2 tdo3 tdo4 tee0 tee1 tee2 tee3 tee4 teo0 teo1 teo2 teo3 teo4",
+            "+ l0 l1 l2 l3 l4 l5",
+            "+ de0 de1 de2 de3 do0 do1 do2 do3 ee0 ee1 ee2 ee3 eo0 eo1 eo2 eo3 rclk_250 rclk_125",
+            "+ txd_p txd_n rxd_p rxd_n rxc_p rxc_n",
+            "+ vdd " + " ".join(f"vdd_{group}" for group in SUPPLIES) + " vss lane"]
+        return lines + self.pins() + analysis
+
+    def probes(self):
+        data, clock = "xlane.xrx.xdata", "xlane.xrx"
+        slicer = {"dp": f"v({data}.dp)", "dn": f"v({data}.dn)"} | {f"ck_{s}": f"v({clock}.ck_{s})" for s in SLICERS}
+        deser = {"rclk_250": "v(rclk_250)"} | {out: f"v({out})" for out in OUTPUTS}
+        return slicer, deser
+
+    def run(self, codes):
+        bits = prbs7(8 * self.words)
+        sent = self.folder / f"{self.name}_sent.txt"
+        sent.write_text("".join(map(str, bits)) + "\n")
+        slicer, deser = self.probes()
+        currents = [f"i(vsup_{group})" for group in SUPPLIES]
+        measures = [f".meas tran i_{group} avg i(vsup_{group}) from={SETTLED:.4g} to={self.end:.4g}" for group in SUPPLIES]
+        measures += [f".meas tran {side}_mean avg {slicer[side]} from={SETTLED:.4g} to={self.end:.4g}" for side in ("dp", "dn")]
+        measures += [f".meas tran ck250_fall when v(ck250)={self.vdd / 2:g} fall=2"]
+        # The .control block ends in quit, or batch mode would run the transient a second time for the .meas lines.
+        analysis = [f".tran {STEP:.3g} {self.end:.4g}"] + measures + [
+            ".control", "set num_threads=1",
+            "save " + " ".join(list(slicer.values()) + list(deser.values()) + currents + ["v(ck250)"]),
+            "run",
+            "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+            f"wrdata {self.name}_slicer.txt " + " ".join(slicer.values()),
+            f"wrdata {self.name}_deser.txt " + " ".join(deser.values()),
+            "rusage all", "quit", ".endc"]
+        text, cpu = ngspice(self.folder, self.name, self.deck(codes, bits, analysis))
+        times = {key: float(value) for key, value in re.findall(
+            r"^(Netlist loading|Subckt and Param expansion|Netlist parsing|Total analysis|Transient analysis) time"
+            r"(?: \(seconds\))? = (\S+)", text, re.M)}
+        if len(times) == 5:
+            loading = times["Netlist loading"] + times["Subckt and Param expansion"] + times["Netlist parsing"]
+            print(f"lane: {loading:.0f} s reading the deck, {times['Total analysis'] - times['Transient analysis']:.0f} s "
+                  f"to the operating point, {times['Transient analysis']:.0f} s of transient", flush=True)
+        result = {"sent": sent, "slicer": self.folder / f"{self.name}_slicer.txt",
+                  "deser": self.folder / f"{self.name}_deser.txt", "probes": slicer, "cpu": cpu}
+        for key in [f"i_{group}" for group in SUPPLIES] + ["dp_mean", "dn_mean", "ck250_fall"]:
+            found = re.search(rf"^{key}\s*=\s*(\S+)", text, re.M)
+            if not found:
+                fail(f"{self.name}: the measure {key} did not run")
+            result[key] = float(found[1])
+        result["slicer_cm"] = (result["dp_mean"] + result["dn_mean"]) / 2
+
+        # check that the serialisers capture the gearbox bits away from their changes
+        change = FIRST_WORD + CLOCK_TO_Q + DATA_EDGE / 2
+        margin = (result["ck250_fall"] - change) % WORD
+        print(f"lane: serialisers capture {margin * 1e9:.2f} ns after the gearbox bits change", flush=True)
+        if not CAPTURE_MARGIN <= margin <= WORD - CAPTURE_MARGIN:
+            fail(f"ck250 falls {margin * 1e9:.2f} ns after the gearbox bits change, closer than {CAPTURE_MARGIN * 1e9:.1f} ns")
         return result
 
-    def eye(self, run, words):
-        first = 8 * PREAMBLE_WORDS
-        return self.tool("eye", "--waves", run["slicer"], "--sent", run["sent"], "--pos", run["probes"]["dp"],
-                         "--neg", run["probes"]["dn"], "--ui", UI, "--start", FIRST_WORD, "--max-lag", MAX_LAG,
-                         "--first", first, "--last", first + 8 * words)
 
-    def clock_phase(self, run):
-        return float(self.tool("edge", "--waves", run["slicer"], "--signal", run["probes"]["ck"], "--level", self.vdd / 2,
-                               "--period", 2 * UI, "--from", SETTLED, "--to", run["end"] - 1e-9)["edge_phase_ps"]) * 1e-12
+def measured_parameters(folder, vdd, corner):
+    """Block measurements of the corner, written as the model's parameter file."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import measure
+    try:
+        return Path(measure.write_parameters(folder, vdd, corner))
+    except measure.MeasureError as error:
+        fail(f"block measurements failed: {error}")
 
 
-def wrap(value, period):
-    """Fold into [-period/2, period/2)."""
-    return (value + period / 2) % period - period / 2
+def transistor_figures(folder, vdd, codes, decision_lag_ps=None):
+    """Run the lane at the codes, compare its bits and measure its eyes and energy."""
+    lane = Lane(folder, vdd)
+    run = lane.run(codes)
+    first = PREAMBLE_BITS
+    last = first + COMPARED_BITS
+    bits = tool("bits", "--waves", run["deser"], "--sent", run["sent"], "--preamble", first, "--window", ALIGN_WINDOW,
+                "--clock", "v(rclk_250)", "--outputs", ",".join(f"v({out})" for out in OUTPUTS),
+                "--level", vdd / 2, "--start", SETTLED)
+    shared = ["--waves", run["slicer"], "--sent", run["sent"], "--pos", run["probes"]["dp"], "--neg", run["probes"]["dn"],
+              "--ui", UI, "--start", START, "--max-lag", LAG_SPAN, "--first", first, "--last", last]
+    eye = tool("eye", *shared)
+    print(f"lane: eye lag {float(eye['eye_lag_ns']):.4f} ns, centre {float(eye['eye_center_ns']):.4f} ns", flush=True)
+    edges = {slicer: tool("eye-edges", *shared, "--clock", run["probes"][f"ck_{slicer}"], "--level", vdd / 2)
+             for slicer in SLICERS}
+    # the eye where each slicer decides, its decision lag after its clock edge
+    decisions = {}
+    if decision_lag_ps is not None:
+        decisions = {slicer: tool("eye-edges", *shared, "--clock", run["probes"][f"ck_{slicer}"], "--level", vdd / 2,
+                                  "--lag-ps", decision_lag_ps) for slicer in SLICERS}
+    print(f"lane: alignment mismatches {bits['align_mismatches']} at offset {bits['align_offset']}", flush=True)
+    energies = {group: vdd * run[f"i_{group}"] / 2e9 * 1e12 for group in SUPPLIES}
+    return {"run": run, "bits": bits, "eye": eye, "edges": edges, "decisions": decisions, "energies": energies,
+            "first": first, "last": last}
+
+
+def print_transistor(codes, found):
+    for name in ["pi_code", "trim_de", "trim_do", "trim_ee", "trim_eo", "level_code"]:
+        print(f"lane_{name} = {codes[name]}")
+    for group, energy in found["energies"].items():
+        print(f"energy_{group}_pj_per_bit = {energy:.3f}")
+    print(f"slicer_cm_v = {found['run']['slicer_cm']:.4f}")
+    for slicer, edge in found["edges"].items():
+        print(f"eye_edge_{slicer}_mv = {edge['eye_edge_height_mv']}")
+        print(f"eye_edge_{slicer}_position_ui = {edge['eye_edge_position_ui']}")
+    for slicer, decision in found["decisions"].items():
+        print(f"eye_decision_{slicer}_mv = {decision['eye_edge_height_mv']}")
+    print(f"lane_cpu_min = {found['run']['cpu'] / 60:.2f}")
+    print(f"prbs7_errors = {found['bits']['prbs7_errors']}")
+    print(f"prbs7_bits = {found['bits']['prbs7_bits']}")
+    print(f"eye_height_mv = {found['eye']['eye_height_mv']}")
+    print(f"eye_width_ui = {found['eye']['eye_width_ui']}")
+    print(f"energy_pj_per_bit = {sum(found['energies'].values()):.3f}")
 
 
 def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "lane"):
+        fail("usage: lane.py model|lane")
+    mode = sys.argv[1]
     folder, vdd = environment()
-    bench = Bench(folder, vdd)
-    print(f"lane: corner {os.environ['SIGNOFF_CORNER']} at {vdd} V in {folder}", flush=True)
+    corner = os.environ["SIGNOFF_CORNER"]
+    print(f"lane: {mode} bench at {corner}, {vdd} V, in {folder}", flush=True)
+    if not MODEL.exists():
+        fail(f"{MODEL} is missing; run make model")
+    if mode == "lane" and not TOOLS.exists():
+        fail(f"{TOOLS} is missing; run make tools")
 
-    # find the trims at a zero line signal
-    trims = bench.trim_search()
+    # measure the blocks, then run the model at the corner
+    params = measured_parameters(folder, vdd, corner)
+    if mode == "model":
+        text = command([MODEL, "all", "--params", params], "lastrack_model all")
+        values = figures(text, ["jtol_uipp", "wake_words", "level_margin_codes"], "lastrack_model all")
+        for name in ["jtol_uipp", "wake_words", "level_margin_codes"]:
+            print(f"{name} = {values[name]}")
+        return
 
-    # place the sampling phase at the eye centre, at the interpolator's nominal step
-    search_total = PREAMBLE_WORDS + SEARCH_WORDS + 1
-    first = bench.lane_run("search", 0, trims, 32, search_total, False)
-    eye = bench.eye(first, SEARCH_WORDS)
-    centre = float(eye["eye_center_ns"]) * 1e-9
-    phase0 = bench.clock_phase(first)
-    code = round(wrap(centre - phase0, UI) / PI_STEP) % 64
-    print(f"lane: eye centre {centre * 1e9:.4f} ns, clock edge phase {phase0 * 1e12:.1f} ps, code {code}", flush=True)
+    # train the logic on the model and take the codes it settled to
+    names = ["pi_code", "trim_de", "trim_do", "trim_ee", "trim_eo", "level_code"]
+    text = command([MODEL, "train", "--params", params, "--seed", MODEL_SEED], "lastrack_model train")
+    codes = {name: int(figures(text, names, "lastrack_model train")[name]) for name in names}
+    print("lane: codes from the model: " + ", ".join(f"{name} {value}" for name, value in codes.items()), flush=True)
 
-    # set the error level to the mean of the ones
-    curve = bench.level_curve()
-    target = float(eye["eye_one_mv"]) * 1e-3
-    level = min(curve, key=lambda k: abs(curve[k] - target))
-    print(f"lane: level code {level} for {target * 1e3:.1f} mV", flush=True)
+    # run the lane on transistors at those codes
+    lag = re.search(r"^decision_lag_ps\s+(\S+)", params.read_text(), re.M)
+    if not lag:
+        fail(f"{params} gives no decision_lag_ps")
+    found = transistor_figures(folder, vdd, codes, float(lag[1]))
 
-    # run the lane, and once more at a corrected code if the phase landed far from the centre
-    total = PREAMBLE_WORDS + COMPARED_WORDS + 3
-    final = bench.lane_run("lane", code, trims, level, total, True)
-    phase = bench.clock_phase(final)
-    offset = wrap(phase - centre, UI)
-    if abs(offset) > 0.15 * UI and code != 0:
-        slope = wrap(phase - phase0, 2 * UI) / wrap(code, 64)
-        if abs(slope) < PI_STEP / 4:
-            fail(f"the interpolator moved the clock by {slope * 1e12:.1f} ps per code")
-        code = (code - round(offset / slope)) % 64
-        print(f"lane: sampling {offset * 1e12:.1f} ps off centre at {slope * 1e12:.2f} ps per code, code {code}", flush=True)
-        final = bench.lane_run("lane_corrected", code, trims, level, total, True)
-        offset = wrap(bench.clock_phase(final) - centre, UI)
-    bits = bench.tool("bits", "--waves", final["deser"], "--sent", final["sent"], "--preamble", 8 * PREAMBLE_WORDS,
-                      "--window", 32, "--clock", "v(rclk_250)", "--outputs", ",".join(f"v({out})" for out in OUTPUTS),
-                      "--level", vdd / 2, "--start", SETTLED - 16e-9)
-    eye = bench.eye(final, COMPARED_WORDS)
-    print(f"lane: eye lag {float(eye['eye_lag_ns']):.4f} ns, centre {float(eye['eye_center_ns']):.4f} ns", flush=True)
-    energies = {group: vdd * final[f"i_{group}"] / 2e9 * 1e12 for group in SUPPLIES}
-
-    print(f"lane: pi code {code}, trims " + " ".join(f"{k}={v}" for k, v in trims.items()) + f", level {level}")
-    print(f"lane: alignment mismatches {bits['align_mismatches']} at offset {bits['align_offset']}")
-    for group in SUPPLIES:
-        print(f"energy_{group}_pj_per_bit = {energies[group]:.3f}")
-    print(f"slicer_cm_v = {final['slicer_cm']:.4f}")
-    print(f"sampling_offset_ps = {offset * 1e12:.1f}")
-    print(f"pi_code = {code}")
-    print(f"level_code = {level}")
-    print(f"prbs7_errors = {bits['prbs7_errors']}")
-    print(f"prbs7_bits = {bits['prbs7_bits']}")
-    print(f"eye_height_mv = {eye['eye_height_mv']}")
-    print(f"eye_width_ui = {eye['eye_width_ui']}")
-    print(f"energy_pj_per_bit = {sum(energies.values()):.3f}")
+    # the model's eye over the same bits
+    text = command([MODEL, "eye", "--params", params, "--sent", found["run"]["sent"], "--first", found["first"],
+                    "--last", found["last"], "--pi-code", codes["pi_code"], "--trim-de", codes["trim_de"],
+                    "--trim-do", codes["trim_do"]], "lastrack_model eye")
+    model = figures(text, ["eye_height_mv", "eye_width_ui"], "lastrack_model eye")
+    print_transistor(codes, found)
+    print(f"model_eye_height_mv = {model['eye_height_mv']}")
+    print(f"model_eye_width_ui = {model['eye_width_ui']}")
+    for name, key in [("height", "eye_height_mv"), ("width", "eye_width_ui")]:
+        transistor = float(found["eye"][key])
+        if transistor <= 0:
+            fail(f"the transistor eye's {name} is {transistor}, so the model's error is undefined")
+        print(f"eye_{name}_error_pct = {abs(float(model[key]) - transistor) / transistor * 100:.2f}")
 
 
 if __name__ == "__main__":

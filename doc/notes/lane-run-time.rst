@@ -1,17 +1,112 @@
 Lane: run time
 ==============
 
-The first whole-lane run cost about 5 CPU seconds a bit, five times what was
-planned. A profile of a 6 ns run showed 15,233 circuit equations, about
-3,400 MOSFETs and 100 to 190 ms a time point with the sparse solver, and
-about 100 s for the operating point alone. KLU was tried and failed the
-operating point. A lighter channel model saved only 15 %.
+The lane bench runs the whole lane on transistors once per corner, at the
+trims, interpolator code and level that the logic settled to on the model.
+The bench took 92 CPU minutes at tt before. Of these, 75 were the final
+135 ns lane deck, which ran its transient twice, and the rest were the
+bench's own searches on transistors. CI holds the whole sign-off to 200 CPU
+minutes, which leaves about 21 CPU minutes for the transistor lane at each
+corner.
 
-The bench was cut down where it measures nothing. The logic's input flops
-on the 16 deserialiser outputs (544 MOSFETs) became kit buffers, which load
-each output like the flop's D pin. The search run, which reads only the
-slicer inputs and the slicer clock, leaves out the deserialisers and the
-recovered-clock divider and loads the slicer outputs with kit buffers. Every
-lane run uses a 10 ps step and powers up from zero (see the note on the
-operating point), and the preamble and compared words were trimmed to what
-settling and 128 compared bits need.
+Cuts
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cut
+     - Before
+     - After
+     - Effect
+   * - The ``.control`` block ends in ``quit``
+     - a batch deck with ``.meas`` lines ran the transient again after the
+       block
+     - one transient
+     - half of the lane deck (the ``.meas`` results still print)
+   * - Searches leave the bench
+     - trim search (5 short runs), an eye-centre run without the
+       deserialisers, the level DAC sweep, and a second lane at a
+       corrected code
+     - codes from ``lastrack_model train``
+     - the 17 CPU minutes outside the lane deck
+   * - Operating point instead of power-up
+     - 45 ns from zero before the measured bits
+     - an operating point and 12 ns of settling (see the note on the
+       operating point)
+     - about 30 ns of transient
+   * - The bench's own kit cells go
+     - 2,941 MOSFETs
+     - 2,393 MOSFETs
+     - 19 % of the cost of each ns
+   * - Compared stretch
+     - 11 words of preamble, 16 compared, 3 more and a 12 ns tail (135 ns)
+     - 8 preamble bits, 128 compared bits (87.7 ns)
+     - 135 ns to 87.7 ns with the cut above
+   * - ``.save`` of the vectors read
+     - every node
+     - 26 vectors
+     - 4 % CPU and 40 % memory
+
+The kit cells were stand-ins, so each became what it stood for. A static
+control is a register output at rest, which is a DC level through 2 kohm.
+The eight TX gearbox flops became PWL sources through 2 kohm with 80 ps
+edges, each changing 150 ps after a rising ``ck250`` edge. The bench checks
+that ``ck250`` falls, where tx_serialiser captures, at least 0.8 ns from
+those changes (1.79 ns at tt, 2.07 ns at ss_cold) and fails otherwise. The
+logic's input flops on the 16 deserialiser outputs are their D pin, 1.55 fF
+as a kit ``cparasitic``, and ``ck250`` and ``ck125`` carry 22.4 fF (eight
+flop clock pins) and 3.7 fF (a clock buffer).
+
+The simulated time is set by the pipeline, not by the settling. Bit 0
+reaches the slicer inputs about 5.9 ns after the first ``ck250`` edge, and a
+decision reaches the logic's capture edge 8 to 12 ns after the slicer makes
+it. The deck therefore runs to 87.7 ns, which leaves 140 compared bits at tt
+and at ss_cold. The last 4 ns are kept because rx_clock_divider has no
+reset, so the word boundary, and with it the last group of eight bits that
+arrives in time, can move by a few bits between corners.
+
+The step (20 ps), ``trtol`` (7) and ``reltol`` (1e-3) are those of the
+earlier bench. ``reltol`` 2e-3 would save about 12 % for 1 to 2 mV at the
+sampling instants, and it is not used.
+
+Result
+------
+
+.. list-table:: Lane deck, ngspice user plus system CPU
+   :header-rows: 1
+
+   * - Corner
+     - Codes (pi, trims, level)
+     - Simulated
+     - CPU (min)
+     - Of which operating point (s)
+   * - tt
+     - 17, 15, 32
+     - 87.7 ns
+     - 16.4
+     - 34
+   * - ss_cold
+     - 0, 15, 31
+     - 87.7 ns
+     - 18.8
+     - 47
+   * - tt, whole bench
+     - 62, 12, 19 from the model
+     - 87.7 ns
+     - 16.9
+     -
+   * - ss_cold, whole bench
+     - 48, 13 and 14, 22 from the model
+     - 87.7 ns
+     - 19.1
+     - 47
+
+The first two runs took their codes from one earlier run at each corner and
+used rx_front_end before its resize. The last two are the ``lane`` bench
+itself after the resize. Every run compared 140 bits with no error. The
+block measurements took 2.9 CPU minutes at tt and 4.0 at ss_cold and the
+model well under a second, so the whole bench cost about 20 and 23 CPU
+minutes. The operating point comes from ngspice's ``rusage``, in 2 ns runs
+of the same deck for the first two rows. At tt the lane deck cost 11.2 CPU
+seconds a simulated ns, against 17 before.
