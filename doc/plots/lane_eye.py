@@ -14,12 +14,12 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
-from lane import UI, FIRST_WORD, PREAMBLE_WORDS, COMPARED_WORDS  # noqa: E402
+from lane import UI, START, PREAMBLE_BITS, COMPARED_BITS  # noqa: E402
 
 
 def main():
     folder, corner = Path(sys.argv[1]), sys.argv[2]
-    run = "lane_corrected" if (folder / "lane_corrected_slicer.txt").exists() else "lane"
+    run = "lane"
     names = (folder / f"{run}_slicer.txt").read_text().split("\n", 1)[0].split()
     data = np.loadtxt(folder / f"{run}_slicer.txt", skiprows=1)
     time = data[:, 0]
@@ -34,16 +34,16 @@ def main():
         raise SystemExit("the command log names no eye lag")
 
     # fold the compared bits over two UI around each bit's centre
-    first = 8 * PREAMBLE_WORDS
+    first = PREAMBLE_BITS
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=90)
-    for bit in range(first, first + 8 * COMPARED_WORDS):
-        centre = FIRST_WORD + (bit + 0.5) * UI + lag
+    for bit in range(first, first + COMPARED_BITS):
+        centre = START + (bit + 0.5) * UI + lag
         window = (time > centre - UI) & (time < centre + UI)
         axes.plot((time[window] - centre) / UI, difference[window] * 1e3, color="tab:blue", linewidth=0.4, alpha=0.5)
     axes.set_xlim(-1, 1)
     axes.set_xlabel("Time from the bit centre (UI)")
     axes.set_ylabel("Slicer input, differential (mV)")
-    axes.set_title(f"Lane eye at the slicer inputs, {corner}, schematic, {8 * COMPARED_WORDS} bits")
+    axes.set_title(f"Lane eye at the slicer inputs, {corner}, schematic, {COMPARED_BITS} bits")
     axes.grid(True, linewidth=0.4)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / f"lane_eye_{corner}.png")
