@@ -73,12 +73,17 @@ void assumptions(const Params& params, const Conditions& conditions) {
 }
 
 void print_train(const TrainResult& result) {
-    std::printf("model: tx_ready after %ld word clocks at pi code %d; held phase %.1f ps, without jitter and drift\n",
-                result.ready_words, result.code_at_ready, result.held_phase_ps);
+    if (result.ready)
+        std::printf("model: tx_ready after %ld word clocks at pi code %d; held phase %.1f ps, without jitter and drift\n",
+                    result.ready_words, result.code_at_ready, result.held_phase_ps);
+    else
+        std::printf("model: no tx_ready after %ld word clocks; the codes below are those the logic held then\n",
+                    result.ready_words);
     std::printf("pi_code = %d\ntrim_de = %d\ntrim_do = %d\ntrim_ee = %d\ntrim_eo = %d\nlevel_code = %d\n", result.codes.pi_code,
                 result.codes.trim[0], result.codes.trim[1], result.codes.trim[2], result.codes.trim[3], result.codes.level);
     std::printf("level_margin_codes = %d\n", 63 - result.codes.level);
-    std::printf("model_eye_height_mv = %.2f\nmodel_eye_width_ui = %.4f\n", result.eye_height_mv, result.eye_width_ui);
+    if (result.ready)
+        std::printf("model_eye_height_mv = %.2f\nmodel_eye_width_ui = %.4f\n", result.eye_height_mv, result.eye_width_ui);
 }
 
 void print_jtol(const JtolResult& result, const Conditions& conditions) {
@@ -88,10 +93,15 @@ void print_jtol(const JtolResult& result, const Conditions& conditions) {
     std::printf("jtol_uipp = %.4f\n", result.jtol_uipp);
 }
 
+// A wake with no error-free word has no figure, so wake_words is left out and its row cannot pass
 void print_wake(const WakeResult& result) {
     std::printf("model: %zu wakes, %d instants over the 2 MHz period, divider slips of 0, +1 and -1 edge\n",
                 result.cases.size(), wake_instants);
-    if (result.worst_words < 0) throw std::runtime_error("a wake gave no error-free word");
+    if (result.cases.empty() || result.worst_words < 0) {
+        std::printf("model: no wake_words, because %s\n",
+                    result.cases.empty() ? "the link never reached READY" : "a wake gave no error-free word");
+        return;
+    }
     std::printf("wake_words = %ld\n", result.worst_words);
 }
 
@@ -172,6 +182,7 @@ int run(int argc, char** argv) {
         TrainResult result = train(params, training, trace);
         if (trace) std::fclose(trace);
         print_train(result);
+        if (!result.ready && !all) throw std::runtime_error("the link did not reach READY, so the lane has no trained codes");
     }
     if (all || command == "jtol") {
         std::printf("model: bisection of the 2 MHz amplitude over [0, %.2f] UIpp to %.2f UIpp\n", jtol_upper_uipp,

@@ -151,10 +151,18 @@ TrainResult train(const Params& params, const Conditions& conditions, std::FILE*
         phases.push_back(l.clock_phase_ps(l.time_ps()) - params.clock_edge_ps[data_even]);
         if (phases.size() > averaged_words) phases.pop_front();
     };
+    // Keep the codes of a bring-up that never reaches READY, which is a result and not a fault of the model
     TrainResult result;
-    result.ready_words = bring_up(link, conditions.bring_up_limit_words, trace);
+    try {
+        result.ready_words = bring_up(link, conditions.bring_up_limit_words, trace);
+        result.ready = true;
+    } catch (const std::runtime_error& error) {
+        std::printf("model: %s; STATUS reads 0x%04x\n", error.what(), link.read_register(0x01));
+        result.ready_words = link.words();
+    }
     result.codes = link.codes();
     result.code_at_ready = result.codes.pi_code;
+    if (!result.ready) return result;
 
     // Report the code whose phase is nearest the circular mean of the held phase
     double sine = 0, cosine = 0;
@@ -229,7 +237,13 @@ JtolResult jitter_tolerance(const Params& params, const Conditions& conditions, 
 WakeResult wake(const Params& params, const Conditions& conditions, int instants, double idle_us) {
     const double sj_period_ps = 1e12 / 2e6;
     Link link(params, link_options(conditions));
-    bring_up(link, conditions.bring_up_limit_words);
+    WakeResult result;
+    try {
+        bring_up(link, conditions.bring_up_limit_words);
+    } catch (const std::runtime_error& error) {
+        std::printf("model: %s, so no wake can follow\n", error.what());
+        return result;
+    }
     std::printf("model: ready after %ld word clocks\n", link.words());
 
     // Match valid words against the words taken, in order
@@ -266,7 +280,6 @@ WakeResult wake(const Params& params, const Conditions& conditions, int instants
     std::printf("model: %ld valid words before the first idle, %ld of them wrong, %ld with no word taken, %zu in flight\n",
                 received, errors, unexpected, sent.size());
 
-    WakeResult result;
     for (int slip : {0, 1, -1}) {
         for (int instant = 0; instant < instants; ++instant) {
             // Enter idle, stay past a tracking burst, then leave at the chosen point of the sinusoid

@@ -35,6 +35,7 @@ long bring_up(Link& link, long limit_words, std::FILE* trace = nullptr);
 // Codes at tx_ready; pi_code is the code nearest the phase that the loop held over its last 256 words,
 // referred to zero sinusoidal jitter and drift, and code_at_ready the code itself
 struct TrainResult {
+    bool ready = false;
     long ready_words = 0;
     Codes codes;
     int code_at_ready = 0;
