@@ -186,6 +186,10 @@ class Measure:
                             r"no such vector|Unable to open|Too (few|many) parameters|could not find|"
                             r"singular matrix|iteration limit reached|[Nn]o convergence|non-existent node|"
                             r"not available", line)]
+        # A singular matrix at the first Newton step is harmless when gmin or source stepping then completes
+        combined = text + errors.read_text()
+        if combined.count("singular matrix") <= len(re.findall(r"stepping completed", combined)):
+            bad = [line for line in bad if "singular matrix" not in line]
         code = os.waitstatus_to_exitcode(status)
         if code != 0 or bad:
             raise MeasureError(f"ngspice failed in {name}: {bad[:2] or 'exit ' + str(code)}; see {log}")
