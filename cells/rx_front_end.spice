@@ -17,7 +17,7 @@ XMpdio pbias pbias vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.36p as=2.72p pd=8.
 
 * common-gate replica
 XMprep vgate pbias vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.4u $ 50 uA
-XMrep vgate vgate srep vss sg13_lv_nmos w=1.25u l=0.13u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u $ 1/8 of the pair, same current density
+XMrep vgate vgate srep vss sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u $ the pair's current density at 0.54 mA
 XRrep srep vss vss rppd w=0.5u l=7.4u b=0 $ 4 kohm: 0.2 V at 50 uA sets the pair's sources
 XCgate vgate vss cap_cmim w=5u l=5u $ 40 fF holds the gates through line common-mode steps
 
@@ -31,28 +31,42 @@ XRsp in_p src_p vss rppd w=2u l=7.4u b=0 $ 1 kohm, 0.36 mA of line current at 0.
 XRsn in_n src_n vss rppd w=2u l=7.4u b=0
 
 * source sinks
-XMsp src_p nbias vss vss sg13_lv_nmos w=64u l=0.5u ng=16 ad=10.9p as=12.2p pd=69.4u ps=78.1u $ 16 units, 0.71 mA at 0.23 V: line current plus 0.35 mA for the pair
-XMsn src_n nbias vss vss sg13_lv_nmos w=64u l=0.5u ng=16 ad=10.9p as=12.2p pd=69.4u ps=78.1u
+* Each sink carries the line's common-mode current, its full differential current
+* in a long run of ones and the pair's own current, so neither device starves.
+XMsp src_p nbias vss vss sg13_lv_nmos w=88u l=0.5u ng=22 ad=15.0p as=16.3p pd=95.4u ps=104.1u $ 22 units, 0.96 mA at tt: 0.37 line, 0.2 differential, 0.39 for the common-gate device
+XMsn src_n nbias vss vss sg13_lv_nmos w=88u l=0.5u ng=22 ad=15.0p as=16.3p pd=95.4u ps=104.1u
 
 * common-gate pair
-XMcp out_p vgate src_p vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.7p as=3.4p pd=10.7u ps=21.4u $ 3 mS, 1/gm small against 1 kohm
+XMcp out_p vgate src_p vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.7p as=3.4p pd=10.7u ps=21.4u $ 0.4 to 0.8 mA over a long run, 1/gm small against 1 kohm
 XMcn out_n vgate src_n vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.7p as=3.4p pd=10.7u ps=21.4u
 
 * cross-coupled pair
-XMxp out_p out_n tail vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u $ -0.6 mS per side against 2.2 mS of load, +3 dB low-frequency gain
-XMxn out_n out_p tail vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u
-XMtail tail nbias vss vss sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.4p as=5.1p pd=21.4u ps=32u $ 5 units, 0.24 mA
+* Each side has its own tail and the sources are joined through 2 kohm, so the pair
+* stays linear at the full line swing and gives about -0.5 mS a side.
+XMxp out_p out_n xs_p vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u $ 0.2 mA each
+XMxn out_n out_p xs_n vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u
+XRx xs_p xs_n vss rppd w=1u l=7.6u b=0 $ 2 kohm degeneration
+XMxtp xs_p nbias vss vss sg13_lv_nmos w=16u l=0.5u ng=4 ad=2.72p as=4.08p pd=17.4u ps=26u $ 4 units, 0.2 mA a side
+XMxtn xs_n nbias vss vss sg13_lv_nmos w=16u l=0.5u ng=4 ad=2.72p as=4.08p pd=17.4u ps=26u
+
+* pair current from the PMOS mirror
+XMbp out_p pbias vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 ad=5.44p as=6.8p pd=34.7u ps=43.4u $ 4 units: the loads carry no more current than without the pair
+XMbn out_n pbias vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 ad=5.44p as=6.8p pd=34.7u ps=43.4u
 
 * active-inductor loads
-XMlp out_p gp vdd vdd sg13_lv_pmos w=12u l=0.13u ng=3 ad=2.72p as=2.72p pd=17.4u ps=17.4u $ 0.55 mA at 0.83 V source-gate, gm 2.2 mS
+XMlp out_p gp vdd vdd sg13_lv_pmos w=12u l=0.13u ng=3 ad=2.72p as=2.72p pd=17.4u ps=17.4u $ 0.6 mA, gm 2.7 mS
 XMln out_n gn vdd vdd sg13_lv_pmos w=12u l=0.13u ng=3 ad=2.72p as=2.72p pd=17.4u ps=17.4u
-XRgp out_p gp vss rppd w=0.5u l=14u b=0 $ 7.4 kohm: with the gate capacitance, 4.7 dB of peaking at 1 GHz
-XRgn out_n gn vss rppd w=0.5u l=14u b=0
+XRgp out_p gp vss rppd w=0.5u l=26u b=0 $ 13.7 kohm: carries the level shift and sets the inductance
+XRgn out_n gn vss rppd w=0.5u l=26u b=0
+XCgp gp vdd cap_cmim w=3u l=3u $ 14 fF beside the gate's own, sets the zero with the resistor
+XCgn gn vdd cap_cmim w=3u l=3u
+XCbp out_p gp cap_cmim w=3.65u l=3.65u $ 20 fF across the resistor holds the peaking to about 2 dB at 1 GHz at tt, without ringing
+XCbn out_n gn cap_cmim w=3.65u l=3.65u
 
 * level shift
-* The shift current flows through the gate resistors, so each gate sits about 0.54 V below its output.
-XMlsp gp nbias vss vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=1.7p as=3.4p pd=10.7u ps=21.4u $ 125 uA, of which the trim returns 25 to 75 uA
-XMlsn gn nbias vss vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=1.7p as=3.4p pd=10.7u ps=21.4u
+* The shift current flows through the gate resistors, so each gate sits about 0.6 V below its output.
+XMlsp gp nbias vss vss sg13_lv_nmos w=6u l=0.5u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.4u $ 75 uA, of which the trim returns about 30
+XMlsn gn nbias vss vss sg13_lv_nmos w=6u l=0.5u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.4u
 
 * common-mode reference
 * The diode adds a threshold to the divider, so vref stays within 0.89 to 0.94 V over the corners.
@@ -75,6 +89,6 @@ XMooff ota en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u 
 XCota vdd ota cap_cmim w=18u l=18u $ 0.5 pF dominant pole, settles in about 30 ns
 
 * level-shift trim
-XMinjp gp ota vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 ad=2.72p as=5.44p pd=16.7u ps=33.4u $ 50 uA at balance, 4 times the amplifier's branch
+XMinjp gp ota vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 ad=2.72p as=5.44p pd=16.7u ps=33.4u $ about 30 uA at balance, range to spare both ways
 XMinjn gn ota vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 ad=2.72p as=5.44p pd=16.7u ps=33.4u
 .ends rx_front_end

@@ -2,14 +2,19 @@
 
 * supplies
 vfe vfe 0 {vdd}
+vsl vsl 0 {vdd}
+vbias vbias 0 {vdd}
 vlog vlog 0 {vdd}
 
-* bias current, standing in for the bias cell
-ibd vlog ibd 50u
-xwbd ibd 0 cparasitic c=15f
+* bench reference current into the bias cell, 100 um bias lines
+iiref vbias iref 50u
+xbias iref en ib_fe_d ib_fe_c ib_pp ib_pib ib_pi ib_pob ib_lvl vbias 0 bias
+xw_ibd ib_fe_d 0 cparasitic c=15f
+xw_ibl ib_lvl 0 cparasitic c=15f
 
-* enable from a kit tie cell
+* enable and codes from kit tie cells
 xtie en vlog 0 sg13g2_tiehi
+xtie_lo lo vlog 0 sg13g2_tielo
 
 * SST driver at its mid level, 50 ohm per side, 1 V differential AC
 vlp lp 0 dc {vdd/2} ac 0.5
@@ -23,29 +28,46 @@ xpad2 in_n vlog 0 pad_esd
 xw1 in_p 0 cparasitic c=7.5f
 xw2 in_n 0 cparasitic c=7.5f
 
-xfe in_p in_n en ibd out_p out_n vfe 0 rx_front_end
+* data path: front end, four slicers with trims at code 16, level code 32, clocks held low
+xdata in_p in_n en ib_fe_d ib_lvl lo lo lo lo
++ lo lo lo lo en lo lo lo lo en lo lo lo lo en lo lo lo lo en
++ lo lo lo lo lo en sde sdo see seo vfe vsl 0 rx_data
+xq1 q_de sde vlog 0 sg13g2_inv_1
+xq2 q_do sdo vlog 0 sg13g2_inv_1
+xq3 q_ee see vlog 0 sg13g2_inv_1
+xq4 q_eo seo vlog 0 sg13g2_inv_1
 
-* four slicers, 40 fF per side, and 60 um of wire
-cslp out_p 0 40f
-csln out_n 0 40f
-xw5 out_p 0 cparasitic c=9f
-xw6 out_n 0 cparasitic c=9f
+* clock lane: front end, polyphase filter and interpolator at code 0
+vck vck 0 {vdd}
+vcp cp 0 dc {vdd/2} ac 0.5
+vcn cn 0 dc {vdd/2} ac -0.5
+rcp cp rxc_p 50
+rcn cn rxc_n 50
+xpad3 rxc_p vlog 0 pad_esd
+xpad4 rxc_n vlog 0 pad_esd
+xw3 rxc_p 0 cparasitic c=7.5f
+xw4 rxc_n 0 cparasitic c=7.5f
+xw_ibc ib_fe_c 0 cparasitic c=15f
+xclk rxc_p rxc_n en ib_fe_c ib_pp ib_pib ib_pi ib_pob en lo
++ en lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
++ ck_de ck_do ck_ee ck_eo ck_div vck vck vck vck 0 rx_clock
+
+.include top/rx.spice
 
 .control
 set num_threads=1
 
 * operating point
 op
-let ib_v = v(ibd)
-let src_v = v(xfe.src_p)
-let gate_v = v(xfe.vgate)
+let ib_v = v(ib_fe_d)
+let src_v = v(xdata.xfe.src_p)
+let gate_v = v(xdata.xfe.vgate)
 let line_ua = -i(vlp) * 1e6
-let cg_ua = @n.xfe.xmcp.nsg13_lv_nmos[ids] * 1e6
-let sink_ua = @n.xfe.xmsp.nsg13_lv_nmos[ids] * 1e6
-let load_ua = @n.xfe.xmlp.nsg13_lv_pmos[ids] * 1e6
-let cross_ua = @n.xfe.xmtail.nsg13_lv_nmos[ids] * 1e6
-let out_cm_v = (v(out_p) + v(out_n)) / 2
-let vref_v = v(xfe.vref)
+let cg_ua = @n.xdata.xfe.xmcp.nsg13_lv_nmos[ids] * 1e6
+let sink_ua = @n.xdata.xfe.xmsp.nsg13_lv_nmos[ids] * 1e6
+let load_ua = @n.xdata.xfe.xmlp.nsg13_lv_pmos[ids] * 1e6
+let out_cm_v = (v(xdata.dp) + v(xdata.dn)) / 2
+let vref_v = v(xdata.xfe.vref)
 let idd_ma = -i(vfe) * 1e3
 let power_mw = idd_ma * v(vfe)
 echo "ib_v = $&ib_v"
@@ -55,7 +77,6 @@ echo "line_ua = $&line_ua"
 echo "cg_ua = $&cg_ua"
 echo "sink_ua = $&sink_ua"
 echo "load_ua = $&load_ua"
-echo "cross_ua = $&cross_ua"
 echo "out_cm_v = $&out_cm_v"
 echo "vref_v = $&vref_v"
 echo "idd_ma = $&idd_ma"
@@ -63,7 +84,7 @@ echo "power_mw = $&power_mw"
 
 * transfer from the line differential voltage at the pins
 ac dec 50 1e6 20e9
-let h = vdb(out_p, out_n) - vdb(in_p, in_n)
+let h = vdb(xdata.dp, xdata.dn) - vdb(in_p, in_n)
 meas ac gain_lf_db find h at=10e6
 meas ac gain_1g_db find h at=1e9
 meas ac gain_peak_db max h
@@ -85,5 +106,11 @@ let fpeak_ghz = fpeak / 1e9
 echo "peaking_1g_db = $&peaking_1g_db"
 echo "peaking_max_db = $&peaking_max_db"
 echo "fpeak_ghz = $&fpeak_ghz"
+
+* clock lane at 1 GHz, pins to front end and front end to interpolator inputs
+let hc = vdb(xclk.cp, xclk.cn) - vdb(rxc_p, rxc_n)
+let hpib = vdb(xclk.ai_p, xclk.ai_n) - vdb(xclk.cp, xclk.cn)
+meas ac clock_fe_1g_db find hc at=1e9
+meas ac clock_buffer_1g_db find hpib at=1e9
 .endc
 .end
