@@ -30,10 +30,15 @@ def figure(output, name):
 def main():
     parser = argparse.ArgumentParser(description="lint, synthesis, the reset test and the cases on the link model")
     parser.add_argument("--build", default="build", help="build folder passed to make")
+    parser.add_argument("--params", action="append", help="one parameter file (default: every tests/cases/model_*.params)")
+    parser.add_argument("--exit-on-failure", action="store_true", help="exit 1 when any case fails")
     args = parser.parse_args()
     make = ["make", "-s", "-j2", f"BUILD={args.build}"]
     bench = Path(args.build) / "bin" / "logic_bench"
-    params = sorted((ROOT / "tests" / "cases").glob("model_*.params"))
+    if args.params:
+        params = [(ROOT / name).resolve() for name in args.params]
+    else:
+        params = sorted((ROOT / "tests" / "cases").glob("model_*.params"))
 
     failures = 0
     cases = 0
@@ -84,6 +89,9 @@ def main():
         print(f"reset_x = {reset_x}")
     if broken:
         print(f"logic: could not run: {', '.join(broken)}")
+        return 1
+    if args.exit_on_failure and failures:
+        print(f"logic: {failures} cases failed")
         return 1
     return 0
 

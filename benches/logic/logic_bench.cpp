@@ -131,8 +131,12 @@ bool out_of_range(Case& test, int slicer, double offset_mv, int end_code) {
 
 bool case_offset_beyond_range() {
     Case test("offset_beyond_range");
-    out_of_range(test, 0, 60, 0);
-    out_of_range(test, 3, -60, 31);
+
+    // Take twice the trim's reach, so that no trim code can cancel the offset whatever the line's level at mid
+    lastrack::Params params = lastrack::read_params(params_path);
+    double reach = std::max(std::fabs(params.threshold_mv.front()), std::fabs(params.threshold_mv.back()));
+    out_of_range(test, 0, 2 * reach, 0);
+    out_of_range(test, 3, -2 * reach, 31);
     return test.passed();
 }
 
