@@ -126,13 +126,19 @@ waveform's slope there. The error rate estimate is the mean of
 Q(margin / sigma), with sigma the root sum of squares of the noise and the
 random jitter times the slope. The jitter tolerance is the largest 2 MHz
 amplitude whose estimate stays at or below 1e-12, found by bisection over 0 to
-1.28 UIpp to 0.01 UIpp, with a new bring-up at each amplitude. A run that
-never reaches ``tx_ready`` fails. This is an estimate, not a count of errors.
+1.28 UIpp to 0.01 UIpp, with a new bring-up at each amplitude. An amplitude
+at which the link never reaches ``tx_ready`` fails, so a link that never
+trains gets a tolerance of 0. This is an estimate, not a count of errors.
 
-The ``train`` command reports the codes at ``tx_ready``. Its pi_code is the
-code nearest the phase that the loop held over its last 256 words with the
-sinusoidal jitter and drift taken out, so that the lane can run at it without
-jitter. The eye figures are taken at the data slicers' own instants for those
+The ``train`` command trains under the transistor lane's own conditions: no
+sinusoidal jitter, no drift and no random slicer offsets, with the random
+jitter and the noise on, because the lane has no mismatch and runs without
+jitter. ``all`` trains under the model bench's conditions (0.3 UIpp, drift
+and random offsets on) for its level margin. Either reports the codes at
+``tx_ready``. Its pi_code is the code nearest the phase that the loop held
+over its last 256 words with any sinusoidal jitter and drift taken out. When
+the link never reaches ``tx_ready``, ``train`` fails, and ``all`` prints the
+codes that the logic held, a tolerance of 0 and no ``wake_words``. The eye figures are taken at the data slicers' own instants for those
 codes over PRBS7 on the waveform at the slicer inputs, with the ripple and the
 kicks at that code, the height as the lowest one less the highest zero and the
 width as the opening at each slicer's threshold, the clock edges held where the

@@ -26,9 +26,13 @@ def main():
     with tempfile.TemporaryDirectory() as folder:
         trace = Path(folder) / "trace.csv"
         print(f"training.py: lastrack_model train on {params.name}")
-        subprocess.run([str(MODEL), "train", "--params", str(params), "--trace", str(trace)], check=True,
-                       stdout=subprocess.DEVNULL)
+        done = subprocess.run([str(MODEL), "train", "--params", str(params), "--trace", str(trace)], check=True,
+                              capture_output=True, text=True)
         rows = list(csv.DictReader(trace.open()))
+
+    # Take the training conditions from the model's own line
+    conditions = next(line for line in done.stdout.splitlines() if line.startswith("model: training with "))
+    conditions = conditions.removeprefix("model: training with ")
     words = [int(row["word"]) for row in rows]
 
     # Plot the codes against word clocks
@@ -42,7 +46,7 @@ def main():
     bottom.set_ylabel("trim code")
     bottom.set_xlabel("word clocks (8 ns)")
     bottom.legend(loc="upper right", fontsize=8, ncol=2)
-    top.set_title(f"Model bring-up at {corner}, 0.3 UIpp at 2 MHz, drift on", fontsize=9)
+    top.set_title(f"Model bring-up at {corner}: {conditions}", fontsize=7)
     figure.tight_layout()
     out = ROOT / "doc" / f"model_training_{corner}.png"
     figure.savefig(out)
