@@ -4,9 +4,13 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
+
+import measure
+from measure import code_bits, pi_bits
 
 ROOT = Path(__file__).resolve().parent.parent
 TOOLS = ROOT / "build" / "bin" / "lane_tools"
@@ -46,20 +50,6 @@ SLICERS = ["de", "do", "ee", "eo"]
 def fail(message):
     print(f"lane: {message}", file=sys.stderr)
     sys.exit(1)
-
-
-def pi_bits(code):
-    """Weights and signs of the interpolator code, as the logic's decoder sets them."""
-    quadrant, step = divmod(code % 64, 16)
-    on_i = 16 - step if quadrant % 2 == 0 else step
-    weights = [1 if k < on_i else 0 for k in range(16)]
-    sign_i = 1 if quadrant in (0, 3) else 0
-    sign_q = 1 if quadrant in (0, 1) else 0
-    return weights, sign_i, sign_q
-
-
-def code_bits(value, width):
-    return [(value >> k) & 1 for k in range(width)]
 
 
 def prbs7(count):
@@ -264,8 +254,6 @@ class Lane:
 
 def measured_parameters(folder, vdd, corner):
     """Block measurements of the corner, written as the model's parameter file."""
-    sys.path.insert(0, str(ROOT / "benches"))
-    import measure
     try:
         return Path(measure.write_parameters(folder, vdd, corner))
     except measure.MeasureError as error:
@@ -332,10 +320,14 @@ def main():
     # measure the blocks, then run the model at the corner
     params = measured_parameters(folder, vdd, corner)
     if mode == "model":
+        # A figure that the model could not give (no wake after a failed bring-up) is left out, so its row fails
         text = command([MODEL, "all", "--params", params], "lastrack_model all")
-        values = figures(text, ["jtol_uipp", "wake_words", "level_margin_codes"], "lastrack_model all")
+        values = dict(re.findall(r"^(\w+) = (\S+)\s*$", text, re.M))
         for name in ["jtol_uipp", "wake_words", "level_margin_codes"]:
-            print(f"{name} = {values[name]}")
+            if name in values:
+                print(f"{name} = {values[name]}")
+            else:
+                print(f"lane: lastrack_model all printed no {name}", flush=True)
         return
 
     # train the logic on the model and take the codes it settled to
@@ -365,5 +357,12 @@ def main():
         print(f"eye_{name}_error_pct = {abs(float(model[key]) - transistor) / transistor * 100:.2f}")
 
 
+def cpu_minutes():
+    """CPU of this bench and every process it waited for, user plus system."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
 if __name__ == "__main__":
     main()
+    print(f"lane: the {sys.argv[1]} bench took {cpu_minutes():.1f} CPU minutes in all", flush=True)

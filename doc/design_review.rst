@@ -30,8 +30,9 @@ First review
      - The loop, level adaptation and decoder run on rclk_125 ahead of the
        FIFO, with at most two word clocks from decision to code. The budget
        is counted at +/-17 mV.
-     - Pending: the ``jtol`` row of the ``model`` bench, and a logic bench
-       case that measures the latency in word clocks.
+     - Row ``jtol`` of the ``model`` bench at the slow corners (model), and
+       the logic bench's ``decision_to_code_latency`` case, which measures
+       0.81 word clocks.
    * - R2
      - Releasing the SST park while ``fwd_en`` is low steps the clock pair.
        The step passes the AC couplings as half an edge, the open gate adds a
@@ -42,8 +43,11 @@ First review
        searched within +/-4 bits, and a marker outside sets STATUS.slip. The
        gate opens only after the clock path has settled, and it is
        latch-based.
-     - Pending: the ``wake_clean`` row of the ``wake`` bench, ``wake_words``
-       in the model, and a logic bench case with a slip beyond the window.
+     - The marker is searched at all 16 offsets (S3, V5). Row
+       ``wake_words`` (model, every corner) with a gained and a lost edge at
+       each wake, and the logic bench's ``wake_boundary`` case, where a
+       gained edge sets STATUS.slip. Pending: the ``wake_clean`` row of the
+       ``wake`` bench.
    * - R3
      - At wake the front ends were biased while both lines sat parked at
        0 V, so the sense currents reversed, and the output common mode could
@@ -59,15 +63,18 @@ First review
      - The failing slicer is retried until OFFSET_CAL times out. STATUS
        records the time-out, its phase and the slicer, and the sequencer
        stops in FAULT.
-     - Pending: the logic bench's out-of-range case.
+     - The logic bench's ``offset_beyond_range`` case, with twice the
+       trim's reach on de and on eo: FAULT at the 4096-word time-out with the
+       phase and the slicer in STATUS.
    * - R5
      - Drift of 0.2 UI per 100 us through a long idle leaves the held phase
        outside the eye, and at 0.5 UI the loop can lock one UI late.
      - Serious
      - idle_control wakes the link for a 64-word tracking burst after every
        32 us of idle.
-     - Pending: a model wake case after 100 us of idle and a logic bench
-       case of a long idle.
+     - The logic bench's ``long_idle_bursts`` case (100 us of idle under
+       drift, three bursts, no slip), and the model's wakes after 40 us of
+       idle with jitter and drift on (``wake_words``).
    * - R6
      - Hard-limited interpolator inputs give a 74 ps step and 20.9 degrees
        of INL, and slow limiter edges more.
@@ -87,8 +94,8 @@ First review
        reach exceeds the largest cursor by 25 %.
      - Row ``trim_span`` (``slicer`` bench, every corner): 72.1 mV at tt,
        68.0 mV at ss_cold. Run: the ``lane`` bench prints ``slicer_cm_v``,
-       0.908 V at tt, 0.870 V at ss_hot, 0.892 V at ss_cold and 0.939 V at ff_cold. Pending:
-       ``level_margin`` in the model.
+       0.903 V at tt, 0.862 V at ss_hot, 0.884 V at ss_cold and 0.935 V at ff_cold. Row
+       ``level_margin`` (model, every corner).
    * - R8
      - CI time was undercounted: block runs were repeated, faults rerun
        their rows at every corner, and a trim search with 64-decision votes
@@ -105,7 +112,7 @@ First review
        and the slicer power is rebudgeted.
      - Rows ``energy`` and ``trim_span``. The trim uses about 80 fF nodes
        and a 4.8 mV step (see the slicer notes). Run: the ``lane`` bench
-       prints the energy of each group, 0.80 pJ/b for the slicers, trims and
+       prints the energy of each group, 0.82 pJ/b for the slicers, trims and
        level DAC at tt (Energy page).
    * - R10
      - The energy budget dropped the drivers' real DC current and the
@@ -113,7 +120,7 @@ First review
      - Low for the binding row
      - The budget is 35.9 mW (18.0 pJ/b). The 12 pJ/b stretch needs a
        regulated SST rail and a leaner clock path.
-     - Rows ``energy`` and ``energy_stretch``: 11.8 pJ/b at tt from the
+     - Rows ``energy`` and ``energy_stretch``: 12.4 pJ/b at tt from the
        ``lane`` bench, with the split by block group on the Energy page.
    * - R11
      - Parking the data lane during offset calibration pulls the front
@@ -124,7 +131,8 @@ First review
        at 50 ohm during OFFSET_CAL.
      - Run: ``benches/blocks/tx_sst.sp`` at tt holds both lines at 0.602 V
        open and 0.583 V loaded, at 51.3 ohm (see the note on ``mid``). The
-       lane bench's trim search holds ``mid``. Pending: ``offset_residual``.
+       logic holds ``sst_mid`` through OFFSET_CAL, and the model calibrates
+       against the line at mid. Pending: ``offset_residual``.
 
 Second review
 -------------
@@ -149,7 +157,8 @@ with its state.
      - Serious
      - tx_gearbox scrambles user words with a PRBS seeded at ALIGN and by
        the wake marker, and the receiver removes it after alignment.
-     - Pending: a logic bench case with constant words under drift.
+     - The logic bench's ``constant_words`` case: 0x0000, 0xFFFF and 0x5555
+       for 100 us each under drift, received error-free.
    * - S2
      - Idle entry lowers ``fwd_en`` with the last words still in the
        receiver, whose only clock is the forwarded one, so at least the last
@@ -158,7 +167,7 @@ with its state.
      - After the last word the forwarded clock keeps running with data at 0
        until that word has left the FIFO and the freeze is acknowledged, and
        only then ``fwd_en`` falls.
-     - Pending: a logic bench case that checks the last word before idle.
+     - The logic bench's ``last_word_before_idle`` case.
    * - S3
      - Nothing aligns the restarted RX divider with the word boundary, so
        after wake the boundary can lie 8 to 10 bits off, outside the +/-4
@@ -166,7 +175,9 @@ with its state.
      - Serious
      - The marker is searched at all 16 bit offsets, and the model derives
        the divider's phase from the pulses that pass the gate.
-     - Pending: the model's ``wake_words`` and a logic bench case.
+     - The logic bench's ``wake_boundary`` case and the model's
+       ``wake_words``, whose divider phase follows the pulses that pass the
+       gate.
    * - S4
      - ``rxck_en`` reaches the latch-based gate unsynchronised to clk_pi, so
        at a few interpolator codes the first pulse is a runt.
@@ -196,4 +207,151 @@ with its state.
      - Medium
      - A ``tx_ready`` output on clk_word is high exactly when ``tx_word`` is
        taken, and ``rx_valid`` stays low for markers and tracking words.
-     - Pending: a logic bench case.
+     - The logic bench's ``ready_and_valid_around_idle`` case.
+
+Review of the first lane
+------------------------
+
+The first lane was read as netlists, benches and logs, and its cost was
+profiled at tt. Runs named here are on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The lane's codes came from bench searches that no chip can make: the
+       eye centre of the noiseless waveform, the level from the mean of the
+       ones, each trim bit from one noiseless decision.
+     - Serious
+     - The lane runs at the trims, interpolator code and level that the
+       logic found on the model at the same corner. The searches left the
+       bench.
+     - Rows ``prbs7``, ``agree_height`` and ``agree_width`` of the ``lane``
+       bench at every corner.
+   * - L2
+     - The front end's sinks left out the line's differential current, so a
+       common-gate device starved in a long run and pulse responses did not
+       superpose.
+     - Serious for the model
+     - Sinks of 22 units for the common-mode and the full differential
+       current and the pair's own. The cross-coupled pair, which switched
+       fully at full swing, is degenerated by 2 kohm and fed by its own
+       PMOS sources.
+     - Open. ``benches/blocks/rx_front_end_superpose.sp`` gives 6.9 to 9.2 %
+       of the main cursor at every instant and 2.2 to 5.9 % at the cursor's
+       phase, against 5 % (see the linearity note). The agreement rows hold
+       the model to the lane.
+   * - L3
+     - The block decks loaded blocks with ideal capacitors and current
+       sources.
+     - Medium
+     - Each block deck instantiates the real next cell and the bias cell.
+     - Partly: ``rx_front_end_ac.sp`` and ``rx_front_end_superpose.sp`` use
+       the real slicers, trims, level DAC and bias cell. Pending for the other
+       decks.
+   * - L4
+     - The slicer bench held the input common mode at 0.9 V from ideal
+       sources and read the span from code 16.
+     - Medium
+     - The slicer is driven by the front end at each corner, thresholds at
+       codes 0 and 31 against 0 V.
+     - Pending: the ``slicer`` bench.
+   * - L5
+     - CI did not fit a 2-core machine: the lane bench cost about 92 CPU
+       minutes a corner.
+     - Serious
+     - The lane takes its codes from the model, starts from an operating
+       point, sheds the bench's own kit cells and saves only what it reads.
+     - CI's CPU time, printed by ``.ci/run``, and each bench's CPU on the
+       CPU page.
+   * - L6
+     - pi_output_buffer's AC coupling may put a phase lead of 20 to 35
+       degrees at 1 GHz that moves with the corner.
+     - Medium
+     - An .ac run at each corner.
+     - Pending: the ``pi`` bench.
+   * - L7
+     - The eye width was the widest open run within +/-1 UI, not the
+       opening at the best phase, and swapped inputs were caught only
+       through the alignment lag.
+     - Low
+     - The width is measured outwards from the phase of best height.
+     - The eye tests in ``tests/model/test_eye.cpp``, swapped inputs among
+       them.
+   * - L8
+     - The transient settings leave the lane about 13 mV and 8 to 10 ps from
+       a converged solution.
+     - Low
+     - Stated with the figures.
+     - Pending: a record of one run of this lane at tighter settings.
+   * - L9
+     - The channel is quoted at its lossless 100 ohm, while its in-band
+       impedance at 1 GHz is about 220 ohm.
+     - Low
+     - The datasheet states both.
+     - Pending: the channel bench's impedance figure.
+   * - L10
+     - The eye dips 31 to 61 ps after its best instant on both parities.
+     - Medium
+     - The cause is the slicers' own kickback (see the note on the eye dip).
+       The model's decisions use the kick-free waveform, and its eye adds
+       the kick of each decision at that decision's own clock edge. The lane
+       prints the eye at each slicer's own clock edge.
+     - Rows ``agree_height`` and ``agree_width``, and the lane's
+       ``eye_edge`` figures.
+
+Review of the changes for the second review and the first lane
+---------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - ``fwd_en`` fell before ``rxck_en``, so a clock stopped in its high
+       phase could hold the last gate latch open.
+     - Medium
+     - Entry closes the gate while the forwarded clock runs, then parks the
+       interpolator, then stops the clock.
+     - The logic follows the order (Logic page, idle table), and the model's
+       gate passes no pulse while idle (``test_link``). Pending: the ``wake``
+       bench on transistors.
+   * - V2
+     - The wake bench as planned cost about 70 CPU minutes.
+     - Serious for CI
+     - One code per quadrant from step 13 in CI, the full sweep a make
+       target.
+     - Pending: the ``wake`` bench.
+   * - V3
+     - The loop was frozen through idle while the 2 MHz jitter was not, and
+       the lane carried only zeros before the marker.
+     - Serious
+     - The loop resumes as soon as ``rclk_125`` runs, and 12 words of
+       scrambled zeros precede the marker.
+     - Row ``wake_words`` (model), with jitter and drift on and the wake
+       instant at 8 points of the 2 MHz period.
+   * - V4
+     - Block runs and faults were undercounted, about 215 CPU minutes
+       against 180.
+     - Serious for CI
+     - The budget is rebuilt bench by bench to 200 CPU minutes.
+     - CI's printed CPU time and the CPU page.
+   * - V5
+     - The restarted divider sits 8 or 10 bits from the held boundary on an
+       ordinary wake, so a 4-bit window flagged every wake.
+     - Medium
+     - STATUS records the boundary found, the restart shift is learned at
+       the first wake after ALIGN, and STATUS.slip is set on a departure
+       from it.
+     - The logic bench's ``wake_boundary`` case.

@@ -2,10 +2,10 @@ Energy
 ======
 
 The lane bench measures the average supply current of each block group over
-the compared bits, from 45 ns to the end of the run, and divides the power by
+the compared bits, from 12 ns to the end of the run, and divides the power by
 2 Gb/s. The figures below were printed by the ``lane`` bench in
 ``signoff run signoff/lane.toml`` at tt and ss_cold, on the schematic. The
-bench's own sources (the 50 uA reference, the kit cells that stand in for
+bench's own sources (the 50 uA reference and the sources that stand in for
 the logic) are not counted.
 
 .. list-table::
@@ -18,48 +18,48 @@ the logic) are not counted.
      - Plan at tt (pJ/b)
    * - clk
      - tx_clock_input, tx_clock_divider
-     - 0.230
-     - 0.192
+     - 0.229
+     - 0.191
      - 1.00
    * - ser
      - 2 x tx_serialiser, 2 x tx_mux2
-     - 0.193
-     - 0.169
+     - 0.192
+     - 0.167
      - 0.80
    * - sst
      - 2 x tx_sst, legs and pre-drivers
-     - 6.426
-     - 5.337
+     - 6.467
+     - 5.376
      - 9.00
    * - fe
      - 2 x rx_front_end
-     - 1.594
-     - 1.242
+     - 2.141
+     - 1.759
      - 2.50
    * - pp
      - rx_polyphase, pi_input_buffer
-     - 0.990
-     - 0.830
+     - 0.985
+     - 0.824
      - 2.25 (with pi)
    * - pi
      - pi_core, pi_output_buffer
-     - 0.667
-     - 0.533
+     - 0.673
+     - 0.528
      -
    * - tree
      - rx_clock_tree
-     - 0.411
-     - 0.359
+     - 0.410
+     - 0.358
      - 0.50
    * - sl
      - 4 x slicer, 4 x slicer_trim, level_dac
-     - 0.801
-     - 0.736
+     - 0.815
+     - 0.728
      - 1.25
    * - des
      - 4 x rx_deserialiser, rx_clock_divider
-     - 0.223
-     - 0.215
+     - 0.272
+     - 0.219
      - 0.65 (with bias)
    * - bias
      - bias
@@ -68,12 +68,15 @@ the logic) are not counted.
      -
    * - Total
      -
-     - 11.775
-     - 9.827
+     - 12.423
+     - 10.365
      - 17.95
 
-The drivers take more than half of the energy, 12.9 mW for both at tt
-against the 18 mW that the plan gave their legs and pre-drivers. Their DC
-current runs through the 50 ohm legs, the channel, the 110 ohm termination and
-the sense resistors, and the clock lane switches every cycle. The total at tt
-is below both the 22 pJ/b row and the 12 pJ/b stretch row.
+The drivers take about half of the energy, 12.9 mW for both at tt against
+the 18 mW that the plan gave their legs and pre-drivers. Their DC current runs
+through the 50 ohm legs, the channel, the 110 ohm termination and the sense
+resistors, and the clock lane switches every cycle. The front ends rose from
+1.59 to 2.14 pJ/b when their sinks were sized for the full line current and
+the cross-coupled pair got its own tail and feed (see the front end's
+linearity note). The total at tt is below the 22 pJ/b row and 0.42 pJ/b above
+the 12 pJ/b stretch row.

@@ -23,46 +23,76 @@ hand-written SPICE subcircuit in `cells/`.
 
 ## Results
 
-The figures below are from the schematic: every block is a transistor
-subcircuit with estimated wire loads, and nothing is extracted yet. Each names
-the bench and corner that made it in `signoff run signoff/lane.toml`, the
-command that CI runs, from a clean clone of this tree. Devices are noiseless
-in a transient run, so about 150 compared bits a corner show that the lane
-carries data, not that its error rate is low.
+Every figure below comes from one `signoff run signoff/lane.toml`, the
+command that CI runs, from a clean clone of this tree. "Schematic" means that
+every block is a transistor subcircuit with estimated wire loads; nothing is
+extracted yet. "Model" means the C++ link model around the Verilated logic,
+built from block measurements on the schematic at the same corner. Devices
+are noiseless in a transient run, so the 134 to 140 compared bits a corner
+show that the lane carries data at the logic's codes, not that its error rate
+is low. The model's error rate is an estimate with 0.01 UI rms random jitter,
+the measured front-end noise and 8 mV sigma slicer offsets (Model page).
 
-| Row | Limit | Result | Corner | Bench |
-|---|---|---|---|---|
-| PRBS7 errors through both channels | 0 | 0 of 147 bits | tt | lane |
-| PRBS7 errors through both channels | 0 | 0 of 148 bits | ss_hot | lane |
-| PRBS7 errors through both channels | 0 | 0 of 150 bits | ss_cold | lane |
-| PRBS7 errors through both channels | 0 | 0 of 149 bits | ff_cold | lane |
-| Eye height at the slicer inputs | at least 80 mV | 360 mV (369 mV at ss_cold, 388 mV at tt) | ss_hot | lane |
-| Eye width at the slicer inputs | at least 0.55 UI | 0.884 UI (0.916 UI at ss_cold, 0.938 UI at tt) | ss_hot | lane |
-| Energy per bit, every transistor block | at most 22 pJ/b | 11.8 pJ/b | tt | lane |
-| Slicer input common mode | 0.85 to 0.95 V | 0.908 V (0.870 V to 0.939 V over the corners) | tt | lane |
-| Trim span at codes 0 and 31 | at least 40 mV | 72.1 mV (68.0 mV at ss_cold) | every corner | slicer |
-| Channel loss at 1 GHz, 100 ohm ports | 4.9 to 5.1 dB | 5.01 dB | tt | channel |
-| Pad and ESD capacitance at 0.6 V | 200 to 210 fF | 202.9 fF | tt | channel |
-| Gated clock pulses under 400 ps at wake | 0 | 0 (narrowest 500 ps) | every corner | gate |
+| Row | Limit | Result | Corner | Bench | From |
+|---|---|---|---|---|---|
+| PRBS7 errors through both channels, at the logic's codes | 0 | 0 of 140 bits | tt | lane | schematic |
+| | | 0 of 134 bits | ss_hot | lane | schematic |
+| | | 0 of 134 bits | ss_cold | lane | schematic |
+| | | 0 of 139 bits | ff_cold | lane | schematic |
+| Eye height at the slicer inputs | at least 80 mV | 217.7 mV (280.4 mV at ss_cold) | ss_hot | lane | schematic |
+| Eye width at the slicer inputs | at least 0.55 UI | 0.867 UI (0.937 UI at ss_cold) | ss_hot | lane | schematic |
+| Model against transistors, eye height | within 20 % | 1.8 to 3.8 % | every corner | lane | model and schematic |
+| Model against transistors, eye width | within 20 % | 1.1 to 3.9 % | every corner | lane | model and schematic |
+| Jitter tolerance at 2 MHz, 1e-12 estimated | at least 0.3 UIpp | 0.30 UIpp (0.35 at ss_cold) | ss_hot | model | model |
+| First error-free word after idle | at most 64 words | 44 words | every corner | model | model |
+| Level codes left at lock | at least 4 | 36 codes (39 at tt) | ss_cold | model | model |
+| Energy per bit, every transistor block | at most 22 pJ/b | 12.4 pJ/b | tt | lane | schematic |
+| Slicer input common mode | 0.85 to 0.95 V | 0.903 V (0.862 to 0.935 V over the corners) | tt | lane | schematic |
+| Trim span at codes 0 and 31 | at least 40 mV | 72.1 mV (68.0 mV at ss_cold) | every corner | slicer | schematic |
+| Channel loss at 1 GHz, 100 ohm ports | 4.9 to 5.1 dB | 5.01 dB | tt | channel | schematic |
+| Pad and ESD capacitance at 0.6 V | 200 to 210 fF | 202.9 fF | tt | channel | schematic |
+| Gated clock pulses under 400 ps at wake | 0 | 0 | every corner | gate | schematic |
+| Logic bench cases failed | 0 | 1 of 27 (a listed miss) | none | logic | model |
+| Unknown logic outputs after reset | 0 | 0 | none | logic | Icarus |
 
-The eyes at tt and ss_cold are in `doc/lane_eye_tt.png` and
-`doc/lane_eye_ss_cold.png`, made by `doc/plots/lane_eye.py` from the
-waveforms of that run, and the channel's loss is in `doc/channel_loss.png`,
-made by `doc/plots/channel_loss.py`. The energy of each block group is on the
-Energy page in `doc/`.
+The stretch rows are missed: 12.4 pJ/b against 12 pJ/b, and 0.30 UIpp
+against 0.5 UIpp. The one failed logic case, sinusoidal jitter on the
+synthetic parameters, is a listed miss on the pending list: that made-up
+channel tolerates only 0.15 UIpp on the model, and every case passes on the
+measured tt parameters.
 
-The interpolator is not drawn yet, the logic and the link model are not built,
-so the jitter, wake, interpolator and offset rows are open. The full list of
-what is not met or not built yet is `signoff/pending`, which the test command
-prints.
+The lane ran at these codes, which the logic settled to on the model under
+the lane's own conditions (no sinusoidal jitter, drift or mismatch):
+
+| Corner | Interpolator code | Trims (de, do, ee, eo) | Level |
+|---|---|---|---|
+| tt | 12 | 11, 11, 11, 11 | 25 |
+| ss_hot | 63 | 12, 12, 12, 12 | 20 |
+| ss_cold | 61 | 12, 12, 12, 12 | 27 |
+| ff_cold | 46 | 13, 13, 13, 13 | 25 |
+
+`doc/model_training_tt.png` is a bring-up on the model at tt, drawn by
+`doc/plots/training.py` from `tests/cases/model_tt.params`, and
+`doc/model_bathtub_ss_hot.png` is the model's bathtub at ss_hot, drawn by
+`doc/plots/bathtub.py` from the parameters that the `model` bench measured
+at ss_hot. The eyes at the slicer inputs over the compared bits,
+`doc/lane_eye_tt.png` and `doc/lane_eye_ss_hot.png` (schematic), are drawn by
+`doc/plots/lane_eye.py` from the lane waveforms of that run. The channel's
+loss is in `doc/channel_loss.png`. The energy of each block group is on the Energy page, and each
+bench's CPU time on the CPU page.
+
+The interpolator is not drawn yet, and the pi, trim, wake and flow benches
+are not built, so those rows are open. The full list of what is not met or
+not built yet is `signoff/pending`, which the test command prints.
 
 ## Getting started
 
 The project needs the tools of this machine: ngspice 45, g++, make, python3
-with NumPy, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off
-command that judges the figures against the locked limits. Its last line is
-the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
-everything that failed stands on the pending list.
+with NumPy, Verilator, Icarus Verilog, Yosys with read_slang, the IHP SG13G2
+kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges the
+figures against the locked limits. Its last line is the verdict, and only
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+failed stands on the pending list.
 
 Run the lane at the typical corner and print its figures:
 
@@ -76,9 +106,11 @@ Run the project's tests, then the whole sign-off, and print the pending list:
 make test
 ```
 
-`make lane CORNER=ss_cold` runs another corner. The lane bench at one corner
-takes about an hour of one core, and `make test` runs the four corners side by
-side.
+`make lane CORNER=ss_cold` runs another corner. `make model-params` measures
+the blocks at tt and writes `tests/cases/model_tt.params`, the parameters
+that the logic bench runs on. `python3 benches/logic.py` runs the logic bench
+on its own, and `make model-all PARAMS=FILE` runs the model's figures on one
+parameter file.
 
 ## Layout of the project
 
@@ -86,29 +118,33 @@ side.
 |---|---|
 | `cells/` | one leaf block a file, hand-written SPICE |
 | `top/` | the TX, RX and lane levels that connect the cells, with wire loads |
-| `benches/` | the lane bench (`lane.py`), the channel and slicer decks, and each block's own deck in `benches/blocks/` |
-| `model/` | C++ bit recovery, PRBS, eye measurement and the lane bench's tools |
-| `tests/` | g++ and Python tests, run by `tests/run_tests.sh` |
+| `rtl/` | the logic, `lastrack_logic`, one SystemVerilog module a file |
+| `model/` | the C++ link model around the Verilated logic, and the eye, error-rate, bit and PRBS code |
+| `benches/` | the lane and model bench (`lane.py`), the block measurements (`measure.py`), the logic bench (`logic.py` and `logic/`), the channel, slicer and gate decks, and each block's own deck in `benches/blocks/` |
+| `tests/` | g++ and Python tests, the Icarus reset test and synthesis check, the planted faults and the test inputs in `cases/` |
 | `signoff/` | the lane's configuration, its locked limits and the pending list |
-| `doc/` | block interfaces, the design review, design notes |
+| `mk/` | the make rules of the logic, the model, the eye code and the measurements |
+| `doc/` | block interfaces, the Logic, Model, Energy and CPU pages, the design review, design notes |
 
-## The lane bench
+## The lane and model benches
 
-The bench `lane` runs at one corner in four steps, all on transistors:
+`benches/lane.py` is both benches. Each first measures the blocks at its
+corner with `benches/measure.py` (about 4 CPU minutes): the clean data pulse
+response from the TX select edge to the slicer inputs, the slicers' kickback
+and clock edges, the interpolator's phase at all 64 codes by `.ac`, the trim
+and level DAC curves, the front end's noise and the bias settling. It writes
+them as the model's parameter file and runs the link model with the logic.
 
-1. It finds each slicer's trim by a 5-step successive approximation, with the
-   data line held at VDD/2 by the driver's `mid` and one decision a step.
-2. It runs the lane briefly at interpolator code 0, measures the eye centre at
-   the slicer inputs and the slicer clock's phase, and picks the code that
-   moves the clock to the eye centre at the nominal 15.6 ps a code.
-3. It sweeps the level DAC over its 64 codes and sets the error level nearest
-   the mean of the ones.
-4. It runs PRBS7 through both channels with an 88-bit preamble for settling and
-   alignment and at least 127 compared bits, recovers the bits from the deserialiser
-   outputs at `rclk_250`, aligns them on the preamble and counts the errors.
-   If the sampling phase lands more than 0.15 UI from the eye centre, it
-   corrects the code with the measured step and runs again.
-
-It prints the errors, the bits compared, the eye at the slicer inputs, the
-energy per bit of each block group and in all, the slicer input common mode,
-and the codes it used.
+As `model` it prints the model's figures: the jitter tolerance at 2 MHz, the
+word clocks from leaving idle to the first error-free word, and the level
+margin. As `lane` it trains the logic on the model under the lane's own
+conditions, then runs the whole transistor lane once at the trims,
+interpolator code and level that the logic settled to. The lane deck starts
+from an operating point, settles for 12 ns and carries PRBS7 through both
+channels, with 128 compared bits after an 8-bit alignment preamble. The bench
+recovers the bits from the deserialiser outputs at `rclk_250`, aligns them and
+counts the errors, measures the eye at the slicer inputs over the compared
+bits and at each slicer's own clock edge, and the energy of each block group.
+It asks the model for its eye over the same bits at the same codes and prints
+the difference. No code is searched on transistors, and a lane that errs is
+reported as it is.
