@@ -106,6 +106,10 @@ Run the project's tests, then the whole sign-off, and print the pending list:
 make test
 ```
 
+CI runs `bash .ci/run`, which installs what it uses, runs `make test` and
+prints its CPU and wall time. A clean clone took 195.1 CPU minutes, 34.2
+minutes on 8 cores (CPU page).
+
 `make lane CORNER=ss_cold` runs another corner. `make model-params` measures
 the blocks at tt and writes `tests/cases/model_tt.params`, the parameters
 that the logic bench runs on. `python3 benches/logic.py` runs the logic bench
