@@ -14,7 +14,7 @@ run, not a model row that moves, and the sign-off counts no catch for it.
 The fault is therefore the plan's second candidate,
 ``tests/faults/level_dac_bit_order.patch``: the level DAC's six code bits
 wired in reversed order at its ports. The measured level curve is then not
-monotonic, the level adaptation cannot settle, the logic never reaches READY
-on the model, and the ``model`` bench gives a jitter tolerance of 0 at both
-slow corners. The ``faults`` check of the clean-clone CI run recorded it as
+monotonic, the logic had not reached READY on the model after 40,000 word
+clocks (STATUS read 0x00e6 at ss_hot), and the ``model`` bench gave a jitter
+tolerance of 0 at both slow corners. The ``faults`` check of the clean-clone CI run recorded it as
 caught on ``spec:jtol``.
