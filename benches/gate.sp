@@ -1,5 +1,4 @@
 * rx_clock_tree enable timing sweep
-.param ten=3.2n
 
 vddt vddt 0 {vdd}
 vddd vddd 0 {vdd}
@@ -14,8 +13,8 @@ rsn srcn clk_pi_b 50
 xwp clk_pi 0 cparasitic c=3f
 xwn clk_pi_b 0 cparasitic c=3f
 
-* rxck_en from a kit inverter, rising once at ten plus the inverter delay
-ven enin 0 pwl(0 {vdd} {ten} {vdd} {ten+50p} 0)
+* rxck_en from a kit inverter, its input written by the control section
+ven enin 0 pwl(0 {vdd} 1n {vdd})
 xen en enin vddlog 0 sg13g2_inv_1
 xwen en 0 cparasitic c=3f
 
@@ -56,160 +55,224 @@ xl250b r250b 0 cparasitic c=15f
 xl125 r125 0 cparasitic c=20f
 
 .control
-* count pulses from tcount, and only those that rise before tlast, so that every
-* counted pulse also falls inside the run
-let tstop = 9.7n
-let tcount = 1.5n
-let tlast = tstop - 0.6n
+set num_threads=1
+set noinit
+let supply = @vddlog[dc]
+let threshold = supply / 2
+let failures = 0
+let runts = 0
+let passed = 0
+let narrowest = 1
+let start = 0
+let close = 3.78n
+let last = 4.6n
+let steps = 10
 
-* build the enable times over one period, every 50 ps, and every 10 ps from 250 ps
-* before to 50 ps after the clk_pi rising edge near 3.2 ns, where the gate latch closes
-let nsweep = 44
-let tens = vector(nsweep)
-let i = 0
-while i lt nsweep
-  if i lt 6
-    let tens[i] = 2.7n + i * 50p
-  else
-    if i lt 36
-      let tens[i] = 2.96n + (i - 6) * 10p
-    else
-      let tens[i] = 3.3n + (i - 36) * 50p
-    end
+* sweep the enable time every 50 ps over one clk_pi period, in the order 0, 500, 50,
+* 550 ps and so on, and start each window 4 ns after the last where en then stays low
+* for at least 550 ps, else 5 ns
+let windows = 20
+let phases = vector(windows)
+let starts = vector(windows)
+let w = 0
+while w < windows
+  let phases[w] = floor(w / 2) * 50p + (w - 2 * floor(w / 2)) * 500p
+  if w > 0
+    let starts[w] = starts[w - 1] + 4n + (phases[w] lt 350p) * 1n
   end
-  let i = i + 1
+  let w = w + 1
 end
 
-* run the sweep, then bisect the enable time where the first pulse moves by a cycle
-let nbisect = 16
-let ntotal = nsweep + nbisect
-let firsts = vector(nsweep)
-let runts = 0
-let wmin = 1
-let failures = 0
-let lo = 0
-let hi = 0
-let tfirst_lo = 0
-let tfirst_hi = 0
-let step = 0
-while step lt ntotal
-  * pick the enable time
-  if step lt nsweep
-    let tv = tens[step]
+* state carried from run to run
+let times = vector(windows)
+let opened = vector(windows)
+let count = windows
+let run = 0
+let runs = 1 + steps
+let low = 0
+let high = 0
+let low_opened = 0
+let high_opened = 0
+let earliest = 0
+let w = 0
+let k = 0
+let s = 0
+let stop = 0
+let is_de = 0
+let previous = 0
+let rise = 0
+let fall = 0
+
+* run the sweep in one transient, then bisect the enable time where the gate opens a
+* period later, one window a run, which holds the first synchroniser latch ever closer
+* to metastability
+while run < runs
+  if run = 0
+    let count = windows
+    let times = phases
+    let start = 1n
   else
-    if step eq nsweep
-      * find the first place where the first pulse jumps by more than half a period
-      let j = 1
-      let found = 0
-      while j lt nsweep
-        if found eq 0
-          if firsts[j] - firsts[j - 1] gt 0.5n
-            let lo = tens[j - 1]
-            let hi = tens[j]
-            let tfirst_lo = firsts[j - 1]
-            let tfirst_hi = firsts[j]
-            let found = 1
-          end
-        end
-        let j = j + 1
-      end
-      if found eq 0
-        echo "error: no step of the first pulse found in the sweep"
-        let failures = failures + 1
-      end
-      echo "bisecting between $&lo and $&hi"
-    end
-    let tv = (lo + hi) / 2
+    let count = 1
+    let times[0] = (low + high) / 2
+    let start = 0
   end
 
-  alterparam ten = $&tv
-  reset
-  save en clk_pi ck_de ck_ee ck_div ck_do ck_eo
-  tran 1p $&tstop 0 5p
-
-  * check that en rose where it should
-  let ten_cross = -1
-  let tclk = -1
-  meas tran ten_cross when v(en)=0.6 rise=1
-  meas tran tclk when v(clk_pi)=0.6 rise=4
-  if ten_cross lt 0
-    let failures = failures + 1
+  * write one window for each enable time, from 0.2 ns before a clk_pi rising edge
+  * en rises at the window start plus the enable time and falls 3.78 ns after the start,
+  * 50 ps into a low phase. At ss_cold a fall 250 ps into the low phase came too late
+  * to close the gate before the next pulse, which then ran past the end of the run.
+  let pwl = vector(2 + 8 * count)
+  let pwl[0] = 0
+  let pwl[1] = supply
+  let w = 0
+  while w < count
+    let s = start + starts[w]
+    let pwl[2 + 8 * w] = s + times[w]
+    let pwl[3 + 8 * w] = supply
+    let pwl[4 + 8 * w] = s + times[w] + 50p
+    let pwl[5 + 8 * w] = 0
+    let pwl[6 + 8 * w] = s + close
+    let pwl[7 + 8 * w] = 0
+    let pwl[8 + 8 * w] = s + close + 50p
+    let pwl[9 + 8 * w] = supply
+    let w = w + 1
   end
-  if tclk lt 0
+  alter @ven[pwl] = [ $&pwl ]
+  let stop = start + starts[count - 1] + last
+  save ck_de ck_ee ck_div ck_do ck_eo
+  tran 5p $&stop 0 40p
+  let n = length(time)
+  if time[n - 1] < stop - 1p
+    echo "error: run $&run stopped early"
     let failures = failures + 1
   end
 
-  * find every pulse on every output and its high time
-  let pmin = 1
-  let nruns = 0
-  let tfirst = -1
+  * find every pulse on every output, high and low, and the enable time it follows
+  let is_de = 1
   foreach out ck_de ck_ee ck_div ck_do ck_eo
-    let high = v({$out}) gt 0.6
-    let n = length(high)
-    let up = high[1,n-1] * (1 - high[0,n-2]) * (time[1,n-1] gt tcount) * (time[1,n-1] lt tlast)
-    let np = mean(up) * (n - 1)
-    if np lt 2
-      echo "error: $out has only $&np pulses"
+    let a = v({$out})[0,n-2]
+    let b = v({$out})[1,n-1]
+    let ta = time[0,n-2]
+    let tb = time[1,n-1]
+    let up = (a lt threshold) * (b ge threshold)
+    let down = (a ge threshold) * (b lt threshold)
+    let cross = ta + (tb - ta) * (threshold - a) / (b - a + (b eq a))
+    let rises = up * cross + 1 - up
+    let falls = down * cross + 1 - down
+    let ups = floor(mean(up) * (n - 1) + 0.5)
+    let downs = floor(mean(down) * (n - 1) + 0.5)
+    if ups ne downs
+      echo "error: $out rises $&ups times and falls $&downs times in run $&run"
       let failures = failures + 1
     end
-    let k = 1
-    while k le np
-      let tr = -1
-      let tf = -1
-      meas tran tr when v({$out})=0.6 rise=$&k td=$&tcount
-      if tr gt 0
-        meas tran tf when v({$out})=0.6 fall=1 td=$&tr
-      end
-      if tf lt 0
+    let in_window = vector(windows) * 0
+    let previous = 0
+    let k = 0
+    while k < ups
+      let rise = vecmin(rises)
+      let rises = rises + (rises le rise)
+      let fall = vecmin(falls)
+      let falls = falls + (falls le fall)
+      let width = fall - rise
+      if width le 0
         let failures = failures + 1
-      else
-        let width = tf - tr
-        if width lt 400p
-          let nruns = nruns + 1
+      end
+      if width < 400p
+        let runts = runts + 1
+      end
+      if width < narrowest
+        let narrowest = width
+      end
+      if previous > 0
+        if rise - previous < 400p
+          let runts = runts + 1
         end
-        if width lt pmin
-          let pmin = width
-        end
-        if k eq 1
-          if tfirst lt 0
-            let tfirst = tr
-          end
+        if rise - previous < narrowest
+          let narrowest = rise - previous
         end
       end
+      let previous = fall
+      let w = floor(mean(starts + times le rise - start) * windows + 0.5) - 1
+      if w ge 0 & w lt count
+        let in_window[w] = in_window[w] + 1
+        if is_de = 1 & in_window[w] = 1
+          let opened[w] = rise - start - starts[w]
+        end
+      else
+        echo "error: a pulse on $out outside every window in run $&run"
+        let failures = failures + 1
+      end
+      let passed = passed + 1
       let k = k + 1
     end
+
+    * every enable time must pass at least one whole pulse
+    let w = 0
+    while w < count
+      if in_window[w] < 1
+        let phase_ps = times[w] * 1e12
+        echo "error: $out passed no whole pulse with the enable at $&phase_ps ps"
+        let failures = failures + 1
+      end
+      let w = w + 1
+    end
+    let is_de = 0
   end
 
-  * keep the first ck_de rise for the bisection
-  if step lt nsweep
-    let firsts[step] = tfirst
+  * report the run, then pick the next enable time
+  let w = 0
+  while w < count
+    let phase_ps = times[w] * 1e12
+    let opened_ns = opened[w] * 1e9
+    echo "enable at $&phase_ps ps: first ck_de pulse $&opened_ns ns after the window start"
+    let w = w + 1
+  end
+  if run = 0
+    * take the latest enable time that opens early and the earliest that opens late
+    let earliest = vecmin(opened)
+    let low = -1
+    let high = 2
+    let w = 0
+    while w < windows
+      if opened[w] < earliest + 0.5n
+        if phases[w] > low
+          let low = phases[w]
+          let low_opened = opened[w]
+        end
+      else
+        if phases[w] < high
+          let high = phases[w]
+          let high_opened = opened[w]
+        end
+      end
+      let w = w + 1
+    end
+    if low < 0 | high > 1 | high - low > 51p
+      echo "error: the gate does not open one period later past a single enable time"
+      let failures = failures + 1
+      let runs = 1
+    end
   else
-    if tfirst - tfirst_lo lt (tfirst_hi - tfirst_lo) / 2
-      let lo = tv
+    if opened[0] - low_opened < (high_opened - low_opened) / 2
+      let low = times[0]
     else
-      let hi = tv
+      let high = times[0]
     end
   end
-
-  let runts = runts + nruns
-  if pmin lt wmin
-    let wmin = pmin
-  end
-  let pmin_ps = pmin * 1e12
-  let phase_ps = (ten_cross - tclk) * 1e12
-  let first_ns = tfirst * 1e9
-  echo "en at $&phase_ps ps from the clk_pi edge: first ck_de at $&first_ns ns, narrowest $&pmin_ps ps, $&nruns runts"
-  destroy $curplot
-  let step = step + 1
+  destroy all
+  let run = run + 1
 end
 
-* report only if every measure ran
-if failures gt 0
-  echo "error: $&failures measures failed, no figures"
+* report only if every run and measure completed
+let narrowest_ps = narrowest * 1e12
+let low_ps = low * 1e12
+let high_ps = high * 1e12
+echo "bisection ended between $&low_ps and $&high_ps ps"
+echo "gate: $&passed whole pulses passed, the narrowest high or low $&narrowest_ps ps"
+if failures > 0
+  echo "error: $&failures runs or measures failed, no figures"
 else
-  let min_pulse_ps = wmin * 1e12
   echo "runt_pulses = $&runts"
-  echo "min_pulse_ps = $&min_pulse_ps"
 end
 .endc
 .end

@@ -1,134 +1,159 @@
-* slicer trim span and clock to q
-.param vcm=0.9 vd=0 va=0 b0=0 b1=0 b2=0 b3=0 b4=1
+* slicer trim span through the data front end
 
-* supplies, the slicer and its trim on their own
-Vdd vdd 0 {vdd}
-Vdut vdd_dut 0 {vdd}
+* supplies
+vfe vfe 0 {vdd}
+vsl vsl 0 {vdd}
+vdes vdes 0 {vdd}
+vbias vbias 0 {vdd}
+vlog vlog 0 {vdd}
 
-* clock through a kit buffer, first rising edge at 0.3 ns, 60 um of route
-Vck ck_src 0 pulse(0 {vdd} 0.3n 50p 50p 450p 1n)
-Xck clk ck_src vdd 0 sg13g2_buf_4
-XWclk clk 0 cparasitic c=9f
+* bench reference current into the bias cell, 100 um bias lines
+iiref vbias iref 50u
+xbias iref hi ib_fe_d ib_fe_c ib_pp ib_pib ib_pi ib_pob ib_lvl vbias 0 bias
+xw_ibd ib_fe_d 0 cparasitic c=15f
+xw_ibl ib_lvl 0 cparasitic c=15f
 
-* input differential vd, plus va alternating in sign each clock after 0.9 ns
-Vip ip_src 0 pulse({vcm+(vd+va)/2} {vcm+(vd-va)/2} 0.9n 20p 20p 980p 2n)
-Vin in_src 0 pulse({vcm-(vd+va)/2} {vcm-(vd-va)/2} 0.9n 20p 20p 980p 2n)
-Rip ip_src in_p 300
-Rin in_src in_n 300
-XWip in_p 0 cparasitic c=9f
-XWin in_n 0 cparasitic c=9f
+* static controls from one kit buffer each level
+vset_hi set_hi 0 {vdd}
+xset_hi hi set_hi vlog 0 sg13g2_buf_1
+vset_lo set_lo 0 0
+xset_lo lo set_lo vlog 0 sg13g2_buf_1
 
-* zero threshold at the common mode
-Vth th_src 0 {vcm}
-Rtp th_src th_p 300
-Rtn th_src th_n 300
-XWtp th_p 0 cparasitic c=9f
-XWtn th_n 0 cparasitic c=9f
+* trim code of the data slicers, all five bits on one net
+vcode code_src 0 0
+xcode code code_src vlog 0 sg13g2_buf_1
 
-* trim code
-Vt0 t0 0 {b0*vdd}
-Vt1 t1 0 {b1*vdd}
-Vt2 t2 0 {b2*vdd}
-Vt3 t3 0 {b3*vdd}
-Vt4 t4 0 {b4*vdd}
+* SST at its mid level, 50 ohm per side, differential vd at the source
+vlp lp 0 {vdd/2}
+vln ln 0 {vdd/2}
+rlp lp txd_p 50
+rln ln txd_n 50
 
-Xdut in_p in_n th_p th_n clk xp xn q qb vdd_dut 0 slicer
-Xtrim xp xn t0 t1 t2 t3 t4 vdd_dut 0 slicer_trim
+* pads, and the channel by its DC resistance, 24 sections of 0.198 ohm a line
+* The ladder's coupled inductors leave an operating point after a transient
+* off its DC solution in ngspice, and the slicer reads a static input only.
+xpad1 txd_p vlog 0 pad_esd
+xpad2 txd_n vlog 0 pad_esd
+rchp txd_p rxd_p 4.752
+rchn txd_n rxd_n 4.752
+xpad3 rxd_p vlog 0 pad_esd
+xpad4 rxd_n vlog 0 pad_esd
 
-* deserialiser input estimated as a kit flop's D pin, 20 um of route
-Xload load_q load_qn 0 q vdd vdd 0 sg13g2_dfrbp_1
-XWq q 0 cparasitic c=3f
+* pad to front end, 50 um
+xw1 rxd_p 0 cparasitic c=7.5f
+xw2 rxd_n 0 cparasitic c=7.5f
+
+* data path: front end, four slicers, data trims on code, error trims at 16, level code 32
+xdata rxd_p rxd_n hi ib_fe_d ib_lvl ck_de lo ck_ee lo
++ code code code code code code code code code code lo lo lo lo hi lo lo lo lo hi
++ lo lo lo lo lo hi sde sdo see seo vfe vsl 0 rx_data
+
+* de and ee clocked together from rest through kit buffers, do and eo held in precharge
+vck ck_src 0 pulse(0 {vdd} 50p 40p 40p 1n 2n)
+xck_de ck_de ck_src vlog 0 sg13g2_buf_4
+xck_ee ck_ee ck_src vlog 0 sg13g2_buf_4
+xw_ck_de ck_de 0 cparasitic c=9f
+xw_ck_ee ck_ee 0 cparasitic c=9f
+
+* the deserialiser on de, its word clocks static
+* do, ee and eo load the front end only, and their outputs are not read
+xdes_de sde ck_de lo hi lo hi dde0 dde1 dde2 dde3 vdes 0 rx_deserialiser
+
+.include top/rx.spice
+
+.option noopiter
 
 .control
 set num_threads=1
-set failed = 0
+set noinit
+let supply = 0
+let failed = 0
+let undecided = 0
+let low = 0
+let high = 0
+let low_mv = 0
+let high_mv = 0
+let middle = 0
+let plus = 0
+let minus = 0
+let step = 0
+save xdata.xsde.lat_p xdata.xsde.lat_n xdata.dp xdata.dn vlog
 
-* find the threshold at codes 16, 0 and 31 by bisection, one decision a step
-foreach code 16 0 31
-  echo "searching the threshold at code $code"
-  let bit0 = $code - 2*floor($code/2)
-  let bit1 = floor($code/2) - 2*floor($code/4)
-  let bit2 = floor($code/4) - 2*floor($code/8)
-  let bit3 = floor($code/8) - 2*floor($code/16)
-  let bit4 = floor($code/16)
-  alterparam b0 = $&bit0
-  alterparam b1 = $&bit1
-  alterparam b2 = $&bit2
-  alterparam b3 = $&bit3
-  alterparam b4 = $&bit4
-  set low = -0.15
-  set high = 0.15
-  set step = 0
-  while $step < 13
-    let middle = ($low + $high)/2
-    alterparam vd = $&middle
-    reset
-    tran 2p 1.1n
-    * read q and qb at the end of the run, after checking that the run got there
-    let last = length(time) - 1
-    if time[last] < 1.09n
-      set failed = 1
-    end
-    let decision = v(q)[last] - v(qb)[last]
-    if decision > 0
-      set high = $&middle
-    else
-      set low = $&middle
-    end
-    let next = $step + 1
-    set step = $&next
+* front end at rest with no line signal
+op
+let supply = v(vlog)
+let fe_cm = (v(xdata.dp) + v(xdata.dn)) / 2
+echo "front end: output common mode $&fe_cm V with the line at rest"
+destroy all
+
+* search each end of the trim on the line differential at the source, one decision a step
+* A step runs from the operating point through one rising clock and reads the latch while the
+* clock is still high. The slicer-input differential is the operating point's, at time zero.
+foreach code 0 31
+  if $code = 0
+    alter vcode dc = 0
+  else
+    alter vcode dc = $&supply
   end
-  let found = ($low + $high)/2*1000
-  set vth_$code = $&found
-  echo "code $code threshold $&found mV"
+  let low = -0.8
+  let high = 0.8
+  let low_mv = 0
+  let high_mv = 0
+  let step = 0
+  while step < 9
+    let middle = (low + high) / 2
+    let plus = supply / 2 + middle / 2
+    let minus = supply / 2 - middle / 2
+    alter vlp dc = $&plus
+    alter vln dc = $&minus
+    tran 5p 0.55n 0 20p
+    let last = length(time) - 1
+    if time[last] < 0.549n
+      let failed = failed + 1
+    end
+    let decided = v(xdata.xsde.lat_n)[last] - v(xdata.xsde.lat_p)[last]
+    let input_mv = (v(xdata.dp)[0] - v(xdata.dn)[0]) * 1000
+    if abs(decided) < 0.1
+      let undecided = undecided + 1
+    end
+    if decided > 0
+      let high = middle
+      let high_mv = input_mv
+    else
+      let low = middle
+      let low_mv = input_mv
+    end
+    destroy all
+    let step = step + 1
+  end
+
+  * take the middle of the last bracket at the slicer inputs
+  if high > 0.79 | low < -0.79
+    echo "error: the search at code $code ended at the edge of its range"
+    let failed = failed + 1
+  end
+  let found_mv = (low_mv + high_mv) / 2
+  let line_mv = (low + high) / 2 * 1000
+  set threshold_$code = "$&found_mv"
+  echo "code $code: $&found_mv mV at the slicer inputs, $&line_mv mV at the source"
 end
 
-* compare both ends with the mid code
-let trim_up_mv = $vth_31 - $vth_16
-let trim_down_mv = $vth_16 - $vth_0
-let trim_span_mv = min(trim_up_mv, trim_down_mv)
-set up_mv = $&trim_up_mv
-set down_mv = $&trim_down_mv
-set span_mv = $&trim_span_mv
-
-* run at 5 mV either side of the mid-code threshold, q toggling every clock
-echo "measuring clock to q at 5 mV overdrive"
-alterparam b0 = 0
-alterparam b1 = 0
-alterparam b2 = 0
-alterparam b3 = 0
-alterparam b4 = 1
-let vth_mid = $vth_16/1000
-alterparam vd = $&vth_mid
-alterparam va = 5m
-reset
-tran 2p 7.9n
-let half = v(vdd)[0]/2
-let ckq_rise_a = -10
-let ckq_fall_a = -10
-let ckq_rise_b = -10
-let ckq_fall_b = -10
-let supply = 1
-meas tran ckq_rise_a trig v(clk) val=$&half td=4.0n rise=1 targ v(q) val=$&half td=4.0n rise=1
-meas tran ckq_fall_a trig v(clk) val=$&half td=5.0n rise=1 targ v(q) val=$&half td=5.0n fall=1
-meas tran ckq_rise_b trig v(clk) val=$&half td=6.0n rise=1 targ v(q) val=$&half td=6.0n rise=1
-meas tran ckq_fall_b trig v(clk) val=$&half td=7.0n rise=1 targ v(q) val=$&half td=7.0n fall=1
-meas tran supply avg i(Vdut) from=3.0n to=7.0n
-if ckq_rise_a < -5 | ckq_fall_a < -5 | ckq_rise_b < -5 | ckq_fall_b < -5 | supply > 0
-  set failed = 1
+* print the figures only when every run completed
+if undecided > 0
+  echo "warning: $&undecided decisions had under 0.1 V on the latch at the read time"
 end
-let clk_to_q_ps = max(max(ckq_rise_a, ckq_fall_a), max(ckq_rise_b, ckq_fall_b))*1e12
-let slicer_supply_ua = -supply*1e6
-
-* print the figures only when every run and measure completed
-if $failed = 0
-  echo "trim_up_mv = $up_mv"
-  echo "trim_down_mv = $down_mv"
-  echo "trim_span_mv = $span_mv"
-  echo "clk_to_q_ps = $&clk_to_q_ps"
-  echo "slicer_supply_ua = $&slicer_supply_ua"
+if failed = 0
+  let code0 = $threshold_0
+  let code31 = $threshold_31
+  let span = code31
+  if -code0 < span
+    let span = -code0
+  end
+  echo "threshold_code0_mv = $&code0"
+  echo "threshold_code31_mv = $&code31"
+  echo "trim_span_mv = $&span"
 else
-  echo "slicer bench: a run or a measure did not complete"
+  echo "error: $&failed runs or searches did not complete, no figures"
 end
 .endc
 .end

@@ -63,8 +63,38 @@ Package
        at 0.6 V.
    * - channel_12mm
      - ``txd_p txd_n txc_p txc_n rxd_p rxd_n rxc_p rxc_n ref``
-     - Four-conductor coupled RLGC ladder, 100 ohm differential, 5.0 dB at
-       1 GHz, ``ref`` is the package ground (``vss``).
+     - Four-conductor coupled RLGC ladder, 100 ohm differential when
+       lossless, 5.0 dB at 1 GHz, ``ref`` is the package ground (``vss``).
+
+The 100 ohm of channel_12mm is the pair's lossless differential impedance.
+Nearly all of its 5 dB at 1 GHz is conductor loss. The ladder's skin model
+gives 4.75 ohm a line at DC and about 75 ohm at 1 GHz over 12 mm, so in band
+the pair behaves as an RC line and its impedance is far above 100 ohm. The ``channel`` bench prints it beside the loss as the
+magnitude of the differential characteristic impedance of the data pair,
+taken as the geometric mean of its input impedance with the far end open and
+shorted (``zdiff_ohm`` at 1 GHz, ``zdiff_100mhz_ohm`` at 100 MHz).
+
+.. list-table:: Data pair at tt, schematic (``signoff sim signoff/lane.toml channel --corner tt``)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Loss at 1 GHz between 100 ohm ports (``il_db``)
+     - 5.01 dB
+   * - Differential impedance at 1 GHz (``zdiff_ohm``)
+     - 219.5 ohm, phase -16 degrees
+   * - Differential impedance at 100 MHz (``zdiff_100mhz_ohm``)
+     - 369.6 ohm, phase -21 degrees
+   * - Sdd11 at 1 GHz with 100 ohm at the far end
+     - -6.0 dB
+   * - DC resistance of one line
+     - 4.75 ohm
+
+About 220 ohm at 1 GHz is what a 12 mm line with 5 dB of conductor loss
+must have, so the figure describes the loss and is no fault of the ladder.
+With the conductor resistance set to zero in a copy of the cell, the same
+method reads 99.4 ohm at 1 GHz. Because the line is mismatched to the
+100 ohm ports, part of the 5 dB is reflection (Sdd11 is -6 dB).
 
 Receiver
 --------

@@ -38,6 +38,7 @@ run_test channel build/tests/test_channel
 run_test link build/tests/test_link tests/cases/model_synthetic.params
 run_test pi_code python3 tests/test_pi_code.py
 run_test channel_pulse python3 tests/test_channel_pulse.py
+run_test bench_figures python3 tests/test_bench_figures.py
 
 # judge the lane
 echo "== signoff run signoff/lane.toml"

@@ -4,18 +4,27 @@
 * supplies, the DAC on its own
 Vdd vdd 0 {vdd}
 Vdac vdd_dac 0 {vdd}
+Vbias vdd_bias 0 {vdd}
 
-* bias line, 50 uA over 100 um
-Ibias vdd ib 50u
+* bias cell from the 50 uA bench reference, its level line over 100 um
+Iref vdd_bias iref 50u
+Xhi hi vdd 0 sg13g2_tiehi
+Xbias iref hi ib_fe_d ib_fe_c ib_pp ib_pib ib_pi ib_pob ib vdd_bias 0 bias
 XWib ib 0 cparasitic c=15f
 
-* level code
-Vl0 l0 0 {c0*vdd}
-Vl1 l1 0 {c1*vdd}
-Vl2 l2 0 {c2*vdd}
-Vl3 l3 0 {c3*vdd}
-Vl4 l4 0 {c4*vdd}
-Vl5 l5 0 {c5*vdd}
+* level code from the logic's registers
+Vl0 l0_in 0 {c0*vdd}
+Vl1 l1_in 0 {c1*vdd}
+Vl2 l2_in 0 {c2*vdd}
+Vl3 l3_in 0 {c3*vdd}
+Vl4 l4_in 0 {c4*vdd}
+Vl5 l5_in 0 {c5*vdd}
+Xbl0 l0 l0_in vdd 0 sg13g2_buf_1
+Xbl1 l1 l1_in vdd 0 sg13g2_buf_1
+Xbl2 l2 l2_in vdd 0 sg13g2_buf_1
+Xbl3 l3 l3_in vdd 0 sg13g2_buf_1
+Xbl4 l4 l4_in vdd 0 sg13g2_buf_1
+Xbl5 l5 l5_in vdd 0 sg13g2_buf_1
 
 Xdac l0 l1 l2 l3 l4 l5 ib lv_p lv_n ref vdd_dac 0 level_dac
 

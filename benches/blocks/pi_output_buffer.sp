@@ -1,32 +1,47 @@
 * pi_output_buffer duty, park, hold and settling
 
-* supplies and bias
+* supplies
 Vsup vdd 0 {vdd}
 Vgnd vss 0 0
-Ibias vdd ib 50u
+vbias vbias 0 {vdd}
+vlog vlog 0 {vdd}
+vtree vtree 0 {vdd}
+
+* bench reference current into the bias cell, 100 um bias line
+iiref vbias iref 50u
+xtie_hi hi vlog 0 sg13g2_tiehi
+xbias iref hi ib_fe_d ib_fe_c ib_pp ib_pib ib_pi ib ib_lvl vbias 0 bias
+xw_ib ib 0 cparasitic c=15f
 
 * interpolator output stand-in
-* 250 mV differential (the end-of-quadrant level) at 0.9 V through the 840 ohm core loads.
+* 250 mV differential (the end-of-quadrant level) at 0.9 V through the core's own rppd
+* loads, the Thevenin equivalent of its steered currents.
 * The clock starts at 5 ns, and a second source cancels it from 75 ns on.
 Vsp sp 0 dc 0.9 sin(0.9 0.125 1g 5n 0 0)
 Vsn sn 0 dc 0.9 sin(0.9 -0.125 1g 5n 0 0)
 Vstp sp2 sp dc 0 sin(0 -0.125 1g 75n 0 0)
 Vstn sn2 sn dc 0 sin(0 0.125 1g 75n 0 0)
-Rsp sp2 in_p 840
-Rsn sn2 in_n 840
+Xrsp sp2 in_p vss rppd w=4u l=12.7u b=0
+Xrsn sn2 in_n vss rppd w=4u l=12.7u b=0
 XWIP in_p vss cparasitic c=3f
 XWIN in_n vss cparasitic c=3f
 
-* park from 66 ns to 70 ns
-Vpark park 0 dc 0 pwl(0 0 66n 0 66.04n {vdd} 70n {vdd} 70.04n 0)
+* park from a kit buffer, 66 ns to 70 ns
+Vpark spark 0 dc 0 pwl(0 0 66n 0 66.04n {vdd} 70n {vdd} 70.04n 0)
+xb_park park spark vlog 0 sg13g2_buf_1
 
 XDUT in_p in_n park ib clk_pi clk_pi_b vdd vss pi_output_buffer
 
-* rx_clock_tree inputs and 20 um of route
-XLP clk_pi vss cparasitic c=15f
-XLN clk_pi_b vss cparasitic c=15f
+* next stage: clock tree with its gate open over 20 um, the clock pins of each slicer and
+* deserialiser (60 fF and 2 fF, from their decks) and of the divider estimated beside 60 um of route
 XWP clk_pi vss cparasitic c=3f
 XWN clk_pi_b vss cparasitic c=3f
+xtree clk_pi clk_pi_b hi ck_de ck_do ck_ee ck_eo ck_div vtree 0 rx_clock_tree
+xw_de ck_de 0 cparasitic c=71f
+xw_do ck_do 0 cparasitic c=71f
+xw_ee ck_ee 0 cparasitic c=71f
+xw_eo ck_eo 0 cparasitic c=71f
+xw_div ck_div 0 cparasitic c=12f
 
 .tran 2p 90n 0 5p
 .control

@@ -3,6 +3,7 @@ vddt vddt 0 {vdd}
 vddd vddd 0 {vdd}
 vddlog vddlog 0 {vdd}
 vdds vdds 0 {vdd}
+vddx vddx 0 {vdd}
 
 * clk_pi pair, 1 GHz, 40 ps 20-80 % edges, 50 ohm per side, 20 um of wire
 vsp srcp 0 pulse(0 {vdd} 0.2n 66.7p 66.7p 433.3p 1n)
@@ -24,31 +25,50 @@ xen en enin vddlog 0 sg13g2_inv_1
 
 xtree clk_pi clk_pi_b en ck_de ck_do ck_ee ck_eo ck_div vddt 0 rx_clock_tree
 
-* each slicer clock: a slicer deciding on 10 mV, a 2 fF deserialiser clock input, 60 um of wire
+* each slicer clock: a slicer with its trim at code 16 deciding on 10 mV, its deserialiser,
+* and 60 um of wire
 vip sin_p 0 0.905
 vin sin_n 0 0.895
 vref sref 0 0.9
+xtie_hi hi vddlog 0 sg13g2_tiehi
+xtie_lo lo vddlog 0 sg13g2_tielo
 xsde sin_p sin_n sref sref ck_de xde_p xde_n qde qde_b vdds 0 slicer
 xsdo sin_p sin_n sref sref ck_do xdo_p xdo_n qdo qdo_b vdds 0 slicer
 xsee sin_p sin_n sref sref ck_ee xee_p xee_n qee qee_b vdds 0 slicer
 xseo sin_p sin_n sref sref ck_eo xeo_p xeo_n qeo qeo_b vdds 0 slicer
-xdde ck_de 0 cparasitic c=2f
-xddo ck_do 0 cparasitic c=2f
-xdee ck_ee 0 cparasitic c=2f
-xdeo ck_eo 0 cparasitic c=2f
+xtde xde_p xde_n lo lo lo lo hi vdds 0 slicer_trim
+xtdo xdo_p xdo_n lo lo lo lo hi vdds 0 slicer_trim
+xtee xee_p xee_n lo lo lo lo hi vdds 0 slicer_trim
+xteo xeo_p xeo_n lo lo lo lo hi vdds 0 slicer_trim
 xwde ck_de 0 cparasitic c=9f
 xwdo ck_do 0 cparasitic c=9f
 xwee ck_ee 0 cparasitic c=9f
 xweo ck_eo 0 cparasitic c=9f
+xwqde qde 0 cparasitic c=3f
+xwqdo qdo 0 cparasitic c=3f
+xwqee qee 0 cparasitic c=3f
+xwqeo qeo 0 cparasitic c=3f
 
-* divider on ck_div over 60 um, its outputs loaded with four deserialisers
+* divider on ck_div over 60 um, 20 um to the deserialisers, rclk_250 and rclk_125 on to the logic
 xwdv ck_div 0 cparasitic c=9f
 xdiv ck_div r500 r500b r250 r250b r125 vddd 0 rx_clock_divider
-xl500 r500 0 cparasitic c=15f
-xl500b r500b 0 cparasitic c=15f
-xl250 r250 0 cparasitic c=20f
-xl250b r250b 0 cparasitic c=15f
-xl125 r125 0 cparasitic c=20f
+xw500 r500 0 cparasitic c=3f
+xw500b r500b 0 cparasitic c=3f
+xw250 r250 0 cparasitic c=15f
+xw250b r250b 0 cparasitic c=3f
+xw125 r125 0 cparasitic c=15f
+
+* the even data slicer's deserialiser, each output 100 um to the logic
+* The other three clock pins carry the same 0.42u/0.64u input inverter (about 2 fF) as an
+* estimate, because each deserialiser adds 214 devices to the run.
+xdde qde ck_de r500 r500b r250 r250b dde0 dde1 dde2 dde3 vddx 0 rx_deserialiser
+xq0 dde0 0 cparasitic c=15f
+xq1 dde1 0 cparasitic c=15f
+xq2 dde2 0 cparasitic c=15f
+xq3 dde3 0 cparasitic c=15f
+xddo ck_do 0 cparasitic c=2f
+xdee ck_ee 0 cparasitic c=2f
+xdeo ck_eo 0 cparasitic c=2f
 
 * second tree: parked clock, 15 cycles, then rxck_en falls as the clock parks
 * its odd gate starts high, as it can at power-up
@@ -82,7 +102,7 @@ xpkdv pk_div 0 cparasitic c=14f
 
 .control
 set num_threads=1
-tran 1p 99n
+tran 5p 99n 0 10p
 
 * measure delay from each input crossing to each output, in the last window
 meas tran tin when v(clk_pi)=0.6 rise=1 td=90n

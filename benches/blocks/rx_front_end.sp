@@ -5,14 +5,19 @@ vfe vfe 0 {vdd}
 vck vck 0 {vdd}
 vlog vlog 0 {vdd}
 
-* bias currents, standing in for the bias cell
-ibd vlog ibd 50u
-ibc vlog ibc 50u
+* bench reference current into the bias cell, 100 um bias lines
+vbias vbias 0 {vdd}
+iiref vbias iref 50u
+xbias iref en ibd ibc ib_pp ib_pib ib_pi ib_pob ib_lvl vbias 0 bias
 xwbd ibd 0 cparasitic c=15f
 xwbc ibc 0 cparasitic c=15f
+xwpp ib_pp 0 cparasitic c=15f
+xwpib ib_pib 0 cparasitic c=15f
+xwlvl ib_lvl 0 cparasitic c=15f
 
-* enable from a kit tie cell
+* enable, trims at code 16 and level code 32 from kit tie cells
 xtie en vlog 0 sg13g2_tiehi
+xtie_lo lo vlog 0 sg13g2_tielo
 
 * data: PRBS7 at 2 Gb/s, 0 to 1.2 V, 40 ps 20-80 % edges, 50 ohm per side
 vdp dp 0 pwl(
@@ -83,29 +88,58 @@ xw2 rxd_n 0 cparasitic c=7.5f
 xw3 rxc_p 0 cparasitic c=7.5f
 xw4 rxc_n 0 cparasitic c=7.5f
 
-* front ends
-xfe rxd_p rxd_n en ibd out_p out_n vfe 0 rx_front_end
+* data front end inside the data path: four slicers with their trims, the level DAC
+* and 60 um to the slicers
+vsl vsl 0 {vdd}
+xdata rxd_p rxd_n en ibd ib_lvl ck_de ck_do ck_ee ck_eo
++ lo lo lo lo en lo lo lo lo en lo lo lo lo en lo lo lo lo en
++ lo lo lo lo lo en sde sdo see seo vfe vsl 0 rx_data
+
+* slicer clocks from kit buffers, 1 GHz, the even pair rising 120 ps after a launch
+vsck cks 0 pulse(0 {vdd} 120p 40p 40p 460p 1n)
+xck_p ckp cks vlog 0 sg13g2_buf_4
+xck_n ckn cks vlog 0 sg13g2_inv_4
+xck_de ck_de ckp vlog 0 sg13g2_buf_4
+xck_ee ck_ee ckp vlog 0 sg13g2_buf_4
+xck_do ck_do ckn vlog 0 sg13g2_buf_4
+xck_eo ck_eo ckn vlog 0 sg13g2_buf_4
+xw_ck1 ck_de 0 cparasitic c=9f
+xw_ck2 ck_ee 0 cparasitic c=9f
+xw_ck3 ck_do 0 cparasitic c=9f
+xw_ck4 ck_eo 0 cparasitic c=9f
+
+* deserialiser inputs stood in by kit inverters
+xq1 q_de sde vlog 0 sg13g2_inv_1
+xq2 q_do sdo vlog 0 sg13g2_inv_1
+xq3 q_ee see vlog 0 sg13g2_inv_1
+xq4 q_eo seo vlog 0 sg13g2_inv_1
+
+* clock front end into the polyphase filter over 40 um, then the input buffer with
+* an estimated interpolator input
 xfc rxc_p rxc_n en ibc ck_p ck_n vck 0 rx_front_end
-
-* four slicers, 40 fF per side, and 60 um of wire
-cslp out_p 0 40f
-csln out_n 0 40f
-xw5 out_p 0 cparasitic c=9f
-xw6 out_n 0 cparasitic c=9f
-
-* rx_polyphase input estimate and 40 um of wire
-cpp ck_p 0 30f
-cpn ck_n 0 30f
 xw7 ck_p 0 cparasitic c=6f
 xw8 ck_n 0 cparasitic c=6f
+xpp ck_p ck_n ib_pp i_p i_n q_p q_n vck 0 rx_polyphase
+xw_ip i_p 0 cparasitic c=3f
+xw_in i_n 0 cparasitic c=3f
+xw_qp q_p 0 cparasitic c=3f
+xw_qn q_n 0 cparasitic c=3f
+xpib i_p i_n q_p q_n ib_pib ai_p ai_n aq_p aq_n vck 0 pi_input_buffer
+xw_aip ai_p 0 cparasitic c=53f
+xw_ain ai_n 0 cparasitic c=53f
+xw_aqp aq_p 0 cparasitic c=53f
+xw_aqn aq_n 0 cparasitic c=53f
+
+.include top/rx.spice
 
 .control
 set num_threads=1
 
 * PRBS7 run
+save v(vfe) v(xdata.dp) v(xdata.dn) v(dp) i(vfe)
 tran 5p 77n 0 5p
 meas tran idd_avg avg i(vfe) from=10n to=77n
-let outcm = (v(out_p) + v(out_n)) / 2
+let outcm = (v(xdata.dp) + v(xdata.dn)) / 2
 meas tran cm_avg avg outcm from=10n to=77n
 let idd_ma = -idd_avg * 1e3
 let power_mw = idd_ma * v(vfe)[0]
@@ -114,8 +148,8 @@ echo "power_mw = $&power_mw"
 echo "out_cm_v = $&cm_avg"
 
 * eye over bits 20 to 146 on a 5 ps grid, 100 points a UI, sampled up to 2 UI after each launch
-linearize v(out_p) v(out_n) v(dp)
-let vd = v(out_p) - v(out_n)
+linearize v(xdata.dp) v(xdata.dn) v(dp)
+let vd = v(xdata.dp) - v(xdata.dn)
 let src = v(dp)
 let np = 200
 let himin = vector(np) * 0 + 10

@@ -30,8 +30,13 @@ XWtn th_n 0 cparasitic c=9f
 Vmid mid 0 {vdd}
 Xdut in_p in_n th_p th_n clk xp xn q qb vdd_dut 0 slicer
 Xtrim xp xn 0 0 0 0 mid vdd_dut 0 slicer_trim
-Xload load_q load_qn 0 q vdd vdd 0 sg13g2_dfrbp_1
 XWq q 0 cparasitic c=3f
+
+* next stage: the slicer's deserialiser, its phases from a divider on the same clock
+* Each divider node starts low, so the operating point never rests a toggle at mid-rail.
+Xdiv clk_buf r500 r500b r250 r250b r125 vdd 0 rx_clock_divider
+Xdes q clk_buf r500 r500b r250 r250b d0 d1 d2 d3 vdd 0 rx_deserialiser
+.ic v(xdiv.xt1.m)=0 v(xdiv.s1)=0 v(xdiv.xt2.m)=0 v(xdiv.s2)=0 v(xdiv.xt3.m)=0 v(xdiv.s3)=0
 
 .control
 set num_threads=1

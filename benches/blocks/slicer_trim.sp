@@ -32,6 +32,7 @@ Vt4 t4 0 {b4*vdd}
 
 Xdut in_p in_n th_p th_n clk xp xn q qb vdd_dut 0 slicer
 Xtrim xp xn t0 t1 t2 t3 t4 vdd_dut 0 slicer_trim
+* the slicer's deserialiser stood in by a kit flop, as the trim deck runs 120 short decisions
 Xload load_q load_qn 0 q vdd vdd 0 sg13g2_dfrbp_1
 XWq q 0 cparasitic c=3f
 
@@ -103,6 +104,8 @@ end
 let lsb = ($threshold_31 - $threshold_0)/31
 if $failed = 0
   echo "trim_lsb_mv = $&lsb"
+  echo "threshold_code0_mv = $threshold_0"
+  echo "threshold_code31_mv = $threshold_31"
   echo "trim_min_carry_step_mv = $min_step"
 else
   echo "slicer_trim bench: a run did not complete"

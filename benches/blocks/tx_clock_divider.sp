@@ -28,11 +28,12 @@ xw500b ck500_b 0 cparasitic c=9f
 xw250 ck250 0 cparasitic c=9f
 xw250b ck250_b 0 cparasitic c=9f
 
-* load ck125 and its complement with a kit buffer and 60 um each
+* load ck125, its complement and ck250 with the logic's clock root buffers and 60 um each
 xw125 ck125 0 cparasitic c=9f
 xw125b ck125_b 0 cparasitic c=9f
 xbuf125 word ck125 vddlog 0 sg13g2_buf_4
 xbuf125b wordb ck125_b vddlog 0 sg13g2_buf_4
+xbuf250 gear ck250 vddlog 0 sg13g2_buf_4
 
 .control
 set num_threads=1

@@ -20,7 +20,7 @@ xmuxc vddlog 0 ck1g ck1g_b muxc muxc_b vddlog 0 tx_mux2
 xwirep ck1g 0 cparasitic c=9f
 xwiren ck1g_b 0 cparasitic c=9f
 
-* load the divider outputs with two tx_serialiser cells, a kit buffer and 60 um each
+* load the divider outputs with two tx_serialiser cells, the logic's clock root buffers and 60 um each
 xserd vddlog 0 vddlog 0 ck250 ck250_b ck500 ck500_b serd vddlog 0 tx_serialiser
 xserc vddlog 0 vddlog 0 ck250 ck250_b ck500 ck500_b serc vddlog 0 tx_serialiser
 xw500 ck500 0 cparasitic c=9f
@@ -31,6 +31,7 @@ xw125 ck125 0 cparasitic c=9f
 xw125b ck125_b 0 cparasitic c=9f
 xbuf125 word ck125 vddlog 0 sg13g2_buf_4
 xbuf125b wordb ck125_b vddlog 0 sg13g2_buf_4
+xbuf250 gear ck250 vddlog 0 sg13g2_buf_4
 
 .control
 set num_threads=1

@@ -5,6 +5,8 @@ vlog vlog 0 {vdd}
 vmd vmd 0 {vdd}
 vmc vmc 0 {vdd}
 vsst vsst 0 {vdd}
+vpad vpad 0 {vdd}
+vrx vrx 0 {vdd}
 
 * ck1g and ck1g_b, rising at 1 ns
 vs1 s1 0 pulse(0 {vdd} 1n 60p 60p 440p 1n)
@@ -31,20 +33,50 @@ xhi fwd vlog 0 sg13g2_tiehi
 xlo zero vlog 0 sg13g2_tielo
 xmc fwd zero ck1g ck1g_b cd cd_b vmc 0 tx_mux2
 
-* tx_sst pre-drivers as load, 20 um of wire, outputs into 100 ohm
+* tx_sst drivers 20 um away, then 20 um to their pads
 xwdd dd 0 cparasitic c=3f
 xwddb dd_b 0 cparasitic c=3f
 xwcd cd 0 cparasitic c=3f
 xwcdb cd_b 0 cparasitic c=3f
 xsd dd dd_b zero zero txd_p txd_n vsst 0 tx_sst
 xsc cd cd_b zero zero txc_p txc_n vsst 0 tx_sst
-rtd txd_p txd_n 100
-rtc txc_p txc_n 100
+xwtdp txd_p 0 cparasitic c=3f
+xwtdn txd_n 0 cparasitic c=3f
+xwtcp txc_p 0 cparasitic c=3f
+xwtcn txc_n 0 cparasitic c=3f
+
+* pads at both ends and the package channel
+xpdp txd_p vpad 0 pad_esd
+xpdn txd_n vpad 0 pad_esd
+xpcp txc_p vpad 0 pad_esd
+xpcn txc_n vpad 0 pad_esd
+xch txd_p txd_n txc_p txc_n rxd_p rxd_n rxc_p rxc_n 0 channel_12mm
+xprdp rxd_p vpad 0 pad_esd
+xprdn rxd_n vpad 0 pad_esd
+xprcp rxc_p vpad 0 pad_esd
+xprcn rxc_n vpad 0 pad_esd
+
+* front ends 50 um from their pads, biased from the bias cell over 100 um
+xwrdp rxd_p 0 cparasitic c=7.5f
+xwrdn rxd_n 0 cparasitic c=7.5f
+xwrcp rxc_p 0 cparasitic c=7.5f
+xwrcn rxc_n 0 cparasitic c=7.5f
+iref vrx iref 50u
+xbias iref fwd ib_fe_d ib_fe_c ib_pp ib_pib ib_pi ib_pob ib_lvl vrx 0 bias
+xwibd ib_fe_d 0 cparasitic c=15f
+xfed rxd_p rxd_n fwd ib_fe_d dp dn vrx 0 rx_front_end
+xwdp dp 0 cparasitic c=9f
+xwdn dn 0 cparasitic c=9f
+xwibc ib_fe_c 0 cparasitic c=15f
+xfec rxc_p rxc_n fwd ib_fe_c cp cn vrx 0 rx_front_end
+xwcp cp 0 cparasitic c=6f
+xwcn cn 0 cparasitic c=6f
 
 .control
 set num_threads=1
 echo "tx_mux2: 62 bits of PRBS7 at 2 Gb/s and the clock lane copy, 32 ns"
-tran 4p 32n
+* hold the step to 20 ps, as in the lane, because the channel makes a 4 ps step costly
+tran 4p 32n 0 20p
 meas tran vsup avg v(vmd) from=1n to=2n
 let vh = vsup / 2
 set vhalf = $&vh
@@ -87,14 +119,17 @@ let p_mc = -1e6 * $vsupply * i_mc
 echo "power_data_uw = $&p_md"
 echo "power_clock_uw = $&p_mc"
 
-* bits 4 to 59 sampled 300 ps into each 500 ps bit, and edges counted between
+* bits 4 to 59 sampled at the middle of each 500 ps bit, from the measured delays, and edges counted between
+* A fixed instant 300 ps after the source edge sat on the data edges at ss_cold.
+let centre = ckf - 10n + ((tdr - ckf) + (tdf - ckr)) / 2 + 250p
+set centre_at = $&centre
 linearize v(dd) v(dd_b)
 compose bits values 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1
 let k = 4
 let errors = 0
 while k < 60
-  let s = v(dd)[floor((1.53n + 0.3n + k * 0.5n) / 4p)]
-  let sb = v(dd_b)[floor((1.53n + 0.3n + k * 0.5n) / 4p)]
+  let s = v(dd)[floor(($centre_at + k * 0.5n) / 4p)]
+  let sb = v(dd_b)[floor(($centre_at + k * 0.5n) / 4p)]
   if (s gt $vhalf) ne (bits[k] gt 0.5)
     let errors = errors + 1
   end
@@ -103,8 +138,8 @@ while k < 60
   end
   let k = k + 1
 end
-let first = floor((1.53n + 0.3n + 3 * 0.5n) / 4p)
-let last = floor((1.53n + 0.3n + 59 * 0.5n) / 4p)
+let first = floor(($centre_at + 3 * 0.5n) / 4p)
+let last = floor(($centre_at + 59 * 0.5n) / 4p)
 let high = v(dd)[first, last] gt $vhalf
 let steps = abs(high[1, length(high) - 1] - high[0, length(high) - 2])
 let edges = mean(steps) * length(steps)

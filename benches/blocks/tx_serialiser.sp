@@ -6,6 +6,9 @@ vclk vclk 0 {vdd}
 vlog vlog 0 {vdd}
 vser vser 0 {vdd}
 vmux vmux 0 {vdd}
+vsst vsst 0 {vdd}
+vpad vpad 0 {vdd}
+vrx vrx 0 {vdd}
 
 * clocks, all rising together at 1 ns, ck500 and ck250 late by the divider delay
 vs1 s1 0 pulse(0 {vdd} 1n 60p 60p 440p 1n)
@@ -44,18 +47,46 @@ xwd1 d1 0 cparasitic c=9f
 xwd2 d2 0 cparasitic c=9f
 xwd3 d3 0 cparasitic c=9f
 
-* serialiser into the in_a input of tx_mux2 over 20 um
+* serialiser into the in_a input of tx_mux2 over 20 um, then the mux into the driver over 20 um
 xser d0 d1 d2 d3 ck250 ck250_b ck500 ck500_b out vser 0 tx_serialiser
 xwo out 0 cparasitic c=3f
 xlo zero vlog 0 sg13g2_tielo
 xmux out zero ck1g ck1g_b mo mo_b vmux 0 tx_mux2
-xwmo mo 0 cparasitic c=12f
-xwmob mo_b 0 cparasitic c=12f
+xwmo mo 0 cparasitic c=3f
+xwmob mo_b 0 cparasitic c=3f
+
+* data lane driver, 20 um to its pads
+xsd mo mo_b zero zero txd_p txd_n vsst 0 tx_sst
+xwtdp txd_p 0 cparasitic c=3f
+xwtdn txd_n 0 cparasitic c=3f
+
+* pads at both ends and the package channel, the clock pair idle
+xpdp txd_p vpad 0 pad_esd
+xpdn txd_n vpad 0 pad_esd
+xch txd_p txd_n txc_p txc_n rxd_p rxd_n rxc_p rxc_n 0 channel_12mm
+xprdp rxd_p vpad 0 pad_esd
+xprdn rxd_n vpad 0 pad_esd
+xprcp rxc_p vpad 0 pad_esd
+xprcn rxc_n vpad 0 pad_esd
+
+* data front end 50 um from its pads, biased from the bias cell over 100 um
+xwrdp rxd_p 0 cparasitic c=7.5f
+xwrdn rxd_n 0 cparasitic c=7.5f
+xwrcp rxc_p 0 cparasitic c=7.5f
+xwrcn rxc_n 0 cparasitic c=7.5f
+iref vrx iref 50u
+xhi bias_en vlog 0 sg13g2_tiehi
+xbias iref bias_en ib_fe_d ib_fe_c ib_pp ib_pib ib_pi ib_pob ib_lvl vrx 0 bias
+xwibd ib_fe_d 0 cparasitic c=15f
+xfed rxd_p rxd_n bias_en ib_fe_d dp dn vrx 0 rx_front_end
+xwdp dp 0 cparasitic c=9f
+xwdn dn 0 cparasitic c=9f
 
 .control
 set num_threads=1
 echo "tx_serialiser: 9 words of PRBS7, 42 ns"
-tran 5p 42n
+* hold the step to 20 ps, as in the lane, because the channel makes a 4 ps step costly
+tran 4p 42n 0 20p
 meas tran vsup avg v(vser) from=1n to=2n
 let vh = vsup / 2
 set vhalf = $&vh
@@ -67,7 +98,7 @@ compose bits values 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 
 let k = 0
 let errors = 0
 while k < 36
-  let s = v(out)[floor((6.08n + 0.03n + 0.6n + k * 1n) / 5p)]
+  let s = v(out)[floor((6.08n + 0.03n + 0.6n + k * 1n) / 4p)]
   if (s gt $vhalf) ne (bits[k] gt 0.5)
     let errors = errors + 1
   end

@@ -7,6 +7,7 @@ vsstd vsstd 0 {vdd}
 vsstc vsstc 0 {vdd}
 vpad vpad 0 {vdd}
 vsr vsr 0 {vdd}
+vrx vrx 0 {vdd}
 
 * ck1g and ck1g_b, rising at 1 ns
 vs1 s1 0 pulse(0 {vdd} 1n 60p 60p 440p 1n)
@@ -35,36 +36,48 @@ xwddb dd_b 0 cparasitic c=3f
 xwcd cd 0 cparasitic c=3f
 xwcdb cd_b 0 cparasitic c=3f
 
-* data lane controls: mid from 75.5 ns, park from 79.5 ns
-vmidin midin 0 pwl(0 0 75.5n 0 75.56n {vdd})
-vparkin parkin 0 pwl(0 0 79.5n 0 79.56n {vdd})
+* data lane controls, set only for the operating points of mid and park
+vmidin midin 0 pwl(0 0 1 0)
+vparkin parkin 0 pwl(0 0 1 0)
+vbenin benin 0 pwl(0 {vdd} 1 {vdd})
 xbmid mid midin vlog 0 sg13g2_buf_1
 xbpark park parkin vlog 0 sg13g2_buf_1
+xbben bias_en benin vlog 0 sg13g2_buf_1
 
-* drivers
+* drivers, 20 um to the pads
 xsd dd dd_b park mid txd_p txd_n vsstd 0 tx_sst
-xsc cd cd_b zero zero txc_p txc_n vsstc 0 tx_sst
+xsc cd cd_b park zero txc_p txc_n vsstc 0 tx_sst
+xwtdp txd_p 0 cparasitic c=3f
+xwtdn txd_n 0 cparasitic c=3f
+xwtcp txc_p 0 cparasitic c=3f
+xwtcn txc_n 0 cparasitic c=3f
 
-* pads, 50 ohm lines, 55 + 55 ohm termination and the 1 kohm sense paths
+* pads at both ends and the package channel
 xpdp txd_p vpad 0 pad_esd
 xpdn txd_n vpad 0 pad_esd
 xpcp txc_p vpad 0 pad_esd
 xpcn txc_n vpad 0 pad_esd
-tdp txd_p 0 rxd_p 0 z0=50 td=80p
-tdn txd_n 0 rxd_n 0 z0=50 td=80p
-tcp txc_p 0 rxc_p 0 z0=50 td=80p
-tcn txc_n 0 rxc_n 0 z0=50 td=80p
-rdtp rxd_p ctd 55
-rdtn rxd_n ctd 55
-cdt ctd 0 2p
-rctp rxc_p ctc 55
-rctn rxc_n ctc 55
-cct ctc 0 2p
-vsense sense 0 0.2
-rdsp rxd_p sense 1k
-rdsn rxd_n sense 1k
-rcsp rxc_p sense 1k
-rcsn rxc_n sense 1k
+xch txd_p txd_n txc_p txc_n rxd_p rxd_n rxc_p rxc_n 0 channel_12mm
+xprdp rxd_p vpad 0 pad_esd
+xprdn rxd_n vpad 0 pad_esd
+xprcp rxc_p vpad 0 pad_esd
+xprcn rxc_n vpad 0 pad_esd
+
+* both front ends 50 um from their pads, biased from the bias cell over 100 um
+xwrdp rxd_p 0 cparasitic c=7.5f
+xwrdn rxd_n 0 cparasitic c=7.5f
+xwrcp rxc_p 0 cparasitic c=7.5f
+xwrcn rxc_n 0 cparasitic c=7.5f
+iref vrx iref 50u
+xbias iref bias_en ib_fe_d ib_fe_c ib_pp ib_pib ib_pi ib_pob ib_lvl vrx 0 bias
+xwibd ib_fe_d 0 cparasitic c=15f
+xwibc ib_fe_c 0 cparasitic c=15f
+xfed rxd_p rxd_n bias_en ib_fe_d dp dn vrx 0 rx_front_end
+xfec rxc_p rxc_n bias_en ib_fe_c cp cn vrx 0 rx_front_end
+xwdp dp 0 cparasitic c=9f
+xwdn dn 0 cparasitic c=9f
+xwcp cp 0 cparasitic c=6f
+xwcn cn 0 cparasitic c=6f
 
 * unloaded copy for output resistance and the mid level
 vrd rd 0 {vdd}
@@ -100,36 +113,53 @@ echo "r_mid_n_ohm = $&r_mid_n"
 echo "v_mid_n_open = $&v_mid_n"
 alter vrmid dc = 0
 
-echo "tx_sst: PRBS7 transient, 83 ns"
-tran 4p 83n
+* loaded mid level and supply, at the operating point with mid held
+alter @vmidin[pwl] = [ 0 $vsupply 1 $vsupply ]
+op
+let v_mid_p = v(txd_p)
+let v_mid_n = v(txd_n)
+let v_mid_diff = 1000 * (v_mid_p - v_mid_n)
+let p_mid = -1000 * $vsupply * i(vsstd)
+echo "v_mid_p_loaded = $&v_mid_p"
+echo "v_mid_n_loaded = $&v_mid_n"
+echo "v_mid_diff_mv = $&v_mid_diff"
+echo "sst_mid_mw = $&p_mid"
 
-* supply power over the 128 PRBS bits, then static, mid and park
+* parked with the receiver unbiased, as in idle
+alter @vparkin[pwl] = [ 0 $vsupply 1 $vsupply ]
+alter @vbenin[pwl] = [ 0 0 1 0 ]
+op
+let v_park_p = v(txd_p)
+let v_park_n = v(txd_n)
+let i_park_ua = -1e6 * i(vsstd)
+echo "park_current_ua = $&i_park_ua"
+echo "v_park_p = $&v_park_p"
+echo "v_park_n = $&v_park_n"
+alter @vmidin[pwl] = [ 0 0 1 0 ]
+alter @vparkin[pwl] = [ 0 0 1 0 ]
+alter @vbenin[pwl] = [ 0 $vsupply 1 $vsupply ]
+
+* The step is held to 20 ps, as in the lane, because at 4 ps the channel made this run cost 11 CPU minutes.
+echo "tx_sst: PRBS7 transient, 76 ns"
+tran 4p 76n 0 20p
+
+* supply power over the 128 PRBS bits, then in a long run of ones
+* The channel's loss makes the line current depend on the pattern, so the pre-drivers are not
+* separated from the legs here.
 meas tran i_mux avg i(vmux) from=3.5n to=67.5n
 meas tran i_sstd avg i(vsstd) from=3.5n to=67.5n
 meas tran i_sstc avg i(vsstc) from=3.5n to=67.5n
 meas tran i_dc avg i(vsstd) from=73n to=75n
-meas tran i_mid avg i(vsstd) from=77n to=79n
-meas tran i_park avg i(vsstd) from=81n to=83n
-meas tran v_mid_p avg v(txd_p) from=77n to=79n
-meas tran v_mid_n avg v(txd_n) from=77n to=79n
-meas tran v_park_p avg v(txd_p) from=81n to=83n
-meas tran v_park_n avg v(txd_n) from=81n to=83n
 let p_mux = -1000 * $vsupply * i_mux
+let p_data = -1000 * $vsupply * i_sstd
+let p_clock = -1000 * $vsupply * i_sstc
 let p_dc = -1000 * $vsupply * i_dc
-let p_pre_data = -1000 * $vsupply * i_sstd - p_dc
-let p_pre_clock = -1000 * $vsupply * i_sstc - p_dc
-let p_mid = -1000 * $vsupply * i_mid
-let i_park_ua = -1e6 * i_park
+let p_both = p_data + p_clock
 echo "mux_pair_mw = $&p_mux"
+echo "sst_data_mw = $&p_data"
+echo "sst_clock_mw = $&p_clock"
+echo "sst_both_mw = $&p_both"
 echo "sst_dc_each_mw = $&p_dc"
-echo "sst_pre_data_mw = $&p_pre_data"
-echo "sst_pre_clock_mw = $&p_pre_clock"
-echo "sst_mid_mw = $&p_mid"
-echo "v_mid_p_loaded = $&v_mid_p"
-echo "v_mid_n_loaded = $&v_mid_n"
-echo "park_current_ua = $&i_park_ua"
-echo "v_park_p = $&v_park_p"
-echo "v_park_n = $&v_park_n"
 
 * differential 20-80 % rise time at one edge, swing about +/-0.63 V
 let vdiff = v(txd_p) - v(txd_n)
@@ -138,16 +168,16 @@ meas tran t80 when vdiff=0.38 rise=1 td=$&t20
 let rise_ps = 1e12 * (t80 - t20)
 echo "rise_20_80_ps = $&rise_ps"
 
-* eye at the pads over bits 4 to 131, phases 200 to 996 ps after the ck1g source edge
+* eye at the pads over bits 4 to 131, phases 200 to 1396 ps after the ck1g source edge
 linearize v(txd_p) v(txd_n)
 let vd = v(txd_p) - v(txd_n)
 compose bits values 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1 1 1 1 1 1 1 0 0 0 0 0
-let top = vector(200) * 0 + 10
-let bot = vector(200) * 0 - 10
+let top = vector(300) * 0 + 10
+let bot = vector(300) * 0 - 10
 let k = 0
 while k < 128
   let base = floor((3.73n + k * 0.5n) / 4p + 0.5)
-  let sl = vd[base, base + 199]
+  let sl = vd[base, base + 299]
   if bits[k] gt 0.5
     let top = (top + sl - abs(top - sl)) / 2
   else
@@ -161,7 +191,7 @@ let inside = (top gt 0) * (bot lt 0)
 let width = 4 * mean(inside) * length(inside)
 let best = 0
 let j = 0
-while j < 200
+while j < 300
   if open[j] ge vecmax(open)
     let best = 200 + 4 * j
   end

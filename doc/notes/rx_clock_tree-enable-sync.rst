@@ -6,15 +6,20 @@ phases, so the enable can rise at any time within a ``clk_pi`` period. The
 gate must still pass only whole pulses, because ``rx_clock_divider`` has no
 reset and a runt on ``ck_div`` can upset it.
 
-The deck ``benches/gate.sp`` tests this. It steps the rising edge of ``en``
-across one ``clk_pi`` period, every 50 ps and every 10 ps near the rising
-edge of ``clk_pi``, and then bisects the enable time at which the first pulse
-moves by one period. That is where a latch or flop samples the enable, so the
-bisection drives it towards metastability. Each slicer clock carries a real
-slicer, a 2 fF deserialiser clock input and 9 fF of wire, and ``ck_div``
-carries the real divider. Every pulse on every output is measured, and the
-deck prints the number of pulses under 400 ps (``runt_pulses``) and the
-narrowest pulse (``min_pulse_ps``).
+The deck ``benches/gate.sp`` tests this at every corner. It runs one
+transient in which ``en`` rises and falls again twenty times, each rise at the
+next enable time of a sweep across one ``clk_pi`` period in 50 ps steps, and
+each fall 50 ps into a low phase, 3.78 ns after the start of its window. It
+then bisects the enable time at which the gate opens one period later, with
+one 4.6 ns window a run, 10 steps from the 50 ps interval that the sweep
+found. That is where the first
+synchroniser latch samples the enable, so the bisection drives it towards
+metastability. Each slicer clock carries a real slicer, a 2 fF deserialiser
+clock input and 9 fF of wire, and ``ck_div`` carries the real divider. Every
+pulse on every output is measured, high and low, and each enable time must pass
+at least one whole pulse on every output. The deck prints the number of pulses
+under 400 ps (``runt_pulses``) and, as progress lines, the first ``ck_de``
+pulse after each enable time, the pulses passed and the narrowest pulse.
 
 Before the change
 -----------------
@@ -73,30 +78,57 @@ stages before them were scaled up, and the ``ck_div`` driver was set to
 After the change
 ----------------
 
-``benches/gate.sp`` as committed gives these figures.
+``benches/gate.sp`` gives these figures on the schematic
+(``signoff sim signoff/lane.toml gate --corner CORNER``).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - ``runt_pulses``
-     - ``min_pulse_ps``
+     - Whole pulses passed
+     - Narrowest high or low (ps)
+     - Opens a period later from (ps)
+     - CPU (s)
    * - tt
      - 0
-     - 505.1
+     - 230
+     - 487.7
+     - 493.04
+     - 80.6
    * - ss_hot
      - 0
-     - 500.9
+     - 215
+     - 485.7
+     - 416.53
+     - 88.6
    * - ss_cold
      - 0
-     - 500.4
+     - 220
+     - 483.1
+     - 412.13
+     - 93.1
    * - ff_cold
      - 0
-     - 503.7
+     - 235
+     - 493.6
+     - 554.47
+     - 94.1
 
-At the bisected enable time at tt, the first latch of the synchroniser stays
-within 30 mV of mid-rail for 300 ps after the sampling edge, and ``gate_e``
-still rises exactly one or two periods after that edge.
+The enable time is measured from 0.2 ns before a rising edge of ``clk_pi``, so
+an enable up to 493 ps after that point at tt, about 240 ps before the falling
+edge, still opens the gate at the earlier period (412 to 555 ps over the
+corners). The earlier deck swept 10 ps steps around the rising edge, away from
+that point, and cost about 15 CPU minutes a corner in 60 transients of 9.7 ns
+at a 5 ps step. With four real ``rx_deserialiser`` cells in place of the 2 fF clock inputs and the divider's
+output loads, a two-window run at tt took 39.7 CPU s against 7.6 s, 5.2 times
+as much, which would put the deck near 7 CPU minutes a corner. The 2 fF
+inputs therefore stay, and the two runs differed by 0.14 ps in the first
+``ck_de`` pulse and by 0.06 ps in the narrowest pulse.
+
+With the earlier deck's 16-step bisection at tt, the first latch of the
+synchroniser stayed within 30 mV of mid-rail for 300 ps after the sampling
+edge, and ``gate_e`` still rose exactly one or two periods after that edge.
 
 ``benches/blocks/rx_clock_tree.sp`` at tt, with the same slicer loads, gives a
 delay of 172.7 ps, 1.2 ps of skew, 37 ps rising and 32 ps falling edges at
@@ -104,4 +136,8 @@ delay of 172.7 ps, 1.2 ps of skew, 37 ps rising and 32 ps falling edges at
 four slicer clock pins.
 
 The fall of ``en`` is still asynchronous to ``clk_pi``. If it arrives as the
-gate latch closes, the last pulse can be cut short.
+gate latch closes, the last pulse can be cut short. In the first runs of the
+deck at ss_cold, with ``en`` falling 250 ps into a low phase, ``ck_de``,
+``ck_ee`` and ``ck_div`` started one more pulse after the fall than at tt, so
+the gate closed a period later. Whether that pulse was whole was not
+measured. The deck now lets ``en`` fall 50 ps into the low phase.

@@ -24,6 +24,7 @@ vddt vddt 0 {vdd}
 vddd vddd 0 {vdd}
 vddx vddx 0 {vdd}
 vddlog vddlog 0 {vdd}
+vdds vdds 0 {vdd}
 
 * clk_pi pair, 1 GHz, 40 ps 20-80 % edges, 50 ohm per side, 20 um of wire
 vsp srcp 0 pulse(0 {vdd} 0.2n 66.7p 66.7p 433.3p 1n)
@@ -38,11 +39,7 @@ ven enin 0 pwl(0 1.2 2n 1.2 2.05n 0)
 xen en enin vddlog 0 sg13g2_inv_1
 xtree clk_pi clk_pi_b en ck_de ck_do ck_ee ck_eo ck_div vddt 0 rx_clock_tree
 
-* slicer clock inputs and 60 um routes
-xsde ck_de 0 cparasitic c=20f
-xsdo ck_do 0 cparasitic c=20f
-xsee ck_ee 0 cparasitic c=20f
-xseo ck_eo 0 cparasitic c=20f
+* 60 um routes to the slicers and the divider
 xwde ck_de 0 cparasitic c=9f
 xwdo ck_do 0 cparasitic c=9f
 xwee ck_ee 0 cparasitic c=9f
@@ -59,28 +56,22 @@ xw125 r125 0 cparasitic c=15f
 xl250 lg250 r250 vddlog 0 sg13g2_buf_4
 xl125 lg125 r125 vddlog 0 sg13g2_buf_4
 
-* slicer stand-ins: a kit flop decides on rising ck, known patterns at its D input
-* data slicers resolve late (flop and delay gate, about 400 ps), error slicers early
-vpde pde 0 pwl(@DE@)
-vpdo pdo 0 pwl(@DO@)
-vpee pee 0 pwl(@EE@)
-vpeo peo 0 pwl(@EO@)
-xfde sde sdeb ck_de pde vddlog vddlog 0 sg13g2_dfrbp_1
-xfdo sdo sdob ck_do pdo vddlog vddlog 0 sg13g2_dfrbp_1
-xfee dee deeb ck_ee pee vddlog vddlog 0 sg13g2_dfrbp_1
-xfeo deo deob ck_eo peo vddlog vddlog 0 sg13g2_dfrbp_1
-xgde dde sde vddlog 0 sg13g2_dlygate4sd1_1
-xgdo ddo sdo vddlog 0 sg13g2_dlygate4sd1_1
-xwsde dde 0 cparasitic c=3f
-xwsdo ddo 0 cparasitic c=3f
-xwsee dee 0 cparasitic c=3f
-xwseo deo 0 cparasitic c=3f
-
+* slicers deciding on rising ck, each with its trim at code 16 and its own pattern through
+* 300 ohm at 0.9 V: the data slicers see 20 mV and resolve late, the error slicers 100 mV and early
+xtie_hi hi vddlog 0 sg13g2_tiehi
+xtie_lo lo vddlog 0 sg13g2_tielo
+* The data slicers' threshold pairs share one node, as on ref in the receiver, so an
+* error slicer's kickback cannot reach them as a differential threshold.
+vth th 0 0.9
+rref th ref 300
+rthp th th_p 300
+rthn th th_n 300
+@SLICERS@
 * four deserialisers
-xde dde ck_de r500 r500b r250 r250b qde0 qde1 qde2 qde3 vddx 0 rx_deserialiser
-xdo ddo ck_do r500 r500b r250 r250b qdo0 qdo1 qdo2 qdo3 vddx 0 rx_deserialiser
-xee dee ck_ee r500 r500b r250 r250b qee0 qee1 qee2 qee3 vddx 0 rx_deserialiser
-xeo deo ck_eo r500 r500b r250 r250b qeo0 qeo1 qeo2 qeo3 vddx 0 rx_deserialiser
+xde sde ck_de r500 r500b r250 r250b qde0 qde1 qde2 qde3 vddx 0 rx_deserialiser
+xdo sdo ck_do r500 r500b r250 r250b qdo0 qdo1 qdo2 qdo3 vddx 0 rx_deserialiser
+xee see ck_ee r500 r500b r250 r250b qee0 qee1 qee2 qee3 vddx 0 rx_deserialiser
+xeo seo ck_eo r500 r500b r250 r250b qeo0 qeo1 qeo2 qeo3 vddx 0 rx_deserialiser
 
 * each q: 100 um of route into the logic's flop, its D input modelled by a kit inverter
 * (0.74u/1.12u, larger than the flop's 0.42u pair) to keep the run short
@@ -119,7 +110,7 @@ xu4 ckpu u4a u4ab u4b u4bb u4c vddlog 0 rx_clock_divider
 
 .control
 set num_threads=1
-tran 10p 58n
+tran 10p 58n 0 20p
 
 * sent decisions in time order, even slicers at even places
 compose bd values @DATA@
@@ -337,7 +328,7 @@ def margins():
     for cell, ck in (('xde', 'ck_de'), ('xdo', 'ck_do')):
         for node, clk, kind, tb in rows:
             if node == 'dd':
-                full = 'd' + cell[1:]
+                full = 's' + cell[1:]
             elif node.startswith('q'):
                 full = 'q' + cell[1:] + node[1]
             else:
@@ -373,7 +364,29 @@ while row le 5
   let row = row + 1
 end'''
 
-deck = deck.replace('@DE@', pw['de']).replace('@DO@', pw['do']).replace('@EE@', pw['ee']).replace('@EO@', pw['eo'])
+def levels(text, high, low):
+    # map the pattern's 0 and 1.2 V levels onto one input of a slicer
+    tokens = text.replace('+', ' ').split()
+    pts = ['%s %s' % (tokens[i], high if float(tokens[i + 1]) > 0.6 else low) for i in range(0, len(tokens), 2)]
+    return '\n'.join(('+ ' if i else '') + ' '.join(pts[i:i + 8]) for i in range(0, len(pts), 8))
+
+
+def slicers():
+    out = []
+    for name, amp in (('de', 0.02), ('do', 0.02), ('ee', 0.1), ('eo', 0.1)):
+        up, down = '%g' % (0.9 + amp / 2), '%g' % (0.9 - amp / 2)
+        out.append('vi%s_p si%s_p 0 pwl(%s)' % (name, name, levels(pw[name], up, down)))
+        out.append('vi%s_n si%s_n 0 pwl(%s)' % (name, name, levels(pw[name], down, up)))
+        out.append('ri%s_p si%s_p in%s_p 300' % (name, name, name))
+        out.append('ri%s_n si%s_n in%s_n 300' % (name, name, name))
+        threshold = 'ref ref' if name[0] == 'd' else 'th_p th_n'
+        out.append('xs%s in%s_p in%s_n %s ck_%s x%s_p x%s_n s%s s%s_b vdds 0 slicer' % (name, name, name, threshold, name, name, name, name, name))
+        out.append('xt%s x%s_p x%s_n lo lo lo lo hi vdds 0 slicer_trim' % ((name,) * 3))
+        out.append('xws%s s%s 0 cparasitic c=3f' % (name, name))
+    return '\n'.join(out)
+
+
+deck = deck.replace('@SLICERS@', slicers())
 deck = deck.replace('@DATA@', sec['data']).replace('@ERR@', sec['err'])
 deck = deck.replace('@MARGINS@', margins()).replace('@DIVCHECK@', divcheck())
 # drop the placeholder loop that only names the dividers

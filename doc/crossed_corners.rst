@@ -1,0 +1,243 @@
+Crossed corners
+===============
+
+The four corners of the specification pair slow devices with wcs passives and
+fast devices with bcs passives. The specification's ranges also allow the
+crossings below, where a block can lose headroom or range that the locked
+corners do not show. Each block's own deck in ``benches/blocks/`` was run once
+at each crossing, outside CI, on the schematic. ``make crossed-config`` writes
+``build/crossed.toml`` with every cell, every block deck and these corners,
+and ``make crossed`` runs the decks (``DECKS=`` and ``CORNERS=`` narrow it).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Devices
+     - Temperature
+     - Supply
+     - Passives
+   * - ss_cold (the locked corner, run here with the block decks)
+     - ss
+     - -40 C
+     - 1.14 V
+     - wcs
+   * - ff_hot_low
+     - ff
+     - 125 C
+     - 1.14 V
+     - bcs
+   * - ss_bcs
+     - ss
+     - -40 C
+     - 1.14 V
+     - bcs
+   * - ff_wcs
+     - ff
+     - -40 C
+     - 1.26 V
+     - wcs
+
+Each deck loads its block with the real next cells and the bias cell (design
+review case L3). Where a deck still uses an estimate for a load, the deck says
+so beside it.
+
+No block stopped working at any crossing. Every figure below is judged
+against the block's own target from the Blocks page or from its cell's size
+comments. A miss is listed with its cause, and no cell was changed for it.
+
+Transmit side
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck, figure (target)
+     - ss_cold
+     - ff_hot_low
+     - ss_bcs
+     - ff_wcs
+   * - tx_clock_input, ck1g duty (50 +/- 2 %)
+     - 50.31
+     - 50.15
+     - 50.30
+     - 50.21
+   * - tx_clock_input, ck1g rise and fall (40 ps)
+     - 40.0, 38.9
+     - 32.6, 32.1
+     - 38.6, 37.5
+     - 25.2, 24.1
+   * - tx_clock_divider, ck500, ck250, ck125 duty (50 +/- 2 %)
+     - 50.4, 50.2, 50.1
+     - 50.0, 50.0, 50.0
+     - 50.4, 50.2, 50.1
+     - 50.1, 50.1, 50.0
+   * - tx_serialiser, errors in 36 bits (0)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - tx_mux2, errors in 56 bits (0)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - tx_sst, resistance up and down (42 to 58 ohm)
+     - 54.7, 54.1
+     - 45.5, 48.8
+     - 47.2, 46.7
+     - 50.9, 52.1
+   * - tx_sst, resistance with ``mid`` (42 to 58 ohm)
+     - 56.8
+     - 48.8
+     - 50.3
+     - 52.2
+   * - pad_esd, capacitance at mid (fF)
+     - 215.9
+     - 190.5
+     - 185.7
+     - 215.2
+   * - bias, outputs (50 uA +/- 3 %)
+     - **46.8 to 47.1**
+     - 50.6 to 50.9
+     - **46.8 to 47.1**
+     - **52.1 to 52.3**
+   * - bias, settling after ``bias_en`` (100 ns)
+     - 21
+     - 24
+     - 21
+     - 19
+   * - level_dac, zero (under 0.3 mV), monotonic
+     - 0.27, yes
+     - 0.10, yes
+     - 0.22, yes
+     - 0.14, yes
+   * - level_dac, range (425 mV, sized at ff_cold)
+     - 458
+     - 433
+     - **378**
+     - 534
+
+The transmit-side decks also ran at the four locked corners. There, two
+figures miss: tx_sst's resistance with ``mid`` held is 60.5 ohm at ss_hot,
+and tx_clock_input's edges are 46.6 and 44.2 ps at ss_hot. The bias outputs
+read 47.8 to 48.1 uA at ss_hot and 52.1 to 52.3 uA at ff_cold. tx_clock_input
+draws 244 uA at tt, 209 uA at ss_cold and 204 uA at ss_bcs in its deck.
+
+Receive side
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck, figure (target)
+     - ss_cold
+     - ff_hot_low
+     - ss_bcs
+     - ff_wcs
+   * - rx_front_end_ac, output common mode (0.85 to 0.95 V)
+     - 0.883
+     - **0.845**
+     - 0.887
+     - 0.928
+   * - rx_front_end_superpose, at every instant (5 % of the cursor)
+     - **9.2**
+     - **9.3**
+     - **12.4**
+     - **5.7**
+   * - rx_front_end_superpose, at the cursor phase (5 %)
+     - 3.1
+     - **5.07**
+     - 3.8
+     - 3.8
+   * - rx_front_end, PRBS7 eye over 127 bits (mV, UI)
+     - not run
+     - 284, 0.95
+     - not run
+     - not run
+   * - rx_polyphase, I/Q amplitude ratio (within 5 %)
+     - 1.000
+     - 1.000
+     - 1.000
+     - 1.000
+   * - rx_polyphase, settling from the clock's start (50 ns)
+     - 19
+     - 14
+     - 14
+     - 19
+   * - pi_input_buffer, third harmonic at pi_core, I and Q (5 %)
+     - not run
+     - **7.5, 7.2**
+     - **7.7, 7.1**
+     - **8.1, 6.8**
+   * - pi_input_buffer, amplitude into pi_core (about 250 mV)
+     - not run
+     - **138**
+     - 228
+     - 290
+   * - pi_core, monotonic, largest step (30 ps), INL (20 deg)
+     - not run
+     - not run
+     - not run
+     - yes, 21.5, 9.9
+   * - pi_output_buffer, duty (50 +/- 2 %)
+     - 50.4
+     - 50.1
+     - 50.5
+     - 50.0
+   * - pi_output_buffer, delay spread over input amplitude (13 ps)
+     - **36.5**
+     - 8.7
+     - **42.9**
+     - 8.4
+   * - slicer_trim, thresholds at codes 0 and 31 (beyond +/-40 mV)
+     - -67, 74
+     - -74, 80
+     - -62, 69
+     - -72, 81
+
+At tt the receive-side decks give: third harmonic at pi_core 7.7 and 6.9 %
+(a miss), pi_core's largest step 21.0 ps and INL 10.4 degrees, the slicer's
+clock-to-q 231 ps, and the deserialiser and divider without an error.
+
+Listed misses
+-------------
+
+- **bias.** The outputs are 6 % low at ss_cold and ss_bcs and 5 % high at
+  ff_cold and ff_wcs, against the 3 % of the cell's comment. The enable
+  switch drops 137 mV at ss_cold where about 10 mV was assumed, so the mirror
+  device works at another drain voltage than the reference diode. A wider
+  switch and longer or wider mirrors were tried and none reached 3 %
+  (bias note). Holding the mirror's drain needs a cascode.
+- **level_dac range at ss_bcs**, 378 mV against the 425 mV sized at ff_cold,
+  because bcs rppd is low and the bias runs 6 % low. Whether it still exceeds
+  the largest cursor by 25 % there was not run, since no model runs at a
+  crossing.
+- **rx_front_end output common mode at ff_hot_low**, 0.845 V against
+  0.85 V. The reference follows the NMOS threshold (review case S5) and the
+  supply, and both are lowest there. The eye at that crossing is still 284 mV
+  and 0.95 UI.
+- **Superposition**, the review's case L2, misses at every crossing as at
+  the locked corners.
+- **pi_input_buffer's third harmonic**, 6.8 to 8.1 % at every corner run,
+  against 5 %. The real clock front end delivers about 17 % third harmonic
+  and the polyphase filter passes it. The interpolator's step and INL still
+  hold wherever they were run.
+- **pi_input_buffer's amplitude at ff_hot_low**, 138 mV against about
+  250 mV, because the clock front end and the buffer both lose gain at 125 C
+  and 1.14 V.
+- **pi_output_buffer's delay spread** over its input amplitude, 36.5 ps at
+  ss_cold and 42.9 ps at ss_bcs against the 13 ps of its comment. It moves
+  the phase curve with the core's amplitude.
+- **tx_sst with mid held at ss_hot** (60.5 ohm) and **tx_clock_input's edges
+  at ss_hot** (46.6 ps), both at a locked corner.
+
+Not run
+-------
+
+rx_clock_tree ran at no corner (its first run reached the 30-minute limit of
+a deck). pi_core ran only at ff_wcs with its final deck, and pi_input_buffer
+not at ss_cold. The slicer, deserialiser and divider decks and the front end's
+PRBS eye ran at tt only (the eye also at ff_hot_low). channel_12mm ran at
+ss_cold and ff_wcs, where it gave the same figures, because it holds no kit
+device.

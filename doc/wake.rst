@@ -1,0 +1,228 @@
+Wake bench
+==========
+
+The wake bench follows the idle and wake sequence of ``idle_control`` on
+transistors at tt. It gives the figures of two rows of the specification:
+``settle_ns`` for ``bias_settle`` (front-end and interpolator bias settled
+within 2 % of its final value after ``bias_en`` rises, at most 100 ns) and
+``runt_pulses`` for ``wake_clean`` (no gated ``clk_pi`` pulse under 400 ps
+after the gate opens, over one code in each quadrant). Every figure on this
+page is from the schematic.
+
+Bias settling
+-------------
+
+The bench runs ``Measure.bias_settle`` from ``benches/measure.py``, the same
+run that gives the model its ``bias_settle_ns``. At wake step 0, ``bias_en``
+rises and both SST drivers leave park at their steady levels (data at zero,
+the clock lane at its clock-low level), so the front ends settle at their
+running common mode. The run holds the bias cell, both front ends on the
+channel and pads, the polyphase filter, the interpolator cells and the parked
+output buffer. Each watched node is settled once it stays within 2 % of its
+operating point with bias on, and ``settle_ns`` is the latest of them. The
+bench prints each node's time as it goes.
+
+.. list-table:: Bias settling at tt, from ``bias_en`` rising
+   :header-rows: 1
+
+   * - Node
+     - Settled (ns)
+   * - data front end output common mode
+     - 32.6
+   * - clock front end output common mode
+     - 32.6
+   * - ``ib_pp``
+     - 16.6
+   * - ``ib_pib``
+     - 16.6
+   * - ``ib_pi``
+     - 20.6
+   * - ``ib_pob``
+     - 17.6
+   * - pi_input_buffer tail gate
+     - 87.5
+   * - pi_core output common mode
+     - 18.6
+
+``settle_ns`` is 87.54 ns at tt, so the row is met with 12 ns to spare. The
+pi_input_buffer tail gate is the slowest node, well behind the front ends.
+
+Gated clock from wake step 13
+-----------------------------
+
+Each code runs in its own deck from an operating point at wake step 13: bias
+settled, both drivers out of park, ``fwd_en`` low, the gate closed and
+pi_output_buffer parked. The chain is the lane's own clock path:
+
+- a 1 GHz bench clock through two ``sg13g2_buf_4`` into the clock lane's
+  tx_mux2 (``fwd_en`` on one input, zero on the other) and tx_sst,
+- pads, channel_12mm, and ``rx_clock`` of ``top/rx.spice`` (rx_front_end,
+  rx_polyphase, pi_input_buffer, pi_core, pi_output_buffer, rx_clock_tree and
+  their wire loads), biased by the bias cell,
+- a slicer on each of the four slicer clocks with a 2 fF deserialiser clock
+  input, and rx_clock_divider on ``ck_div`` with its outputs loaded as by the
+  four deserialisers.
+
+``fwd_en``, ``pi_park`` and ``rxck_en`` come from ``sg13g2_buf_1`` cells
+whose inputs step 150 ps after a word instant, as a register on ``clk_word``
+would, and the bench clock rises at every word instant. The interpolator code
+lines are register outputs at rest (a DC level through 2 kohm, as in the lane
+bench).
+
+.. list-table:: Controls in each deck (word instants every 8 ns, step 13 at 1 ns)
+   :header-rows: 1
+
+   * - Step
+     - Time (ns)
+     - Control
+   * - 13
+     - 1.15
+     - ``fwd_en`` rises, the forwarded clock starts through the clock path
+   * - 19
+     - 49.15
+     - ``pi_park`` falls
+   * - 20
+     - 57.15
+     - ``rxck_en`` rises
+   * - 21
+     - 65.15
+     - ``rxck_en`` falls (idle entry starts while the clock runs)
+   * - 23
+     - 81.15
+     - ``pi_park`` rises
+   * - 25
+     - 97.15
+     - ``fwd_en`` falls, and the run ends 1 ns later
+
+The gate is held open for one word, the least that the logic allows, because
+every nanosecond of this deck costs about 2.6 CPU seconds. The bench counts
+every pulse at ``ck_de``, ``ck_do``, ``ck_ee``, ``ck_eo`` and ``ck_div`` over
+the whole run, which contains the gate opening and the whole idle entry. A
+pulse is the time between two crossings of half the supply, high or low, and
+one under 400 ps is a runt. A swing that crosses a quarter (or three quarters)
+of the supply and turns back before half counts as a runt too. The bench also
+counts the whole high pulses at each pin and fails if any pin of any code has
+none, so a gate that never opens cannot pass as clean. It also fails when a
+simulation fails or ``rxck_en`` is not seen rising once.
+
+The codes are 8, 24, 40 and 56, the middle of each quadrant. Codes 24 and 40
+are the ends of the range where the design review found an uncaused
+interpolator edge at wake (R2).
+
+.. list-table:: Gated clock at tt, ``rxck_en`` 150 ps after the word instant
+   :header-rows: 1
+
+   * - Code
+     - Whole pulses at each pin
+     - First ``ck_de`` pulse (ns)
+     - ``clk_pi`` edges from ``rxck_en``
+     - Narrowest pulse (ps)
+     - Runts
+   * - 8
+     - 7
+     - 59.455
+     - 3
+     - 488
+   * - 24
+     - 6
+     - 59.697
+     - 3
+     - 484
+   * - 40
+     - 6
+     - 59.951
+     - 3
+     - 478
+   * - 56
+     - 7
+     - 59.194
+     - 2
+     - 471
+
+``runt_pulses`` is 0 at tt. The narrowest pulses are the low phases within
+the bursts. Outside its burst no pin rose by more than 18 mV, neither while
+pi_output_buffer left park (the first ``clk_pi`` edge came at 49.4 to
+50.0 ns, within one period of the release) nor after the park or after
+``fwd_en`` fell, and every pin ended low. The last pulse ended between 0.03 ns
+before and 1.2 ns after ``rxck_en`` fell, the odd outputs half a period after
+the even ones.
+
+Running it
+----------
+
+The bench is ``python3 benches/wake.py``, a command bench with the cells that
+its decks use. Run it at tt with
+
+.. code-block:: sh
+
+   signoff sim signoff/lane.toml wake --corner tt
+
+Its decks, logs and waveforms land in
+``build/signoff/lane.sim.wake/spec/wake/tt/wake/``. It runs one ngspice
+process at a time, because its CPU is over its share and parallel runs cost
+more CPU on a loaded machine, and it prints its own CPU at the end.
+
+Both rows bind at tt alone. ``signoff run`` runs a command bench only at the
+corners of the rows that read it (the specification check collects its runs
+from each row's own corners), so CI runs the wake bench at tt only. Nothing
+in the bench is tied to tt (it takes the corner's models and supply from
+signoff), but it has been run at tt only.
+
+Enable-time sweep
+-----------------
+
+The design review's case S4 asks for the enable time to be swept across one
+``clk_pi`` period at each code. ``make wake-sweep`` runs the same decks with
+the edges of ``rxck_en`` moved by 0 to 0.9 ns in 10 steps of 100 ps, at each
+of the four codes, through the same sequence. It stops at the first runt and
+prints it with its pin, level, start and width. It takes about 3 CPU hours,
+so it stays out of CI. The ``gate`` bench sweeps the enable on the clock tree
+alone at every corner in CI.
+
+RESULTS
+
+Run time
+--------
+
+CI gives the wake bench 10 CPU minutes at tt, and it does not fit. The figures
+below were measured while the machine carried a load of 10 to 11 runnable
+processes on 8 cores, which inflates CPU time against a quiet machine.
+
+.. list-table:: CPU of the wake bench at tt
+   :header-rows: 1
+
+   * - Run
+     - CPU (min)
+   * - whole bench as committed (reltol 5e-3, one run at a time), ``signoff
+       sim`` under ``/usr/bin/time``
+     - 18.2
+   * - of which the four code decks, each
+     - 4.0 to 4.7
+   * - of which bias settling
+     - 0.37
+   * - an earlier form at reltol 2e-3, two runs at a time
+     - 22.6
+
+Each code deck holds 880 MOSFETs, of which pi_core has 393 and the kit
+buffers 28, and simulates 98 ns. The first 56 ns run the clock path from
+``fwd_en`` to the gate opening. At reltol 5e-3 ngspice takes 34 time points a
+ns and 4.4 Newton iterations a point. These cuts were made:
+
+- The data pair of the channel is quiet during these steps, so it is
+  terminated in rppd at both ends, as in the slicer bench, instead of carrying
+  its driver and front end. The slicers take their inputs 10 mV apart from
+  sources through the front end's output resistance, as in the gate bench, and
+  carry no trim or level DAC. That leaves out 209 MOSFETs (the data driver
+  and front end, the level DAC and four trims).
+- The operating point holds pi_output_buffer's latch with ``.ic``, as the lane
+  deck does. With ``.nodeset`` alone, gmin stepping failed and source stepping
+  took 84 CPU seconds, against 10.
+- reltol 5e-3 and a 50 ps maximum step. Against reltol 2e-3 the first pulse
+  moved by 13 ps at most and the narrowest pulse by 9 ps, for about a seventh
+  less CPU. reltol 1e-2 with trtol 20 and a 100 ps step saved another 6 % on
+  code 24 but moved its first pulse by 98 ps, so it is not used.
+- Only the vectors read are saved.
+
+What is left is set by the sequence (six words from ``fwd_en`` to the park
+release, and four from the gate closing to ``fwd_en`` falling) and by the
+size of the interpolator.

@@ -1,0 +1,17 @@
+# Wake bench's enable-time sweep at tt, outside CI
+
+WAKE_SWEEP_CONFIG := $(BUILD)/wake_sweep.toml
+WAKE_SWEEP_LOG := $(BUILD)/wake_sweep.log
+WAKE_CELLS := "tx_mux2", "tx_sst", "pad_esd", "channel_12mm", "rx_front_end", "rx_polyphase", "pi_input_buffer", \
+	"pi_core", "pi_output_buffer", "rx_clock_tree", "slicer", "rx_clock_divider", "bias"
+
+.PHONY: wake-sweep
+
+# Run benches/wake.py --sweep at tt: four codes, ten enable times across one clk_pi period, each from
+# wake step 13 through idle entry (about 3 CPU hours, two ngspice runs at a time)
+wake-sweep:
+	@mkdir -p $(BUILD)
+	{ cat signoff/lane.toml; \
+	  printf '\n[[bench]]\nname = "wake_sweep"\ncommand = "python3 benches/wake.py --sweep"\n'; \
+	  printf 'cell = [%s]\nminutes = 240\n' '$(WAKE_CELLS)'; } > $(WAKE_SWEEP_CONFIG)
+	signoff sim $(WAKE_SWEEP_CONFIG) wake_sweep --corner tt 2>&1 | tee $(WAKE_SWEEP_LOG)
