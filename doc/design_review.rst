@@ -46,15 +46,17 @@ First review
      - The marker is searched at all 16 offsets (S3, V5). Row
        ``wake_words`` (model, every corner) with a gained and a lost edge at
        each wake, and the logic bench's ``wake_boundary`` case, where a
-       gained edge sets STATUS.slip. Pending: the ``wake_clean`` row of the
-       ``wake`` bench.
+       gained edge sets STATUS.slip. Row ``wake_clean`` (``wake`` bench on
+       transistors at tt): no pulse under 400 ps from the gate opening
+       through idle entry at codes 8, 24, 40 and 56 (Wake page).
    * - R3
      - At wake the front ends were biased while both lines sat parked at
        0 V, so the sense currents reversed, and the output common mode could
        not settle within 100 ns when park was released.
      - Serious
      - Both SST drivers leave park with ``bias_en`` at wake step 0.
-     - Pending: the ``bias_settle`` row of the ``wake`` bench.
+     - Row ``bias_settle`` (``wake`` bench on transistors at tt): 87.5 ns,
+       the front ends' common mode within 32.6 ns (Wake page).
    * - R4
      - With a +60 mV offset the SAR ends at code 31 and fails its density
        check near word 84, long before the 4096-word time-out, with no
@@ -83,7 +85,11 @@ First review
        at the pi_core inputs at most 5 %.
      - Run: ``benches/blocks/pi_input_buffer.sp`` gives 3.2 % at tt and
        3.1 % at ff_cold for a 200 mV input, 4.5 % at tt for 300 mV (see
-       the note on the harmonic). Pending: the ``pi`` rows at every corner.
+       the note on the harmonic). With the real clock front end ahead of it
+       the third harmonic is 6.8 to 8.1 % (Crossed corners page), yet the
+       ``pi`` bench, 64 codes through the clock chain from the pads, meets
+       the step and INL rows wherever it ran (Interpolator page). Open: the
+       bench runs as ``make pi-sweep``, outside CI, for its cost.
    * - R7
      - At a 0.80 V slicer common mode the StrongARM keeps only 0.17 to
        0.20 V of overdrive at ss_cold, so a trim of +/-40 mV at tt spans
@@ -132,7 +138,10 @@ First review
      - Run: ``benches/blocks/tx_sst.sp`` at tt holds both lines at 0.602 V
        open and 0.583 V loaded, at 51.3 ohm (see the note on ``mid``). The
        logic holds ``sst_mid`` through OFFSET_CAL, and the model calibrates
-       against the line at mid. Pending: ``offset_residual``.
+       against the line at mid. The ``trim`` bench searches the trims with
+       the SST at mid and the real front end (Trim page). Open: the row
+       ``offset_residual`` misses on one of 16 samples, and the bench runs
+       outside CI for its cost.
 
 Second review
 -------------
@@ -187,8 +196,11 @@ with its state.
      - Held. The deck ``benches/gate.sp`` sweeps the enable across one
        clk_pi period with real slicer loads. Before the fix it found pulses
        of 48 ps at tt and 11 ps at ss_cold, after it none under 500 ps at the
-       four corners. Row ``gate_runts`` (every corner). Pending: the same
-       sweep on the ``wake`` bench.
+       four corners. Row ``gate_runts`` (every corner), now one transient
+       with 20 enable times and a bisection where the gate opens a period
+       later. The ``wake`` bench runs the whole wake from step 13 at one
+       enable time in CI, and ``make wake-sweep`` sweeps the enable across
+       1 ns at each of its codes (Wake page).
    * - S5
      - A trim found at -40 C is wrong at 125 C, because the millivolts per
        code follow the slicer's overdrive, which grows as the threshold
@@ -196,11 +208,11 @@ with its state.
      - Serious
      - The front end's common-mode reference stacks a diode-connected NMOS
        on a divider, so its output common mode follows the NMOS threshold.
-     - Open. The ``slicer`` bench gives a trim span of 68.0 mV at ss_cold and
-       76.9 mV at ss_hot, so the millivolts per code grow by 13 %, and a
-       30 mV correction found cold would leave about 4 mV hot, against the
-       14 mV of the case. Pending: a mismatch case trimmed at -40 C and
-       measured at 125 C with the same codes, on the ``trim`` bench.
+     - Open. ``make trim-s5`` trims the 16 mismatch samples at -40 C and
+       measures them at 125 C with the same codes (typical process, 1.2 V).
+       12 of 16 exceed 12 mV, up to 41.8 mV. The residual follows about
+       3.8 mV a code away from the balanced code, so the codes found cold
+       over-correct hot, far more than the 4 mV estimated (Trim page).
    * - S6
      - The transmit side has no ready signal, so the user cannot tell which
        words are sent after ``idle_req`` falls.
@@ -252,16 +264,21 @@ profiled at tt. Runs named here are on the schematic.
        sources.
      - Medium
      - Each block deck instantiates the real next cell and the bias cell.
-     - Partly: ``rx_front_end_ac.sp`` and ``rx_front_end_superpose.sp`` use
-       the real slicers, trims, level DAC and bias cell. Pending for the other
-       decks.
+     - The block decks in ``benches/blocks/`` load each block with its real
+       next cells and the bias cell. Open where a deck says it keeps an
+       estimate: the gate deck's 2 fF deserialiser clock inputs (the real
+       cells cost 5.2 times as much), kit buffers for the deserialisers in
+       the trim bench and the front-end deck, and pin estimates in the
+       interpolator decks.
    * - L4
      - The slicer bench held the input common mode at 0.9 V from ideal
        sources and read the span from code 16.
      - Medium
      - The slicer is driven by the front end at each corner, thresholds at
        codes 0 and 31 against 0 V.
-     - Pending: the ``slicer`` bench.
+     - Row ``trim_span`` (``slicer`` bench, every corner). At tt codes 0
+       and 31 sit at -84.2 and +68.4 mV, and the span is 52.6 mV at ss_cold,
+       15 mV less than the ideal-source deck showed.
    * - L5
      - CI did not fit a 2-core machine: the lane bench cost about 92 CPU
        minutes a corner.
@@ -275,7 +292,10 @@ profiled at tt. Runs named here are on the schematic.
        degrees at 1 GHz that moves with the corner.
      - Medium
      - An .ac run at each corner.
-     - Pending: the ``pi`` bench.
+     - The ``pi`` bench's .ac gives a lead of 11.8 to 21.1 degrees at 1 GHz
+       and a corner of 304 to 383 MHz. It is a fixed shift at each corner,
+       which the loop tracks, so the coupling is unchanged (Interpolator
+       page).
    * - L7
      - The eye width was the widest open run within +/-1 UI, not the
        opening at the best phase, and swapped inputs were caught only
@@ -295,7 +315,9 @@ profiled at tt. Runs named here are on the schematic.
        impedance at 1 GHz is about 220 ohm.
      - Low
      - The datasheet states both.
-     - Pending: the channel bench's impedance figure.
+     - The ``channel`` bench prints ``zdiff_ohm``: 219.5 ohm at 1 GHz and
+       369.6 ohm at 100 MHz, Sdd11 -6.0 dB. The ladder without its
+       resistance reads 99.4 ohm.
    * - L10
      - The eye dips 31 to 61 ps after its best instant on both parities.
      - Medium
@@ -325,14 +347,16 @@ Review of the changes for the second review and the first lane
      - Entry closes the gate while the forwarded clock runs, then parks the
        interpolator, then stops the clock.
      - The logic follows the order (Logic page, idle table), and the model's
-       gate passes no pulse while idle (``test_link``). Pending: the ``wake``
-       bench on transistors.
+       gate passes no pulse while idle (``test_link``). The ``wake`` bench
+       closes the gate, parks the interpolator and stops the clock on
+       transistors at one code in each quadrant with no runt (Wake page).
    * - V2
      - The wake bench as planned cost about 70 CPU minutes.
      - Serious for CI
      - One code per quadrant from step 13 in CI, the full sweep a make
        target.
-     - Pending: the ``wake`` bench.
+     - The ``wake`` bench costs about 18 CPU minutes at tt, each code deck
+       about 4.5 (CPU page). ``make wake-sweep`` holds the sweep.
    * - V3
      - The loop was frozen through idle while the 2 MHz jitter was not, and
        the lane carried only zeros before the marker.

@@ -130,6 +130,15 @@ amplitude whose estimate stays at or below 1e-12, found by bisection over 0 to
 at which the link never reaches ``tx_ready`` fails, so a link that never
 trains gets a tolerance of 0. This is an estimate, not a count of errors.
 
+Near the row's limit at ss_hot the estimate does not fall steadily with the
+amplitude, because each amplitude trains the loop anew and the lock point and
+the dither pattern move with it. In one run whose interpolator curve differed
+from the usual one by at most 0.007 ps, 0.275 UIpp passed at 1.9e-14, 0.28
+failed at 6.9e-9 and 0.32 failed at 9.7e-12, so the bisection returned 0.275
+UIpp where the usual curve gives 0.30. The tolerance at ss_hot therefore has
+no margin to its row, and a change as small as that can move it by one
+bisection step.
+
 The ``train`` command trains under the transistor lane's own conditions: no
 sinusoidal jitter, no drift and no random slicer offsets, with the random
 jitter and the noise on, because the lane has no mismatch and runs without

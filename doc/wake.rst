@@ -179,7 +179,76 @@ prints it with its pin, level, start and width. It takes about 3 CPU hours,
 so it stays out of CI. The ``gate`` bench sweeps the enable on the clock tree
 alone at every corner in CI.
 
-RESULTS
+``make wake-sweep`` was run once at tt, two decks at a time, and found no
+runt in its 40 runs (``sweep_runt_pulses = 0``). Every pin of every run passed
+6 or 7 whole pulses, and the narrowest pulse anywhere was 471 ps. The first
+``ck_de`` pulse came 1.85 to 2.82 ns after ``rxck_en`` rose, on the second or
+third ``clk_pi`` edge, and moved by one period where the enable crossed the
+synchroniser's sampling edge (code 8 between 0.3 and 0.4 ns, code 24 between
+0.6 and 0.7 ns, code 56 between 0.1 and 0.2 ns, code 40 at 0.9 ns). Because
+both edges of ``rxck_en`` move, the sweep also moves the gate's closing
+across the period. The sweep took 185.7 CPU minutes, 4.2 to 5.0 for each
+run. The run listed every cell of ``signoff/lane.toml`` in its bench, against
+the wake bench's own list in the target now; the decks were the same.
+
+.. list-table:: Runts and whole pulses at each pin, by enable delay and code
+   :header-rows: 1
+
+   * - ``rxck_en`` later by (ns)
+     - Code 8
+     - Code 24
+     - Code 40
+     - Code 56
+   * - 0.0
+     - 0 runts, 7 pulses
+     - 0 runts, 6 pulses
+     - 0 runts, 6 pulses
+     - 0 runts, 7 pulses
+   * - 0.1
+     - 0 runts, 7 pulses
+     - 0 runts, 7 pulses
+     - 0 runts, 6 pulses
+     - 0 runts, 7 pulses
+   * - 0.2
+     - 0 runts, 7 pulses
+     - 0 runts, 7 pulses
+     - 0 runts, 6 pulses
+     - 0 runts, 6 pulses
+   * - 0.3
+     - 0 runts, 7 pulses
+     - 0 runts, 7 pulses
+     - 0 runts, 6 pulses
+     - 0 runts, 6 pulses
+   * - 0.4
+     - 0 runts, 6 pulses
+     - 0 runts, 7 pulses
+     - 0 runts, 7 pulses
+     - 0 runts, 6 pulses
+   * - 0.5
+     - 0 runts, 6 pulses
+     - 0 runts, 7 pulses
+     - 0 runts, 7 pulses
+     - 0 runts, 6 pulses
+   * - 0.6
+     - 0 runts, 6 pulses
+     - 0 runts, 7 pulses
+     - 0 runts, 7 pulses
+     - 0 runts, 7 pulses
+   * - 0.7
+     - 0 runts, 6 pulses
+     - 0 runts, 6 pulses
+     - 0 runts, 7 pulses
+     - 0 runts, 7 pulses
+   * - 0.8
+     - 0 runts, 6 pulses
+     - 0 runts, 6 pulses
+     - 0 runts, 7 pulses
+     - 0 runts, 7 pulses
+   * - 0.9
+     - 0 runts, 7 pulses
+     - 0 runts, 6 pulses
+     - 0 runts, 6 pulses
+     - 0 runts, 7 pulses
 
 Run time
 --------
@@ -216,7 +285,8 @@ ns and 4.4 Newton iterations a point. These cuts were made:
   and front end, the level DAC and four trims).
 - The operating point holds pi_output_buffer's latch with ``.ic``, as the lane
   deck does. With ``.nodeset`` alone, gmin stepping failed and source stepping
-  took 84 CPU seconds, against 10.
+  took 84 CPU seconds in a first form of the deck, against 14 with the latch
+  held.
 - reltol 5e-3 and a 50 ps maximum step. Against reltol 2e-3 the first pulse
   moved by 13 ps at most and the narrowest pulse by 9 ps, for about a seventh
   less CPU. reltol 1e-2 with trtol 20 and a 100 ps step saved another 6 % on

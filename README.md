@@ -48,8 +48,11 @@ the measured front-end noise and 8 mV sigma slicer offsets (Model page).
 | Level codes left at lock | at least 4 | 36 codes (39 at tt) | ss_cold | model | model |
 | Energy per bit, every transistor block | at most 22 pJ/b | 12.4 pJ/b | tt | lane | schematic |
 | Slicer input common mode | 0.85 to 0.95 V | 0.903 V (0.862 to 0.935 V over the corners) | tt | lane | schematic |
-| Trim span at codes 0 and 31 | at least 40 mV | 72.1 mV (68.0 mV at ss_cold) | every corner | slicer | schematic |
+| Trim span at codes 0 and 31, slicer driven by the front end | at least 40 mV | 52.6 mV (62.8 to 80.8 mV at the other corners) | ss_cold | slicer | schematic |
+| Bias settled within 2 % after `bias_en` | at most 100 ns | 87.5 ns | tt | wake | schematic |
+| Gated clock pulses under 400 ps from step 13 through idle entry, codes 8, 24, 40, 56 | 0 | 0 | tt | wake | schematic |
 | Channel loss at 1 GHz, 100 ohm ports | 4.9 to 5.1 dB | 5.01 dB | tt | channel | schematic |
+| Channel's in-band differential impedance at 1 GHz (reported) | none | 219.5 ohm | tt | channel | schematic |
 | Pad and ESD capacitance at 0.6 V | 200 to 210 fF | 202.9 fF | tt | channel | schematic |
 | Gated clock pulses under 400 ps at wake | 0 | 0 | every corner | gate | schematic |
 | Logic bench cases failed | 0 | 1 of 27 (a listed miss) | none | logic | model |
@@ -81,9 +84,21 @@ at ss_hot. The eyes at the slicer inputs over the compared bits,
 loss is in `doc/channel_loss.png`. The energy of each block group is on the Energy page, and each
 bench's CPU time on the CPU page.
 
-The interpolator is not drawn yet, and the pi, trim, wake and flow benches
-are not built, so those rows are open. The full list of what is not met or
-not built yet is `signoff/pending`, which the test command prints.
+The channel's differential impedance is 100 ohm only without loss. With
+5 dB of conductor loss over 12 mm, the line's in-band impedance at 1 GHz is
+about 220 ohm and its Sdd11 about -6 dB, so part of the 5 dB is mismatch
+(Blocks page).
+
+The interpolator and offset rows are met on the schematic where their benches
+ran, but those benches run outside CI, because their transistor runs cost more
+than CI's 200 CPU minutes can hold beside the lane. `make pi-sweep` runs the
+64 interpolator codes through the clock chain from the pads at every corner
+(Interpolator page). `make trim-samples` runs the offset trim over the 16
+mismatch samples at tt, where one sample misses the 12 mV row at 12.57 mV
+(Trim page). The interpolator is not drawn yet and the flow is not built. The
+full list of what is not met or not built yet is `signoff/pending`, which the
+test command prints. Each block's own deck also ran at the crossed corners
+(Crossed corners page).
 
 ## Getting started
 
@@ -110,7 +125,13 @@ CI runs `bash .ci/run`, which installs what it uses, runs `make test` and
 prints its CPU and wall time. A clean clone took 195.1 CPU minutes, 34.2
 minutes on 8 cores (CPU page).
 
-`make lane CORNER=ss_cold` runs another corner. `make model-params` measures
+`make lane CORNER=ss_cold` runs another corner. These make targets run
+outside CI and write their logs in `build/`: `make pi-sweep` (the interpolator
+at every corner, about 30 to 50 CPU minutes a corner), `make trim-samples`
+(the offset trim over 16 samples), `make trim-s5` (trimmed at -40 C and
+measured at 125 C), `make wake-sweep` (the enable time across 1 ns at each
+wake code, about 3 CPU hours) and `make crossed` (every block deck at the
+crossed corners). `make model-params` measures
 the blocks at tt and writes `tests/cases/model_tt.params`, the parameters
 that the logic bench runs on. `python3 benches/logic.py` runs the logic bench
 on its own, and `make model-all PARAMS=FILE` runs the model's figures on one
@@ -124,11 +145,11 @@ parameter file.
 | `top/` | the TX, RX and lane levels that connect the cells, with wire loads |
 | `rtl/` | the logic, `lastrack_logic`, one SystemVerilog module a file |
 | `model/` | the C++ link model around the Verilated logic, and the eye, error-rate, bit and PRBS code |
-| `benches/` | the lane and model bench (`lane.py`), the block measurements (`measure.py`), the logic bench (`logic.py` and `logic/`), the channel, slicer and gate decks, and each block's own deck in `benches/blocks/` |
+| `benches/` | the lane and model bench (`lane.py`), the block measurements (`measure.py`), the pi, trim and wake benches, the logic bench (`logic.py` and `logic/`), the channel, slicer and gate decks, and each block's own deck in `benches/blocks/` |
 | `tests/` | g++ and Python tests, the Icarus reset test and synthesis check, the planted faults and the test inputs in `cases/` |
 | `signoff/` | the lane's configuration, its locked limits and the pending list |
-| `mk/` | the make rules of the logic, the model, the eye code and the measurements |
-| `doc/` | block interfaces, the Logic, Model, Energy and CPU pages, the design review, design notes |
+| `mk/` | the make rules of the logic, the model, the eye code, the measurements, and the pi, trim, wake and crossed-corner runs outside CI |
+| `doc/` | block interfaces, the Logic, Model, Interpolator, Trim, Wake, Energy, CPU and Crossed corners pages, the design review, design notes |
 
 ## The lane and model benches
 
