@@ -4,13 +4,14 @@ CPU
 CI must finish within 120 minutes on a machine with two cores, so the whole of
 ``.ci/run`` is held to 200 CPU minutes (user plus system). ``.ci/run`` prints
 its own total at the end. The figures below are from one run of ``.ci/run``
-on a clean clone with an empty HOME, on 8 cores: 195.1 CPU minutes and
-34.2 minutes of wall time, with the verdict SIGNOFF OPEN.
+on a clean clone with an empty HOME, on 8 cores: 147.3 CPU minutes and
+32.4 minutes of wall time, with the verdict SIGNOFF OPEN.
 
-The lane and model benches print their own CPU, which includes every ngspice
-run and model run that they wait for. The block measurements are part of both.
+The lane, model and wake benches print their own CPU, which includes every
+ngspice run and model run that they wait for. The block measurements are part
+of the lane and model benches.
 
-.. list-table:: CPU minutes of the lane and model benches
+.. list-table:: CPU minutes of the command benches in CI
    :header-rows: 1
 
    * - Bench
@@ -19,38 +20,73 @@ run and model run that they wait for. The block measurements are part of both.
      - ss_cold
      - ff_cold
    * - ``lane``, whole bench
-     - 23.4
-     - 19.5
-     - 24.6
-     - 28.1
+     - 22.4
+     - 18.9
+     - 24.3
+     - 27.8
    * - of which the transistor lane deck
-     - 18.7
-     - 16.1
-     - 20.0
-     - 24.6
-   * - of which the block measurements
-     - 4.6
-     - 3.3
-     - 4.6
-     - 3.4
+     - 17.1
+     - 14.8
+     - 19.0
+     - 23.7
    * - ``model``, whole bench
-     - 4.6
-     - 3.4
-     - 4.7
-     - 3.6
+     - 5.3
+     - 3.8
+     - 5.2
+     - 4.1
+   * - ``wake`` (tt only)
+     - 14.2
+     -
+     -
+     -
 
 The planted level DAC fault reruns the ``model`` bench at its row's two
-corners, 3.2 CPU minutes at ss_hot and 2.6 at ss_cold (it stops early,
-because the link never trains). The lane and model benches come to 117.7 CPU
-minutes with that fault.
+corners, 2.7 CPU minutes at ss_hot and 3.6 at ss_cold. The ``wake`` bench's
+four code decks took 3.3 to 3.7 CPU minutes each and its bias settling 0.3. The ``channel``, ``slicer`` and ``gate`` decks do not print their
+CPU. Measured on their own with ``/usr/bin/time signoff sim`` while other runs
+shared the machine, the ``gate`` deck took 80.6, 88.6, 93.1 and 94.1 CPU
+seconds at tt, ss_hot, ss_cold and ff_cold (about 15 CPU minutes a corner
+before its sweep became one transient), the ``slicer`` deck 112.8, 63.9,
+111.9 and 133.7 CPU seconds, and the ``channel`` deck 2.3 CPU seconds at tt.
+The rest of the run is the build (Verilator, g++), the project's tests and the
+``logic`` bench with its sign-swap fault.
 
-The other 77.4 CPU minutes of the run are the build (Verilator, g++), the
-project's tests, the ``logic`` bench (about 0.5 CPU minutes, and about as much
-again for the sign-swap fault, which rebuilds the logic in its copy), the
-``channel`` bench at tt, and the ``slicer`` and ``gate`` benches at four
-corners. Those two do not print their CPU. Measured on their own with
-``/usr/bin/time signoff sim signoff/lane.toml gate`` while the CI run above
-shared the machine, the ``gate`` bench took 16.2 CPU minutes at tt and 14.0
-at ss_hot, so it takes most of the remainder: its 60 transients of 9.7 ns
-each at a 5 ps maximum step, at every corner, are the largest cost left
-against the few CPU minutes that the plan gives the deck benches together.
+Benches outside CI
+------------------
+
+Three benches cost more than CI's total can hold beside the lane, so they run
+as make targets, and their rows stay on the pending list. Their CPU below was
+measured with the machine shared, which inflates it somewhat.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - What it runs
+     - CPU minutes
+   * - ``make pi-sweep``
+     - the 64 interpolator codes through the clock chain, each held 6
+       periods, at each corner
+     - 49.5 (tt), 39.0 (ss_hot), 43.8 (ss_cold), 56.6 (ff_cold)
+   * - ``make trim-samples``
+     - the offset trim search and both offsets, over 16 mismatch samples at
+       tt
+     - 2.6 to 3.3 a sample, 47.1 in all
+   * - ``make trim-s5``
+     - the 16 samples trimmed at -40 C and measured at 125 C
+     - 1.2 to 1.4 a sample cold, 0.8 to 2.2 hot
+   * - ``make wake-sweep``
+     - 10 enable times across 1 ns at each of the 4 wake codes
+     - 185.7
+   * - ``make crossed``
+     - each block deck once at each crossing
+     - 0.2 to 9 a deck and corner
+
+The plan gave the interpolator bench 4 CPU minutes a corner, the trim bench
+8 for its 16 samples and the wake bench 10. The interpolator's deck holds
+about 1,100 MOSFETs (pi_core alone 393), and each code must be held 4 to 6
+periods to settle within 1 ps, so a sweep simulates about 400 ns. The trim
+search takes 24 decisions, one a clock period, and the two offset ramps about
+60 ns more, in a deck of 440 MOSFETs. The wake bench runs in CI at 14.2 CPU minutes
+(18.2 with the machine shared), each of its four code decks simulating 98 ns
+of 880 MOSFETs.

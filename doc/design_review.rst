@@ -292,8 +292,8 @@ profiled at tt. Runs named here are on the schematic.
        degrees at 1 GHz that moves with the corner.
      - Medium
      - An .ac run at each corner.
-     - The ``pi`` bench's .ac gives a lead of 11.8 to 21.1 degrees at 1 GHz
-       and a corner of 304 to 383 MHz. It is a fixed shift at each corner,
+     - The ``pi`` bench's .ac gives a lead of 9.3 to 21.1 degrees at 1 GHz
+       and a corner of 304 to 383 MHz (not printed at ss_cold). It is a fixed shift at each corner,
        which the loop tracks, so the coupling is unchanged (Interpolator
        page).
    * - L7
@@ -355,8 +355,8 @@ Review of the changes for the second review and the first lane
      - Serious for CI
      - One code per quadrant from step 13 in CI, the full sweep a make
        target.
-     - The ``wake`` bench costs about 18 CPU minutes at tt, each code deck
-       about 4.5 (CPU page). ``make wake-sweep`` holds the sweep.
+     - The ``wake`` bench took 14.2 CPU minutes at tt in CI, each code deck
+       3.3 to 3.7 (CPU page). ``make wake-sweep`` holds the sweep.
    * - V3
      - The loop was frozen through idle while the 2 MHz jitter was not, and
        the lane carried only zeros before the marker.

@@ -81,19 +81,19 @@ shared by other runs.
      - 11.8, 304
      - 39.0
    * - ss_cold
-     - failed
-     - 
-     - 
-     - 
-     - 9.3, 
+     - no figure
+     - no figure
+     - no figure
+     - no figure
+     - 9.3, not printed
      - 43.8
    * - ff_cold
-     - FF_COLD
-     - 
-     - 
-     - 
-     - 
-     - 
+     - yes
+     - 21.5
+     - 6.0
+     - 4.0
+     - 21.1, 383
+     - 56.6
 
 At ss_cold the bench stopped on its own check: code 0, measured again after
 code 63, came back 2.38 ps later than at the start, against the 2 ps allowed,
@@ -103,9 +103,9 @@ The bench prints no figure then. A longer warm-up was not run.
 
 The rows hold with room wherever the bench gave figures: the largest step is
 at most 21.8 ps against 30, and the INL at most 6.6 degrees against 20. The
-model's curve lies within 3.9 degrees of the transistors at tt but 6.8
-degrees (18.9 ps) at ss_hot, the corner where the jitter tolerance is closest
-to its row.
+model's curve lies within 3.9 to 4.0 degrees of the transistors at tt and
+ff_cold but 6.8 degrees (18.9 ps) at ss_hot, the corner where the jitter
+tolerance is closest to its row.
 
 The third harmonic at pi_core's inputs is 6.8 to 8.1 % with the real clock
 front end ahead of the polyphase filter, above the 5 % that pi_input_buffer
@@ -115,7 +115,7 @@ curve in mid-quadrant and early at the quadrant ends. Part of this is
 pi_output_buffer's delay, which changes with the core's amplitude (10.5 ps
 over the codes at ff_cold) and which the small-signal curve does not carry.
 
-pi_output_buffer's coupling leads by 11.8 to 21.1 degrees at 1 GHz, with its
+pi_output_buffer's coupling leads by 9.3 to 21.1 degrees at 1 GHz, with its
 corner at 304 to 383 MHz. The lead is a fixed shift at each corner, which the
 timing loop tracks, so the coupling was left as it is.
 
@@ -123,11 +123,15 @@ Cost
 ----
 
 The deck holds about 1,100 MOSFETs, 393 of them in pi_core, and simulates
-about 6 ns a code. One sweep of the 64 codes costs 20 to 35 CPU minutes a
-corner at a hold of 4 periods, measured with the machine shared. CI's 200
+about 6 ns a code. One sweep of the 64 codes costs 39 to 57 CPU minutes a
+corner at a hold of 6 periods, and 20 to 35 at a hold of 4, measured with the
+machine shared. CI's 200
 CPU minutes cannot hold that beside the lane, so the bench runs as
 ``make pi-sweep`` (a hold of 6 periods by default, ``PI_HOLD=4`` for less),
-and its three rows stay on the pending list. The model's own curve,
-``Measure.pi_phase``, now starts each quadrant's operating points from one
-found by gmin stepping, which cut it from 94 to about 30 CPU seconds at tt
-and moved no code by more than 0.007 ps.
+and its three rows stay on the pending list.
+
+Starting each quadrant's operating points from one found by gmin stepping cut
+the model's own curve (``Measure.pi_phase``) from 94 to about 30 CPU seconds
+at tt and moved no code by more than 0.007 ps. That alone moved the model's
+jitter tolerance at ss_hot from 0.30 to 0.275 UIpp (Model page), so the curve
+is still found by gmin stepping at every code.

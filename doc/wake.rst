@@ -253,9 +253,11 @@ the wake bench's own list in the target now; the decks were the same.
 Run time
 --------
 
-CI gives the wake bench 10 CPU minutes at tt, and it does not fit. The figures
-below were measured while the machine carried a load of 10 to 11 runnable
-processes on 8 cores, which inflates CPU time against a quiet machine.
+The plan gave the wake bench 10 CPU minutes at tt, and it does not fit. In the
+clean-clone CI run it took 14.2 CPU minutes, each code deck 3.3 to 3.7 and the
+bias settling 0.3 (CPU page). The figures below were measured while the
+machine carried a load of 10 to 11 runnable processes on 8 cores, which
+inflates CPU time against a quiet machine.
 
 .. list-table:: CPU of the wake bench at tt
    :header-rows: 1

@@ -12,6 +12,9 @@ import trim  # noqa: E402
 import wake  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from checks import Checks  # noqa: E402
+
 PERIOD_PS = 1000.0
 
 
@@ -43,12 +46,7 @@ def clock(edges, end=20e-9, step=5e-12, vdd=1.2, rise=20e-12):
 
 
 def main():
-    passed = failed = 0
-
-    def check(name, condition):
-        nonlocal passed, failed
-        print(("PASS " if condition else "FAIL ") + "bench_figures." + name)
-        passed, failed = passed + bool(condition), failed + (not condition)
+    check = Checks("bench_figures")
 
     # check the interpolator figures on the ideal arctangent curve: 19.8 ps and about 4.1 degrees
     curve = ideal_curve()
@@ -105,8 +103,7 @@ def main():
     columns["v(ck_ee)"] = [0.0] * len(times)
     check("wake_closed_gate", wake.Wake.pulses(holder, columns, 8, 0.0)["pins"]["ck_ee"]["whole"] == 0)
 
-    print(f"bench_figures: {passed} passed, {failed} failed")
-    return failed == 0
+    return check.summary()
 
 
 if __name__ == "__main__":

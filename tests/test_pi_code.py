@@ -7,6 +7,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 from lane import pi_bits  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from checks import Checks  # noqa: E402
+
 # units on I, sign_i, sign_q for a few codes, typed from the mapping table
 EXPECTED = {
     0: (16, 1, 1), 5: (11, 1, 1), 15: (1, 1, 1),
@@ -24,12 +27,7 @@ def weight(code):
 
 
 def main():
-    passed = failed = 0
-
-    def check(name, condition):
-        nonlocal passed, failed
-        print(("PASS " if condition else "FAIL ") + "pi_code." + name)
-        passed, failed = passed + bool(condition), failed + (not condition)
+    check = Checks("pi_code")
 
     # check the table
     for code, (on_i, sign_i, sign_q) in EXPECTED.items():
@@ -56,8 +54,7 @@ def main():
     check("phase_rises_every_code", all(0 < step < math.pi / 8 for step in steps))
     check("full_turn_in_64_codes", abs(sum(steps) - 2 * math.pi) < 1e-9)
 
-    print(f"pi_code: {passed} passed, {failed} failed")
-    return 1 if failed else 0
+    return 0 if check.summary() else 1
 
 
 if __name__ == "__main__":

@@ -122,7 +122,7 @@ make test
 ```
 
 CI runs `bash .ci/run`, which installs what it uses, runs `make test` and
-prints its CPU and wall time. A clean clone took 195.1 CPU minutes, 34.2
+prints its CPU and wall time. A clean clone took 147.3 CPU minutes, 32.4
 minutes on 8 cores (CPU page).
 
 `make lane CORNER=ss_cold` runs another corner. These make targets run
