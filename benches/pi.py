@@ -15,15 +15,16 @@ from measure import CODES, PERIOD_PS, Measure, MeasureError, crossings, pi_bits,
 # near their running charge.
 FIRST_EDGE_NS = 0.2
 MID_RELEASE_NS = 0.3
-WARM_NS = 10
+WARM_NS = 20
 HOLD_PERIODS = 4
 MAX_STEP_PS = 20
 RELTOL = 1e-3
 
 # code changes and their checks
-# A code changes 100 ps after the previous code's last edge, as a register on the recovered clock would. Its own
-# last edge must fall within EDGE_WINDOW_PS of where the model puts it, the warm-up must end moving less than
-# SETTLED_PS a period, and code 0 after code 63 must repeat code 0 within REPEAT_PS.
+# A code changes 100 ps after the core's output crossing that made the previous code's last edge, so the core
+# has nearly a period to settle before its next crossing. Each code's last edge must fall within EDGE_WINDOW_PS
+# of where the model puts it, the warm-up must end moving less than SETTLED_PS a period, and code 0 after code
+# 63 must repeat code 0 after code 63 at the start within REPEAT_PS.
 CHANGE_AFTER_PS = 100
 EDGE_WINDOW_PS = 150
 SETTLED_PS = 1.0
@@ -104,8 +105,9 @@ class Interpolator:
             "xmuxc hi vss ck1g ck1g_b cc cc_b vdd vss tx_mux2",
             "xsstc cc cc_b lo mid_c txc_p txc_n vdd vss tx_sst",
             "xw_cc cc vss cparasitic c=3f", "xw_cc_b cc_b vss cparasitic c=3f",
-            "* data lane at its steady zero",
-            "xsstd lo hi lo lo txd_p txd_n vdd vss tx_sst"]
+            "* data lane at its steady zero, the SST's levels through 50 ohm, for the slicers' inputs alone",
+            "vtxd_p txd_p_src 0 0", f"vtxd_n txd_n_src 0 {vdd}",
+            "rtxd_p txd_p_src txd_p 50", "rtxd_n txd_n_src txd_n 50"]
 
     def clock_path(self, code_pins):
         vdd = self.vdd
@@ -175,19 +177,22 @@ class Interpolator:
         if abs(settled) > SETTLED_PS:
             raise MeasureError(f"ck_de still moves {settled:+.2f} ps a period at the end of the warm-up")
 
-        # Change each code just after the previous code's last edge, where the model's curve puts it, so that
-        # every code's last edge comes exactly its hold less that delay after its own change.
+        # Change each code just after the core's crossing that made the previous code's last edge, where the
+        # model's curve puts it, so that every code's last edge comes exactly its hold less that delay after its
+        # own change.
+        latency = clock[-1] - max((t for t in self.core if t < clock[-1]), default=0.0)
+        log(f"warm-up: core output crossing to ck_de {latency / 1e-12:.1f} ps")
         expected = [clock[-1]]
         changes = [(0.0, codes[0])]
         for before, code in zip(codes, codes[1:]):
-            changes.append((expected[-1] + CHANGE_AFTER_PS * 1e-12, code))
+            changes.append((expected[-1] - latency + CHANGE_AFTER_PS * 1e-12, code))
             expected.append(expected[-1] + hold_periods * period + wrapped(model[code] - model[before]) * 1e-12)
         _, clock = self.sweep_deck("interpolator codes through the clock chain", changes,
                                    expected[-1] + CHANGE_AFTER_PS * 1e-12, max_step_ps, reltol, "sweep")
 
         holds = []
         for k, (time, code) in enumerate(changes):
-            start = time if k else expected[0] - (hold_periods - 0.5) * period
+            start = max(time, expected[k - 1] + EDGE_WINDOW_PS * 1e-12) if k else expected[0] - 0.5 * period
             inside = [t for t in clock if start <= t < expected[k] + EDGE_WINDOW_PS * 1e-12]
             last = inside[-1] if inside else 0.0
             if not inside or abs(last - expected[k]) > EDGE_WINDOW_PS * 1e-12:
@@ -254,7 +259,9 @@ def main():
     interpolator = Interpolator(folder, vdd, corner)
 
     # take the model's curve, sweep the codes where it puts their edges, then the coupling
-    codes = [int(code) for code in arguments.codes.split(",")] if arguments.codes else list(range(CODES)) + [0]
+    # The warm-up holds code 63, so code 0 is reached by one step at the start as at the end.
+    codes = [int(code) for code in arguments.codes.split(",")] if arguments.codes else \
+        [CODES - 1] + list(range(CODES)) + [0]
     try:
         model = interpolator.bench.pi_phase()
         holds = interpolator.sweep(codes, model, arguments.hold, arguments.warm, arguments.max_step,
@@ -279,8 +286,8 @@ def main():
             log(f"code {code}: " + " ".join(f"{phase:.2f} at {after:.0f}" for after, phase in hold))
         return
 
-    # unwrap the last edge of each hold, code 0 repeated after code 63
-    delays = unwrap([hold[-1][1] for hold in holds])
+    # unwrap the last edge of each hold after the warm-up, code 0 repeated after code 63
+    delays = unwrap([hold[-1][1] for hold in holds[1:]])
     repeat = delays[CODES] - PERIOD_PS
     log(f"code 0 after code 63 lies {repeat:+.2f} ps from code 0 at the start")
     if abs(repeat) > REPEAT_PS:

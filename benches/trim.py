@@ -2,6 +2,8 @@
 # Slicer offset trim bench
 
 import argparse
+import bisect
+import math
 import os
 import resource
 import sys
@@ -16,26 +18,37 @@ START_CODE = 16
 BALANCED_CODE = 15
 LEVEL_DURING_CAL = 0
 PERIOD_NS = 1.0
-FIRST_EDGE_NS = 0.1
-READ_AFTER_NS = 0.62
+CLOCK_CROSS_NS = 0.25
+WARM_PERIODS = 1
+READ_AFTER_NS = 0.75
 DECIDED_V = 0.3
 MAX_STEP = "50p"
 CONTROL_OHMS = 2000
+SIMULATOR_OPTIONS = "noopiter"
 
 # threshold ramps, in millivolts at the slicer inputs and millivolts a clock period
-# The before window is wide because a slicer's threshold moves with the other slicers' decisions, which
-# all change near the same input when every trim is at the balanced code.
+# A ramp ends once every slicer has decided 1 on enough edges in a row, and starts again lower when a
+# slicer decides 1 from its start. The ramp of the offsets before trim starts below the lowest offset that
+# each slicer's code allows for, because the other slicers' decisions move a slicer's threshold by up to
+# about 12 mV a code when every trim is at the balanced code.
 NOMINAL_GAIN = 0.17
-RESIDUAL_WINDOW_MV = (-16.0, 10.0)
+RESIDUAL_START_MV = -10.5
+RESIDUAL_RESTART_MV = -26.0
+RESIDUAL_HIGH_MV = 14.0
 RESIDUAL_RATE_MV = 1.5
-BEFORE_WINDOW_MV = (-70.0, 70.0)
-BEFORE_RATE_MV = 5.0
-WIDE_WINDOW_MV = (-120.0, 120.0)
+BEFORE_RATE_MV = 8.0
+BEFORE_SLOPES_MV = (2.0, 12.0)
+BEFORE_MARGIN_MV = 10.0
+BEFORE_RESTART_MV = 40.0
+WIDE_LIMIT_MV = 120.0
 WIDE_RATE_MV = 8.0
-ZERO_HOLD_NS = 3.0
+CONFIRM_EDGES = {"residual": 3, "before": 2}
+EARLY_EDGES = 2
+ZERO_HOLD_NS = 2.5
+CHECK_AFTER_NS = 0.2
 READ_BEFORE_EDGE_NS = 0.05
-SLEW_NS = 1.5
-SETTLE_NS = 1.5
+SLEW_NS = 1.0
+SETTLE_NS = 0.5
 SAMPLE_AFTER_NS = 0.45
 
 
@@ -84,9 +97,9 @@ class TrimBench:
         """Receiver data path, clock tree and line, the line driver last: every ngspice run of a sample draws
         its mismatch in instance order, so both decks must list the shared devices in the same order."""
         vdd = self.vdd
-        lines = self.bench.header(title) + [".option noopiter",
-                                            "iiref vdd iref 50u",
-                                            "xbias iref hi ib_fe_d ib_fe_c ib_pp ib_pib ib_pi ib_pob ib_lvl vdd vss bias"]
+        lines = self.bench.header(title) + [
+            f".option {SIMULATOR_OPTIONS}", "iiref vdd iref 50u",
+            "xbias iref hi ib_fe_d ib_fe_c ib_pp ib_pib ib_pi ib_pob ib_lvl vdd vss bias"]
         lines += [f"xw_{net} {net} vss cparasitic c=15f" for net in measure.BIAS_LINES]
 
         # trim codes and level as register outputs through their source resistance
@@ -100,9 +113,11 @@ class TrimBench:
         lines += [f"xdata rxd_p rxd_n hi ib_fe_d ib_lvl ck_de ck_do ck_ee ck_eo {' '.join(pins)}",
                   f"+ {level} sde sdo see seo vdd vdd vss rx_data"]
 
-        # bench clock into the clock tree, 40 ps edges, clk_pi low at the operating point
-        lines += [f"vck ck_src 0 pulse(0 {vdd} {FIRST_EDGE_NS}n 40p 40p 460p {PERIOD_NS}n)",
-                  f"vckb ckb_src 0 pulse({vdd} 0 {FIRST_EDGE_NS}n 40p 40p 460p {PERIOD_NS}n)",
+        # Drive the clock tree from sine sources through kit buffers, clk_pi low at the operating point. A pulse
+        # source sets four breakpoints a period, and the buffers give the tree real edges without them.
+        frequency = 1 / PERIOD_NS
+        lines += [f"vck ck_src 0 sin({vdd / 2} {vdd / 2} {frequency}g 0 0 -90)",
+                  f"vckb ckb_src 0 sin({vdd / 2} {vdd / 2} {frequency}g 0 0 90)",
                   "xckp clk_pi ck_src vdd vss sg13g2_buf_4", "xckn clk_pi_b ckb_src vdd vss sg13g2_buf_4",
                   "xw_clk_pi clk_pi vss cparasitic c=3f", "xw_clk_pi_b clk_pi_b vss cparasitic c=3f",
                   "xtree clk_pi clk_pi_b hi ck_de ck_do ck_ee ck_eo ck_div vdd vss rx_clock_tree"]
@@ -125,13 +140,14 @@ class TrimBench:
         return lines + line
 
     def schedule(self):
-        """Each search step's slicer and the time its decision is read. A slicer's first trial waits a whole
-        precharge after its code is set, so the trim switches settle before it integrates."""
+        """Each search step's slicer and the time its decision is read, one clock period after the operating
+        point. A slicer's steps take its consecutive clock edges, and the next slicer starts on the first edge
+        of its own phase, which follows half a period later."""
         steps = []
-        edge = FIRST_EDGE_NS
+        edge = CLOCK_CROSS_NS + WARM_PERIODS * PERIOD_NS
         for index, slicer in enumerate(SLICERS):
             if index:
-                edge += PERIOD_NS * 1.5
+                edge += PERIOD_NS / 2
             for step in range(TRIM_BITS + 1):
                 steps.append((slicer, edge + READ_AFTER_NS))
                 if step < TRIM_BITS:
@@ -140,16 +156,16 @@ class TrimBench:
 
     def search(self):
         """The calibration's search on transistors: one transient with the data lane's SST at mid, stopped
-        after every decision to set the next trial code."""
+        after every decision to set the next trial code. Every slicer waits at the start code until its turn,
+        and a searched slicer keeps its final code."""
         vdd = self.vdd
         steps = self.schedule()
-        trims = {slicer: [0.0] * TRIM_BITS for slicer in SLICERS}
-        trims["de"] = [bit * vdd for bit in code_bits(START_CODE, TRIM_BITS)]
+        trims = {slicer: [bit * vdd for bit in code_bits(START_CODE, TRIM_BITS)] for slicer in SLICERS}
         line = ["* data lane held at mid, as during OFFSET_CAL", "xsstd lo hi lo hi txd_p txd_n vdd vss tx_sst"]
         lines = self.deck("offset calibration search with the data lane at mid", trims, line)
         probes = " ".join(f"v(xdata.xs{name}.lat_p) v(xdata.xs{name}.lat_n)" for name in SLICERS)
         control = [".control", "set num_threads=1", f"save {probes} v(iref) v(ib_lvl) v(rxd_p) v(rxd_n)"]
-        control += [f"let code_{name} = {START_CODE if name == 'de' else 0}" for name in SLICERS]
+        control += [f"let code_{name} = {START_CODE}" for name in SLICERS]
         control += [f"stop when time = {read:.3f}n" for _, read in steps[:-1]]
         control += [f"tran 5p {steps[-1][1] + 0.01:.3f}n 0 {MAX_STEP}",
                     "let bias_iref = v(iref)[0]", "let bias_level = v(ib_lvl)[0]",
@@ -164,9 +180,7 @@ class TrimBench:
             return out
 
         position = 0
-        for index, name in enumerate(SLICERS):
-            if index:
-                control += [f"let code_{name} = {START_CODE}"] + apply(name)
+        for name in SLICERS:
             for step in range(TRIM_BITS + 1):
                 if position:
                     control.append("resume")
@@ -220,68 +234,92 @@ class TrimBench:
                  "differential at the receiver pads")
         return results, undecided, bias
 
-    def ramp_plan(self, codes, gain):
-        """The line differential over time (ns, mV at the source): zero for the operating point, then a slow rise
-        through the residuals' window at the found codes, then the codes move to the balanced code and the
-        line rises through the window of the offsets before trim. Returns the points and the segments whose
-        decisions count, each with its trim codes."""
-        points = [(0.0, 0.0), (ZERO_HOLD_NS, 0.0)]
-        segments = []
-
-        def rise(low_mv, high_mv, rate_mv, label, code_of):
-            start = points[-1][0]
-            low, high = low_mv / gain, high_mv / gain
-            points.append((start + SLEW_NS, low))
-            points.append((start + SLEW_NS + SETTLE_NS, low))
-            begin = points[-1][0]
-            points.append((begin + (high_mv - low_mv) / rate_mv * PERIOD_NS, high))
-            segments.append({"label": label, "start": begin, "end": points[-1][0], "codes": code_of})
-
-        rise(*codes["residual_window"], codes["residual_rate"], "residual", codes["residual"])
-        if codes["before"]:
-            rise(*codes["before_window"], codes["before_rate"], "before", codes["before"])
-        return points, segments
-
-    def thresholds(self, plan_codes, gain, name):
-        """Slow ramps of the line from a bench source at mid and 50 ohm a side, with the trims as planned.
-        Returns each segment's (differential at the slicer inputs, decision) samples per slicer, each
-        differential read just before the slicer's clock edge, and the same reading on the last edge of the
-        zero line that opens the run."""
+    def thresholds(self, phases, name):
+        """Ramps of the line from a bench source at mid and 50 ohm a side, one phase a ramp, each with its own
+        trim codes. The run stops once a period to read the four decisions, ends a ramp once every slicer
+        has flipped, and starts it again further down when a slicer decides 1 from its start. Returns
+        each phase's (differential at the slicer inputs, decision) samples per slicer, each differential read
+        just before the slicer's clock edge, and the same reading on the last edge of the zero line."""
         vdd = self.vdd
-        points, segments = self.ramp_plan(plan_codes, gain)
-        switch = segments[0]["end"] + 0.25 if len(segments) > 1 and segments[0]["label"] == "residual" else None
-        trims = {}
-        for slicer in SLICERS:
-            first = segments[0]["codes"][slicer]
-            values = [bit * vdd for bit in code_bits(first, TRIM_BITS)]
-            if switch is not None:
-                later = code_bits(segments[-1]["codes"][slicer], TRIM_BITS)
-                values = [f"pwl(0 {value} {switch:.3f}n {value} {switch + 0.04:.3f}n {bit * vdd})"
-                          for value, bit in zip(values, later)]
-            trims[slicer] = values
-        end = points[-1][0] + 0.05
-        half = [f"{time:.4f}n {vdd / 2 + value / 2e3:.7f}" for time, value in points]
-        minus = [f"{time:.4f}n {vdd / 2 - value / 2e3:.7f}" for time, value in points]
+        first = phases[0]
+        trims = {slicer: [bit * vdd for bit in code_bits(first["codes"][slicer], TRIM_BITS)] for slicer in SLICERS}
+        opening = [(0.0, 0.0), (ZERO_HOLD_NS, 0.0)]
+        opening += [(ZERO_HOLD_NS + at, value) for at, value in transition(first["profile"])]
         line = ["* bench source at mid, 50 ohm a side, in place of the SST",
-                f"vline_p line_p 0 pwl({' '.join(half)})", f"vline_n line_n 0 pwl({' '.join(minus)})",
+                f"vline_p line_p 0 pwl({pwl_text(opening, vdd, 1)})",
+                f"vline_n line_n 0 pwl({pwl_text(opening, vdd, -1)})",
                 "rline_p line_p txd_p 50", "rline_n line_n txd_n 50"]
-        lines = self.deck("slicer thresholds on slow ramps of the line", trims, line)
+        lines = self.deck("slicer thresholds on ramps of the line", trims, line)
+
+        # every ramp and each of its restarts may run to the wide limit
+        longest = ZERO_HOLD_NS + 2 * PERIOD_NS
+        for phase in phases:
+            for ramp in [phase["profile"]] + phase["restarts"]:
+                longest += SLEW_NS + SETTLE_NS + duration(ramp)
+        checks = []
+        at = CLOCK_CROSS_NS + CHECK_AFTER_NS + PERIOD_NS * math.ceil(ZERO_HOLD_NS / PERIOD_NS)
+        while at < longest:
+            checks.append(at)
+            at += PERIOD_NS
         probes = " ".join(f"v(ck_{slicer}) v(s{slicer})" for slicer in SLICERS)
         control = [".control", "set num_threads=1",
-                   f"save {probes} v(xdata.dp) v(xdata.dn) v(iref) v(ib_lvl)",
-                   f"tran 5p {end:.3f}n 0 {MAX_STEP}",
-                   "let zero = v(xdata.dp)[0] - v(xdata.dn)[0]", "echo zero_line_v = $&zero",
-                   "let bias_iref = v(iref)[0]", "let bias_level = v(ib_lvl)[0]",
-                   "echo bias_iref = $&bias_iref", "echo bias_level = $&bias_level",
-                   "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-                   f"wrdata {name}.txt {probes} v(xdata.dp) v(xdata.dn)", "quit", ".endc"]
+                   f"save {probes} v(xdata.dp) v(xdata.dn) v(iref) v(ib_lvl) v(line_p) v(line_n)"]
+        control += [f"stop when time = {check:.3f}n" for check in checks]
+        control += [f"tran 5p {longest + 0.5:.3f}n 0 {MAX_STEP}",
+                    "let zero = v(xdata.dp)[0] - v(xdata.dn)[0]", "echo zero_line_v = $&zero",
+                    "let bias_iref = v(iref)[0]", "let bias_level = v(ib_lvl)[0]",
+                    "echo bias_iref = $&bias_iref", "echo bias_level = $&bias_level",
+                    "let phase = 0", "let restarted = 0",
+                    f"let start = {(ZERO_HOLD_NS + SLEW_NS + SETTLE_NS) * 1e-9:.4e}"]
+        control += self.reset_counts()
+        control += ["while phase lt " + str(len(phases)), "let last = length(time) - 1", "let now = time[last]",
+                    f"let level = (v(line_p)[last] - v(line_n)[last]) * {1e3 * NOMINAL_GAIN}"]
+
+        # count each slicer's decisions made since the ramp started
+        control.append(f"if now gt start + {PERIOD_NS * 1e-9:.1e}")
+        for slicer in SLICERS:
+            control += [f"if v(s{slicer})[last] gt {vdd / 2}", f"if seen_{slicer} gt 0",
+                        f"let ones_{slicer} = ones_{slicer} + 1", "else", f"let early_{slicer} = early_{slicer} + 1",
+                        "end", "else", f"let seen_{slicer} = 1", f"let ones_{slicer} = 0", "end"]
+        control.append("end")
+        control.append("let early = " + " + ".join(f"(early_{s} ge {EARLY_EDGES})" for s in SLICERS))
+        control.append(f"let ended = (now gt {(longest - PERIOD_NS) * 1e-9:.4e}) + (level gt {WIDE_LIMIT_MV - 1})")
+
+        # Start a ramp again lower while it has restarts left, and move on when it has ended. The later phases
+        # and restarts come first, so a phase or a restart that has just begun is not judged in the same pass.
+        for index, phase in reversed(list(enumerate(phases))):
+            confirm = CONFIRM_EDGES[phase["label"]]
+            restarts = phase["restarts"]
+            control += [f"if phase eq {index}",
+                        "let flipped = " + " * ".join(f"(ones_{s} ge {confirm})" for s in SLICERS),
+                        f"let again = (early gt 0) * (restarted lt {len(restarts)})", "if again gt 0"]
+            for number, ramp in reversed(list(enumerate(restarts))):
+                control += [f"if restarted eq {number}"] + self.move_line(ramp) + ["end"]
+            control += self.reset_counts() + ["let restarted = restarted + 1", "else",
+                                              "if flipped + ended + early gt 0",
+                                              f"echo {phase['label']}_start = $&start",
+                                              f"echo {phase['label']}_end = $&now",
+                                              f"echo {phase['label']}_restarted = $&restarted"]
+            if index + 1 < len(phases):
+                following = phases[index + 1]
+                for slicer in SLICERS:
+                    for k, bit in enumerate(code_bits(following["codes"][slicer], TRIM_BITS)):
+                        control.append(f"alter vset_t{slicer}{k} dc = {bit * vdd}")
+                control += self.move_line(following["profile"]) + self.reset_counts() + ["let restarted = 0"]
+            control += [f"let phase = {index + 1}", "end", "end", "end"]
+        control += [f"if phase lt {len(phases)}", "resume", "end", "end",
+                    "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+                    f"wrdata {name}.txt {probes} v(xdata.dp) v(xdata.dn)", "quit", ".endc"]
         text = self.bench.run(name, lines + control, "thresholds")
+
         columns = read_table(self.bench.folder / f"{name}.txt")
         times = columns["time"]
         differential = [(p - n) * 1e3 for p, n in zip(columns["v(xdata.dp)"], columns["v(xdata.dn)"])]
 
         def at(values, when):
-            k = min(range(len(times)), key=lambda i: abs(times[i] - when))
+            k = bisect.bisect_left(times, when)
+            if k and (k == len(times) or when - times[k - 1] < times[k] - when):
+                k -= 1
             return values[k]
 
         edges = {slicer: crossings(times, columns[f"v(ck_{slicer})"], vdd / 2, rising=True) for slicer in SLICERS}
@@ -292,19 +330,96 @@ class TrimBench:
                 raise TrimError(f"{name}: ck_{slicer} has {len(held)} edges on the zero line")
             zero[slicer] = at(differential, held[-1] - READ_BEFORE_EDGE_NS * 1e-9)
         found = []
-        for segment in segments:
+        for phase in phases:
+            start = self.bench.figure(text, f"{phase['label']}_start", name)
+            end = self.bench.figure(text, f"{phase['label']}_end", name)
+            restarted = int(self.bench.figure(text, f"{phase['label']}_restarted", name))
+            if restarted:
+                lowest = phase["restarts"][restarted - 1]["start"]
+                progress(f"{name}: the {phase['label']} ramp started again from {lowest:+.1f} mV")
             samples = {}
             for slicer in SLICERS:
-                chosen = [t for t in edges[slicer] if segment["start"] <= t * 1e9 <= segment["end"]]
-                if len(chosen) < 2:
-                    raise TrimError(f"{name}: ck_{slicer} has {len(chosen)} edges in a ramp")
+                chosen = [t for t in edges[slicer] if start <= t <= end]
                 out = columns[f"v(s{slicer})"]
                 samples[slicer] = [(at(differential, t - READ_BEFORE_EDGE_NS * 1e-9),
                                     at(out, t + SAMPLE_AFTER_NS * 1e-9) > vdd / 2) for t in chosen]
-            found.append({"label": segment["label"], "samples": samples})
+            found.append({"label": phase["label"], "samples": samples, "start": start, "end": end})
         bias = {key: self.bench.figure(text, key, name) for key in ("bias_iref", "bias_level")}
         operating = self.bench.figure(text, "zero_line_v", name) * 1e3
         return found, zero, operating, bias
+
+    def move_line(self, profile):
+        """Control lines that take the line from its level now to the start of a ramp and along it."""
+        vdd = self.vdd
+        lines = ["let held_p = v(line_p)[last]", "let held_n = v(line_n)[last]"]
+        points_p, points_n = ["0 $&held_p $&now $&held_p"], ["0 $&held_n $&now $&held_n"]
+        for k, (at, value) in enumerate(transition(profile)):
+            lines.append(f"let point_{k} = now + {at * 1e-9:.4e}")
+            points_p.append(f"$&point_{k} {source_volts(value, vdd, 1):.7f}")
+            points_n.append(f"$&point_{k} {source_volts(value, vdd, -1):.7f}")
+        lines += [f"alter @vline_p[pwl] = [ {' '.join(points_p)} ]",
+                  f"alter @vline_n[pwl] = [ {' '.join(points_n)} ]",
+                  f"let start = now + {(SLEW_NS + SETTLE_NS) * 1e-9:.4e}"]
+        return lines
+
+    @staticmethod
+    def reset_counts():
+        return [f"let {count}_{slicer} = 0" for slicer in SLICERS for count in ("seen", "ones", "early")]
+
+
+def profile(start_mv, *pieces):
+    """A rising ramp: its start and each piece's end and rate, in mV at the slicer inputs and mV a period."""
+    return {"start": start_mv, "pieces": list(pieces)}
+
+
+def duration(ramp):
+    level, total = ramp["start"], 0.0
+    for end, rate in ramp["pieces"]:
+        total += (end - level) / rate * PERIOD_NS
+        level = end
+    return total
+
+
+def transition(ramp):
+    """Times (ns) and levels (mV at the slicer inputs) from the moment the line leaves its level: a slew to the
+    ramp's start, a short hold and the ramp itself."""
+    points = [(SLEW_NS, ramp["start"]), (SLEW_NS + SETTLE_NS, ramp["start"])]
+    level, at = ramp["start"], SLEW_NS + SETTLE_NS
+    for end, rate in ramp["pieces"]:
+        at += (end - level) / rate * PERIOD_NS
+        points.append((at, end))
+        level = end
+    return points
+
+
+def source_volts(level_mv, vdd, sign):
+    """One side of the bench source for a differential at the slicer inputs of level_mv."""
+    return vdd / 2 + sign * level_mv / NOMINAL_GAIN / 2e3
+
+
+def pwl_text(points, vdd, sign):
+    return " ".join(f"{at:.4f}n {source_volts(value, vdd, sign):.7f}" for at, value in points)
+
+
+def residual_phase(codes):
+    """The found codes, a slow ramp through the limit's window and a fast one beyond it. A slicer that decides
+    1 from the start gets the slow ramp from further down, and then a fast one from the wide limit."""
+    slow, fast = (RESIDUAL_HIGH_MV, RESIDUAL_RATE_MV), (WIDE_LIMIT_MV, WIDE_RATE_MV)
+    return {"label": "residual", "codes": codes,
+            "profile": profile(RESIDUAL_START_MV, slow, fast),
+            "restarts": [profile(RESIDUAL_RESTART_MV, slow, fast),
+                         profile(-WIDE_LIMIT_MV, (RESIDUAL_RESTART_MV, WIDE_RATE_MV), slow, fast)]}
+
+
+def before_phase(codes):
+    """All four slicers at the balanced code, the ramp starting below the lowest offset their codes allow for."""
+    lowest = min(min(-(code - BALANCED_CODE) * slope for slope in BEFORE_SLOPES_MV) for code in codes.values())
+    start = max(lowest - BEFORE_MARGIN_MV, -WIDE_LIMIT_MV)
+    rise = (WIDE_LIMIT_MV, BEFORE_RATE_MV)
+    lower = sorted({max(start - BEFORE_RESTART_MV, -WIDE_LIMIT_MV), -WIDE_LIMIT_MV}, reverse=True)
+    restarts = [profile(level, rise) for level in lower if level < start]
+    return {"label": "before", "codes": {slicer: BALANCED_CODE for slicer in SLICERS},
+            "profile": profile(start, rise), "restarts": restarts}
 
 
 def read_codes(source):
@@ -329,7 +444,8 @@ def worst(values):
 
 
 def self_test():
-    """Known answers for the search, the flip and the worst case, and a garbled codes file."""
+    """Known answers for the search, the flip, the worst case and the ramps, the search deck's waiting code, and
+    a garbled codes file."""
     import tempfile
     failures = []
 
@@ -351,6 +467,49 @@ def self_test():
     check("no flip", flip_point([(-1.0, True), (1.0, True)]), None)
     check("worst", worst([-6.0, 2.0, 5.0, -1.0]), 6.0)
     check("worst reversed", worst([-1.0, 5.0, 2.0, -6.0]), 6.0)
+
+    # a ramp of 24 mV at 1.5 mV and 106 mV at 8 mV a period, and its points after a slew and a hold
+    ramp = profile(-10.0, (14.0, 1.5), (120.0, 8.0))
+    check("duration", duration(ramp), 29.25)
+    check("transition", [(round(at, 6), level) for at, level in transition(ramp)],
+          [(SLEW_NS, -10.0), (SLEW_NS + SETTLE_NS, -10.0), (SLEW_NS + SETTLE_NS + 16.0, 14.0),
+           (SLEW_NS + SETTLE_NS + 29.25, 120.0)])
+    check("source", [round(source_volts(17.0, 1.2, sign), 6) for sign in (1, -1)], [0.65, 0.55])
+
+    # the lowest start over the slicers, in both orders, and the restarts below it
+    codes = {"de": 20, "do": 10, "ee": 15, "eo": 17}
+    check("before start", before_phase(codes)["profile"]["start"], -70.0)
+    check("before start reversed", before_phase(dict(zip(SLICERS, [17, 15, 10, 20])))["profile"]["start"], -70.0)
+    check("before restarts", [ramp["start"] for ramp in before_phase(codes)["restarts"]], [-110.0, -120.0])
+    check("before at the limit", before_phase({s: 31 for s in SLICERS})["restarts"], [])
+    check("residual restarts", [ramp["start"] for ramp in residual_phase(codes)["restarts"]],
+          [RESIDUAL_RESTART_MV, -WIDE_LIMIT_MV])
+    # every slicer waits at the start code, and a slicer's trim moves only from its own first decision
+    class Captured(Exception):
+        pass
+
+    class Recorder:
+        def header(self, title):
+            return [f"* {title}"]
+
+        def run(self, name, lines, block):
+            raise Captured(lines)
+
+    recorded = TrimBench.__new__(TrimBench)
+    recorded.vdd, recorded.bench = 1.2, Recorder()
+    try:
+        recorded.search()
+        deck = []
+    except Captured as captured:
+        deck = captured.args[0]
+    levels = {line.split()[0]: float(line.split()[3]) for line in deck if line.startswith("vset_t")}
+    check("waiting code", levels, {f"vset_t{slicer}{k}": bit * 1.2 for slicer in SLICERS
+                                   for k, bit in enumerate(code_bits(START_CODE, TRIM_BITS))})
+    for index, slicer in enumerate(SLICERS):
+        first = deck.index(f"echo decision_{index * (TRIM_BITS + 1)} = $&decided") if deck else -1
+        moved = [k for k, line in enumerate(deck) if line.startswith(f"alter vset_t{slicer}")]
+        check(f"{slicer} waits", bool(moved) and min(moved) > first, True)
+
     with tempfile.TemporaryDirectory() as folder:
         good = Path(folder) / "good.txt"
         good.write_text("de 16\ndo 15\nee 3\neo 31\n")
@@ -381,35 +540,15 @@ def cpu_minutes():
 
 def measure_offsets(bench, codes, kinds=("residual", "before")):
     """Residual at the found codes and offset before trim at the balanced code: the differential at the slicer
-    inputs where each slicer's decisions flip, less the one that the zero line gives, in mV. A slicer that
-    does not flip inside its window gets a wide ramp."""
-    plan = {"residual": codes, "residual_window": RESIDUAL_WINDOW_MV, "residual_rate": RESIDUAL_RATE_MV,
-            "before": {slicer: BALANCED_CODE for slicer in SLICERS} if "before" in kinds else None,
-            "before_window": BEFORE_WINDOW_MV, "before_rate": BEFORE_RATE_MV}
-    found, zero, operating, bias = bench.thresholds(plan, NOMINAL_GAIN, "thresholds")
+    inputs where each slicer's decisions flip, less the one that the zero line gives, in mV."""
+    phases = [residual_phase(codes)] + ([before_phase(codes)] if "before" in kinds else [])
+    found, zero, operating, bias = bench.thresholds(phases, "thresholds")
     result = {kind: {} for kind in kinds}
-    for kind in kinds:
+    for segment in found:
         for slicer in SLICERS:
-            flips = [flip_point(segment["samples"][slicer]) for segment in found if segment["label"] == kind]
-            flips = [flip for flip in flips if flip]
-            if flips:
-                result[kind][slicer] = (flips[0][0] - zero[slicer], flips[0][1])
-
-    # a wide ramp for what the windows missed
-    for kind in kinds:
-        slicers = [s for s in SLICERS if s not in result[kind]]
-        if not slicers:
-            continue
-        progress(f"{kind}: {', '.join(slicers)} did not flip in the window, so a wide ramp follows")
-        wide = {"residual": codes if kind == "residual" else {s: BALANCED_CODE for s in SLICERS},
-                "residual_window": WIDE_WINDOW_MV, "residual_rate": WIDE_RATE_MV, "before": None}
-        more, wide_zero, _, wide_bias = bench.thresholds(wide, NOMINAL_GAIN, f"wide_{kind}")
-        if wide_bias != bias:
-            raise TrimError("the wide ramp's deck drew different mismatch")
-        for slicer in slicers:
-            flip = flip_point(more[0]["samples"][slicer])
+            flip = flip_point(segment["samples"][slicer])
             if flip:
-                result[kind][slicer] = (flip[0] - wide_zero[slicer], flip[1])
+                result[segment["label"]][slicer] = (flip[0] - zero[slicer], flip[1])
     return result, zero, operating, bias
 
 
@@ -418,7 +557,8 @@ def main():
     parser.add_argument("--codes-out", help="folder for the codes found, one file a sample; skips the thresholds")
     parser.add_argument("--codes-in", help="folder of codes found at another corner; skips the search")
     parser.add_argument("--residual-only", action="store_true", help="leave out the offsets before trim")
-    parser.add_argument("--self-test", action="store_true", help="check the search, flip and worst case only")
+    parser.add_argument("--self-test", action="store_true",
+                        help="check the search, flip, worst case, ramps and waiting code only")
     arguments = parser.parse_args()
     if arguments.self_test:
         sys.exit(0 if self_test() else 1)
@@ -467,7 +607,7 @@ def main():
             if kind not in offsets:
                 return f"{kind} not measured"
             if slicer not in offsets[kind]:
-                return f"{kind} beyond {WIDE_WINDOW_MV[0]:+.0f} to {WIDE_WINDOW_MV[1]:+.0f} mV"
+                return f"{kind} beyond {-WIDE_LIMIT_MV:+.0f} to {WIDE_LIMIT_MV:+.0f} mV"
             value, spread = offsets[kind][slicer]
             return f"{kind} {value:+.2f} mV" + (f" (decisions overlap by {spread:.2f} mV)" if spread else "")
 

@@ -65,16 +65,16 @@ measured with the machine shared, which inflates it somewhat.
      - What it runs
      - CPU minutes
    * - ``make pi-sweep``
-     - the 64 interpolator codes through the clock chain, each held 6
-       periods, at each corner
-     - 49.5 (tt), 39.0 (ss_hot), 43.8 (ss_cold), 56.6 (ff_cold)
+     - the 64 interpolator codes through the clock chain, each held 4
+       periods after a 20 ns warm-up, at each corner
+     - 31.0 (tt), 24.7 (ss_hot), 27.1 (ss_cold), 36.6 (ff_cold)
    * - ``make trim-samples``
      - the offset trim search and both offsets, over 16 mismatch samples at
        tt
-     - 2.6 to 3.3 a sample, 47.1 in all
+     - 1.2 to 1.6 a sample, 21.8 in all
    * - ``make trim-s5``
      - the 16 samples trimmed at -40 C and measured at 125 C
-     - 1.2 to 1.4 a sample cold, 0.8 to 2.2 hot
+     - 0.7 to 0.9 a sample cold, 0.4 to 0.9 hot
    * - ``make wake-sweep``
      - 10 enable times across 1 ns at each of the 4 wake codes
      - 185.7
@@ -84,9 +84,12 @@ measured with the machine shared, which inflates it somewhat.
 
 The plan gave the interpolator bench 4 CPU minutes a corner, the trim bench
 8 for its 16 samples and the wake bench 10. The interpolator's deck holds
-about 1,100 MOSFETs (pi_core alone 393), and each code must be held 4 to 6
-periods to settle within 1 ps, so a sweep simulates about 400 ns. The trim
-search takes 24 decisions, one a clock period, and the two offset ramps about
-60 ns more, in a deck of 440 MOSFETs. The wake bench runs in CI at 14.2 CPU minutes
+about 1,050 MOSFETs (pi_core alone 393), and each code must be held 4
+periods to settle within about 2 ps, so a sweep simulates about 300 ns. The
+trim search takes 24 decisions, one a clock edge, and the two offset ramps 20
+to 30 ns more, at 1.4 to 1.7 CPU seconds a simulated nanosecond. Its planted
+fault would rerun the 16 samples at about 130 CPU seconds each, so the trim
+bench and its fault together need about 57 CPU minutes, against the 53 that
+CI leaves. The wake bench runs in CI at 14.2 CPU minutes
 (18.2 with the machine shared), each of its four code decks simulating 98 ns
 of 880 MOSFETs.

@@ -151,10 +151,10 @@ Receive side
      - 3.8
      - 3.8
    * - rx_front_end, PRBS7 eye over 127 bits (mV, UI)
-     - not run
+     - 324, 0.95
      - 284, 0.95
-     - not run
-     - not run
+     - 367, 0.95
+     - 305, 0.96
    * - rx_polyphase, I/Q amplitude ratio (within 5 %)
      - 1.000
      - 1.000
@@ -166,19 +166,19 @@ Receive side
      - 14
      - 19
    * - pi_input_buffer, third harmonic at pi_core, I and Q (5 %)
-     - not run
+     - **7.6, 6.5**
      - **7.5, 7.2**
      - **7.7, 7.1**
      - **8.1, 6.8**
    * - pi_input_buffer, amplitude into pi_core (about 250 mV)
-     - not run
+     - 219
      - **138**
      - 228
      - 290
    * - pi_core, monotonic, largest step (30 ps), INL (20 deg)
-     - not run
-     - not run
-     - not run
+     - yes, 24.7, **21.0**
+     - yes, 20.5, 11.5
+     - yes, 27.3, **25.3**
      - yes, 21.5, 9.9
    * - pi_output_buffer, duty (50 +/- 2 %)
      - 50.4
@@ -190,6 +190,36 @@ Receive side
      - 8.7
      - **42.9**
      - 8.4
+   * - rx_clock_tree, output skew (5 ps)
+     - 3.65
+     - 2.24
+     - 1.79
+     - 0.91
+   * - rx_clock_tree, runt pulses as ``rxck_en`` moves over the clock (0)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - rx_clock_tree, delay and rising edge into the slicers (ps)
+     - 229, 48
+     - 163, 41
+     - 227, 48
+     - 134, 27
+   * - slicer, clock-to-q at 0.85 and 0.95 V common mode (ps)
+     - 417, 429
+     - 179, 175
+     - 406, 421
+     - 172, 162
+   * - rx_deserialiser, words in order (8 of 8), smallest setup (ps)
+     - 8, 215
+     - 8, 307
+     - 8, 215
+     - 8, 346
+   * - rx_clock_divider, periods of rclk_500, rclk_250, rclk_125 (2, 4, 8 ns)
+     - 2, 4, 8
+     - 2, 4, 8
+     - 2, 4, 8
+     - 2, 4, 8
    * - slicer_trim, thresholds at codes 0 and 31 (beyond +/-40 mV)
      - -67, 74
      - -74, 80
@@ -198,7 +228,22 @@ Receive side
 
 At tt the receive-side decks give: third harmonic at pi_core 7.7 and 6.9 %
 (a miss), pi_core's largest step 21.0 ps and INL 10.4 degrees, the slicer's
-clock-to-q 231 ps, and the deserialiser and divider without an error.
+clock-to-q 231 ps, rx_clock_tree's skew 1.22 ps with a delay of 173 ps and
+38 ps edges, and the deserialiser and divider without an error.
+
+pi_core's deck holds each code 2 ns, so the code-step settling (pi_core
+code-settling note) enters its figures. Its INL is taken from a line through
+code 0, and code 0 measured again at the end of the sweep came back 7.6
+degrees (ss_cold) and 8.1 degrees (ss_bcs) later than at its start. With the
+line's offset fitted, the INL is 13.2 and 16.2 degrees there. The ``pi``
+bench, which holds each code 4 periods, is the measure of the rows.
+
+rx_clock_tree's ``gated_max_v`` reads 1.20 V at ss_cold and ss_bcs against
+under 0.12 mV at the other corners. At ss_cold ``ck_do`` passes one more whole
+pulse (10.965 to 11.478 ns) after ``rxck_en`` falls at 10.054 ns, because the
+slower inverter and gate latch still see the enable at the clock's next
+falling edge, and the deck reads the gated level from 11 ns. No output passed
+a pulse under 497 ps at any corner.
 
 Listed misses
 -------------
@@ -219,10 +264,15 @@ Listed misses
   and 0.95 UI.
 - **Superposition**, the review's case L2, misses at every crossing as at
   the locked corners.
-- **pi_input_buffer's third harmonic**, 6.8 to 8.1 % at every corner run,
+- **pi_input_buffer's third harmonic**, 6.5 to 8.1 % at every corner run,
   against 5 %. The real clock front end delivers about 17 % third harmonic
   and the polyphase filter passes it. The interpolator's step and INL still
   hold wherever they were run.
+- **pi_core's INL in its own deck at ss_cold and ss_bcs**, 21.0 and 25.3
+  degrees from a line through code 0, against 20. The deck holds each code
+  2 ns and drifts 7.6 and 8.1 degrees over its sweep, and with the line's
+  offset fitted the INL is 13.2 and 16.2 degrees. The ``pi`` bench did not
+  give figures at ss_cold (Interpolator page) and was not run at ss_bcs.
 - **pi_input_buffer's amplitude at ff_hot_low**, 138 mV against about
   250 mV, because the clock front end and the buffer both lose gain at 125 C
   and 1.14 V.
@@ -235,9 +285,8 @@ Listed misses
 Not run
 -------
 
-rx_clock_tree ran at no corner (its first run reached the 30-minute limit of
-a deck). pi_core ran only at ff_wcs with its final deck, and pi_input_buffer
-not at ss_cold. The slicer, deserialiser and divider decks and the front end's
-PRBS eye ran at tt only (the eye also at ff_hot_low). channel_12mm ran at
-ss_cold and ff_wcs, where it gave the same figures, because it holds no kit
-device.
+Every block deck has now run at every crossing, except channel_12mm, which
+ran at ss_cold and ff_wcs only and gave the same figures there, because it
+holds no kit device. rx_clock_tree's first run reached the 30-minute limit of
+a deck with the machine shared; run again, it took 3.7 to 4.0 CPU minutes a
+corner.

@@ -86,7 +86,7 @@ First review
      - Run: ``benches/blocks/pi_input_buffer.sp`` gives 3.2 % at tt and
        3.1 % at ff_cold for a 200 mV input, 4.5 % at tt for 300 mV (see
        the note on the harmonic). With the real clock front end ahead of it
-       the third harmonic is 6.8 to 8.1 % (Crossed corners page), yet the
+       the third harmonic is 6.5 to 8.1 % (Crossed corners page), yet the
        ``pi`` bench, 64 codes through the clock chain from the pads, meets
        the step and INL rows wherever it ran (Interpolator page). Open: the
        bench runs as ``make pi-sweep``, outside CI, for its cost.
@@ -139,9 +139,9 @@ First review
        open and 0.583 V loaded, at 51.3 ohm (see the note on ``mid``). The
        logic holds ``sst_mid`` through OFFSET_CAL, and the model calibrates
        against the line at mid. The ``trim`` bench searches the trims with
-       the SST at mid and the real front end (Trim page). Open: the row
-       ``offset_residual`` misses on one of 16 samples, and the bench runs
-       outside CI for its cost.
+       the SST at mid and the real front end (Trim page), and every slicer
+       waits at code 10000 while another is searched: 2.5 to 7.9 mV over
+       the 16 samples at tt. Open: the bench runs outside CI for its cost.
 
 Second review
 -------------
@@ -210,7 +210,7 @@ with its state.
        on a divider, so its output common mode follows the NMOS threshold.
      - Open. ``make trim-s5`` trims the 16 mismatch samples at -40 C and
        measures them at 125 C with the same codes (typical process, 1.2 V).
-       12 of 16 exceed 12 mV, up to 41.8 mV. The residual follows about
+       11 of 16 exceed 12 mV, up to 40.8 mV. The residual follows about
        3.8 mV a code away from the balanced code, so the codes found cold
        over-correct hot, far more than the 4 mV estimated (Trim page).
    * - S6

@@ -20,14 +20,18 @@ clock lane's tx_mux2 and tx_sst, pad_esd at both ends, channel_12mm, then
 ``rx_clock`` of ``top/rx.spice`` (rx_front_end, rx_polyphase,
 pi_input_buffer, pi_core, pi_output_buffer, rx_clock_tree), the four slicers
 with their trims on the slicer clocks, rx_clock_divider on the divider clock,
-and the bias cell on every bias line. The code pins are register outputs, a
-level through 2 kohm with an 80 ps edge.
+and the bias cell on every bias line. The data lane feeds the slicers' inputs
+through its pads, channel and front end, and bench sources at the SST's two
+levels through 50 ohm stand for its tx_sst, because it carries no signal
+here. The code pins are register outputs, a level through 2 kohm with an
+80 ps edge.
 
-After a warm-up at code 0, the bench changes the code while the clock runs,
-100 ps after the previous code's last edge, holds each code for a number of
-periods, and times the last ``ck_de`` rising edge of each code against the
-bench clock. Code 0 is measured again after code 63 and must repeat within
-2 ps. The figures are:
+After a warm-up at code 63, the bench changes the code while the clock runs,
+100 ps after pi_core's output crossing that made the previous code's edge,
+holds each code for a number of periods (4 by default), and times the last
+``ck_de`` rising edge of each code against the bench clock. Every code, code 0
+at both ends included, is thus reached by one step from its neighbour. Code 0
+is measured again after code 63 and must repeat within 2 ps. The figures are:
 
 - ``monotonic``: 1 where every one of the 64 steps, 63 to 0 included, is
   positive.
@@ -44,17 +48,17 @@ bench clock. Code 0 is measured again after code 63 and must repeat within
   review case L6).
 
 Each code must be held several periods. A code step, and a quadrant change
-most of all, rings for a few periods before the phase settles within 1 ps:
-4 periods at tt and 5 to 6 at ss_hot (pi_core code-settling note). Codes
-change at most once a word (8 ns) in operation, so this costs the link
-nothing, but it sets the bench's length.
+most of all, takes a few periods to settle, because a unit that switches on
+draws its tail gates' charge from pi_core's bias line (pi_core code-settling
+note). Codes change at most once a word (8 ns) in operation, so this costs the
+link nothing, but it sets the bench's length.
 
 Results
 -------
 
 Every figure below is from the schematic, one run of ``make pi-sweep`` with
-each code held 6 periods. CPU is each run's own print, with the machine
-shared by other runs.
+each code held 4 periods after a 20 ns warm-up. CPU is each run's own print,
+with the four corners running side by side.
 
 .. list-table::
    :header-rows: 1
@@ -68,46 +72,55 @@ shared by other runs.
      - CPU (min)
    * - tt
      - yes
-     - 20.8
-     - 4.6
+     - 20.6
+     - 4.7
      - 3.9
      - 16.2, 357
-     - 49.5
+     - 31.0
    * - ss_hot
      - yes
-     - 21.8
+     - 21.7
      - 6.6
      - 6.8
      - 11.8, 304
-     - 39.0
+     - 24.7
    * - ss_cold
      - no figure
      - no figure
      - no figure
      - no figure
      - 9.3, not printed
-     - 43.8
+     - about 27
    * - ff_cold
      - yes
-     - 21.5
+     - 22.3
      - 6.0
      - 4.0
      - 21.1, 383
-     - 56.6
+     - 36.6
 
-At ss_cold the bench stopped on its own check: code 0, measured again after
-code 63, came back 2.38 ps later than at the start, against the 2 ps allowed,
-so the clock path was still drifting over the 400 ns of the sweep although
-its edges had settled within 0.1 ps a period at the end of the 10 ns warm-up.
-The bench prints no figure then. A longer warm-up was not run.
+At ss_cold the bench stopped on its own check: code 0 after code 63 came back
+2.08 ps later than code 0 after code 63 at the start, against the 2 ps
+allowed. Both are reached by one step from code 63, so the difference is the
+sweep's history, not the step. The edges had settled within 0.02 ps a period
+at the end of the warm-up. An earlier run with each code held 6 periods after
+a 10 ns warm-up, changed after the ``ck_de`` edge rather than after the core's
+crossing, stopped at the same check at 2.38 ps. The bench prints no figure
+then, and the check was left as it is.
+
+The last edge of a hold still lies up to 2.1 ps (tt), 1.4 ps (ss_hot), 2.1 ps
+(ss_cold) and 3.6 ps (ff_cold) from the edge before it. The earlier sweep
+with each code held 6 periods gave 20.8, 21.8 and 21.5 ps and 4.6, 6.6 and
+6.0 degrees at tt, ss_hot and ff_cold, so the shorter hold moves the figures
+by under 1 ps and 0.2 degrees.
 
 The rows hold with room wherever the bench gave figures: the largest step is
-at most 21.8 ps against 30, and the INL at most 6.6 degrees against 20. The
+at most 22.3 ps against 30, and the INL at most 6.6 degrees against 20. The
 model's curve lies within 3.9 to 4.0 degrees of the transistors at tt and
 ff_cold but 6.8 degrees (18.9 ps) at ss_hot, the corner where the jitter
 tolerance is closest to its row.
 
-The third harmonic at pi_core's inputs is 6.8 to 8.1 % with the real clock
+The third harmonic at pi_core's inputs is 6.5 to 8.1 % with the real clock
 front end ahead of the polyphase filter, above the 5 % that pi_input_buffer
 was sized for (Crossed corners page), yet the largest step and the INL stay
 well inside 30 ps and 20 degrees. The transistors run late of the model's
@@ -122,16 +135,17 @@ timing loop tracks, so the coupling was left as it is.
 Cost
 ----
 
-The deck holds about 1,100 MOSFETs, 393 of them in pi_core, and simulates
-about 6 ns a code. One sweep of the 64 codes costs 39 to 57 CPU minutes a
-corner at a hold of 6 periods, and 20 to 35 at a hold of 4, measured with the
-machine shared. CI's 200
-CPU minutes cannot hold that beside the lane, so the bench runs as
-``make pi-sweep`` (a hold of 6 periods by default, ``PI_HOLD=4`` for less),
-and its three rows stay on the pending list.
+The deck holds about 1,050 MOSFETs, 393 of them in pi_core, and simulates
+4 ns a code. One sweep of the 64 codes costs 25 to 37 CPU minutes a corner at
+a hold of 4 periods. CI's 200 CPU minutes cannot hold that beside the lane,
+so the bench runs as ``make pi-sweep`` (``PI_HOLD=6`` holds longer), and its
+three rows stay on the pending list.
 
-Starting each quadrant's operating points from one found by gmin stepping cut
-the model's own curve (``Measure.pi_phase``) from 94 to about 30 CPU seconds
-at tt and moved no code by more than 0.007 ps. That alone moved the model's
-jitter tolerance at ss_hot from 0.30 to 0.275 UIpp (Model page), so the curve
-is still found by gmin stepping at every code.
+A pi_core whose bias reference carries 200 uA settles within a period, and the
+sweep then costs 10 to 11 CPU minutes a corner held one period (pi_core
+code-settling note). It is not in the cell, because it moved the model's
+interpolator curve by 0.01 ps and the model's jitter tolerance at ss_hot from
+0.30 to 0.28 UIpp, which has no margin to its row (model jitter-tolerance
+note). For the same reason the model's own curve (``Measure.pi_phase``) is
+still found by gmin stepping at every code, although starting each quadrant
+from one operating point cut it from 94 to about 30 CPU seconds at tt.

@@ -161,7 +161,10 @@ Offset calibration
 ------------------
 
 Each slicer is calibrated in turn (de, do, ee, eo) with the data lane at
-``mid`` and the level at 0. The trim is found from the MSB down. For each
+``mid`` and the level at 0. Every trim starts at code 16, so a slicer that
+waits for its turn sits near its final code, and its kickback into the front
+end, which its neighbours see, is near its final one too. The trim is found
+from the MSB down. For each
 trial bit the slicer's next 64 decisions are counted, after two words that
 may still carry the old trim, and the bit stays when at least 33 are 1. At the
 final code one more count checks the ones density. A slicer that ends at code

@@ -5,12 +5,12 @@ Each of the four slicers has a 5-bit capacitor trim (slicer_trim). At
 bring-up the logic holds the data lane's SST at ``mid``, so the front end sees
 a zero-differential line at its running common mode, and
 ``rtl/offset_calibration.sv`` searches the trims in the order de, do, ee, eo.
-Each slicer starts at code 10000 with the other slicers at the codes that the
-module holds at that moment (0 for those not yet searched). The bits are set
-MSB first, a trial bit is kept when the slicer decides 1, and the ones density
-is then checked at the final code. A slicer that ends at 0 or 31 and fails the
-check is out of range. The level code is 0 throughout, and code 15 puts equal
-capacitance on both integration nodes.
+Every slicer waits at code 10000 from the start of the search, and a searched
+slicer keeps its final code. The bits are set MSB first, a trial bit is kept
+when the slicer decides 1, and the ones density is then checked at the final
+code. A slicer that ends at 0 or 31 and fails the check is out of range. The
+level code is 0 throughout, and code 15 puts equal capacitance on both
+integration nodes.
 
 Testbench
 ---------
@@ -19,48 +19,76 @@ Testbench
 sample at the typical corner and prints ``residual_mv`` and ``before_mv``.
 
 Its decks hold the bias cell, the data lane's ``rx_data`` (front end, level
-DAC, four slicers and their trims), the real ``rx_clock_tree`` driven by a
-1 GHz bench clock with 40 ps edges through kit buffers, all eight pads,
-``channel_12mm`` and the data lane's driver. The clock pair of the channel ends
+DAC, four slicers and their trims), the real ``rx_clock_tree``, all eight
+pads, ``channel_12mm`` and the line driver. The clock pair of the channel ends
 in 50 ohm at mid at both ends. Kit buffers stand in for the deserialisers'
 data and clock inputs and the divider's clock input, because the four
-deserialisers and the divider would add 918 MOSFETs to the 440 of the deck.
+deserialisers and the divider would add 918 MOSFETs to the 460 of the search
+deck. The clock tree is driven by 1 GHz sine sources through two
+sg13g2_buf_4, which give clk_pi edges of 52 to 59 ps (20 to 80%) and the
+slicer clocks 45 to 51 ps (34 and 44 ps from a 40 ps pulse). A pulse source is
+not used because each of its corners forces short time steps, and the sine
+sources cut the time points by 36% and the Newton iterations by 23%.
 
 The search runs in one transient from an operating point with the SST at
-``mid`` and the clock running as on the chip. The transient stops after every
-decision, the next trial code is set through the register's 2 kohm source
-resistance, and the run resumes. One decision stands for each 64-decision vote,
-because the devices are noiseless in a transient. A slicer's first trial waits
-a whole precharge after its code is set. The 24 decisions take 25 ns.
+``mid`` and the clock running as on the chip. The first decision is taken one
+clock period after the operating point, so every slicer has decided once
+before it. A slicer's six decisions (five trial bits and the density check)
+take six consecutive edges of its own clock, and the next slicer starts on
+the first edge of its own phase, half a period after the density check,
+because it already sits at code 10000. The transient stops 0.75 ns after each
+of the searched slicer's clock crossings, about 0.4 ns after its clock edge
+and still in evaluation, reads the latch, sets the next trial code through the
+register's 2 kohm source resistance and resumes. One decision stands for each
+64-decision vote, because the devices are noiseless in a transient. The 24
+decisions take 23.4 ns.
 
-The offsets are measured in a second deck, with the SST replaced by a bench
-source at mid and 50 ohm a side. The mismatch of a sample is drawn in instance
-order, so both decks list the shared devices in the same order, and the bench
-checks that the bias cell and the level DAC read the same in both. The line is
-held at zero differential for 3 ns, then rises slowly through a window of -16
-to +10 mV at the found codes (1.5 mV a clock period at the slicer inputs). The
-trims then move to code 15 and the line rises through -70 to +70 mV (5 mV a
-period). The differential at the slicer inputs is read 50 ps before each of a
-slicer's clock edges. A slicer's flip is the midpoint between the highest
-reading that it decided 0 and the lowest that it decided 1, and its offset is
-the flip less its own reading on the zero line. The front end's offset is
-therefore included. A slicer that does not flip in its window gets a second,
-wide ramp of -120 to +120 mV (8 mV a period). A figure that cannot be measured
-on every slicer is left out and the bench exits non-zero.
+The offsets are measured in a second deck, in which a bench source at mid
+(VDD/2) and 50 ohm a side stands for the SST. The mismatch of a sample is
+drawn in instance order, so both decks list the shared devices in the same
+order, and the bench checks that the bias cell and the level DAC read the same
+in both. The line's levels below are given at the slicer inputs for a
+nominal gain of 0.17 from the source, and every figure uses the differential
+that is read at the slicer inputs 50 ps before each of a slicer's clock
+edges. The line is
+held at zero for 2.5 ns, and each slicer's reading at its second edge is its
+zero reading. The line then rises with the found codes from -10.5 mV at
+1.5 mV a clock period, and at 8 mV a period above +14 mV. The trims then move
+to code 15 and the line rises at 8 mV a period from 10 mV below the lowest
+offset that the codes allow for, taken as 2 or 12 mV a code from code 15,
+whichever is lower.
 
-``python3 benches/trim.py --self-test`` checks the search, the flip and the
-worst case against known answers and a garbled codes file. You can run one
-sample with ``signoff sim`` on a configuration that holds the bench, for
-example ``--corner tt --samples 2``.
+The transient stops once a period to read the four slicers' outputs, so the
+ramps follow the slicers:
+
+- A ramp ends when every slicer has decided 1 on three edges in a row after a
+  0 (two for the offsets before trim).
+- A slicer that decides 1 on its first two edges of a ramp has its flip below
+  the ramp's start. The residual ramp then starts again from -26 mV, and then
+  from -120 mV at 8 mV a period up to -26 mV. The ramp before trim starts
+  again 40 mV lower, and then from -120 mV.
+- A ramp that reaches +120 mV ends with the slicers that have not flipped.
+
+A slicer's flip is the midpoint between the highest reading that it decided 0
+and the lowest that it decided 1, and its offset is the flip less its own zero
+reading. The front end's offset is therefore included. The residual has a
+resolution of 1.5 mV within -26 to +14 mV, and the offset before trim 8 mV.
+A figure that cannot be measured on every slicer within -120 to +120 mV is
+left out and the bench exits non-zero.
+
+``python3 benches/trim.py --self-test`` checks the search, the flip, the worst
+case and the ramps against known answers and a garbled codes file. You can run
+one sample with ``signoff sim`` on a configuration that holds the bench, for
+example ``--corner tt --samples 2``, and the 16 samples with
+``make trim-samples TRIM_JOBS=4``.
 
 Results at tt
 -------------
 
-Schematic, typical corner, 1.2 V, 27 C, mismatch seeds 1 to 16. Each sample
-was run with the bench's own command and signoff's header and cells for that
-seed, two samples at a time (``signoff sim`` would start all 16 at once). The
-residual is the flip less the zero line's reading, so a negative value is a
-threshold below the zero line.
+Schematic, typical corner, 1.2 V, 27 C, mismatch seeds 1 to 16, from
+``make trim-samples TRIM_JOBS=4`` (``signoff sim`` with four samples at a
+time). The residual is the flip less the zero line's reading, so a negative
+value is a threshold below the zero line.
 
 .. list-table::
    :header-rows: 1
@@ -73,273 +101,307 @@ threshold below the zero line.
      - before_mv
      - CPU (s)
    * - 1
-     - 16, 15, 15, 17
-     - -10.42, -12.63, -5.81, -17.20
-     - -3.15, -12.57, -4.49, -0.07
-     - 12.568
-     - 17.198
-     - 176
+     - 16, 16, 15, 17
+     - -11.05, -14.04, -4.43, -13.88
+     - -3.34, -3.62, -4.52, -1.63
+     - 4.519
+     - 14.035
+     - 89
    * - 2
-     - 12, 13, 14, 13
-     - +12.92, +6.15, +8.26, +10.89
-     - -6.11, -6.57, -0.60, -1.15
-     - 6.569
-     - 12.920
-     - 189
+     - 12, 14, 14, 13
+     - +12.78, +9.28, +5.85, +9.28
+     - -6.98, -1.34, -1.89, -2.62
+     - 6.983
+     - 12.779
+     - 80
    * - 3
-     - 11, 9, 9, 10
-     - +18.38, +40.43, +38.21, +35.63
-     - -10.35, -4.43, -2.24, -1.63
-     - 10.353
-     - 40.425
-     - 166
+     - 12, 9, 9, 10
+     - +16.94, +35.89, +39.54, +35.89
+     - -4.75, -2.90, -3.35, -1.59
+     - 4.750
+     - 39.545
+     - 83
    * - 4
-     - 16, 17, 13, 17
-     - -10.94, -21.98, +7.91, -17.38
-     - -2.20, -7.79, -3.59, -0.07
-     - 7.787
-     - 21.978
-     - 164
+     - 16, 18, 13, 17
+     - -15.07, -24.85, +6.22, -18.30
+     - -1.78, -1.26, -3.06, -1.26
+     - 3.064
+     - 24.846
+     - 94
    * - 5
-     - 22, 22, 21, 18
-     - -57.72, -59.55, -44.89, -28.44
-     - -4.74, -4.14, -0.68, -4.14
-     - 4.742
-     - 59.550
-     - 156
+     - 22, 22, 20, 18
+     - -56.30, -59.50, -49.14, -29.85
+     - -3.31, -4.01, -5.84, -4.01
+     - 5.840
+     - 59.502
+     - 82
    * - 6
      - 18, 20, 20, 21
-     - -25.22, -45.80, -34.55, -54.20
-     - -2.19, -5.51, +2.24, -5.51
-     - 5.510
-     - 54.204
-     - 166
+     - -21.13, -46.27, -35.85, -52.93
+     - -0.65, -5.19, +3.68, -5.19
+     - 5.194
+     - 52.927
+     - 90
    * - 7
-     - 17, 15, 13, 11
-     - -20.84, -13.83, +13.51, +30.83
-     - -3.59, -9.98, -0.68, -1.63
-     - 9.982
-     - 30.827
-     - 172
+     - 17, 16, 13, 11
+     - -18.19, -14.73, +10.74, +30.03
+     - -3.18, -1.25, -0.60, +0.13
+     - 3.184
+     - 30.026
+     - 82
    * - 8
      - 10, 12, 13, 11
-     - +30.93, +19.28, +12.45, +28.64
-     - -4.65, -2.88, -3.17, -2.88
-     - 4.648
-     - 30.930
-     - 183
+     - +27.87, +17.38, +7.19, +24.41
+     - -6.75, -2.67, -3.16, -1.44
+     - 6.750
+     - 27.871
+     - 71
    * - 9
      - 19, 18, 20, 20
-     - -32.82, -30.58, -41.33, -43.41
-     - -7.04, -6.48, -2.28, -3.89
-     - 7.036
-     - 43.415
-     - 191
+     - -36.48, -26.30, -42.90, -45.53
+     - -5.34, -4.71, -0.59, -3.60
+     - 5.337
+     - 45.525
+     - 78
    * - 10
-     - 19, 18, 18, 18
-     - -35.08, -28.05, -30.34, -23.32
-     - -6.35, -4.67, -3.55, +0.02
-     - 6.349
-     - 35.084
-     - 200
+     - 19, 18, 18, 17
+     - -34.37, -30.62, -27.45, -23.69
+     - -4.42, -3.71, -3.17, -4.94
+     - 4.943
+     - 34.370
+     - 73
    * - 11
-     - 13, 10, 14, 14
-     - +8.06, +29.01, +8.06, +5.54
-     - -3.48, -5.65, +0.54, -2.79
+     - 13, 10, 13, 14
+     - +12.29, +30.49, +5.38, +2.26
+     - -4.52, -5.15, -5.65, -3.92
      - 5.648
-     - 29.008
-     - 183
+     - 30.493
+     - 75
    * - 12
-     - 16, 13, 15, 13
-     - -5.90, +5.51, -5.90, +10.24
-     - +0.67, -5.45, -4.52, -4.19
-     - 5.455
-     - 10.236
-     - 173
+     - 15, 13, 15, 13
+     - -11.84, +5.93, -4.78, +5.93
+     - -7.91, -6.41, -4.74, -5.17
+     - 7.912
+     - 11.836
+     - 90
    * - 13
-     - 15, 12, 14, 13
-     - -1.40, +10.15, +7.81, +10.15
-     - -3.44, -9.09, -2.17, -2.66
-     - 9.086
-     - 10.149
-     - 175
+     - 15, 13, 14, 13
+     - -2.97, +13.74, +3.64, +6.92
+     - -1.88, -1.38, -1.88, -2.51
+     - 2.506
+     - 13.739
+     - 76
    * - 14
-     - 8, 10, 13, 13
-     - +43.48, +30.97, +8.68, +11.06
-     - -6.32, -4.66, -6.32, -4.66
-     - 6.316
-     - 43.480
-     - 181
+     - 9, 10, 13, 13
+     - +38.01, +34.34, +7.90, +11.64
+     - -1.09, -4.08, -5.98, -2.64
+     - 5.982
+     - 38.014
+     - 90
    * - 15
      - 19, 17, 17, 16
-     - -33.01, -21.89, -15.10, -12.76
-     - -2.00, -2.47, -2.00, -3.87
-     - 3.867
-     - 33.007
-     - 175
+     - -32.41, -22.38, -19.22, -15.65
+     - -2.05, -2.24, -2.05, -3.56
+     - 3.562
+     - 32.414
+     - 78
    * - 16
      - 12, 14, 13, 14
-     - +16.74, +0.97, +7.59, +0.97
-     - -2.12, -3.97, -5.90, -6.41
-     - 6.415
-     - 16.743
-     - 176
+     - +18.62, +2.07, +5.17, +2.07
+     - -3.58, -4.95, -5.60, -6.03
+     - 6.030
+     - 18.619
+     - 74
 
-The worst ``residual_mv`` is 12.57 mV on sample 1 (slicer do), against the
-specification's 12 mV, so ``offset_residual`` misses on one sample of 16. The
-other 15 samples give 3.9 to 10.4 mV. The worst ``before_mv`` is 59.6 mV on
-sample 5, above the stretch row's 40 mV. No slicer ended out of range, no
-decision was undecided when read, and no window ramp missed a flip. The SST at
-``mid`` left -2.6 to +1.3 mV differential at the receiver pads, which the
-search sees and the bench source does not.
+The worst ``residual_mv`` is 7.91 mV on sample 12 (slicer de), so
+``offset_residual`` is met on all 16 samples with 4.1 mV to spare. The others
+give 2.5 to 7.0 mV. The worst ``before_mv`` is 59.5 mV on sample 5, and 3 of
+16 samples exceed the stretch row's 40 mV. No slicer ended out of range, no
+decision had under 0.3 V on the latch when read, and six flips show
+decisions that overlap by 1.0 to 1.4 mV. The ramp before trim of sample 12
+started again from -50 mV. The SST at ``mid`` left -2.6 to +1.3 mV
+differential at the receiver pads, which the search sees and the bench source
+does not.
 
-Kickback between slicers
-------------------------
+Waiting code and the last trial bit
+-----------------------------------
 
 The two slicers that share a clock edge (de with ee, do with eo) move each
 other's thresholds through the front end's output, which all four slicers
-load. During the search a slicer's partner sits at code 0, where it decides 1
-on every edge. At the found codes the partner flips near the same input, and
-its kickback on the shared slicer inputs moves the flip of the slicer searched
-first. A search with no coupling would leave each residual between one trim
-step (about -3.3 mV) and 0. Every residual above 9 mV (samples 1, 3, 7 and 13)
-is on a slicer searched first in its pair, and on sample 1, do ends 12.6 mV
-below the zero line while eo, searched after it, ends at -0.1 mV. On several
-samples both slicers of a pair give the same residual, because they flip on
-the same clock edge of the ramp. At code 15 every slicer flips near the same
-input, so the offsets before trim spread further than the trim's step
-suggests. This is read from the ramps' decisions, and no run with the partners
-held at code 0 was made to isolate it.
+load. Slicers that wait at code 0 decide 1 on every edge and disturb the
+search of the others, so the calibration holds them at code 10000
+(offset_calibration waiting-code note). On sample 1 the same bench
+with slicers waiting at code 0 ends with do at code 15 and a residual of
+-12.87 mV, and with slicers waiting at code 10000 do ends at code 16 and
+-3.62 mV.
+
+The last trial bit of a slicer is decided by a small margin when its
+threshold at that code lies near zero, and a slight change to the deck can
+turn it. A run at reltol 5e-4 in place of 1e-3 moved one code on samples 1
+and 2 (eo from 17 to 16 and ee from 14 to 13). A bias cell with four units in
+ib_pi's output mirror, which loads nothing in these decks and moved the level
+DAC's bias by 1 uV, turned ee down by one code on samples 2, 6 and 7, and
+moved ee's flip on the ramp by 6.2, 8.4 and 7.8 mV, because the other
+slicers flip near the same input. Its worst residual was 8.39 mV (sample 7,
+ee at -8.39 mV with code 12 in place of -0.60 mV with code 13). The ramps
+themselves are steadier: where the codes agreed, the residuals of sample 1
+repeated within 0.1 mV at reltol 5e-4, and seven of the eight offsets before
+trim of samples 1 and 2 within 0.2 mV.
+
+At code 15 every slicer flips near the same input, so the offsets before trim
+spread further than the trim's step suggests, up to about 12 mV a code.
 
 CPU
 ---
 
-A sample took 156 to 200 CPU seconds (177 on average, 47 CPU minutes for the
-16 samples): about 67 for the search and 109 for the ramps, each deck with
-about 8 s of parsing and operating point. The budget is 30 CPU seconds a
-sample (8 CPU minutes for 16), so the bench is about six times over it. Every
-time point costs about 10 ms with the 440 MOSFETs of the search deck, and the
-1 GHz clock with four slicers needs about 60 time points a nanosecond whatever
-the maximum step (20 and 100 ps gave 61 and 56 CPU seconds for the same 22 ns).
-The 24 decisions need 25 ns in sequence and the two windows about 50 ns. Short
-runs from an operating point were not cheaper, because each operating point
-needs gmin stepping and operating points after a transient are wrong with the
-channel in the deck (see ``notes/trim-repeated-operating-point.rst``). Kit
-buffers in place of the clock tree would remove 67 of the 440 MOSFETs.
+A sample took 71 to 94 CPU seconds (82 on average, 21.8 CPU minutes for the
+16 samples, four at a time on a shared machine): 38 to 51 for the search and
+33 to 46 for the ramps. Before this bench was reworked a sample took 156 to
+200 CPU seconds (47 CPU minutes for the 16), and the earlier bench took 160
+CPU seconds for sample 1 on the same machine during this work, against 89
+now. The search simulates 23.4 ns and the ramps 20.5 to 29.5 ns, each deck
+with about 4 s of parsing and 3 s of operating point. A nanosecond costs 1.4
+to 1.7 CPU seconds, of which the channel takes about a third (a 10 ns run
+took 18.9 s of transient with the channel and 12.6 s with its DC resistance
+in its place). These changes gave the saving:
+
+- the sine clock sources, a third fewer time points;
+- the search on consecutive edges from the operating point, 23.4 ns in place
+  of 25.2 ns;
+- ramps that end when every slicer has flipped and start where the offsets
+  can lie, 20.5 to 29.5 ns in place of 54 ns, with no second deck for a wide
+  ramp;
+- the offsets before trim at 8 mV a period in place of 5 mV.
+
+The following were timed on a 10 ns run of the search deck and not taken.
+reltol 2e-3 cut the Newton iterations by 22%, but whole runs of samples 1 and
+2 at that setting moved residuals by up to 4.1 mV and offsets before trim by
+up to 4.6 mV, with decisions overlapping by up to 4.1 mV. KLU cut the
+transient by about 13%, but its operating point took 1,600 iterations in
+place of 250. Maximum steps of 30, 40, 60, 100 and 200 ps all took more
+iterations than 50 ps, and bypass and itl4 did not change the time. chgtol
+1e-13 with abstol 1e-9 cut the iterations by a quarter and was not tried on
+the figures. Of the decks' devices only the kit buffer on ck_div (4 MOSFETs)
+loads nothing that the slicers see, and it stays as the tree's real load on
+that output. The SST (68 of the search deck's 460 MOSFETs) stays in the
+search, and the clock tree (83) stays in both decks because it drives the
+slicer clocks.
+
+This is still well above the 8 CPU minutes that the plan gives the trim
+bench for its 16 samples, and the planted fault would rerun the samples at
+about 130 CPU seconds each (128 and 133 for samples 1 and 2), so the bench
+stays a make target outside CI.
 
 Trim at -40 C, residual at 125 C
 --------------------------------
 
-``make trim-s5`` writes ``build/trim_s5.toml`` with two corners at the typical
-process and 1.2 V (tt_cold at -40 C and tt_hot at 125 C), searches every sample
-at -40 C (``--codes-out``, no thresholds), and measures the residual at 125 C
-with the same codes (``--codes-in`` with ``--residual-only``). The record below
-comes from the same two bench commands on seeds 1 to 16 with signoff's header
-at each temperature, run two at a time, because ``signoff sim`` would start
-all samples at once. ``make trim-s5`` itself was not run.
+``make trim-s5`` writes a configuration with two corners at the typical
+process and 1.2 V (tt_cold at -40 C and tt_hot at 125 C), searches every
+sample at -40 C (``--codes-out``, no ramps), and measures the residual at
+125 C with the same codes (``--codes-in`` with ``--residual-only``). The
+record below comes from ``make trim-s5 TRIM_JOBS=4`` on seeds 1 to 16.
 
 .. list-table::
    :header-rows: 1
 
    * - Sample
      - Codes de, do, ee, eo
-     - Residual (mV)
+     - Residual at 125 C (mV)
      - residual_mv
-     - CPU (s)
+     - CPU cold, hot (s)
    * - 1
-     - 16, 16, 15, 17
-     - +1.91, -1.26, -1.77, +6.25
-     - 6.252
-     - 53
+     - 17, 16, 15, 17
+     - +10.92, -1.17, -1.57, +7.77
+     - 10.920
+     - 55, 38
    * - 2
-     - 12, 13, 13, 13
-     - -7.05, -10.09, -12.57, -5.40
-     - 12.566
-     - 50
+     - 13, 13, 13, 13
+     - +1.16, -11.43, -12.98, -6.21
+     - 12.982
+     - 47, 46
    * - 3
-     - 10, 7, 8, 8
-     - -35.21, -31.80, -21.43, -31.80
-     - 35.210
-     - 133
+     - 10, 8, 8, 8
+     - -33.28, -26.11, -23.77, -30.23
+     - 33.280
+     - 50, 47
    * - 4
-     - 16, 17, 14, 17
-     - +0.58, -7.58, +5.60, +3.56
-     - 7.585
-     - 52
+     - 16, 18, 13, 17
+     - +1.78, +0.10, -0.57, +2.41
+     - 2.413
+     - 53, 29
    * - 5
-     - 23, 22, 22, 19
-     - +7.47, +2.75, +22.07, +11.13
-     - 22.067
-     - 126
+     - 23, 23, 21, 19
+     - +15.63, +13.61, +15.63, +13.61
+     - 15.633
+     - 44, 38
    * - 6
-     - 20, 21, 22, 23
-     - +21.48, +10.82, +35.91, +25.10
-     - 35.906
-     - 123
+     - 19, 22, 21, 23
+     - +21.84, +25.03, +28.51, +25.03
+     - 28.507
+     - 49, 43
    * - 7
-     - 17, 15, 13, 10
-     - -3.47, -7.54, -0.77, -8.80
-     - 8.795
-     - 51
+     - 17, 16, 12, 11
+     - -2.27, +1.31, -8.28, -1.24
+     - 8.284
+     - 51, 25
    * - 8
-     - 8, 10, 11, 9
-     - -40.68, -30.88, -33.95, -30.88
-     - 40.685
-     - 127
+     - 9, 10, 11, 9
+     - -26.97, -29.07, -32.14, -29.07
+     - 32.139
+     - 52, 47
    * - 9
-     - 22, 20, 23, 23
-     - +41.83, +24.36, +41.83, +38.43
-     - 41.826
-     - 123
+     - 22, 21, 22, 22
+     - +40.83, +37.48, +34.18, +30.81
+     - 40.831
+     - 49, 41
    * - 10
      - 20, 18, 19, 18
-     - +7.34, -0.00, +7.34, +4.06
-     - 7.342
-     - 127
+     - +7.26, +0.07, +7.26, +5.34
+     - 7.264
+     - 43, 37
    * - 11
-     - 12, 9, 13, 13
-     - -20.53, -23.89, -10.52, -17.15
-     - 23.894
-     - 120
+     - 12, 10, 13, 14
+     - -18.40, -13.45, -10.38, -9.76
+     - 18.405
+     - 52, 37
    * - 12
      - 16, 14, 16, 14
-     - +6.99, +6.64, +13.96, +10.60
-     - 13.965
-     - 121
+     - +7.32, +6.58, +11.08, +9.05
+     - 11.078
+     - 52, 43
    * - 13
-     - 14, 12, 13, 12
-     - -13.62, -10.26, -13.62, -16.89
-     - 16.886
-     - 127
+     - 14, 12, 13, 13
+     - -16.04, -14.55, -12.74, -9.68
+     - 16.035
+     - 47, 39
    * - 14
      - 8, 9, 13, 13
-     - -14.22, -17.70, -9.62, -5.39
-     - 17.697
-     - 125
+     - -16.73, -16.38, -10.65, -6.22
+     - 16.735
+     - 47, 49
    * - 15
-     - 20, 17, 18, 17
-     - +13.66, +1.23, +13.66, +10.42
-     - 13.659
-     - 126
+     - 20, 18, 18, 17
+     - +14.41, +10.27, +14.41, +12.75
+     - 14.406
+     - 43, 45
    * - 16
-     - 11, 13, 13, 13
-     - -19.96, -23.23, -13.49, -23.23
-     - 23.228
-     - 123
+     - 11, 13, 12, 13
+     - -19.16, -22.62, -22.12, -22.62
+     - 22.620
+     - 46, 52
 
-The worst residual at 125 C is 41.8 mV on sample 9, and 4 of
-16 samples stay within 12 mV, so the case misses the specification's
-limit. The residuals follow the distance of each code from the balanced code:
-over the 64 slicers a straight line gives 3.8 mV a code times (code - 15)
--3.0 mV, with a correlation of 0.88. The codes found at -40 C therefore
-over-correct at 125 C, which is the review's case S5 (the trim's millivolts per
-code follow the slicer's operating point), but far larger than the review's
-estimate of about 4 mV on a 30 mV correction. The trim step was not measured
-at each temperature here, so how much of it is the step and how much the
-offsets' own drift is not separated. The circuit was not changed. The search
-took 71 to 82 CPU seconds a sample at -40 C and the residual
-50 to 133 at 125 C, the larger ones where a slicer needed the
-wide ramp.
+The worst residual at 125 C is 40.8 mV on sample 9, and 5 of 16 samples stay
+within 12 mV, so the case misses the specification's limit. The residuals
+follow the distance of each code from the balanced code: over the 64 slicers
+a straight line gives 3.8 mV a code times (code - 15) - 1.9 mV, with a
+correlation of 0.90. The codes found at -40 C therefore over-correct at
+125 C, which is the review's case S5 (the trim's millivolts per code follow
+the slicer's operating point), but far more than the review's estimate of
+about 4 mV on a 30 mV correction. The trim step was not measured at each
+temperature here, so how much of it is the step and how much the offsets' own
+drift is not separated. The circuit was not changed. The residual ramp started
+again from -26 mV on four samples, and on three more went on down to -120 mV.
+A sample took 43 to 55 CPU seconds cold and 25 to 52 hot.
 
 Planted fault
 -------------
@@ -348,7 +410,8 @@ Planted fault
 capacitors in reversed order, so bit 0 switches the largest capacitors. The
 search no longer converges on the threshold, and ``offset_residual`` fails.
 
-Seeds 1 and 2 were run on a patched copy of the tree.
+Samples 1 and 2 were run on a copy of the tree with the patch applied
+(``signoff sim`` with ``--samples 2``).
 
 .. list-table::
    :header-rows: 1
@@ -357,20 +420,23 @@ Seeds 1 and 2 were run on a patched copy of the tree.
      - Codes de, do, ee, eo
      - Residual (mV)
      - residual_mv
+     - Before at code 15 (mV)
      - CPU (s)
    * - 1
      - 30, 30, 30, 30
-     - -12.09, -11.50, -4.77, -18.20
-     - 18.20
-     - 340
+     - -12.17, -11.70, -5.68, -14.17
+     - 14.172
+     - +99.28, +102.87, beyond +120, +102.87
+     - 128
    * - 2
      - 28, 28, 28, 28
-     - -37.65, -48.60, -52.17, -48.60
-     - 52.17
-     - 346
+     - -42.85, -46.45, -50.17, -46.45
+     - 50.167
+     - beyond +120 on all four
+     - 133
 
-``offset_residual`` fails on both. Code 15 of the patched cell is its code 30,
-so three or four slicers did not flip within -120 to +120 mV on the wide ramp
-at code 15. ``before_mv`` is then left out and the bench exits non-zero after
-printing ``residual_mv``. Note that sample 1 misses the row without the fault
-as well, so the fault is caught on a row that is not yet met.
+The residual misses 12 mV on both samples, by 2.2 and 38.2 mV. Code 15 of
+the patched cell is its code 30, so one and four slicers did not flip below
++120 mV on the ramp before trim. ``before_mv`` is then left out and the bench
+exits non-zero after printing ``residual_mv``, so ``signoff sim`` records both
+offset rows of these samples as not measured.

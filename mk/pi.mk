@@ -1,7 +1,7 @@
 # Interpolator bench at every corner, outside CI
 
 PI_CONFIG := $(BUILD)/pi_sweep.toml
-PI_HOLD ?= 6
+PI_HOLD ?= 4
 PI_CORNERS ?= tt ss_hot ss_cold ff_cold
 
 .PHONY: pi-sweep

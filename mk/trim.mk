@@ -21,7 +21,7 @@ $(TRIM_CONFIG): signoff/lane.toml mk/trim.mk
 
 # Run the 16 samples of the offset rows at tt, TRIM_JOBS at a time
 trim-samples: $(TRIM_CONFIG)
-	signoff sim $(TRIM_CONFIG) trim --corner tt --samples 16 -j $(TRIM_JOBS) 2>&1 | tee $(BUILD)/trim_samples.log
+	signoff sim $(TRIM_CONFIG) trim --corner tt --samples 16 -j $(TRIM_JOBS) 2>&1 | tee $(TRIM_CONFIG:.toml=.log)
 
 # Write a configuration with every cell of signoff/lane.toml, typical process at 1.2 V and both ends of
 # the temperature range, the search at the cold end and the thresholds at the hot end
@@ -41,6 +41,8 @@ $(TRIM_S5_CONFIG): signoff/lane.toml mk/trim.mk
 # Search every sample at -40 C, then measure the same samples at 125 C with the codes found
 trim-s5: $(TRIM_S5_CONFIG)
 	rm -rf $(TRIM_S5_CODES)
-	signoff sim $(TRIM_S5_CONFIG) trim_cold --corner tt_cold --samples $(TRIM_S5_SAMPLES) > $(BUILD)/trim_s5_cold.log 2>&1
-	signoff sim $(TRIM_S5_CONFIG) trim_hot --corner tt_hot --samples $(TRIM_S5_SAMPLES) > $(BUILD)/trim_s5_hot.log 2>&1
-	grep -h "^trim:\|_mv = " $(BUILD)/signoff/trim_s5.sim.trim_hot/spec/trim_hot/*/command.log
+	signoff sim $(TRIM_S5_CONFIG) trim_cold --corner tt_cold --samples $(TRIM_S5_SAMPLES) -j $(TRIM_JOBS) \
+	  > $(TRIM_S5_CONFIG:.toml=_cold.log) 2>&1
+	signoff sim $(TRIM_S5_CONFIG) trim_hot --corner tt_hot --samples $(TRIM_S5_SAMPLES) -j $(TRIM_JOBS) \
+	  > $(TRIM_S5_CONFIG:.toml=_hot.log) 2>&1
+	grep -h "^trim:\|_mv = " $(BUILD)/signoff/$(notdir $(TRIM_S5_CONFIG:.toml=)).sim.trim_hot/spec/trim_hot/*/command.log

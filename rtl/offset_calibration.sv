@@ -63,15 +63,15 @@ module offset_calibration (
       end else begin
         case (step)
           WAIT_START: begin
+            // Every slicer waits at mid code, so its kickback during a neighbour's search is near its final one
             slicer         <= '0;
             retries        <= '0;
-            trims          <= '0;
+            trims          <= {4{5'b10000}};
             code           <= 5'b10000;
             bit_index      <= 3'd4;
             step           <= TRIAL;
             waiting        <= 1'b1;
             request_toggle <= ~request_toggle;
-            trims[4:0]     <= 5'b10000;
           end
           TRIAL: if (vote_done) begin
             logic [4:0] kept;

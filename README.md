@@ -94,8 +94,8 @@ ran, but those benches run outside CI, because their transistor runs cost more
 than CI's 200 CPU minutes can hold beside the lane. `make pi-sweep` runs the
 64 interpolator codes through the clock chain from the pads at every corner
 (Interpolator page). `make trim-samples` runs the offset trim over the 16
-mismatch samples at tt, where one sample misses the 12 mV row at 12.57 mV
-(Trim page). The interpolator is not drawn yet and the flow is not built. The
+mismatch samples at tt, where every sample meets the 12 mV row, at 2.5 to
+7.9 mV (Trim page). The interpolator is not drawn yet and the flow is not built. The
 full list of what is not met or not built yet is `signoff/pending`, which the
 test command prints. Each block's own deck also ran at the crossed corners
 (Crossed corners page).
@@ -127,8 +127,8 @@ minutes on 8 cores (CPU page).
 
 `make lane CORNER=ss_cold` runs another corner. These make targets run
 outside CI and write their logs in `build/`: `make pi-sweep` (the interpolator
-at every corner, about 30 to 50 CPU minutes a corner), `make trim-samples`
-(the offset trim over 16 samples), `make trim-s5` (trimmed at -40 C and
+at every corner, about 25 to 40 CPU minutes a corner), `make trim-samples`
+(the offset trim over 16 samples, about 22 CPU minutes), `make trim-s5` (trimmed at -40 C and
 measured at 125 C), `make wake-sweep` (the enable time across 1 ns at each
 wake code, about 3 CPU hours) and `make crossed` (every block deck at the
 crossed corners). `make model-params` measures
