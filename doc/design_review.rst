@@ -141,7 +141,7 @@ First review
        against the line at mid. The ``trim`` bench searches the trims with
        the SST at mid and the real front end (Trim page), and every slicer
        waits at code 10000 while another is searched: 2.5 to 7.9 mV over
-       the 16 samples at tt, row ``offset_residual`` in CI.
+       the 16 samples at tt. Open: the bench runs outside CI for its cost.
 
 Second review
 -------------

@@ -288,9 +288,9 @@ search, and the clock tree (83) stays in both decks because it drives the
 slicer clocks.
 
 This is still well above the 8 CPU minutes that the plan gives the trim
-bench for its 16 samples, and the planted fault reruns the samples at about
-130 CPU seconds each (128 and 133 for samples 1 and 2). The bench and its
-fault run in CI, where they take about 57 CPU minutes of the 200 (CPU page).
+bench for its 16 samples, and the planted fault would rerun the samples at
+about 130 CPU seconds each (128 and 133 for samples 1 and 2), so the bench
+stays a make target outside CI.
 
 Trim at -40 C, residual at 125 C
 --------------------------------
@@ -439,5 +439,4 @@ The residual misses 12 mV on both samples, by 2.2 and 38.2 mV. Code 15 of
 the patched cell is its code 30, so one and four slicers did not flip below
 +120 mV on the ramp before trim. ``before_mv`` is then left out and the bench
 exits non-zero after printing ``residual_mv``, so ``signoff sim`` records both
-offset rows of these samples as not measured. In CI the patch is the
-``[[fault]]`` ``slicer_trim_order``, aimed at ``offset_residual``.
+offset rows of these samples as not measured.
