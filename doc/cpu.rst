@@ -4,8 +4,10 @@ CPU
 CI must finish within 120 minutes on a machine with two cores, so the whole of
 ``.ci/run`` is held to 200 CPU minutes (user plus system). ``.ci/run`` prints
 its own total at the end. The figures below are from one run of ``.ci/run``
-on a clean clone with an empty HOME, on 8 cores: 147.3 CPU minutes and
-32.4 minutes of wall time, with the verdict SIGNOFF OPEN.
+on a clean clone of c671c74 with an empty HOME, on 8 cores: 133.7 CPU minutes
+and 28.9 minutes of wall time, with the verdict SIGNOFF OPEN. An earlier run
+of the same benches (c9fd091) took 147.3 CPU minutes, so the totals move by
+about 10 % from run to run.
 
 The lane, model and wake benches print their own CPU, which includes every
 ngspice run and model run that they wait for. The block measurements are part
@@ -20,29 +22,29 @@ of the lane and model benches.
      - ss_cold
      - ff_cold
    * - ``lane``, whole bench
-     - 22.4
-     - 18.9
-     - 24.3
-     - 27.8
+     - 20.5
+     - 17.4
+     - 22.0
+     - 24.7
    * - of which the transistor lane deck
-     - 17.1
-     - 14.8
-     - 19.0
-     - 23.7
+     - 16.0
+     - 13.9
+     - 17.5
+     - 21.1
    * - ``model``, whole bench
-     - 5.3
-     - 3.8
-     - 5.2
-     - 4.1
+     - 4.7
+     - 3.5
+     - 4.5
+     - 3.5
    * - ``wake`` (tt only)
-     - 14.2
+     - 13.6
      -
      -
      -
 
 The planted level DAC fault reruns the ``model`` bench at its row's two
-corners, 2.7 CPU minutes at ss_hot and 3.6 at ss_cold. The ``wake`` bench's
-four code decks took 3.3 to 3.7 CPU minutes each and its bias settling 0.3. The ``channel``, ``slicer`` and ``gate`` decks do not print their
+corners, 2.3 CPU minutes at ss_hot and 3.0 at ss_cold. The ``wake`` bench's
+four code decks took 3.2 to 3.7 CPU minutes each and its bias settling 0.3. The ``channel``, ``slicer`` and ``gate`` decks do not print their
 CPU. Measured on their own with ``/usr/bin/time signoff sim`` while other runs
 shared the machine, the ``gate`` deck took 80.6, 88.6, 93.1 and 94.1 CPU
 seconds at tt, ss_hot, ss_cold and ff_cold (about 15 CPU minutes a corner
@@ -88,8 +90,12 @@ about 1,050 MOSFETs (pi_core alone 393), and each code must be held 4
 periods to settle within about 2 ps, so a sweep simulates about 300 ns. The
 trim search takes 24 decisions, one a clock edge, and the two offset ramps 20
 to 30 ns more, at 1.4 to 1.7 CPU seconds a simulated nanosecond. Its planted
-fault would rerun the 16 samples at about 130 CPU seconds each, so the trim
-bench and its fault together need about 57 CPU minutes, against the 53 that
-CI leaves. The wake bench runs in CI at 14.2 CPU minutes
+fault reruns the 16 samples at 1.7 to 2.2 CPU minutes each.
+
+The trim bench and its fault were put into CI once (clean clone of 9b23769).
+By their own prints the 16 samples took 21.4 CPU minutes and the fault's 16
+samples 30.4, and the whole of ``.ci/run`` took 200.4 CPU minutes and 45.7
+minutes of wall time, over the limit, so both were taken out again. The fault
+was also not counted as caught there (Trim page). The wake bench runs in CI at 14.2 CPU minutes
 (18.2 with the machine shared), each of its four code decks simulating 98 ns
 of 880 MOSFETs.

@@ -288,9 +288,9 @@ search, and the clock tree (83) stays in both decks because it drives the
 slicer clocks.
 
 This is still well above the 8 CPU minutes that the plan gives the trim
-bench for its 16 samples, and the planted fault would rerun the samples at
-about 130 CPU seconds each (128 and 133 for samples 1 and 2), so the bench
-stays a make target outside CI.
+bench for its 16 samples, and the planted fault reruns the samples at 1.7 to
+2.2 CPU minutes each, so the bench stays a make target outside CI (see the
+planted fault below).
 
 Trim at -40 C, residual at 125 C
 --------------------------------
@@ -440,3 +440,13 @@ the patched cell is its code 30, so one and four slicers did not flip below
 +120 mV on the ramp before trim. ``before_mv`` is then left out and the bench
 exits non-zero after printing ``residual_mv``, so ``signoff sim`` records both
 offset rows of these samples as not measured.
+
+When the bench and the fault were put into CI once (clean clone of 9b23769),
+the 16 samples without the fault reproduced the table above exactly. Under
+the fault every sample gave a residual of 14.2 to 59.8 mV, but 11 of the 16
+exited non-zero because an offset before trim lay beyond 120 mV, and the
+sign-off counts a run that gives no value as an error of the row, not as a
+failed row, so the fault was not counted as caught. With the whole of CI at
+200.4 CPU minutes, both were taken out again. A bench that measures the
+offsets before trim wherever they lie, or that still prints them when the
+ramp ends, would make the fault's runs fail the row instead.

@@ -122,7 +122,7 @@ make test
 ```
 
 CI runs `bash .ci/run`, which installs what it uses, runs `make test` and
-prints its CPU and wall time. A clean clone took 147.3 CPU minutes, 32.4
+prints its CPU and wall time. A clean clone took 133.7 CPU minutes, 28.9
 minutes on 8 cores (CPU page).
 
 `make lane CORNER=ss_cold` runs another corner. These make targets run
