@@ -5,9 +5,10 @@ CI must finish within 120 minutes on a machine with two cores, so the whole of
 ``.ci/run`` is held to 200 CPU minutes (user plus system). ``.ci/run`` prints
 its own total at the end. The figures below are from one run of ``.ci/run``
 on a clean clone of c671c74 with an empty HOME, on 8 cores: 133.7 CPU minutes
-and 28.9 minutes of wall time, with the verdict SIGNOFF OPEN. An earlier run
-of the same benches (c9fd091) took 147.3 CPU minutes, so the totals move by
-about 10 % from run to run.
+and 28.9 minutes of wall time, with the verdict SIGNOFF OPEN. Other runs of
+the same benches took 147.3 CPU minutes (c9fd091) and 159.7 CPU minutes and
+35.3 minutes of wall time (b953fef, whose tree differs from c671c74 only in
+its documents), so the totals move by up to about 20 % from run to run.
 
 The lane, model and wake benches print their own CPU, which includes every
 ngspice run and model run that they wait for. The block measurements are part
