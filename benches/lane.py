@@ -287,7 +287,7 @@ def transistor_figures(folder, vdd, codes, decision_lag_ps=None):
 
 
 def print_transistor(codes, found):
-    for name in ["pi_code", "trim_de", "trim_do", "trim_ee", "trim_eo", "level_code"]:
+    for name in ["pi_code", "trim_de", "trim_do", "trim_ee", "trim_eo", "level_code", "offset_de", "offset_do"]:
         print(f"lane_{name} = {codes[name]}")
     for group, energy in found["energies"].items():
         print(f"energy_{group}_pj_per_bit = {energy:.3f}")
@@ -323,7 +323,7 @@ def main():
         # A figure that the model could not give (no wake after a failed bring-up) is left out, so its row fails
         text = command([MODEL, "all", "--params", params], "lastrack_model all")
         values = dict(re.findall(r"^(\w+) = (\S+)\s*$", text, re.M))
-        for name in ["jtol_uipp", "wake_words", "level_margin_codes"]:
+        for name in ["jtol_uipp", "bringup_uipp", "centre_distance_ps", "wake_words", "level_margin_codes"]:
             if name in values:
                 print(f"{name} = {values[name]}")
             else:
@@ -331,7 +331,7 @@ def main():
         return
 
     # train the logic on the model and take the codes it settled to
-    names = ["pi_code", "trim_de", "trim_do", "trim_ee", "trim_eo", "level_code"]
+    names = ["pi_code", "trim_de", "trim_do", "trim_ee", "trim_eo", "level_code", "offset_de", "offset_do"]
     text = command([MODEL, "train", "--params", params, "--seed", MODEL_SEED], "lastrack_model train")
     codes = {name: int(figures(text, names, "lastrack_model train")[name]) for name in names}
     print("lane: codes from the model: " + ", ".join(f"{name} {value}" for name, value in codes.items()), flush=True)

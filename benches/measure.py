@@ -45,6 +45,11 @@ SHIFT_RANGE_PS = 15
 TAIL_SELECT_NS = 0.8
 TAIL_MAX_STEP_PS = 20
 
+# the interpolator's codes a quadrant, and the nets left out of the guess at its operating points: those that a
+# code sets, and the output buffer's latch
+PI_QUADRANT = CODES // 4
+PI_UNGUESSED = ("xpi.xu", "xpi.sign", "xpob.")
+
 SLICERS = ("de", "do", "ee", "eo")
 BIAS_LINES = ("ib_fe_d", "ib_fe_c", "ib_pp", "ib_pib", "ib_pi", "ib_pob", "ib_lvl")
 PADS = ("txd_p", "txd_n", "txc_p", "txc_n", "rxd_p", "rxd_n", "rxc_p", "rxc_n")
@@ -586,9 +591,8 @@ class Measure:
         lines += [f"vset_{pin} {pin} 0 {vdd}" for pin in pins]
         lines += [
             "* Off units leave their pair's sources on leakage; 100 Mohm from every node to ground, under",
-            "* 10 nA, steadies their operating points. Every code's operating point needs gmin stepping, so",
-            "* noopiter skips the direct Newton attempt that fails first (the same phases, 17 % less CPU).",
-            ".option rshunt=1e8 noopiter",
+            "* 10 nA, steadies their operating points.",
+            ".option rshunt=1e8",
             "* the clock line: 50 ohm per side at the driver's mid level",
             f"vlp lp 0 dc {vdd / 2} ac 0.5", f"vln ln 0 dc {vdd / 2} ac 0.5 180",
             "rlp lp rxc_p 50", "rln ln rxc_n 50",
@@ -607,18 +611,35 @@ class Measure:
             "xw_cp cp vss cparasitic c=6f", "xw_cn cn vss cparasitic c=6f"]
         lines += [f"xw_{net} {net} vss cparasitic c=3f" for net in ("i_p", "i_n", "q_p", "q_n", "ai_p", "ai_n", "aq_p",
                                                                      "aq_n", "pi_p", "pi_n", "clk_pi", "clk_pi_b")]
-        lines += [f".nodeset v(xpob.c_p)=0 v(xpob.c_n)={vdd}", ".control", "set num_threads=1"]
-        for code in range(MEASURED_CODES):
-            weights, sign_i, sign_q = pi_bits(code)
-            previous = pi_bits(code - 1) if code else None
-            for k, (pin, bit) in enumerate(zip(pins, weights + [sign_i, sign_q])):
-                if previous is None or bit != (previous[0] + [previous[1], previous[2]])[k]:
-                    lines.append(f"alter vset_{pin} dc = {bit * vdd}")
-            lines += ["ac lin 1 1e9 1e9", "let output = v(pi_p) - v(pi_n)",
-                      "let re = real(output)", "let im = imag(output)",
-                      f"echo pi_re_{code} = $&re", f"echo pi_im_{code} = $&im", "destroy all"]
-        lines += ["quit", ".endc"]
-        text = self.run("pi_phase", lines, "pi")
+        lines.append(f".nodeset v(xpob.c_p)=0 v(xpob.c_n)={vdd}")
+
+        # find one operating point by gmin stepping, skipping the direct Newton attempt that fails
+        start = lines + [".option noopiter", ".control", "set num_threads=1", "op", "print all", "quit", ".endc"]
+        text = self.run("pi_phase_op", start, "pi")
+        voltages = {name: value for name, value in re.findall(r"^(\S+) = (\S+)$", text, re.M)
+                    if "#" not in name and name not in pins and not name.startswith(PI_UNGUESSED)}
+        if "pi_p" not in voltages:
+            raise MeasureError("pi_phase_op printed no operating point")
+
+        # Start each quadrant's codes from that point with the quadrant's sign levels, so that every operating
+        # point converges directly (about 20 Newton iterations against 450 by gmin stepping). The phases agree
+        # with those by gmin stepping within 0.002 ps at every code at tt.
+        text = ""
+        for first, last in ((0, PI_QUADRANT), (PI_QUADRANT, MEASURED_CODES)):
+            _, sign_i, sign_q = pi_bits(first)
+            guess = voltages | {"xpi.sign_i_t": sign_i * vdd, "xpi.sign_i_b": (1 - sign_i) * vdd,
+                                "xpi.sign_q_t": sign_q * vdd, "xpi.sign_q_b": (1 - sign_q) * vdd}
+            items = [f"v({name})={value}" for name, value in guess.items()]
+            deck = lines + [".nodeset " + " ".join(items[k:k + 6]) for k in range(0, len(items), 6)]
+            deck += [".control", "set num_threads=1"]
+            for code in range(first, last):
+                weights, sign_i, sign_q = pi_bits(code)
+                deck += [f"alter vset_{pin} dc = {bit * vdd}" for pin, bit in zip(pins, weights + [sign_i, sign_q])]
+                deck += ["ac lin 1 1e9 1e9", "let output = v(pi_p) - v(pi_n)",
+                         "let re = real(output)", "let im = imag(output)",
+                         f"echo pi_re_{code} = $&re", f"echo pi_im_{code} = $&im", "destroy all"]
+            deck += ["quit", ".endc"]
+            text += self.run(f"pi_phase_{first}", deck, "pi")
         phases = []
         for code in range(MEASURED_CODES):
             phases.append(math.atan2(self.figure(text, f"pi_im_{code}", "pi_phase"),

@@ -66,6 +66,22 @@ Link::Link(const Params& params, const LinkOptions& options)
     // Hold reset, then release it between clk_word edges
     step(options_.reset_words);
     set_reset(false);
+    // Write the settings asked for once the reset synchroniser has released the registers
+    bool trims = options_.trim_override[0] >= 0;
+    bool offsets = options_.data_offset_override[0] >= 0;
+    if (options_.loop_gains < 0 && !offsets && !trims) return;
+    step(3);
+    if (options_.loop_gains >= 0) write_register(0x08, static_cast<uint16_t>(options_.loop_gains));
+    if (offsets)
+        write_register(0x12, static_cast<uint16_t>(options_.data_offset_override[0] | options_.data_offset_override[1] << 8));
+    for (int slicer = 0; slicer < 4 && trims; ++slicer)
+        write_register(0x03 + slicer, static_cast<uint16_t>(options_.trim_override[slicer]));
+    uint16_t control = read_register(0x00);
+    if (offsets) control |= 1 << 9;
+    if (trims) control |= 1 << 6;
+    write_register(0x00, control);
+    if (options_.loop_gains >= 0 && read_register(0x08) != options_.loop_gains)
+        throw std::runtime_error("LOOP_GAINS did not take the value written");
 }
 
 Link::~Link() { logic_->final(); }
@@ -97,6 +113,7 @@ Codes Link::codes() const {
     codes.pi_code = code_;
     codes.trim = {logic_->trim_de, logic_->trim_do, logic_->trim_ee, logic_->trim_eo};
     codes.level = logic_->level;
+    codes.data_offset = {logic_->offset_de, logic_->offset_do};
     codes.fwd_en = logic_->fwd_en;
     codes.sst_park = logic_->sst_park;
     codes.sst_mid = logic_->sst_mid;
@@ -284,9 +301,11 @@ void Link::clock_falling() {
 
 void Link::decide(int slicer, double edge, double jitter) {
     int reference = slicer == data_even || slicer == error_even ? data_even : data_odd;
-    double nominal = edge + skew(params_.clock_edge_ps[slicer], params_.clock_edge_ps[reference]) + params_.decision_lag_ps;
-    double t = nominal + jitter;
     bool error_slicer = slicer == error_even || slicer == error_odd;
+    double offset = error_slicer ? 0.0 : params_.data_offset_ps[slicer == data_even ? logic_->offset_de : logic_->offset_do];
+    double nominal = edge + skew(params_.clock_edge_ps[slicer], params_.clock_edge_ps[reference]) + offset +
+                     params_.decision_lag_ps;
+    double t = nominal + jitter;
     int trim = codes_trim(slicer);
     double threshold = params_.threshold_mv[trim] + options_.offset_mv[slicer] +
                        (error_slicer ? params_.level_mv[logic_->level] : 0.0);

@@ -28,6 +28,9 @@ struct LinkOptions {
     bool noise = true;                    // noise_mv_rms at every decision
     int wake_slip_edges = 0;              // divider edges gained (+1) or lost (-1) at the next wake
     int reset_words = 4;                  // rst_n held low for this many word clocks at construction
+    int loop_gains = -1;                  // LOOP_GAINS written after reset, or -1 for its reset value
+    std::array<int, 2> data_offset_override{-1, -1};   // de and do offsets held by their override, or -1 to train
+    std::array<int, 4> trim_override{-1, -1, -1, -1};   // trims held by their override, or -1 to calibrate
 };
 
 // Analog controls as the logic drives them
@@ -35,6 +38,7 @@ struct Codes {
     int pi_code = 0;
     std::array<int, 4> trim{};            // de do ee eo
     int level = 0;
+    std::array<int, 2> data_offset{offset_zero_code, offset_zero_code};   // de and do clock offset codes
     bool fwd_en = false, sst_park = true, sst_mid = false, bias_en = false, rxck_en = false, pi_park = true;
 };
 

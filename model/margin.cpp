@@ -2,7 +2,9 @@
 
 #include "margin.hpp"
 
+#include <algorithm>
 #include <cmath>
+#include <limits>
 #include <stdexcept>
 
 namespace lastrack {
@@ -24,21 +26,55 @@ double mean_error_rate(const std::vector<double>& margins, const std::vector<dou
     return sum / margins.size();
 }
 
-double bisect_largest(const std::function<bool(double)>& passes, double low, double high, double tolerance) {
-    if (!std::isfinite(low) || !std::isfinite(high) || !(low <= high))
-        throw std::runtime_error("the bisection needs a finite range, low first");
-    if (!(tolerance > 0)) throw std::runtime_error("the bisection needs a positive tolerance");
-    if (!passes(low)) throw std::runtime_error("the bisection's lowest value already fails");
-    if (passes(high)) return high;
+double grid_tolerance(const std::vector<GridRun>& runs, double step) {
+    if (runs.empty()) throw std::runtime_error("the grid has no run");
+    if (!(step > 0) || !std::isfinite(step)) throw std::runtime_error("the grid needs a positive step");
+    double figure = std::numeric_limits<double>::infinity();
+    for (const auto& run : runs) {
+        if (run.amplitudes.empty() || run.amplitudes.size() != run.passed.size())
+            throw std::runtime_error("a grid run needs one pass or fail for each of one or more amplitudes");
+        for (size_t k = 0; k < run.amplitudes.size(); ++k) {
+            if (!std::isfinite(run.amplitudes[k])) throw std::runtime_error("a grid amplitude is not a number");
+            if (k > 0 && std::fabs(run.amplitudes[k] - run.amplitudes[k - 1] - step) > 1e-9 * step)
+                throw std::runtime_error("a grid run's amplitudes do not rise by the step");
+        }
 
-    // Keep a passing value below and a failing one above
-    while (high - low > tolerance) {
-        double middle = low + (high - low) / 2;
-        if (middle <= low || middle >= high) break;
-        if (passes(middle)) low = middle;
-        else high = middle;
+        // Stop at the run's first failure
+        double reach = run.amplitudes.back();
+        for (size_t k = 0; k < run.amplitudes.size(); ++k)
+            if (!run.passed[k]) {
+                reach = run.amplitudes[k] - step;
+                break;
+            }
+        figure = std::min(figure, reach);
     }
-    return low;
+    return std::max(figure, 0.0);
+}
+
+Opening bathtub_opening(const std::vector<double>& offsets, const std::vector<double>& rates, double target) {
+    if (offsets.empty() || offsets.size() != rates.size())
+        throw std::runtime_error("the opening needs one error rate for each of one or more offsets");
+    for (size_t k = 0; k < offsets.size(); ++k) {
+        if (!std::isfinite(offsets[k]) || std::isnan(rates[k])) throw std::runtime_error("a bathtub value is not a number");
+        if (k > 0 && !(offsets[k] > offsets[k - 1])) throw std::runtime_error("the bathtub's offsets do not rise");
+    }
+
+    // Keep the widest run of open offsets
+    Opening best;
+    bool found = false;
+    for (size_t k = 0; k < offsets.size();) {
+        if (rates[k] > target) {
+            ++k;
+            continue;
+        }
+        size_t last = k;
+        while (last + 1 < offsets.size() && rates[last + 1] <= target) ++last;
+        if (!found || offsets[last] - offsets[k] > best.late - best.early) best = {offsets[k], offsets[last]};
+        found = true;
+        k = last + 1;
+    }
+    if (!found) throw std::runtime_error("the bathtub is open at no offset");
+    return best;
 }
 
 std::vector<double> bathtub(const std::vector<double>& time, const std::vector<double>& value, const std::vector<int>& sent,

@@ -37,7 +37,7 @@ Params parse_params(std::istream& input, const std::string& name) {
         {"pulse_dt_ps", 1},  {"pulse_mv", -1},       {"baseline_mv", 1000},  {"kick_mv", kick_samples},
         {"clock_edge_ps", 4},
         {"decision_lag_ps", 1}, {"pi_phase_ps", 64}, {"threshold_mv", 32},   {"level_mv", 64},
-        {"noise_mv_rms", 1}, {"bias_settle_ns", 1}};
+        {"noise_mv_rms", 1}, {"bias_settle_ns", 1}, {"data_offset_ps", offset_codes}};
 
     // Collect one entry per key
     std::map<std::string, Entry> entries;
@@ -92,6 +92,7 @@ Params parse_params(std::istream& input, const std::string& name) {
     params.level_mv = array("level_mv");
     params.noise_mv_rms = scalar("noise_mv_rms");
     params.bias_settle_ns = scalar("bias_settle_ns");
+    params.data_offset_ps = array("data_offset_ps");
 
     // Check what the model relies on
     if (params.source != "measured" && params.source != "synthetic")
@@ -108,6 +109,11 @@ Params parse_params(std::istream& input, const std::string& name) {
     for (double phase : params.pi_phase_ps)
         if (phase < 0 || phase >= 1000) throw std::runtime_error(where("pi_phase_ps") + ": pi_phase_ps lies in [0, 1000) ps");
     if (params.noise_mv_rms < 0) throw std::runtime_error(where("noise_mv_rms") + ": negative noise");
+    if (params.data_offset_ps[offset_zero_code] != 0)
+        throw std::runtime_error(where("data_offset_ps") + ": data_offset_ps is 0 at code 64, where the clock edges are measured");
+    for (size_t code = 1; code < params.data_offset_ps.size(); ++code)
+        if (!(params.data_offset_ps[code] > params.data_offset_ps[code - 1]))
+            throw std::runtime_error(where("data_offset_ps") + ": data_offset_ps does not rise with every code");
     if (params.bias_settle_ns < 0) throw std::runtime_error(where("bias_settle_ns") + ": negative settling time");
     return params;
 }

@@ -10,6 +10,10 @@ namespace lastrack {
 
 enum Slicer { data_even = 0, data_odd = 1, error_even = 2, error_odd = 3 };
 
+// Data slicers' clock offset code at which they sample with the error slicers, and every clock edge is measured
+constexpr int offset_codes = 128;
+constexpr int offset_zero_code = 64;
+
 struct Params {
     std::string source;                 // measured or synthetic
     std::string corner;
@@ -26,6 +30,7 @@ struct Params {
     std::vector<double> level_mv;       // 64 level codes
     double noise_mv_rms = 0;
     double bias_settle_ns = 0;
+    std::vector<double> data_offset_ps; // data slicers' clock against the error slicers', 128 codes, 0 at code 64
 };
 
 // Read a parameter file. Throws on a missing, repeated, unknown or unparsable key or a wrong length.

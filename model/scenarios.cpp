@@ -19,11 +19,16 @@ namespace {
 
 constexpr double ui = 500;
 
+// A data slicer's clock edge at the codes, modulo 1 ns, its clock offset included
+double data_edge(const Params& params, const Codes& codes, int slicer) {
+    return params.clock_edge_ps[slicer] + params.pi_phase_ps[codes.pi_code] + params.data_offset_ps[codes.data_offset[slicer]];
+}
+
 void trace_word(std::FILE* trace, Link& link) {
     Codes codes = link.codes();
-    std::fprintf(trace, "%ld,%.3f,%d,%d,%d,%d,%d,%d,%d,%d,%d,%d\n", link.words(), link.time_ps() * 1e-3, codes.pi_code,
-                 codes.trim[0], codes.trim[1], codes.trim[2], codes.trim[3], codes.level, codes.bias_en, codes.rxck_en,
-                 codes.sst_mid, link.tx_ready());
+    std::fprintf(trace, "%ld,%.3f,%d,%d,%d,%d,%d,%d,%d,%d,%d,%d,%d,%d\n", link.words(), link.time_ps() * 1e-3, codes.pi_code,
+                 codes.trim[0], codes.trim[1], codes.trim[2], codes.trim[3], codes.level, codes.data_offset[0],
+                 codes.data_offset[1], codes.bias_en, codes.rxck_en, codes.sst_mid, link.tx_ready());
 }
 
 // Seeded user words, so that a wrong word shows
@@ -49,6 +54,9 @@ LinkOptions link_options(const Conditions& conditions) {
     options.sj_uipp = conditions.sj_uipp;
     options.rj_ui_rms = conditions.rj_ui_rms;
     options.drift = conditions.drift;
+    options.loop_gains = conditions.loop_gains;
+    options.data_offset_override = conditions.data_offset_override;
+    options.trim_override = conditions.trim_override;
 
     // Draw the slicers' random offsets from their own stream of the seed
     std::mt19937_64 random(conditions.seed * 1000003ull + 11);
@@ -71,11 +79,11 @@ long bring_up(Link& link, long limit_words, std::FILE* trace) {
 FixedClock fixed_clock(const Params& params, const Channel& channel, const Codes& codes,
                        const std::array<double, 4>& offset_mv, double end_ps) {
     FixedClock clock;
-    clock.de_edge_ps = params.clock_edge_ps[data_even] + params.pi_phase_ps[codes.pi_code];
+    clock.de_edge_ps = data_edge(params, codes, data_even);
 
     // Decide at each data edge on the kick-free waveform, as the link does
     for (int slicer : {data_even, data_odd}) {
-        double edge = params.clock_edge_ps[slicer] + params.pi_phase_ps[codes.pi_code];
+        double edge = data_edge(params, codes, slicer);
         double threshold = params.threshold_mv[codes.trim[slicer]] + offset_mv[slicer];
         for (double t = edge - 1000; t < end_ps; t += 1000)
             if (channel.voltage(t + params.decision_lag_ps) > threshold) clock.kicks.push_back(t);
@@ -98,7 +106,7 @@ SlicerEye eye_at_codes(const Params& params, const Codes& codes, const std::arra
     };
     std::vector<Sample> samples;
     for (int slicer : {data_even, data_odd}) {
-        double phase = params.clock_edge_ps[slicer] + params.pi_phase_ps[codes.pi_code] + params.decision_lag_ps;
+        double phase = data_edge(params, codes, slicer) + params.decision_lag_ps;
         double threshold = params.threshold_mv[codes.trim[slicer]] + offset_mv[slicer];
         for (long k = 0; k * 1000.0 + phase < channel.launch_time(channel.bits()); ++k) {
             double t = k * 1000.0 + phase;
@@ -140,9 +148,30 @@ SlicerEye eye_at_codes(const Params& params, const Codes& codes, const std::arra
     return eye;
 }
 
+int code_at_mean_phase(const Params& params, const std::vector<double>& phases, double* mean_ps) {
+    if (phases.empty()) throw std::runtime_error("no clock phase to average");
+    double sine = 0, cosine = 0;
+    for (double phase : phases) {
+        sine += std::sin(2 * M_PI * phase / 1000);
+        cosine += std::cos(2 * M_PI * phase / 1000);
+    }
+    double mean = std::fmod(std::atan2(sine, cosine) / (2 * M_PI) * 1000 + 1000, 1000);
+    double nearest = 1e9;
+    int found = 0;
+    for (int code = 0; code < 64; ++code) {
+        double distance = std::fabs(std::remainder(params.pi_phase_ps[code] - mean, 1000.0));
+        if (distance < nearest) {
+            nearest = distance;
+            found = code;
+        }
+    }
+    if (mean_ps) *mean_ps = mean;
+    return found;
+}
+
 TrainResult train(const Params& params, const Conditions& conditions, std::FILE* trace) {
     Link link(params, link_options(conditions));
-    if (trace) std::fprintf(trace, "word,time_ns,pi_code,trim_de,trim_do,trim_ee,trim_eo,level,bias_en,rxck_en,sst_mid,tx_ready\n");
+    if (trace) std::fprintf(trace, "word,time_ns,pi_code,trim_de,trim_do,trim_ee,trim_eo,level,offset_de,offset_do,bias_en,rxck_en,sst_mid,tx_ready\n");
 
     // Follow the clock phase that the loop holds, with the jitter and drift taken out, over the last words
     constexpr size_t averaged_words = 256;
@@ -164,74 +193,235 @@ TrainResult train(const Params& params, const Conditions& conditions, std::FILE*
     result.code_at_ready = result.codes.pi_code;
     if (!result.ready) return result;
 
-    // Report the code whose phase is nearest the circular mean of the held phase
-    double sine = 0, cosine = 0;
-    for (double phase : phases) {
-        sine += std::sin(2 * M_PI * phase / 1000);
-        cosine += std::cos(2 * M_PI * phase / 1000);
-    }
-    double mean = std::fmod(std::atan2(sine, cosine) / (2 * M_PI) * 1000 + 1000, 1000);
-    double nearest = 1e9;
-    for (int code = 0; code < 64; ++code) {
-        double distance = std::fabs(std::remainder(params.pi_phase_ps[code] - mean, 1000.0));
-        if (distance < nearest) {
-            nearest = distance;
-            result.codes.pi_code = code;
-        }
-    }
-    result.held_phase_ps = mean;
+    result.codes.pi_code = code_at_mean_phase(params, {phases.begin(), phases.end()}, &result.held_phase_ps);
 
     SlicerEye eye = eye_at_codes(params, result.codes, link.options().offset_mv);
     result.eye_height_mv = eye.height_mv;
     result.eye_width_ui = eye.width_ui;
+
+    // Place each data slicer's eye at the target rate against its own sampling instant
+    result.eye_open = true;
+    for (int slicer : {data_even, data_odd}) {
+        Bathtub tub = bathtub_at_codes(params, result.codes, link.options().offset_mv, 1, slicer, result.held_phase_ps);
+        bool open = std::any_of(tub.error_rate.begin(), tub.error_rate.end(),
+                                [&](double rate) { return rate <= conditions.target_error_rate; });
+        result.eye_open = result.eye_open && open;
+        if (open) result.openings[slicer] = bathtub_opening(tub.offset_ps, tub.error_rate, conditions.target_error_rate);
+    }
     return result;
 }
 
-RateResult error_rate_at(const Params& params, const Conditions& conditions, double sj_uipp) {
-    Conditions here = conditions;
-    here.sj_uipp = sj_uipp;
-    Link link(params, link_options(here));
+RateResult measure_rate(Link& link, long words, unsigned seed) {
     RateResult result;
-    try {
-        bring_up(link, conditions.bring_up_limit_words);
-    } catch (const std::runtime_error&) {
-        return result;
-    }
     result.locked = true;
 
     // Send user words and collect the data decisions over the measured span
-    WordSource words(conditions.seed);
-    link.on_word = [&](Link& l) { l.set_tx_word(words.next()); };
+    WordSource source(seed);
+    link.on_word = [&](Link& l) { l.set_tx_word(source.next()); };
+    link.decisions().clear();
     link.record_decisions(true);
-    link.step(conditions.measure_words);
+    link.step(words);
     link.record_decisions(false);
+    link.on_word = nullptr;
     std::vector<double> margins, sigmas;
     for (const auto& decision : link.decisions()) {
         margins.push_back(decision.margin_mv);
         sigmas.push_back(decision.sigma_mv);
         result.wrong += decision.decided != decision.sent;
     }
+    link.decisions().clear();
     result.decisions = static_cast<long>(margins.size());
     result.error_rate = mean_error_rate(margins, sigmas);
     return result;
 }
 
-JtolResult jitter_tolerance(const Params& params, const Conditions& conditions, double upper_uipp, double tolerance) {
-    JtolResult result;
-    auto passes = [&](double amplitude) {
-        RateResult rate = error_rate_at(params, conditions, amplitude);
-        result.steps.push_back({amplitude, rate});
-        std::printf("model: sj %.4f UIpp: %s, error rate estimate %.3g over %ld decisions, %ld wrong\n", amplitude,
-                    rate.locked ? "ready" : "no tx_ready", rate.error_rate, rate.decisions, rate.wrong);
-        std::fflush(stdout);
-        return rate.locked && rate.error_rate <= conditions.target_error_rate;
+namespace {
+
+// Step the link to the next rising zero crossing of the sinusoid, so that an amplitude change moves no phase
+void to_zero_crossing(Link& link) {
+    const auto& options = link.options();
+    auto angle = [&](double t) {
+        double turns = options.sj_frequency_hz * t * 1e-12 + options.sj_phase_rad / (2 * M_PI);
+        return turns - std::floor(turns);
     };
-    try {
-        result.jtol_uipp = bisect_largest(passes, 0.0, upper_uipp, tolerance);
-    } catch (const std::runtime_error&) {
-        result.jtol_uipp = 0;
+    double before = angle(link.time_ps());
+    while (true) {
+        link.step();
+        double now = angle(link.time_ps());
+        if (now < before) return;
+        before = now;
     }
+}
+
+}  // namespace
+
+JtolResult jitter_tolerance(const Params& params, const Conditions& conditions) {
+    JtolResult result;
+    const double step = conditions.grid_step_uipp;
+    double ceiling = conditions.grid_top_uipp;
+    for (unsigned seed : conditions.grid_seeds) {
+        for (int phase = 0; phase < conditions.grid_phases; ++phase) {
+            Conditions here = conditions;
+            here.seed = seed;
+            here.sj_uipp = conditions.grid_first_uipp;
+            LinkOptions options = link_options(here);
+            options.sj_phase_rad = 2 * M_PI * phase / conditions.grid_phases;
+            Link link(params, options);
+            GridRun run;
+            std::printf("model: grid seed %u, sinusoid phase %d/%d: ", seed, phase, conditions.grid_phases);
+            try {
+                bring_up(link, conditions.bring_up_limit_words);
+            } catch (const std::runtime_error&) {
+                run.amplitudes.push_back(here.sj_uipp);
+                run.passed.push_back(false);
+                ceiling = std::min(ceiling, here.sj_uipp);
+                std::printf("no tx_ready at %.2f UIpp\n", here.sj_uipp);
+                result.runs.push_back(run);
+                continue;
+            }
+
+            // Raise the amplitude on the locked link until a point fails or the lowest failure so far
+            double worst = 0;
+            for (int k = 0;; ++k) {
+                double amplitude = conditions.grid_first_uipp + k * step;
+                if (amplitude > ceiling + 1e-9 || amplitude > conditions.grid_top_uipp + 1e-9) break;
+                if (k > 0) {
+                    to_zero_crossing(link);
+                    link.options().sj_uipp = amplitude;
+                }
+                link.step(conditions.grid_settle_words);
+                RateResult rate = measure_rate(link, conditions.grid_measure_words, seed);
+                bool passed = rate.error_rate <= conditions.target_error_rate;
+                run.amplitudes.push_back(amplitude);
+                run.passed.push_back(passed);
+                worst = std::max(worst, rate.error_rate);
+                if (!passed) {
+                    ceiling = std::min(ceiling, amplitude);
+                    std::printf("first failure at %.2f UIpp, %.3g over %ld decisions, %ld wrong\n", amplitude,
+                                rate.error_rate, rate.decisions, rate.wrong);
+                    break;
+                }
+            }
+            if (run.passed.back())
+                std::printf("passed to %.2f UIpp, worst estimate %.3g\n", run.amplitudes.back(), worst);
+            std::fflush(stdout);
+            result.runs.push_back(run);
+        }
+    }
+    result.jtol_uipp = grid_tolerance(result.runs, step);
     return result;
+}
+
+JtolResult bring_up_tolerance(const Params& params, const Conditions& conditions) {
+    JtolResult result;
+    const double step = conditions.grid_step_uipp;
+    double ceiling = conditions.bring_up_top_uipp;
+    for (unsigned seed : conditions.grid_seeds) {
+        GridRun run;
+        for (int k = 0;; ++k) {
+            double amplitude = conditions.bring_up_first_uipp + k * step;
+            if (amplitude > ceiling + 1e-9) break;
+            Conditions here = conditions;
+            here.seed = seed;
+            here.sj_uipp = amplitude;
+            Link link(params, link_options(here));
+            bool ready = true;
+            try {
+                bring_up(link, conditions.bring_up_limit_words);
+            } catch (const std::runtime_error&) {
+                ready = false;
+            }
+            run.amplitudes.push_back(amplitude);
+            run.passed.push_back(ready);
+            if (!ready) {
+                ceiling = std::min(ceiling, amplitude);
+                std::printf("model: bring-up seed %u: no tx_ready at %.2f UIpp, STATUS 0x%04x\n", seed, amplitude,
+                            link.read_register(0x01));
+                break;
+            }
+        }
+        if (run.passed.back())
+            std::printf("model: bring-up seed %u: READY at every amplitude to %.2f UIpp\n", seed, run.amplitudes.back());
+        std::fflush(stdout);
+        result.runs.push_back(run);
+    }
+    result.jtol_uipp = grid_tolerance(result.runs, step);
+    return result;
+}
+
+Tracking tracking_error(const Params& params, const Conditions& conditions, double sj_uipp, long words) {
+    Conditions here = conditions;
+    here.sj_uipp = sj_uipp;
+    Link link(params, link_options(here));
+    bring_up(link, conditions.bring_up_limit_words);
+
+    // Sample the clock's phase against the data once a word: the code's phase, the jitter and the drift
+    std::vector<double> phases;
+    link.on_word = [&](Link& l) { phases.push_back(l.clock_phase_ps(l.time_ps())); };
+    link.step(words);
+    link.on_word = nullptr;
+    double mean = 0;
+    for (double phase : phases) mean += phase;
+    mean /= phases.size();
+    Tracking result;
+    double low = 0, high = 0;
+    for (double phase : phases) {
+        result.rms_ps += (phase - mean) * (phase - mean);
+        low = std::min(low, phase - mean);
+        high = std::max(high, phase - mean);
+    }
+    result.rms_ps = std::sqrt(result.rms_ps / phases.size());
+    result.peak_to_peak_ps = high - low;
+    return result;
+}
+
+CarryResult carry(const Params& trained_on, const Params& run_on, const Conditions& conditions) {
+    CarryResult result;
+    result.trained = train(trained_on, conditions);
+    if (!result.trained.ready) return result;
+
+    // Hold the trained trims and data offset while the link comes up on the other parameters
+    Conditions held = conditions;
+    held.trim_override = result.trained.codes.trim;
+    held.data_offset_override = result.trained.codes.data_offset;
+    Link link(run_on, link_options(held));
+    try {
+        bring_up(link, conditions.bring_up_limit_words);
+    } catch (const std::runtime_error&) {
+        return result;
+    }
+    result.ready = true;
+
+    // Take the loop's mean code, then each data slicer's eye at it
+    std::vector<double> phases;
+    link.on_word = [&](Link& l) { phases.push_back(l.clock_phase_ps(l.time_ps()) - run_on.clock_edge_ps[data_even]); };
+    link.step(256);
+    link.on_word = nullptr;
+    Codes codes = link.codes();
+    double mean = 0;
+    codes.pi_code = result.pi_code = code_at_mean_phase(run_on, phases, &mean);
+    result.eye_open = true;
+    for (int slicer : {data_even, data_odd}) {
+        Bathtub tub = bathtub_at_codes(run_on, codes, link.options().offset_mv, 1, slicer, mean);
+        bool open = std::any_of(tub.error_rate.begin(), tub.error_rate.end(),
+                                [&](double rate) { return rate <= conditions.target_error_rate; });
+        result.eye_open = result.eye_open && open;
+        if (open) result.openings[slicer] = bathtub_opening(tub.offset_ps, tub.error_rate, conditions.target_error_rate);
+    }
+    result.rate = measure_rate(link, conditions.measure_words, conditions.seed);
+    return result;
+}
+
+std::vector<double> second_interpolator_offsets(const Params& params, int loop_code) {
+    auto phase = [&](int code) {
+        int turns = code >= 0 ? code / 64 : -((63 - code) / 64);
+        return params.pi_phase_ps[code - 64 * turns] + 1000.0 * turns;
+    };
+
+    // Take one interpolator code an offset code, so the second interpolator steps as the first does
+    std::vector<double> offsets;
+    for (int code = 0; code < offset_codes; ++code) offsets.push_back(phase(loop_code + code - offset_zero_code) - phase(loop_code));
+    return offsets;
 }
 
 WakeResult wake(const Params& params, const Conditions& conditions, int instants, double idle_us) {
@@ -346,7 +536,8 @@ ModelEye model_eye(const Params& params, const std::vector<int>& sent, int first
     return {eye.height * 1e3, eye.width_ui, eye.lag * 1e12};
 }
 
-Bathtub bathtub_at_codes(const Params& params, const Codes& codes, const std::array<double, 4>& offset_mv) {
+Bathtub bathtub_at_codes(const Params& params, const Codes& codes, const std::array<double, 4>& offset_mv,
+                         double step_ps, int slicer, double loop_phase_ps) {
     Channel channel(params, 0);
     std::vector<int> bits = prbs7(127 * 3);
     for (int bit : bits) channel.launch(bit);
@@ -356,10 +547,11 @@ Bathtub bathtub_at_codes(const Params& params, const Codes& codes, const std::ar
         value.push_back(channel.voltage(t) * 1e-3);
     }
 
-    // Start at the first bit from 128 on that the even slicer decides
+    // Start at the first bit from 128 on that the slicer decides
     EyeSpec spec;
     spec.ui = ui * 1e-12;
-    double phase = params.clock_edge_ps[data_even] + params.pi_phase_ps[codes.pi_code] + params.decision_lag_ps;
+    double phase = data_edge(params, codes, slicer) + params.decision_lag_ps;
+    if (!std::isnan(loop_phase_ps)) phase += loop_phase_ps - params.pi_phase_ps[codes.pi_code];
     double center = 0;
     for (long k = 0; k < channel.bits() / 2 && center == 0; ++k) {
         double t = k * 1000.0 + phase;
@@ -371,10 +563,10 @@ Bathtub bathtub_at_codes(const Params& params, const Codes& codes, const std::ar
     }
     spec.last = spec.first + 127;
     Bathtub result;
-    for (double offset = -ui; offset <= ui; offset += 5) result.offset_ps.push_back(offset);
+    for (double offset = -ui; offset <= ui; offset += step_ps) result.offset_ps.push_back(offset);
     std::vector<double> offsets;
     for (double offset : result.offset_ps) offsets.push_back(offset * 1e-12);
-    double threshold = (params.threshold_mv[codes.trim[data_even]] + offset_mv[data_even]) * 1e-3;
+    double threshold = (params.threshold_mv[codes.trim[slicer]] + offset_mv[slicer]) * 1e-3;
     result.error_rate = bathtub(time, value, bits, spec, center * 1e-12, offsets, threshold, params.noise_mv_rms * 1e-3);
     return result;
 }

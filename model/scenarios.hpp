@@ -2,11 +2,13 @@
 #pragma once
 
 #include <array>
+#include <limits>
 #include <cstdio>
 #include <string>
 #include <vector>
 
 #include "link.hpp"
+#include "margin.hpp"
 #include "params.hpp"
 
 namespace lastrack {
@@ -21,6 +23,20 @@ struct Conditions {
     long bring_up_limit_words = 40000;
     long measure_words = 12500;           // 100 us, 200,000 bits
     double target_error_rate = 1e-12;
+
+    // Tolerance grids: seeds, phases of the sinusoid, amplitudes from first in steps up to top
+    std::vector<unsigned> grid_seeds{1, 2, 3, 4};
+    int grid_phases = 4;
+    double grid_first_uipp = 0.01;
+    double grid_step_uipp = 0.01;
+    double grid_top_uipp = 0.55;
+    long grid_settle_words = 32;
+    long grid_measure_words = 625;        // 5 us, 10 periods of the sinusoid
+    double bring_up_first_uipp = 0.25;
+    double bring_up_top_uipp = 0.5;
+    int loop_gains = -1;                  // LOOP_GAINS for every link, or -1 for its reset value
+    std::array<int, 2> data_offset_override{-1, -1};   // de and do offsets held for every link, or -1 for CENTRE
+    std::array<int, 4> trim_override{-1, -1, -1, -1};
 };
 
 // Conditions of the transistor lane, which has no mismatch, no sinusoidal jitter and no drift, so that the
@@ -42,6 +58,8 @@ struct TrainResult {
     double held_phase_ps = 0;
     double eye_height_mv = 0;
     double eye_width_ui = 0;
+    bool eye_open = false;
+    std::array<Opening, 2> openings;      // de and do eyes at the target rate, from each one's sampling instant
 };
 
 // The data slicers' clock at fixed codes without jitter: the de edge and the edges whose data decision,
@@ -63,6 +81,10 @@ SlicerEye eye_at_codes(const Params& params, const Codes& codes, const std::arra
 
 TrainResult train(const Params& params, const Conditions& conditions, std::FILE* trace = nullptr);
 
+// Interpolator code nearest the circular mean of clock phases sampled once a word (Link::clock_phase_ps less the
+// de clock edge), which takes out the sinusoidal jitter and drift that the phases carry; the mean in mean_ps
+int code_at_mean_phase(const Params& params, const std::vector<double>& phases, double* mean_ps = nullptr);
+
 struct RateResult {
     bool locked = false;
     double error_rate = 1;
@@ -70,14 +92,44 @@ struct RateResult {
     long wrong = 0;
 };
 
-// Bring the link up with the given sinusoidal amplitude and estimate the error rate over the measured words
-RateResult error_rate_at(const Params& params, const Conditions& conditions, double sj_uipp);
+// Error-rate estimate over the next words of a link at READY, with user words sent
+RateResult measure_rate(Link& link, long words, unsigned seed);
 
+// Jitter tolerance on the locked link: each seed and phase of the sinusoid brings the link up at the grid's
+// first amplitude, then steps the amplitude on the locked link and estimates the error rate at each point.
+// A run stops at its first failure and at the lowest failure found so far, which bounds the figure.
 struct JtolResult {
     double jtol_uipp = 0;
-    std::vector<std::pair<double, RateResult>> steps;
+    std::vector<GridRun> runs;
 };
-JtolResult jitter_tolerance(const Params& params, const Conditions& conditions, double upper_uipp, double tolerance);
+JtolResult jitter_tolerance(const Params& params, const Conditions& conditions);
+
+// Bring-up tolerance: the largest amplitude of the grid from bring_up_first_uipp below which every seed reaches
+// READY, each amplitude a new bring-up
+JtolResult bring_up_tolerance(const Params& params, const Conditions& conditions);
+
+// Phase of the sampling clock against the data on the locked link, its mean taken out
+struct Tracking {
+    double rms_ps = 0;
+    double peak_to_peak_ps = 0;
+};
+Tracking tracking_error(const Params& params, const Conditions& conditions, double sj_uipp, long words);
+
+// A part trained under one set of parameters, then brought up under another with its trims and data offset
+// held: the data slicers' distance from their eye centres and the error-rate estimate there
+struct CarryResult {
+    TrainResult trained;
+    bool ready = false;
+    int pi_code = 0;
+    bool eye_open = false;
+    std::array<Opening, 2> openings;
+    RateResult rate;
+};
+CarryResult carry(const Params& trained_on, const Params& run_on, const Conditions& conditions);
+
+// Data offset curve of a second interpolator for the data slicers, one interpolator code an offset code and
+// offset code 64 at the loop's code
+std::vector<double> second_interpolator_offsets(const Params& params, int loop_code);
 
 struct WakeCase {
     int slip = 0;
@@ -99,11 +151,14 @@ struct ModelEye {
 };
 ModelEye model_eye(const Params& params, const std::vector<int>& sent, int first, int last, const Codes& codes);
 
-// Error rate against the data slicers' sampling phase at the codes found, voltage noise only
+// Error rate against a data slicer's sampling phase at the codes found, voltage noise only; loop_phase_ps, where
+// given, is the loop's mean phase (as Link::clock_phase_ps less the de clock edge) in place of the code's own
 struct Bathtub {
     std::vector<double> offset_ps;
     std::vector<double> error_rate;
 };
-Bathtub bathtub_at_codes(const Params& params, const Codes& codes, const std::array<double, 4>& offset_mv);
+Bathtub bathtub_at_codes(const Params& params, const Codes& codes, const std::array<double, 4>& offset_mv,
+                         double step_ps = 5, int slicer = data_even,
+                         double loop_phase_ps = std::numeric_limits<double>::quiet_NaN());
 
 }  // namespace lastrack

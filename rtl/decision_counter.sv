@@ -1,4 +1,4 @@
-// Ones count of one slicer for calibration votes
+// Decision counts for calibration votes and the eye scan
 
 module decision_counter
   import lastrack_pkg::*;
@@ -9,17 +9,23 @@ module decision_counter
     input  logic [15:0] error_word,
     input  logic        request_toggle,
     input  logic [1:0]  slicer,
+    input  logic        mismatch,
     output logic        done_toggle,
-    output logic [6:0]  ones
+    output logic [6:0]  ones,
+    output logic [6:0]  odd_ones
 );
 
-  localparam logic [3:0] FIRST_WORD = 4'd2;
-  localparam logic [3:0] LAST_WORD  = 4'd9;
+  localparam logic [6:0] FIRST_WORD     = 7'd2;
+  localparam logic [6:0] VOTE_LAST_WORD = 7'd9;
+  localparam logic [6:0] SCAN_LAST_WORD = 7'd65;
 
   logic [7:0] decisions;
-  logic [6:0] word_ones;
-  logic [3:0] words;
-  logic [6:0] count;
+  logic [15:0] apart;
+  logic [4:0] word_count, odd_word_count;
+  logic [6:0] words;
+  logic [6:0] last_word;
+  logic [7:0] count_next, odd_count_next;
+  logic [6:0] count, odd_count;
   logic       request_seen;
   logic       busy;
 
@@ -35,29 +41,46 @@ module decision_counter
     end
   end
 
-  assign word_ones = {2'b0, popcount16({8'b0, decisions})};
+  // Count a vote's ones, or for the scan the bits that each data slicer and its error slicer decided apart
+  // The level is held at 0 during the scan, so the error slicers decide each bit at the loop's phase. The
+  // even bits hold de and ee, the odd bits do and eo.
+  assign apart          = error_word ^ data_word;
+  assign word_count     = mismatch ? {1'b0, popcount8({apart[14], apart[12], apart[10], apart[8], apart[6], apart[4],
+                                                       apart[2], apart[0]})} : {1'b0, popcount8(decisions)};
+  assign odd_word_count = {1'b0, popcount8({apart[15], apart[13], apart[11], apart[9], apart[7], apart[5], apart[3],
+                                            apart[1]})};
+  assign last_word      = mismatch ? SCAN_LAST_WORD : VOTE_LAST_WORD;
+  assign count_next     = {1'b0, count} + {3'b0, word_count};
+  assign odd_count_next = {1'b0, odd_count} + {3'b0, odd_word_count};
 
-  // Skip the words decided before the request, then count 64 decisions
+  // Skip the words decided before the request, then count 64 decisions or 64 words
   always_ff @(posedge rclk_125 or negedge rst_n) begin
     if (!rst_n) begin
       request_seen <= 1'b0;
       busy         <= 1'b0;
       words        <= '0;
       count        <= '0;
+      odd_count    <= '0;
       ones         <= '0;
+      odd_ones     <= '0;
       done_toggle  <= 1'b0;
     end else begin
       request_seen <= request_toggle;
       if (request_toggle != request_seen) begin
-        busy  <= 1'b1;
-        words <= '0;
-        count <= '0;
+        busy      <= 1'b1;
+        words     <= '0;
+        count     <= '0;
+        odd_count <= '0;
       end else if (busy) begin
-        words <= words + 4'd1;
-        if (words >= FIRST_WORD) count <= count + word_ones;
-        if (words == LAST_WORD) begin
+        words <= words + 7'd1;
+        if (words >= FIRST_WORD) begin
+          count     <= count_next[7] ? 7'd127 : count_next[6:0];
+          odd_count <= odd_count_next[7] ? 7'd127 : odd_count_next[6:0];
+        end
+        if (words == last_word) begin
           busy        <= 1'b0;
-          ones        <= count + word_ones;
+          ones        <= count_next[7] ? 7'd127 : count_next[6:0];
+          odd_ones    <= odd_count_next[7] ? 7'd127 : odd_count_next[6:0];
           done_toggle <= ~done_toggle;
         end
       end

@@ -31,6 +31,8 @@ module lastrack_logic
     output logic [4:0]  trim_ee,
     output logic [4:0]  trim_eo,
     output logic [5:0]  level,
+    output logic [6:0]  offset_de,
+    output logic [6:0]  offset_do,
     input  logic        rclk_250,
     input  logic        rclk_125,
     input  logic [3:0]  rx_de,
@@ -43,18 +45,26 @@ module lastrack_logic
 
   // Settings from the register block
   logic [15:0] control;
-  logic [2:0]  proportional_gain, integral_gain;
+  logic [3:0]  proportional_gain;
+  logic [2:0]  integral_gain;
   logic [1:0]  decimation;
   logic [3:0]  detector_bias;
-  logic [15:0] timeout_cal, timeout_acquire, timeout_align;
+  logic [15:0] timeout_cal, timeout_acquire, timeout_centre, timeout_align;
   logic [5:0]  pi_override_code, level_override_code;
+  logic [13:0] offset_override;
   logic [19:0] trim_override;
   logic        clear_errors;
 
   // Sequencer, calibration and idle control
   logic [2:0]  state, sequencer_source, source, idle_state;
-  logic [1:0]  fault_phase, fault_slicer, cal_slicer;
-  logic        ready, cal_active, calibrate, sequencer_search, cal_finished;
+  logic [2:0]  fault_phase;
+  logic [1:0]  fault_slicer, cal_slicer;
+  logic        ready, cal_active, calibrate, scanning, sequencer_search, cal_finished;
+  logic        scan_request, count_request;
+  logic [6:0]  trained_de, trained_do;
+  logic [5:0]  hold_code, hold_fraction;
+  logic [27:0] first_edges;
+  logic [7:0]  scan_retries;
   logic        sequencer_bias_en, sequencer_sst_park, sequencer_sst_mid;
   logic        sequencer_fwd_en, sequencer_pi_park, sequencer_rxck_en;
   logic        freeze, search_toggle, fifo_run, restart, in_idle;
@@ -79,17 +89,20 @@ module lastrack_logic
   logic [5:0]  code, code_gray, level_gray;
   logic        move_up, move_down;
   logic        level_full, freeze_echo, vote_done;
-  logic [6:0]  vote_ones;
+  logic [6:0]  vote_ones, odd_ones;
 
   // Crossings
-  logic [33:0] word_controls, recovered_controls;
+  logic [41:0] word_controls, recovered_controls;
+  logic        loop_override;
+  logic [5:0]  loop_override_code, loop_override_fraction;
   logic [14:0] recovered_status, word_status;
   logic        loop_enable_r, level_enable_r, freeze_r, calibrate_r, pi_override_r, level_override_r;
-  logic        search_toggle_r, vote_request_r;
-  logic [2:0]  proportional_gain_r, integral_gain_r;
+  logic        search_toggle_r, count_request_r, mismatch_r;
+  logic [3:0]  proportional_gain_r;
+  logic [2:0]  integral_gain_r;
   logic [1:0]  decimation_r, vote_slicer_r;
   logic [3:0]  detector_bias_r;
-  logic [5:0]  pi_override_code_r, level_override_code_r;
+  logic [5:0]  pi_override_code_r, pi_override_fraction_r, level_override_code_r;
   logic [5:0]  code_word, level_word;
   logic        level_full_word, freeze_echo_word, vote_done_word;
 
@@ -116,12 +129,14 @@ module lastrack_logic
       .pi_override_code   (pi_override_code),
       .trim_override      (trim_override),
       .level_override_code(level_override_code),
+      .offset_override    (offset_override),
       .proportional_gain  (proportional_gain),
       .integral_gain      (integral_gain),
       .decimation         (decimation),
       .detector_bias      (detector_bias),
       .timeout_cal        (timeout_cal),
       .timeout_acquire    (timeout_acquire),
+      .timeout_centre     (timeout_centre),
       .timeout_align      (timeout_align),
       .clear_errors       (clear_errors),
       .state              (state),
@@ -137,6 +152,9 @@ module lastrack_logic
       .pi_code            (code_word),
       .trims              (trims),
       .level              (level_word),
+      .offsets            ({offset_do, offset_de}),
+      .first_edges        (first_edges),
+      .scan_retries       (scan_retries),
       .error_count        (error_count),
       .wake_count         (wake_count),
       .burst_count        (burst_count),
@@ -150,20 +168,33 @@ module lastrack_logic
       .clk_word       (clk_word),
       .rst_n          (rst_word_n),
       .run            (control[CONTROL_RUN]),
+      .offset_override(control[CONTROL_OFFSET_OVERRIDE]),
       .timeout_cal    (timeout_cal),
       .timeout_acquire(timeout_acquire),
+      .timeout_centre (timeout_centre),
       .timeout_align  (timeout_align),
       .cal_finished   (cal_finished),
       .cal_slicer     (cal_slicer),
       .code           (code_word),
       .level          (level_word),
       .marker_seen    (marker_seen),
+      .scan_done_toggle(vote_done_word),
+      .scan_count_de  (vote_ones),
+      .scan_count_do  (odd_ones),
       .state          (state),
       .fault_phase    (fault_phase),
       .fault_slicer   (fault_slicer),
       .ready          (ready),
       .cal_active     (cal_active),
       .calibrate      (calibrate),
+      .scanning       (scanning),
+      .scan_request_toggle(scan_request),
+      .offset_de      (trained_de),
+      .offset_do      (trained_do),
+      .hold_code      (hold_code),
+      .hold_fraction  (hold_fraction),
+      .first_edges    (first_edges),
+      .scan_retries   (scan_retries),
       .search_request (sequencer_search),
       .source         (sequencer_source),
       .bias_en        (sequencer_bias_en),
@@ -193,6 +224,22 @@ module lastrack_logic
   );
 
   assign trims = {trim_eo, trim_ee, trim_do, trim_de};
+
+  // Register the data slicers' offsets, or their override values
+  always_ff @(posedge clk_word or negedge rst_word_n) begin
+    if (!rst_word_n) begin
+      offset_de <= OFFSET_ZERO_CODE;
+      offset_do <= OFFSET_ZERO_CODE;
+    end else if (control[CONTROL_OFFSET_OVERRIDE]) begin
+      {offset_do, offset_de} <= offset_override;
+    end else begin
+      offset_de <= trained_de;
+      offset_do <= trained_do;
+    end
+  end
+
+  // Share the decision counter between the calibration's votes and the eye scan, which never overlap
+  assign count_request = vote_request ^ scan_request;
 
   idle_control idle (
       .clk_word           (clk_word),
@@ -241,13 +288,18 @@ module lastrack_logic
   );
 
   // Pass quasi-static controls into the recovered domain
-  assign word_controls = {control[CONTROL_LOOP_ENABLE], control[CONTROL_LEVEL_ENABLE], freeze || calibrate, calibrate,
-                          proportional_gain, integral_gain, decimation, detector_bias,
-                          control[CONTROL_PI_OVERRIDE], pi_override_code,
-                          control[CONTROL_LEVEL_OVERRIDE], level_override_code,
-                          search_toggle, vote_request, cal_slicer};
+  // Hold the loop at the code that the sequencer averaged while the eye scan runs
+  assign loop_override      = control[CONTROL_PI_OVERRIDE] || scanning;
+  assign loop_override_code = scanning ? hold_code : pi_override_code;
+  assign loop_override_fraction = scanning ? hold_fraction : 6'd0;
 
-  sync_bus #(.WIDTH(34)) controls_to_recovered (
+  assign word_controls = {control[CONTROL_LOOP_ENABLE], control[CONTROL_LEVEL_ENABLE], freeze || calibrate || scanning,
+                          calibrate, proportional_gain, integral_gain, decimation, detector_bias,
+                          loop_override, loop_override_code, loop_override_fraction,
+                          control[CONTROL_LEVEL_OVERRIDE], level_override_code,
+                          search_toggle, count_request, scanning, cal_slicer};
+
+  sync_bus #(.WIDTH(42)) controls_to_recovered (
       .clk  (rclk_125),
       .rst_n(rst_recovered_n),
       .in   (word_controls),
@@ -256,9 +308,9 @@ module lastrack_logic
 
   assign {loop_enable_r, level_enable_r, freeze_r, calibrate_r,
           proportional_gain_r, integral_gain_r, decimation_r, detector_bias_r,
-          pi_override_r, pi_override_code_r,
+          pi_override_r, pi_override_code_r, pi_override_fraction_r,
           level_override_r, level_override_code_r,
-          search_toggle_r, vote_request_r, vote_slicer_r} = recovered_controls;
+          search_toggle_r, count_request_r, mismatch_r, vote_slicer_r} = recovered_controls;
 
   rx_gearbox receiver (
       .rclk_250        (rclk_250),
@@ -295,6 +347,7 @@ module lastrack_logic
       .detector_bias    (detector_bias_r),
       .override_enable  (pi_override_r),
       .override_code    (pi_override_code_r),
+      .override_fraction(pi_override_fraction_r),
       .code             (code),
       .move_up          (move_up),
       .move_down        (move_down)
@@ -319,6 +372,7 @@ module lastrack_logic
       .enable         (level_enable_r),
       .freeze         (freeze_r),
       .calibrate      (calibrate_r),
+      .zero           (mismatch_r),
       .decimation     (decimation_r),
       .override_enable(level_override_r),
       .override_code  (level_override_code_r),
@@ -331,10 +385,12 @@ module lastrack_logic
       .rst_n         (rst_recovered_n),
       .data_word     (data_word),
       .error_word    (error_word),
-      .request_toggle(vote_request_r),
+      .request_toggle(count_request_r),
       .slicer        (vote_slicer_r),
+      .mismatch      (mismatch_r),
       .done_toggle   (vote_done),
-      .ones          (vote_ones)
+      .ones          (vote_ones),
+      .odd_ones      (odd_ones)
   );
 
   // Report codes in Gray code, which moves one bit a step, and echo the freeze

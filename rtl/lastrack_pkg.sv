@@ -21,6 +21,10 @@ package lastrack_pkg;
   localparam logic [4:0] ADDR_BURST_COUNT     = 5'h0F;
   localparam logic [4:0] ADDR_CAL_STATUS      = 5'h10;
   localparam logic [4:0] ADDR_IDLE_STATUS     = 5'h11;
+  localparam logic [4:0] ADDR_DATA_OFFSET     = 5'h12;
+  localparam logic [4:0] ADDR_TIMEOUT_CENTRE  = 5'h13;
+  localparam logic [4:0] ADDR_CENTRE          = 5'h14;
+  localparam logic [4:0] ADDR_CENTRE_ODD      = 5'h15;
 
   // CONTROL fields and reset value
   localparam int CONTROL_LOOP_ENABLE     = 2;
@@ -30,6 +34,7 @@ package lastrack_pkg;
   localparam int CONTROL_TRIM_OVERRIDE   = 6;
   localparam int CONTROL_RUN             = 7;
   localparam int CONTROL_BURST_ENABLE    = 8;
+  localparam int CONTROL_OFFSET_OVERRIDE = 9;
   localparam logic [15:0] CONTROL_RESET  = 16'h018C;
 
   // Modes
@@ -37,20 +42,18 @@ package lastrack_pkg;
   localparam logic [1:0] MODE_PRBS7  = 2'd1;
   localparam logic [1:0] MODE_PRBS31 = 2'd2;
 
-  // Sequencer states
+  // Sequencer states, in bring-up order; a fault records the state that timed out
   localparam logic [2:0] STATE_RESET      = 3'd0;
   localparam logic [2:0] STATE_BIAS       = 3'd1;
   localparam logic [2:0] STATE_OFFSET_CAL = 3'd2;
   localparam logic [2:0] STATE_ACQUIRE    = 3'd3;
-  localparam logic [2:0] STATE_ALIGN      = 3'd4;
-  localparam logic [2:0] STATE_READY      = 3'd5;
-  localparam logic [2:0] STATE_FAULT      = 3'd6;
+  localparam logic [2:0] STATE_CENTRE     = 3'd4;
+  localparam logic [2:0] STATE_ALIGN      = 3'd5;
+  localparam logic [2:0] STATE_READY      = 3'd6;
+  localparam logic [2:0] STATE_FAULT      = 3'd7;
 
-  // Fault phases
-  localparam logic [1:0] PHASE_NONE       = 2'd0;
-  localparam logic [1:0] PHASE_OFFSET_CAL = 2'd1;
-  localparam logic [1:0] PHASE_ACQUIRE    = 2'd2;
-  localparam logic [1:0] PHASE_ALIGN      = 2'd3;
+  // Data slicers' clock offset: the code at which they sample with the error slicers
+  localparam logic [6:0] OFFSET_ZERO_CODE = 7'd64;
 
   // Word sources of the transmitter
   localparam logic [2:0] SOURCE_ZEROS   = 3'd0;

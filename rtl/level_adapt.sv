@@ -10,6 +10,7 @@ module level_adapt
     input  logic        enable,
     input  logic        freeze,
     input  logic        calibrate,
+    input  logic        zero,
     input  logic [1:0]  decimation,
     input  logic        override_enable,
     input  logic [5:0]  override_code,
@@ -19,6 +20,8 @@ module level_adapt
 
   logic signed [5:0]  vote;
   logic signed [9:0]  tally, tally_next, limit;
+  logic [5:0]  saved;
+  logic        zeroed;
 
   // Vote up where a one sits above the level and down where it sits below, a word later
   always_ff @(posedge rclk_125 or negedge rst_n) begin
@@ -32,13 +35,26 @@ module level_adapt
   assign full_scale = level == 6'd63;
 
   // Move one code when the tally reaches the limit, so the level steps at most once in several words
+  // While zero is high the level sits at 0, so the error slicers decide every bit as the data slicers
+  // do, and the adapted level returns when it falls.
   always_ff @(posedge rclk_125 or negedge rst_n) begin
     if (!rst_n) begin
-      level <= '0;
-      tally <= '0;
+      level  <= '0;
+      tally  <= '0;
+      saved  <= '0;
+      zeroed <= 1'b0;
     end else if (calibrate) begin
-      level <= '0;
-      tally <= '0;
+      level  <= '0;
+      tally  <= '0;
+      zeroed <= 1'b0;
+    end else if (zero) begin
+      if (!zeroed) saved <= level;
+      zeroed <= 1'b1;
+      level  <= '0;
+      tally  <= '0;
+    end else if (zeroed) begin
+      level  <= saved;
+      zeroed <= 1'b0;
     end else if (override_enable) begin
       tally <= '0;
       if (level < override_code) level <= level + 6'd1;

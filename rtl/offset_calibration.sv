@@ -22,10 +22,11 @@ module offset_calibration (
   localparam logic [6:0] DENSITY_HIGH = 7'd56;
   localparam logic [6:0] DENSITY_LOW  = 7'd8;
 
-  typedef enum logic [1:0] {
+  typedef enum logic [2:0] {
     WAIT_START,
     TRIAL,
     CHECK,
+    ROUND,
     COMPLETE
   } step_t;
 
@@ -36,11 +37,15 @@ module offset_calibration (
   logic       done_seen;
   logic       vote_done;
   logic       out_of_range;
+  logic [6:0] ones_kept;
+  logic [7:0] ones_pair;
   logic [19:0] trims;
 
   assign vote_done = waiting && done_toggle != done_seen;
   assign out_of_range = (code == 5'd31 && ones >= DENSITY_HIGH) || (code == 5'd0 && ones <= DENSITY_LOW);
-  assign finished = step == COMPLETE;
+  // Take the calibration as done at once while the trims are overridden, since their votes cannot move
+  assign finished = step == COMPLETE || override_enable;
+  assign ones_pair = {1'b0, ones_kept} + {1'b0, ones};
 
   // Search each slicer's trim from the MSB with majority votes
   // A slicer that decides 1 at zero input has its threshold below zero, so the trial bit stays.
@@ -54,6 +59,7 @@ module offset_calibration (
       done_seen      <= 1'b0;
       request_toggle <= 1'b0;
       retries        <= '0;
+      ones_kept      <= '0;
       trims          <= '0;
     end else begin
       done_seen <= done_toggle;
@@ -96,7 +102,25 @@ module offset_calibration (
               trims[slicer * 5 +: 5] <= 5'b10000;
               step           <= TRIAL;
               request_toggle <= ~request_toggle;
-            end else if (slicer == 2'd3) begin
+            end else if (code != 5'd31) begin
+              // Vote once more at the upper neighbour
+              ones_kept <= ones;
+              trims[slicer * 5 +: 5] <= code + 5'd1;
+              step           <= ROUND;
+              request_toggle <= ~request_toggle;
+            end else begin
+              step <= ROUND;
+            end
+          end
+
+          // Keep the neighbour whose threshold lies nearer zero
+          // With noise of sigma at the slicer, ones(c) + ones(c + 1) > 64 exactly where the threshold at
+          // c + 1 is nearer zero than the one at c, so the residual is centred on zero and not up to a
+          // step below it. Code 31 has no upper neighbour and is kept.
+          ROUND: if (vote_done || code == 5'd31) begin
+            if (code != 5'd31 && ones_pair > 8'd64) trims[slicer * 5 +: 5] <= code + 5'd1;
+            else trims[slicer * 5 +: 5] <= code;
+            if (slicer == 2'd3) begin
               step    <= COMPLETE;
               waiting <= 1'b0;
             end else begin

@@ -12,11 +12,12 @@ module timing_loop
     input  logic [1:0]  older_tail_error,
     input  logic        enable,
     input  logic        freeze,
-    input  logic [2:0]  proportional_gain,
+    input  logic [3:0]  proportional_gain,
     input  logic [2:0]  integral_gain,
     input  logic [3:0]  detector_bias,
     input  logic        override_enable,
     input  logic [5:0]  override_code,
+    input  logic [5:0]  override_fraction,
     output logic [5:0]  code,
     output logic        move_up,
     output logic        move_down
@@ -29,16 +30,19 @@ module timing_loop
   logic [5:0]  earlier_first_early, earlier_first_late;
   logic [6:0]  early_votes, late_votes;
   logic signed [7:0]  detector, biased;
-  logic signed [13:0] proportional;
+  logic signed [9:0]  proportional_unit;
+  logic signed [17:0] proportional;
   logic signed [19:0] integral, integral_sum;
-  logic signed [7:0]  proportional_limited, integral_limited, step_wide;
-  logic signed [8:0]  fraction_sum;
+  logic signed [9:0]  proportional_limited, integral_limited, step_wide;
+  logic signed [10:0] fraction_sum;
   logic        clamped;
-  logic [9:0]  phase;
-  logic [3:0]  fraction_next;
+  logic [11:0] phase;
+  logic [5:0]  fraction_next;
   logic [5:0]  code_next;
   logic        run;
   logic [5:0]  override_distance;
+  logic [6:0]  dither_sum;
+  logic        at_override, above_override;
 
   // Form the word's sum of z(k) = e(k)d(k-1) - e(k-1)d(k) in sign form
   // An error decision counts only where its own data decision is 1, because the error slicers
@@ -92,41 +96,53 @@ module timing_loop
   // Add the programmable bias, which moves the lock where the detector has slope
   assign biased = detector + {{4{detector_bias[3]}}, detector_bias};
 
-  // Scale the proportional and integral paths into sixteenths of a code
-  // Both are limited before they are added, so the adder stays short. The limits only bind where
-  // the step would be clamped to one code anyway, unless the integral alone exceeds two codes a word.
-  assign proportional = ($signed({{6{biased[7]}}, biased}) <<< proportional_gain) >>> 2;
+  // Scale the proportional and integral paths into 64ths of a code
+  // The proportional gain is 2 or 3 (kp[0]) times 2^kp[3:1] 64ths a unit of the sum, so that a saturated
+  // word (a sum near 8) can move the code by a fraction of a step and the loop does not dither by a
+  // whole code every word. Both paths are limited before they are added, so the adder stays short.
+  assign proportional_unit = proportional_gain[0] ? $signed({{2{biased[7]}}, biased}) * 10'sd3 :
+                                                    $signed({{2{biased[7]}}, biased}) * 10'sd2;
+  assign proportional = $signed({{8{proportional_unit[9]}}, proportional_unit}) <<< proportional_gain[3:1];
   assign integral_sum = integral + (integral_gain == 3'd0 ? 20'sd0 :
                         ($signed({{12{biased[7]}}, biased}) <<< (integral_gain - 3'd1)));
-  assign proportional_limited = proportional > 14'sd64 ? 8'sd64 :
-                                proportional < -14'sd64 ? -8'sd64 : proportional[7:0];
-  assign integral_limited = $signed(integral[19:10]) > 10'sd32 ? 8'sd32 :
-                            $signed(integral[19:10]) < -10'sd32 ? -8'sd32 : {integral[19], integral[16:10]};
+  assign proportional_limited = proportional > 18'sd256 ? 10'sd256 :
+                                proportional < -18'sd256 ? -10'sd256 : proportional[9:0];
+  assign integral_limited = $signed(integral[19:8]) > 12'sd128 ? 10'sd128 :
+                            $signed(integral[19:8]) < -12'sd128 ? -10'sd128 : {integral[19], integral[16:8]};
   assign step_wide = proportional_limited + integral_limited;
 
   // Add the fraction and limit the step to one code a word
   // The code moves up when the sum reaches a whole code and down when it falls below zero. A
   // clamped step keeps its fraction, so the limit and the sum are formed side by side.
-  assign fraction_sum = $signed({{4{1'b0}}, phase[3:0]}) + step_wide;
-  assign clamped = step_wide > 8'sd16 || step_wide < -8'sd16;
+  assign fraction_sum = $signed({5'b0, phase[5:0]}) + $signed({step_wide[9], step_wide});
+  assign clamped = step_wide > 10'sd64 || step_wide < -10'sd64;
 
   assign run = enable && !freeze;
   assign override_distance = override_code - code;
-  assign code = phase[9:4];
+  assign at_override       = code == override_code;
+  assign above_override    = code == override_code + 6'd1;
+  assign dither_sum        = {1'b0, phase[5:0]} + {1'b0, override_fraction};
+  assign code = phase[11:6];
 
   // Advance the phase, or walk to the override code one step a word
+  // Once there, a fraction of a code is held by moving between the code and the one above, so that
+  // the code's mean over the words is the code plus the fraction.
   always_comb begin
     move_up       = 1'b0;
     move_down     = 1'b0;
-    fraction_next = phase[3:0];
-    if (override_enable) begin
+    fraction_next = phase[5:0];
+    if (override_enable && (at_override || above_override)) begin
+      fraction_next = dither_sum[5:0];
+      move_up       = at_override && dither_sum[6];
+      move_down     = above_override && !dither_sum[6];
+    end else if (override_enable) begin
       fraction_next = '0;
-      move_up       = code != override_code && override_distance < 6'd32;
-      move_down     = code != override_code && override_distance >= 6'd32;
+      move_up       = override_distance < 6'd32;
+      move_down     = override_distance >= 6'd32;
     end else if (run) begin
-      move_down = fraction_sum[8];
-      move_up   = !fraction_sum[8] && fraction_sum[7:4] != 4'd0;
-      if (!clamped) fraction_next = fraction_sum[3:0];
+      move_down = fraction_sum[10];
+      move_up   = !fraction_sum[10] && fraction_sum[9:6] != 4'd0;
+      if (!clamped) fraction_next = fraction_sum[5:0];
     end
   end
 

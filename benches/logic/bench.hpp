@@ -30,6 +30,10 @@ enum Register {
     BURST_COUNT = 0x0F,
     CAL_STATUS = 0x10,
     IDLE_STATUS = 0x11,
+    DATA_OFFSET = 0x12,
+    TIMEOUT_CENTRE = 0x13,
+    CENTRE = 0x14,
+    CENTRE_ODD = 0x15,
 };
 
 enum ControlBit {
@@ -40,18 +44,19 @@ enum ControlBit {
     TRIM_OVERRIDE = 1 << 6,
     RUN = 1 << 7,
     BURST_ENABLE = 1 << 8,
+    OFFSET_OVERRIDE = 1 << 9,
 };
 
 enum Mode { USER = 0, PRBS7 = 1, PRBS31 = 2 };
-enum State { RESET = 0, BIAS = 1, OFFSET_CAL = 2, ACQUIRE = 3, ALIGN = 4, READY = 5, FAULT = 6 };
+enum State { RESET = 0, BIAS = 1, OFFSET_CAL = 2, ACQUIRE = 3, CENTRE_SCAN = 4, ALIGN = 5, READY = 6, FAULT = 7 };
 
 inline int state_of(uint16_t status) { return status & 7; }
 inline bool idle_of(uint16_t status) { return (status >> 3) & 1; }
-inline int fault_phase_of(uint16_t status) { return (status >> 4) & 3; }
-inline int fault_slicer_of(uint16_t status) { return (status >> 6) & 3; }
-inline bool level_full_of(uint16_t status) { return (status >> 8) & 1; }
-inline bool slip_of(uint16_t status) { return (status >> 9) & 1; }
-inline bool fifo_error_of(uint16_t status) { return (status >> 10) & 1; }
+inline int fault_phase_of(uint16_t status) { return (status >> 4) & 7; }
+inline int fault_slicer_of(uint16_t status) { return (status >> 7) & 3; }
+inline bool level_full_of(uint16_t status) { return (status >> 9) & 1; }
+inline bool slip_of(uint16_t status) { return (status >> 10) & 1; }
+inline bool fifo_error_of(uint16_t status) { return (status >> 11) & 1; }
 inline int boundary_of(uint16_t status) { return (status >> 12) & 15; }
 
 // Pass and fail lines of one case

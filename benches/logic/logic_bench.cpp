@@ -1,6 +1,7 @@
 // Logic bench: the Verilated logic closed around the link model
 
 #include <algorithm>
+#include <array>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -12,6 +13,7 @@
 
 #include "bench.hpp"
 #include "link.hpp"
+#include "scenarios.hpp"
 
 using namespace logic_bench;
 using lastrack::Link;
@@ -119,7 +121,7 @@ bool out_of_range(Case& test, int slicer, double offset_mv, int end_code) {
     test.note(name + " at " + fixed(offset_mv, 0) + " mV: FAULT " + text(fault_word) + " words after OFFSET_CAL began, " +
               text(retries) + " retries, trim " + text(codes.trim[slicer]));
     bool ok = test.check(state_of(status) == FAULT, name + ": sequencer in FAULT");
-    ok &= test.check(fault_phase_of(status) == 1, name + ": fault phase OFFSET_CAL");
+    ok &= test.check(fault_phase_of(status) == OFFSET_CAL, name + ": fault phase OFFSET_CAL");
     ok &= test.check(fault_slicer_of(status) == slicer, name + ": fault slicer " + text(fault_slicer_of(status)));
     ok &= test.check(std::labs(fault_word - timeout) <= 4, name + ": fault at the time-out of " + text(timeout) + " words");
     ok &= test.check(retries > 0, name + ": slicer retried");
@@ -142,8 +144,8 @@ bool case_offset_beyond_range() {
 
 // (c) Decision-to-code latency in word clocks
 // With the level overridden to full scale every error decision is 0, so the detector's sum over a
-// word reduces to d(15) - d(-1), which the bench knows from the data decisions. With the largest
-// proportional gain and no integral path each nonzero sum moves the code by one step.
+// word reduces to d(15) - d(-1), which the bench knows from the data decisions. With a proportional
+// gain of a whole code a unit of the sum and no integral path each nonzero sum moves the code by one step.
 bool case_latency() {
     Case test("decision_to_code_latency");
     LinkOptions options = ordinary_options(31);
@@ -152,7 +154,7 @@ bool case_latency() {
     Link link(params_path, options);
     if (!bring_up(link, test)) return false;
 
-    link.write_register(LOOP_GAINS, 0x0106);
+    link.write_register(LOOP_GAINS, 0x010A);
     link.write_register(LEVEL, 63);
     link.write_register(CONTROL, link.read_register(CONTROL) | LEVEL_OVERRIDE);
     link.step(100);
@@ -318,7 +320,7 @@ bool case_wake_boundary() {
     test.check(traffic.bad == 0 && traffic.extra == 0, "user words through all three wakes: " + traffic.summary());
 
     // Clear the flag by writing one to it
-    link.write_register(STATUS, 1 << 9);
+    link.write_register(STATUS, 1 << 10);
     test.check(!slip_of(link.read_register(STATUS)), "STATUS.slip cleared by writing 1");
     return test.passed();
 }
@@ -422,6 +424,7 @@ bool case_idle_keeps_codes() {
     Traffic traffic;
     traffic.step(link, 300);
     int retries = link.read_register(CAL_STATUS);
+    int scan = link.read_register(CENTRE), scan_odd = link.read_register(CENTRE_ODD);
     auto before = link.codes();
 
     // Watch the sequencer and the codes through idle and the wake
@@ -441,8 +444,10 @@ bool case_idle_keeps_codes() {
             closed_seen = true;
         }
         if (closed_seen && !codes.rxck_en && !reopened &&
-            (codes.pi_code != closed.pi_code || codes.level != closed.level || codes.trim != closed.trim))
+            (codes.pi_code != closed.pi_code || codes.level != closed.level || codes.trim != closed.trim ||
+             codes.data_offset != closed.data_offset))
             held = false;
+        if (codes.data_offset != before.data_offset) held = false;
         if (closed_seen && codes.rxck_en && !reopened) {
             reopened = true;
             at_open = codes;
@@ -450,10 +455,14 @@ bool case_idle_keeps_codes() {
     }
     auto after = link.codes();
     test.check(closed_seen && reopened, "link went idle and woke");
-    test.check(held, "interpolator code, trims and level held while idle, tracking bursts included");
+    test.check(held, "interpolator code, trims, level and data offset held while idle, tracking bursts included");
     test.check(at_open.pi_code == closed.pi_code && at_open.level == closed.level,
                "the wake opens at the held code and level");
     test.check(after.trim == before.trim, "trims unchanged through idle and wake");
+    test.check(after.data_offset == before.data_offset && link.read_register(CENTRE) == scan &&
+                   link.read_register(CENTRE_ODD) == scan_odd,
+               "data offsets " + text(after.data_offset[0]) + " and " + text(after.data_offset[1]) +
+                   " unchanged and the eye not scanned again at wake");
     test.check(stayed_ready && link.read_register(CAL_STATUS) == retries, "no retraining: READY throughout");
     test.check(traffic.bad == 0 && traffic.extra == 0, "user words: " + traffic.summary());
     return test.passed();
@@ -526,18 +535,21 @@ bool case_registers() {
 
     // Reset values
     test.check(link.read_register(CONTROL) == 0x018C, "CONTROL resets to 0x018C");
-    test.check(link.read_register(LOOP_GAINS) == 0x0114, "LOOP_GAINS resets to 0x0114");
+    test.check(link.read_register(LOOP_GAINS) == 0x0113, "LOOP_GAINS resets to 0x0113");
     test.check(link.read_register(TIMEOUT_CAL) == 4096, "TIMEOUT_CAL resets to 4096");
     test.check(link.read_register(TIMEOUT_ACQUIRE) == 16384, "TIMEOUT_ACQUIRE resets to 16384");
+    test.check(link.read_register(TIMEOUT_CENTRE) == 16384, "TIMEOUT_CENTRE resets to 16384");
     test.check(link.read_register(TIMEOUT_ALIGN) == 1024, "TIMEOUT_ALIGN resets to 1024");
+    test.check(link.read_register(DATA_OFFSET) == 0x4040 && link.codes().data_offset == std::array<int, 2>{64, 64},
+               "DATA_OFFSET resets to the zero-offset code 64 for de and do");
 
     // Write and read back
     link.write_register(TIMEOUT_ALIGN, 0x0345);
     test.check(link.read_register(TIMEOUT_ALIGN) == 0x0345, "TIMEOUT_ALIGN reads back");
     link.write_register(TIMEOUT_ALIGN, 1024);
     link.write_register(LOOP_GAINS, 0xFFFF);
-    test.check(link.read_register(LOOP_GAINS) == 0xF377, "LOOP_GAINS keeps only its fields");
-    link.write_register(LOOP_GAINS, 0x0114);
+    test.check(link.read_register(LOOP_GAINS) == 0xF37F, "LOOP_GAINS keeps only its fields");
+    link.write_register(LOOP_GAINS, 0x0113);
     if (!bring_up(link, test)) return false;
 
     // Interpolator override walks one code a word to the target and holds it
@@ -575,6 +587,28 @@ bool case_registers() {
     link.step(2);
     test.check(link.codes().trim == calibrated, "calibrated trims return when the override is cleared");
 
+    // Data offsets: the trained codes read back, the override reaches the slicers and returns
+    auto trained = link.codes().data_offset;
+    bool between = true;
+    for (int parity = 0; parity < 2; ++parity) {
+        uint16_t scan = link.read_register(parity ? CENTRE_ODD : CENTRE);
+        int early = scan & 127, late = (scan >> 7) & 127;
+        test.note(std::string(parity ? "do" : "de") + " offset " + text(trained[parity]) + ", first edges " + text(early) +
+                  " and " + text(late));
+        between &= early < trained[parity] && trained[parity] < late;
+    }
+    test.check(link.read_register(DATA_OFFSET) == (trained[1] << 8 | trained[0]), "DATA_OFFSET reads the trained codes");
+    test.check(between, "each trained code lies between its first edges in CENTRE and CENTRE_ODD");
+    std::array<int, 2> forced{trained[0] > 64 ? 40 : 100, trained[1] > 64 ? 41 : 101};
+    link.write_register(DATA_OFFSET, forced[1] << 8 | forced[0]);
+    link.write_register(CONTROL, link.read_register(CONTROL) | OFFSET_OVERRIDE);
+    link.step(2);
+    test.check(link.codes().data_offset == forced && link.read_register(DATA_OFFSET) == (forced[1] << 8 | forced[0]),
+               "data offset override reaches both slicers and reads back");
+    link.write_register(CONTROL, link.read_register(CONTROL) & ~OFFSET_OVERRIDE);
+    link.step(2);
+    test.check(link.codes().data_offset == trained, "trained data offsets return when the override is cleared");
+
     // Level override, then adaptation back to where it was
     int level = link.codes().level;
     link.write_register(LEVEL, level + 6);
@@ -605,6 +639,154 @@ bool case_registers() {
     return test.passed();
 }
 
+
+// Data slicers' distance from their own eye centres at the link's codes, the worse of de and do, from the
+// bathtubs at 1e-12
+// The loop's phase is taken as its mean over 256 words, so that neither drift nor dither moves the figure.
+double centre_distance(const lastrack::Params& params, Link& link, double* loop_phase_ps = nullptr) {
+    std::vector<double> phases;
+    link.on_word = [&](Link& l) { phases.push_back(l.clock_phase_ps(l.time_ps()) - params.clock_edge_ps[lastrack::data_even]); };
+    link.step(256);
+    link.on_word = nullptr;
+    lastrack::Codes codes = link.codes();
+    double mean = 0;
+    codes.pi_code = lastrack::code_at_mean_phase(params, phases, &mean);
+    if (loop_phase_ps) *loop_phase_ps = mean;
+    double distance = 0;
+    for (int slicer : {lastrack::data_even, lastrack::data_odd}) {
+        auto tub = lastrack::bathtub_at_codes(params, codes, link.options().offset_mv, 1, slicer, mean);
+        distance = std::max(distance, std::fabs(lastrack::bathtub_opening(tub.offset_ps, tub.error_rate, 1e-12).centre()));
+    }
+    return distance;
+}
+
+// (m) Bring-up under 0.36 UIpp of sinusoidal jitter reaches READY at every seed
+// Sinusoidal jitter at this amplitude sweeps the code over 10 to 14 codes inside a lock window, so a
+// lock rule on the code's span would stop some seeds in FAULT with an open eye.
+bool case_bring_up_under_jitter() {
+    Case test("bring_up_under_jitter");
+    for (unsigned seed = 131; seed < 137; ++seed) {
+        LinkOptions options = ordinary_options(seed);
+        options.sj_uipp = 0.36;
+        options.sj_phase_rad = 2 * M_PI * (seed - 131) / 6;
+        Link link(params_path, options);
+        long words = run_until_settled(link, 40000);
+        uint16_t status = link.read_register(STATUS);
+        test.check(words >= 0 && state_of(status) == READY,
+                   "seed " + text(seed) + ": READY after " + text(words) + " word clocks (STATUS " + text(status) + ")");
+    }
+    return test.passed();
+}
+
+// (n) CENTRE puts the data slicers on their eye centre whether the loop locks late or early of it
+// A first run finds the offsets that centre the data slicers. Two more move the data slicers' clock
+// edges against the error slicers' so that the loop's lock lies 70 ps late and 70 ps early of the data
+// slicers' eye centre, and CENTRE must undo each. A fourth moves every clock edge so that the loop
+// locks on the first code of a quadrant, where the interpolator's steps are least even. The drift stays
+// off, so that the loop's code stays where each run puts it.
+bool case_centre_late_and_early() {
+    Case test("centre_late_and_early");
+    lastrack::Params base = lastrack::read_params(params_path);
+    double step = base.data_offset_ps[lastrack::offset_zero_code + 1] - base.data_offset_ps[lastrack::offset_zero_code];
+    double found = 0, lock = 0;
+    for (int run = 0; run < 4; ++run) {
+        const char* names[] = {"as measured", "lock 70 ps late", "lock 70 ps early", "lock on code 16"};
+        std::string name = names[run];
+        double data_shift = run == 1 ? found + 70 : run == 2 ? found - 70 : 0;
+        double clock_shift = run == 3 ? lock - base.pi_phase_ps[16] : 0;
+        lastrack::Params params = base;
+        for (int slicer = 0; slicer < 4; ++slicer) {
+            double shift = clock_shift + (slicer == lastrack::data_even || slicer == lastrack::data_odd ? data_shift : 0);
+            params.clock_edge_ps[slicer] = std::fmod(params.clock_edge_ps[slicer] + shift + 3000, 1000);
+        }
+        LinkOptions options = ordinary_options(141);
+        options.drift = false;
+        Link link(params, options);
+        long words = run_until_settled(link, 40000);
+        if (!test.check(words >= 0 && state_of(link.read_register(STATUS)) == READY, name + ": READY")) return false;
+        auto codes = link.codes().data_offset;
+        double offset = (params.data_offset_ps[codes[0]] + params.data_offset_ps[codes[1]]) / 2;
+        double phase = 0;
+        double distance = centre_distance(params, link, &phase);
+        test.note(name + ": loop at " + fixed(phase, 1) + " ps (code " + text(link.codes().pi_code) + "), offset codes " +
+                  text(codes[0]) + " and " + text(codes[1]) + " (mean " + fixed(offset, 1) + " ps), " + fixed(distance, 1) +
+                  " ps from the eye centre");
+        test.check(distance <= 16, name + ": within 16 ps of the eye centre");
+        if (run == 0) {
+            found = offset;
+            lock = phase;
+        } else if (run < 3) {
+            double wanted = run == 1 ? -70 : 70;
+            test.check(std::fabs(offset - wanted) <= 2.5 * step, name + ": offset " + fixed(offset, 1) + " ps against " +
+                                                                      fixed(wanted, 0) + " ps");
+        } else {
+            test.check(std::fabs(std::remainder(phase - base.pi_phase_ps[16], 1000.0)) <= 20,
+                       name + ": loop within 20 ps of code 16's phase");
+        }
+    }
+    return test.passed();
+}
+
+// (o) An offset range that cannot hold the eye ends in the CENTRE time-out and FAULT
+bool case_centre_timeout() {
+    Case test("centre_timeout");
+    lastrack::Params params = lastrack::read_params(params_path);
+    for (double& offset : params.data_offset_ps) offset *= 0.3;
+    Link link(params, ordinary_options(151));
+    long centre_start = -1;
+    while (link.words() < 40000) {
+        int state = state_of(link.read_register(STATUS));
+        if (state == CENTRE_SCAN && centre_start < 0) centre_start = link.words();
+        if (state == FAULT || state == READY) break;
+        link.step(1);
+    }
+    uint16_t status = link.read_register(STATUS);
+    int timeout = link.read_register(TIMEOUT_CENTRE);
+    int retries = link.read_register(CENTRE) >> 12;
+    long fault_word = link.words() - centre_start;
+    test.note("FAULT " + text(fault_word) + " words after CENTRE began, " + text(retries) + " scans started again");
+    test.check(state_of(status) == FAULT, "sequencer in FAULT");
+    test.check(fault_phase_of(status) == CENTRE_SCAN, "fault phase CENTRE");
+    test.check(centre_start >= 0 && std::labs(fault_word - timeout) <= 4, "fault at the time-out of " + text(timeout) + " words");
+    test.check(retries > 0, "scan started again after an edge beyond the range");
+    link.step(500);
+    test.check(state_of(link.read_register(STATUS)) == FAULT && !link.tx_ready(), "stays in FAULT");
+    return test.passed();
+}
+
+// (p) The trim search keeps the neighbour whose threshold lies nearer zero
+// Thresholds are set around the line's level at mid, one step of 3.2 mV a code, with 1.5 mV of noise. With
+// the step's zero 0.8 mV below code 16, truncation keeps 15 (-2.4 mV) and rounding 16 (+0.8 mV); with it 2.4 mV
+// below, both keep 15 (-0.8 mV).
+bool case_rounding_step() {
+    Case test("rounding_step");
+    lastrack::Params base = lastrack::read_params(params_path);
+    base.noise_mv_rms = 1.5;
+
+    // Find the line's level at mid where the slicers decide during calibration, at interpolator code 0
+    // The level at mid ripples by about 2 mV across the bit on the measured pulse, so it is read at the
+    // slicers' own instants.
+    lastrack::Channel line(base, 0);
+    for (int k = 0; k < 64; ++k) line.launch(0.5);
+    double mid = 0;
+    for (double edge : base.clock_edge_ps) mid += line.voltage(line.launch_time(40) + edge + base.decision_lag_ps) / 4;
+    for (auto [above, expected] : {std::pair<double, int>{0.8, 16}, std::pair<double, int>{2.4, 15}}) {
+        lastrack::Params params = base;
+        for (int code = 0; code < 32; ++code) params.threshold_mv[code] = mid + 3.2 * (code - 16) + above;
+        params.level_mv[0] = 0;
+        LinkOptions options = ordinary_options(161);
+        options.offset_mv = {0, 0, 0, 0};
+        Link link(params, options);
+        while (link.words() < 8000 && state_of(link.read_register(STATUS)) <= OFFSET_CAL) link.step(1);
+        auto trims = link.codes().trim;
+        test.note("code 16 at " + fixed(above, 1) + " mV: trims " + text(trims[0]) + " " + text(trims[1]) + " " +
+                  text(trims[2]) + " " + text(trims[3]));
+        test.check(std::all_of(trims.begin(), trims.end(), [&](int trim) { return trim == expected; }),
+                   "code 16 at " + fixed(above, 1) + " mV above the line: every trim at " + text(expected));
+    }
+    return test.passed();
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -619,7 +801,8 @@ int main(int argc, char** argv) {
                                                 case_wake_boundary,  case_long_idle,           case_constant_words,
                                                 case_last_word,      case_ready_valid,         case_idle_keeps_codes,
                                                 case_registers,      case_turning_code_not_locked,
-                                                case_sinusoidal_jitter};
+                                                case_sinusoidal_jitter, case_bring_up_under_jitter,
+                                                case_centre_late_and_early, case_centre_timeout, case_rounding_step};
     int failures = 0;
     for (auto& run : cases) {
         bool passed = false;

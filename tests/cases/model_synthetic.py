@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 # Synthetic model parameters
 # Writes tests/cases/model_synthetic.params: an RC-like channel with front-end peaking, a slicer kick,
-# a linear interpolator, trim and level DAC. No simulation stands behind these numbers.
+# a linear interpolator, trim, level DAC and data clock offset. No simulation stands behind these numbers.
 
 import math
 from pathlib import Path
@@ -21,6 +21,7 @@ CLOCK_EDGES = (130, 631, 132, 629)  # de do ee eo at code 0, ps after an even se
 KICK_DEPTH = -40.0     # mV, the dip of a 0 to 1 decision
 KICK_START = 15.0      # ps after the clock edge
 KICK_TAU = 30.0        # ps
+OFFSET_STEP = 6.0      # data slicers' clock offset a code, ps, zero at code 64
 
 
 def step_response():
@@ -64,6 +65,7 @@ def main():
     pi_phase = [15.625 * code for code in range(64)]
     threshold = [2.6 * (code - 16) + 1.2 for code in range(32)]
     level = [8.0 * code for code in range(64)]
+    offset = [OFFSET_STEP * (code - 64) for code in range(128)]
 
     def row(values):
         return " ".join(f"{value:.4f}" for value in values)
@@ -85,6 +87,7 @@ def main():
         f"level_mv {row(level)}",
         "noise_mv_rms 0.5",
         "bias_settle_ns 60",
+        f"data_offset_ps {row(offset)}",
     ]
     out = Path(__file__).with_suffix(".params")
     out.write_text("\n".join(lines) + "\n")

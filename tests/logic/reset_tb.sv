@@ -20,6 +20,7 @@ module reset_tb;
   logic [3:0]  tx_even, tx_odd;
   logic [4:0]  trim_de, trim_do, trim_ee, trim_eo;
   logic [5:0]  level;
+  logic [6:0]  offset_de, offset_do;
 
   lastrack_logic dut (.*);
 
@@ -40,9 +41,10 @@ module reset_tb;
   end
 
   // Count unknown output bits
-  logic [91:0] outputs;
+  logic [105:0] outputs;
   assign outputs = {tx_ready, rx_word, rx_valid, reg_rdata, tx_even, tx_odd, fwd_en, sst_park, sst_mid, bias_en,
-                    rxck_en, pi_park, pi_w, pi_sign_i, pi_sign_q, trim_de, trim_do, trim_ee, trim_eo, level};
+                    rxck_en, pi_park, pi_w, pi_sign_i, pi_sign_q, trim_de, trim_do, trim_ee, trim_eo, level,
+                    offset_de, offset_do};
 
   int  unknown = 0;
   bool checking = 1'b0;

@@ -6,7 +6,8 @@
 #include <string>
 
 // A 300 mV pulse from 100 to 600 ps after its select edge on a -150 mV baseline, so that the line
-// swings between -150 and +150 mV with no intersymbol interference, and no kick. Linear pi, trim and level curves.
+// swings between -150 and +150 mV with no intersymbol interference, and no kick. Linear pi, trim, level and
+// data clock offset curves.
 // Keys in `replace` take the given text instead; an empty text drops the key.
 inline std::string square_params(const std::map<std::string, std::string>& replace = {}) {
     std::map<std::string, std::string> keys;
@@ -32,6 +33,7 @@ inline std::string square_params(const std::map<std::string, std::string>& repla
     keys["level_mv"] = series(64, 0, 8);
     keys["noise_mv_rms"] = "0.5";
     keys["bias_settle_ns"] = "60";
+    keys["data_offset_ps"] = series(128, -320, 5);
     for (const auto& [key, text] : replace) keys[key] = text;
     std::ostringstream out;
     out << "# square pulse for tests\n";

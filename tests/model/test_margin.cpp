@@ -1,5 +1,6 @@
 // Margin and error-rate tests
 
+#include <algorithm>
 #include <cmath>
 #include <limits>
 #include <vector>
@@ -116,34 +117,94 @@ TEST_CASE(mean_error_rate_rejects_bad_inputs) {
     expect_throws([] { mean_error_rate({std::nan("")}, {0.1}); }, "a margin that is not a number");
 }
 
-// Bisection
+// Tolerance grid
 
-TEST_CASE(bisect_finds_the_largest_passing_value_in_both_orders) {
-    // Limits near either end of the range, inclusive and exclusive
-    for (double limit : {0.3, 0.7, 0.0001, 0.9999}) {
-        int calls = 0;
-        auto inclusive = [&](double x) {
-            ++calls;
-            return x <= limit;
-        };
-        double found = bisect_largest(inclusive, 0, 1, 1e-6);
-        expect(found <= limit && found > limit - 1e-6, "the largest passing value below the limit");
-        expect(calls <= 24, "a bisection, not a scan");
-        found = bisect_largest([&](double x) { return x < limit; }, 0, 1, 1e-6);
-        expect(found < limit && found > limit - 1e-6, "the largest value below an exclusive limit");
-    }
-    expect(bisect_largest([](double x) { return x <= 3; }, -10, 10, 1e-3) > 2.998, "a range across zero");
+GridRun run_of(double first, const std::vector<bool>& passed) {
+    GridRun run;
+    for (size_t k = 0; k < passed.size(); ++k) run.amplitudes.push_back(first + 0.01 * k);
+    run.passed = passed;
+    return run;
 }
 
-TEST_CASE(bisect_handles_the_ends_of_the_range) {
-    expect(bisect_largest([](double) { return true; }, 0, 2.5, 1e-6) == 2.5, "the whole range passes");
-    expect(bisect_largest([](double x) { return x <= 0; }, 0, 1, 1e-6) < 1e-6, "only the lowest value passes");
-    expect(bisect_largest([](double) { return true; }, 1, 1, 1e-6) == 1, "an empty range that passes");
-    expect_throws([] { bisect_largest([](double) { return false; }, 0, 1, 1e-6); }, "the lowest value failing");
-    expect_throws([] { bisect_largest([](double) { return true; }, 1, 0, 1e-6); }, "a range given high first");
-    expect_throws([] { bisect_largest([](double) { return true; }, 0, 1, 0); }, "a zero tolerance");
-    expect_throws([] { bisect_largest([](double) { return true; }, 0, std::nan(""), 1e-6); },
-                  "a bound that is not a number");
+TEST_CASE(grid_stops_at_the_lowest_first_failure_in_both_orders) {
+    GridRun early = run_of(0.01, {true, true, true, false});
+    GridRun late = run_of(0.01, {true, true, true, true, true, false});
+    expect_near(grid_tolerance({early, late}, 0.01), 0.03, 1e-12, "the lower first failure, less a step");
+    expect_near(grid_tolerance({late, early}, 0.01), 0.03, 1e-12, "the same in the other order");
+    expect_near(grid_tolerance({late}, 0.01), 0.05, 1e-12, "one run alone");
+}
+
+TEST_CASE(grid_ignores_passes_above_a_failure) {
+    // 0.30 passes, 0.31 fails, 0.32 and 0.33 pass again: the figure stops at 0.30
+    GridRun run = run_of(0.28, {true, true, true, false, true, true});
+    expect_near(grid_tolerance({run}, 0.01), 0.30, 1e-12, "the first failure bounds the figure");
+    GridRun other = run_of(0.28, {true, true, true, true, true, true});
+    expect_near(grid_tolerance({other, run}, 0.01), 0.30, 1e-12, "a run that passes throughout does not lift it");
+}
+
+TEST_CASE(grid_without_failure_gives_the_lowest_top) {
+    GridRun short_run = run_of(0.01, {true, true});
+    GridRun long_run = run_of(0.01, {true, true, true, true});
+    expect_near(grid_tolerance({long_run, short_run}, 0.01), 0.02, 1e-12, "the shortest run's top");
+    expect_near(grid_tolerance({run_of(0.01, {false})}, 0.01), 0, 1e-12, "a failure at the first point gives 0");
+    expect_near(grid_tolerance({run_of(0.25, {false})}, 0.01), 0.24, 1e-12, "a grid from 0.25 failing at once");
+}
+
+TEST_CASE(grid_rejects_bad_inputs) {
+    expect_throws([] { grid_tolerance({}, 0.01); }, "an empty grid");
+    expect_throws([] { grid_tolerance({GridRun{}}, 0.01); }, "an empty run");
+    expect_throws([] { grid_tolerance({run_of(0.01, {true})}, 0); }, "a zero step");
+    GridRun uneven = run_of(0.01, {true, true, true});
+    uneven.amplitudes[2] = 0.04;
+    expect_throws([&] { grid_tolerance({uneven}, 0.01); }, "a missing grid point");
+    GridRun unequal = run_of(0.01, {true, true});
+    unequal.passed.push_back(true);
+    expect_throws([&] { grid_tolerance({unequal}, 0.01); }, "more results than amplitudes");
+    GridRun garbled = run_of(0.01, {true, true});
+    garbled.amplitudes[1] = std::nan("");
+    expect_throws([&] { grid_tolerance({garbled}, 0.01); }, "an amplitude that is not a number");
+}
+
+// Opening of a bathtub
+
+TEST_CASE(opening_of_a_known_bathtub_in_both_orders) {
+    std::vector<double> offsets, rates;
+    for (int k = -10; k <= 10; ++k) {
+        offsets.push_back(k * 10.0);
+        rates.push_back(k >= -7 && k <= 4 ? 1e-15 : 1e-3);
+    }
+    Opening opening = bathtub_opening(offsets, rates, 1e-12);
+    expect_near(opening.early, -70, 1e-12, "early edge");
+    expect_near(opening.late, 40, 1e-12, "late edge");
+    expect_near(opening.centre(), -15, 1e-12, "centre");
+
+    // Mirror the curve: the edges swap sides
+    std::reverse(rates.begin(), rates.end());
+    opening = bathtub_opening(offsets, rates, 1e-12);
+    expect_near(opening.early, -40, 1e-12, "mirrored early edge");
+    expect_near(opening.late, 70, 1e-12, "mirrored late edge");
+    expect_near(opening.centre(), 15, 1e-12, "mirrored centre");
+}
+
+TEST_CASE(opening_takes_the_widest_run) {
+    std::vector<double> offsets{-30, -20, -10, 0, 10, 20, 30, 40};
+    std::vector<double> narrow_first{1e-20, 1, 1e-20, 1e-20, 1e-20, 1, 1, 1};
+    Opening opening = bathtub_opening(offsets, narrow_first, 1e-12);
+    expect(opening.early == -10 && opening.late == 10, "the wider of two runs, the narrow one first");
+    std::vector<double> narrow_last{1, 1e-20, 1e-20, 1e-20, 1, 1, 1e-20, 1};
+    opening = bathtub_opening(offsets, narrow_last, 1e-12);
+    expect(opening.early == -20 && opening.late == 0, "the wider of two runs, the narrow one last");
+    std::vector<double> at_target{1, 1e-12, 1e-12, 1, 1, 1, 1, 1};
+    opening = bathtub_opening(offsets, at_target, 1e-12);
+    expect(opening.early == -20 && opening.late == -10, "a rate equal to the target is open");
+}
+
+TEST_CASE(opening_rejects_bad_inputs) {
+    expect_throws([] { bathtub_opening({}, {}, 1e-12); }, "an empty bathtub");
+    expect_throws([] { bathtub_opening({0, 1}, {1e-20}, 1e-12); }, "unequal lists");
+    expect_throws([] { bathtub_opening({0, 1}, {1, 1}, 1e-12); }, "no open offset");
+    expect_throws([] { bathtub_opening({1, 0}, {1e-20, 1e-20}, 1e-12); }, "falling offsets");
+    expect_throws([] { bathtub_opening({0, 1}, {1e-20, std::nan("")}, 1e-12); }, "a rate that is not a number");
 }
 
 // Bathtub

@@ -39,6 +39,9 @@ TEST_CASE(square_file_reads_every_key) {
     expect_near(params.clock_edge_ps[error_even], 110, 1e-9, "ee clock edge is the third value");
     expect_near(params.threshold_mv[16], 0, 1e-9, "trim code 16 threshold");
     expect_near(params.bias_settle_ns, 60, 1e-9, "bias settling");
+    expect_near(params.data_offset_ps[64], 0, 1e-9, "no data clock offset at code 64");
+    expect_near(params.data_offset_ps[0], -320, 1e-9, "data clock offset at code 0");
+    expect_near(params.data_offset_ps[127], 315, 1e-9, "data clock offset at code 127");
 }
 
 TEST_CASE(synthetic_case_reads) {
@@ -59,6 +62,7 @@ TEST_CASE(missing_key_fails) {
     expect_throws([] { parse(square_params({{"pulse_mv", ""}})); }, "a file without pulse_mv");
     expect_throws([] { parse(square_params({{"kick_mv", ""}})); }, "a file without kick_mv");
     expect_throws([] { parse(square_params({{"baseline_mv", ""}})); }, "a file without baseline_mv");
+    expect_throws([] { parse(square_params({{"data_offset_ps", ""}})); }, "a file without data_offset_ps");
 }
 
 TEST_CASE(repeated_key_fails) {
@@ -90,12 +94,27 @@ TEST_CASE(wrong_length_fails) {
     for (int count : {499, 501})
         expect_throws([&] { parse(square_params({{"kick_mv", samples(count, "-1")}})); }, std::to_string(count) + " kick samples");
     expect_throws([] { parse(square_params({{"baseline_mv", samples(999, "-150")}})); }, "999 baseline samples");
+    std::ostringstream short_offset;
+    for (int k = 0; k < 127; ++k) short_offset << (k - 64) * 5.0 << " ";
+    expect_throws([&] { parse(square_params({{"data_offset_ps", short_offset.str()}})); }, "127 data clock offsets");
 }
 
 TEST_CASE(out_of_range_values_fail) {
     expect_throws([] { parse(square_params({{"ui_ps", "400"}})); }, "a UI other than 500 ps");
     expect_throws([] { parse(square_params({{"clock_edge_ps", "100 1000 110 590"}})); }, "a clock edge of 1000 ps");
     expect_throws([] { parse(square_params({{"noise_mv_rms", "-1"}})); }, "negative noise");
+
+    // The data clock offset is zero at code 64 and rises with every code
+    auto offsets = [](int code, double value) {
+        std::ostringstream text;
+        for (int k = 0; k < 128; ++k) text << (k == code ? value : (k - 64) * 5.0) << " ";
+        return text.str();
+    };
+    expect_throws([&] { parse(square_params({{"data_offset_ps", offsets(64, 1)}})); }, "an offset of 1 ps at code 64");
+    expect_throws([&] { parse(square_params({{"data_offset_ps", offsets(80, 85)}})); }, "an offset that falls at code 81");
+    expect_throws([&] { parse(square_params({{"data_offset_ps", offsets(10, -265)}})); }, "an offset that stays at code 11");
+    expect(parse(square_params({{"data_offset_ps", offsets(10, -268)}})).data_offset_ps[10] == -268,
+           "an unequal step that still rises");
 }
 
 TEST_CASE(missing_file_fails) {
