@@ -379,3 +379,152 @@ Review of the changes for the second review and the first lane
        the first wake after ALIGN, and STATUS.slip is set on a departure
        from it.
      - The logic bench's ``wake_boundary`` case.
+
+Review of the logic, the model and the block benches
+----------------------------------------------------
+
+The landed logic, model, block benches and cells were read as netlists, RTL,
+decks and logs, a clean clone's CI was run, and these cases were worked on the
+model at tt and on small block decks. Rows M5 to M9 belong to the front end's
+offset and to the benches outside CI, and are still open (pending list).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The Mueller-Muller loop locks off the eye centre, 65, 110 and 85 ps
+       late at tt, ss_hot and ss_cold and 67.5 ps early at ff_cold, so the
+       jitter tolerance at ss_hot sat exactly on its row. A detector bias that
+       reaches the centre at tt puts the loop on the flat of its
+       characteristic, where it slips.
+     - Serious
+     - The loop keeps its own zero. CENTRE sets each data slicer's clock
+       offset, a trimmed delay in rx_clock_tree, to the eye centre by a scan
+       with the loop held at its mean.
+     - Row ``centre_distance`` of the ``model`` bench at every corner, row
+       ``jtol`` at the slow corners, and the logic bench's
+       ``centre_late_and_early`` case.
+   * - M2
+     - ACQUIRE took a window as locked only if the code spanned at most 12
+       codes, so 3 of 6 seeds stopped in FAULT at 0.36 UIpp with an open eye.
+     - Serious
+     - The lock rule judges the code's net travel over the window.
+     - The logic bench's ``bring_up_under_jitter`` case (six seeds at
+       0.36 UIpp) and row ``bringup_jitter`` of the ``model`` bench at the slow
+       corners.
+   * - M3
+     - The jitter tolerance was bisected over a pass or fail that is not
+       monotonic in amplitude, with one seed and a new bring-up at each
+       amplitude.
+     - Serious for the sign-off
+     - The amplitude is stepped on the locked link over a 0.01 UIpp grid at 4
+       seeds and 4 phases, and the figure stops at the first failure. The
+       bring-up tolerance is its own figure.
+     - Row ``jtol`` (Model page, method), and the margin tests
+       ``grid_ignores_passes_above_a_failure`` and
+       ``grid_stops_at_the_lowest_first_failure_in_both_orders``.
+   * - M4
+     - The trim search truncates, so 62 of 64 residuals on transistors were
+       negative, mean -3.4 mV.
+     - Medium
+     - A rounding step votes at the upper neighbour and keeps the code whose
+       threshold lies nearer zero.
+     - The logic bench's ``rounding_step`` case, and the trim bench's
+       residuals (Trim page, outside CI).
+   * - M5
+     - The front end's output offset is 24.3 mV sigma at 27 C and drifts
+       with temperature, so trims found at -40 C leave up to 40.8 mV at
+       125 C.
+     - Serious
+     - Larger level-shift sinks and loads, or an offset trim of the front
+       end's own.
+     - Not yet built (pending list, ``review_m5``).
+   * - M6
+     - The trim's reach at ss_cold is near two sigma of the offset before
+       trim, so about one lane in twenty ends calibration in FAULT.
+     - Serious
+     - M5's fix, with the reach measured in the lane's own conditions.
+     - Not yet built (pending list, ``review_m6``).
+   * - M7
+     - Front-end sinks leave saturation at ss_hot.
+     - Serious
+     - The common-gate sources raised or the sinks sized for their corner.
+     - Not yet built (pending list, ``review_m7``).
+   * - M8
+     - The pi bench's code 0 returns 2 to 7 ps off after a sweep at the slow
+       corners, because its warm-up does not settle the clock path's
+       couplings.
+     - Medium
+     - A warm-up that settles the couplings.
+     - Not yet closed (pending list, ``review_m8``).
+   * - M9
+     - The interpolator and offset rows are met only by benches outside CI,
+       and the trim fault is not caught in CI.
+     - Serious for the sign-off
+     - Benches within the CPU budget, and a measured bound printed where a
+       ramp ends unflipped.
+     - Not yet closed (pending list, ``review_m9``).
+   * - M10
+     - The proportional path moved the code a whole step nearly every word,
+       16 to 20 ps rms of wander with no jitter.
+     - Medium
+     - The proportional path is scaled in 64ths of a code, 0.75 of a step for
+       a saturated word at the default gain.
+     - The model's ``track`` figures on the Model page.
+
+Review of the changes for the logic, model and block benches
+------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - CENTRE by detector bias cannot reach one code of the centre without
+       putting the loop on the flat of its detector.
+     - Serious
+     - The loop keeps its own zero, and the data slicers' clocks get a
+       trimmed delay set by CENTRE. A second interpolator and a peaking trim
+       were weighed on the model first.
+     - Row ``centre_distance`` at every corner, and the mechanisms' table on
+       the Model page.
+   * - W2
+     - Averaging the edges in interpolator codes, which are not uniform in
+       time, puts the centre up to 17 ps off at a quadrant boundary.
+     - Serious
+     - The scan steps the data slicers' own delay, whose measured steps are
+       equal within the figures on the Blocks page, and takes the mean of its
+       edge codes. No interpolator code is averaged.
+     - Row ``centre_distance`` at every corner, and the logic bench's
+       ``centre_late_and_early`` case, whose fourth run moves every clock
+       edge so that the loop locks on code 16, the first of a quadrant.
+   * - W3
+     - The held centre goes stale with temperature, because the lock and the
+       eye centre drift apart between ss_cold and ss_hot.
+     - Serious
+     - The margin table carries it, and a model case trains at ss_cold and
+       runs at ss_hot.
+     - The ``carry`` case on the Model page (a case, not a gate).
+   * - W4
+     - The trim's step follows the slicer's overdrive, so a 30 mV offset
+       trimmed cold leaves about 16 mV hot.
+     - Serious
+     - The slicers' common mode held on the NMOS threshold, and the offset
+       that the trim must cancel made small.
+     - Not yet built (pending list, ``review_w4``).
+   * - W5
+     - The lane's CPU line had no headroom for the spread between runs.
+     - Serious for CI
+     - The lane line is 16 CPU minutes a corner with the savings named.
+     - CI's printed CPU time and the CPU page.

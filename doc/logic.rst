@@ -22,14 +22,17 @@ Modules
      - Register addresses, states, marker words and the PRBS step function
    * - ``bringup_sequencer``
      - clk_word
-     - RESET, BIAS, OFFSET_CAL, ACQUIRE, ALIGN, READY and FAULT, with the time-outs
-       and the lock rule
+     - RESET, BIAS, OFFSET_CAL, ACQUIRE, CENTRE, ALIGN, READY and FAULT, with the
+       time-outs, the lock rule and the eye scan
    * - ``offset_calibration``
      - clk_word
-     - Successive approximation of the four trims, density check and retries
+     - Successive approximation of the four trims, rounding step, density check
+       and retries
    * - ``decision_counter``
      - rclk_125
-     - Ones count of one slicer over 64 decisions for each calibration vote
+     - Ones count of one slicer over 64 decisions for each calibration vote, and
+       the counts of de against ee and do against eo decisions that disagree
+       over 64 words for each step of the eye scan
    * - ``idle_control``
      - clk_word
      - Idle entry, wake, tracking bursts, re-framing on a mode change, ``tx_ready``
@@ -52,7 +55,8 @@ Modules
      - Interpolator code to ``pi_w``, ``pi_sign_i`` and ``pi_sign_q``
    * - ``level_adapt``
      - rclk_125
-     - Sign-sign adaptation of the error-slicer level
+     - Sign-sign adaptation of the error-slicer level, held at 0 during the eye
+       scan
    * - ``rx_fifo``
      - rclk_125 to clk_word
      - Four entries with Gray-coded pointers
@@ -91,16 +95,17 @@ own two-flop synchroniser, so the recovered domain stays in reset until
    * - Signals
      - Direction
      - Method
-   * - Loop enable, freeze, calibrate, gains, overrides, search and vote requests
+   * - Loop enable, freeze, calibrate, scan, gains, overrides and the held code,
+       search and count requests
      - clk_word to rclk_125
      - ``sync_bus``: three flops, taken when two resolved samples agree
    * - Interpolator code and level
      - rclk_125 to clk_word
      - Gray code through ``sync_bits``; each moves one step at a time
-   * - Freeze acknowledge, vote done, level at full scale
+   * - Freeze acknowledge, count done, level at full scale
      - rclk_125 to clk_word
      - ``sync_bits``
-   * - Vote count
+   * - Vote or scan count
      - rclk_125 to clk_word
      - Held stable before its done toggle flips
    * - Received words
@@ -135,6 +140,10 @@ it again trains the link from the start.
      - ``mid`` is released and the TX sends scrambled zeros. The timing loop and
        the level adapt until the lock rule holds
      - 16384 (TIMEOUT_ACQUIRE)
+   * - CENTRE
+     - The data slicers' clock offsets are set to their eye centres by the eye
+       scan below. Skipped while DATA_OFFSET is overridden
+     - 16384 (TIMEOUT_CENTRE)
    * - ALIGN
      - The receiver is armed, one marker pair is sent, and the sequencer waits
        for it at the read side, retrying every 49 words
@@ -144,18 +153,73 @@ it again trains the link from the start.
      -
    * - FAULT
      - Entered from any time-out. The controls and codes hold, STATUS records
-       the phase and, for OFFSET_CAL, the slicer being calibrated
+       the state that timed out and, for OFFSET_CAL, the slicer being calibrated
      -
 
 The lock rule is judged on windows of 256 words. A window is steady when the
-interpolator code's travel, unwrapped across 63 and 0, has spanned at most
-12 codes, the level has moved by at most 2 codes across it, and the level is
-at least 4. Two steady windows in a row end ACQUIRE. The code allowance leaves
-room for 0.3 UIpp of sinusoidal jitter, which moves the code by about 10 codes
-peak to peak. The travel is followed word by word because a loop that slips
-cycles returns to the same code after each turn: comparing only the codes at
-the window's ends took such a loop for locked, and every word after ALIGN then
-arrived shifted by the bits slipped.
+interpolator code's net travel across it, unwrapped across 63 and 0, is at
+most 24 codes either way, the level has moved by at most 2 codes across it,
+and the level is at least 4. Two steady windows in a row end ACQUIRE. The rule
+looks at the net travel and not at the span, because sinusoidal jitter at
+0.36 UIpp legitimately sweeps the code over 10 to 14 codes inside a window,
+while a loop that slips a cycle travels 64 codes. The travel is followed word
+by word because a loop that slips cycles returns to the same code after each
+turn: comparing only the codes at the window's ends took such a loop for
+locked, and every word after ALIGN then arrived shifted by the bits slipped.
+The sequencer also sums the unwrapped code over each window, and the mean of
+the last window is the code at which the eye scan holds the loop.
+
+Eye scan
+--------
+
+The Mueller-Muller loop locks where the pulse's first pre-cursor and
+post-cursor are equal, which is not the eye centre, so CENTRE moves the data
+slicers instead of the loop. The clocks of de and do each pass a delay in
+rx_clock_tree set by its own 7-bit code (``offset_de``, ``offset_do``), and
+the error slicers' clocks a matched fixed delay equal to that at code 64, so
+code 64 samples with the error slicers and each code moves one data slicer by
+one step of its delay. Each data slicer is centred on its own, so the duty
+error of the even and odd clocks is not split between them.
+
+The scan finds each data slicer's two eye edges as offset codes and sets its
+offset to their mean. While a step is measured the loop is held at the mean
+phase of the window before it, the level is held at 0 so that the error
+slicers decide every bit at the loop's phase, and ``decision_counter`` counts
+the bits where de disagrees with ee and where do disagrees with eo over 64
+words. Each count waits two words after the request, so the dwell of a step
+covers a whole period of the 2 MHz jitter and both edges are smeared alike. A
+step is open for a data slicer when at most 2 of its 512 bits disagree.
+
+Each edge is searched by halving, de and do side by side. The range end is
+tried first, and an open range end starts the scan again. The search then
+halves the span between the last open and the first closed distance from code
+64, which takes seven steps. The edges are found in the order early, late,
+late, early. Before each search the loop runs again for 32 words, its code is
+averaged over 256 words, and it is held at that mean, code and 64ths: the
+interpolator override moves between the code and the one above so that its
+mean is the held phase. The drift of the data against the held clock then
+acts only over the seven steps of one search. Each offset is set to the
+rounded mean of its four edges. A pair of edges less than 8 codes apart means
+that the held error slicers left the eye, and the scan starts again. A scan
+that cannot complete runs into TIMEOUT_CENTRE and FAULT. CENTRE takes about
+3,000 words.
+
+The delay's steps are equal within the figures on the Blocks page, so the
+midpoint of two edge codes is the midpoint of the two edges in time. The
+codes found are trained codes: DATA_OFFSET reads them, an override replaces
+them, idle holds them, and a wake never scans again. CENTRE and CENTRE_ODD
+keep the first early and late edges found, and CENTRE the number of scans
+started again.
+
+Holding the loop at the window's mean matters. The code follows the
+sinusoidal jitter, so the code at any one word is off the loop's mean phase by
+up to half the jitter, 75 ps at 0.3 UIpp, and a scan referred to that code
+puts the data slicers off the centre by as much. A hold rounded to a whole
+code is off by up to half a code, 8 to 10 ps. The error slicers must stay in
+the eye while the loop is held, so the jitter at bring-up must stay below the
+distance from the lock to the nearer eye edge. At ss_hot the lock lies about
+110 ps from the late edge, which bounds the bring-up tolerance there (Model
+page).
 
 Offset calibration
 ------------------
@@ -167,7 +231,15 @@ end, which its neighbours see, is near its final one too. The trim is found
 from the MSB down. For each
 trial bit the slicer's next 64 decisions are counted, after two words that
 may still carry the old trim, and the bit stays when at least 33 are 1. At the
-final code one more count checks the ones density. A slicer that ends at code
+final code one more count checks the ones density. The search truncates: it
+ends at the highest code whose threshold lies below the line, up to a step
+below zero. A rounding step therefore counts 64 decisions once more at the
+upper neighbour and keeps it when the two counts add up to more than 64. With
+noise of sigma at the slicer the two counts are 64 Q(t(c) / sigma) and
+64 Q(t(c + 1) / sigma), whose sum exceeds 64 exactly when the threshold at
+c + 1 lies nearer zero, so the residual is centred on zero. Without noise the
+two counts are 64 and 0 and the truncated code is kept. Code 31 has no upper
+neighbour. While the trims are overridden, OFFSET_CAL ends at once. A slicer that ends at code
 31 with at least 56 ones, or at code 0 with at most 8 ones, still has its
 threshold on the wrong side of zero at the end of the range. That slicer is
 searched again, so an offset beyond the trim range runs into the OFFSET_CAL
@@ -194,9 +266,12 @@ captured, and the second group's in the half word before the ``rclk_125``
 edge.
 
 The sum z (-32 to 32), plus the signed detector bias of LOOP_GAINS, drives a
-phase accumulator of 6 integer and 4 fractional bits. The proportional step is
-(z << kp) >> 2 sixteenths of a code, limited to 64. The integrator adds z << (ki - 1) each word and contributes its value
-divided by 1024, limited to 32, and ki = 0 clears it. The step is limited to
+phase accumulator of 6 integer and 6 fractional bits. The proportional step is
+z times (2 + kp[0]) << kp[3:1] 64ths of a code, limited to 256. The default kp
+of 3 moves the code by 0.75 of a step for a saturated word (a sum near 8), so
+a typical word does not move a whole code. The integrator adds z << (ki - 1)
+each word and contributes its value divided by 256 in 64ths, limited to 128,
+and ki = 0 clears it. The step is limited to
 one code a word, and the decoder picks the pattern of the held code or its
 neighbour. The code wraps from 63 to 0 freely, because the interpolator's
 phase is continuous there.
@@ -209,8 +284,9 @@ half-word path (4 ns) holds one count of seven, the vote sums, the shift and
 limit, and the accumulator's adders.
 
 With a pi override the accumulator walks to the override code one step a word,
-and the loop continues from there when the override is cleared. Freeze and a
-cleared loop enable hold the accumulator and the integrator.
+and the loop continues from there when the override is cleared. The eye scan
+holds the loop the same way at its averaged code. Freeze and a cleared loop
+enable hold the accumulator and the integrator.
 
 Level adaptation
 ----------------
@@ -327,17 +403,17 @@ of ``reg_addr``. Unlisted addresses read 0.
      - CONTROL
      - [1:0] mode (0 user, 1 PRBS7, 2 PRBS31), [2] loop_enable, [3] level_enable,
        [4] pi_override, [5] level_override, [6] trim_override, [7] run,
-       [8] burst_enable
+       [8] burst_enable, [9] offset_override
      - 0x018C
      - read, write
    * - 0x01
      - STATUS
-     - [2:0] state (0 RESET to 6 FAULT), [3] idle, [5:4] fault phase
-       (1 OFFSET_CAL, 2 ACQUIRE, 3 ALIGN), [7:6] fault slicer (0 de, 1 do, 2 ee, 3 eo),
-       [8] level_full, [9] slip, [10] fifo_error, [11] shift learned,
-       [15:12] boundary found at the last marker
+     - [2:0] state (0 RESET, 1 BIAS, 2 OFFSET_CAL, 3 ACQUIRE, 4 CENTRE, 5 ALIGN,
+       6 READY, 7 FAULT), [3] idle, [6:4] fault phase (the state that timed
+       out), [8:7] fault slicer (0 de, 1 do, 2 ee, 3 eo), [9] level_full,
+       [10] slip, [11] fifo_error, [15:12] boundary found at the last marker
      - 0
-     - read; writing 1 clears bits 8 to 10
+     - read; writing 1 clears bits 9 to 11
    * - 0x02
      - PI_CODE
      - [5:0] interpolator code; a write sets the override code
@@ -355,9 +431,9 @@ of ``reg_addr``. Unlisted addresses read 0.
      - read, write
    * - 0x08
      - LOOP_GAINS
-     - [2:0] kp, [6:4] ki, [9:8] level decimation, [15:12] detector bias
+     - [3:0] kp, [6:4] ki, [9:8] level decimation, [15:12] detector bias
        (signed, added to each word's sum)
-     - 0x0114
+     - 0x0113
      - read, write
    * - 0x09
      - ERROR_COUNT
@@ -405,10 +481,33 @@ of ``reg_addr``. Unlisted addresses read 0.
      - [2:0] idle state (0 run, 1 re-frame, 2 drain, 3 hold, 4 close, 5 idle, 6 wake)
      - 0
      - read
+   * - 0x12
+     - DATA_OFFSET
+     - [6:0] de clock offset code, [14:8] do clock offset code; a write sets
+       the override codes
+     - 0x4040 (override value 0x4040)
+     - read, write
+   * - 0x13
+     - TIMEOUT_CENTRE
+     - [15:0] words
+     - 16384
+     - read, write
+   * - 0x14
+     - CENTRE
+     - [6:0] first early edge of de, [13:7] first late edge of de,
+       [15:14] scans started again (saturating at 3)
+     - 0
+     - read
+   * - 0x15
+     - CENTRE_ODD
+     - [6:0] first early edge of do, [13:7] first late edge of do
+     - 0
+     - read
 
-Overrides act while their CONTROL bit is set. The trim override applies on
-the next word, and the interpolator and level overrides walk to their target
-one code a word.
+Overrides act while their CONTROL bit is set. The trim and offset overrides
+apply on the next word, and the interpolator and level overrides walk to their
+target one code a word. A trim override set before bring-up ends OFFSET_CAL at
+once, and an offset override skips CENTRE.
 
 Verification
 ------------
@@ -453,7 +552,8 @@ random jitter and the drift on.
        the range end (R4)
    * - decision_to_code_latency
      - Level overridden to 63 (every error decision 0, so each word's sum is
-       d(15) - d(-1)), kp 6 and ki 0: every code step follows its word's sum
+       d(15) - d(-1)), kp 10 (a whole code a unit of the sum) and ki 0: every
+       code step follows its word's sum
        with rising code for a positive sum, and the latency from the word's
        last decision to the code change is at most 2 word clocks (R1)
    * - wake_boundary
@@ -475,9 +575,11 @@ random jitter and the drift on.
        sent straight after it received (S6)
    * - idle_keeps_codes
      - Codes held while idle, the wake opening at the held code and level, the
-       trims unchanged and the sequencer in READY throughout
+       trims and the data offset unchanged, the eye not scanned again, and the
+       sequencer in READY throughout
    * - registers
-     - Reset values, write and read-back, field masks, the three overrides,
+     - Reset values, write and read-back, field masks, the four overrides
+       (DATA_OFFSET reading each trained code between its first edges),
        loop enable, and clearing and setting run
    * - turning_code_not_locked
      - The code turned one code a word through ACQUIRE by the pi override, four
@@ -487,6 +589,24 @@ random jitter and the drift on.
      - 0.3 UIpp at 2 MHz with random jitter and drift: READY, the code's
        unwrapped travel within 24 codes (no cycle slip), no FIFO error, and
        12,500 user words received in order
+   * - bring_up_under_jitter
+     - Six seeds brought up under 0.36 UIpp at 2 MHz with drift, each reaching
+       READY (M2)
+   * - centre_late_and_early
+     - Four bring-ups with the drift off: as measured; with the data slicers'
+       clocks moved against the error slicers' so that the loop locks 70 ps
+       late and 70 ps early of their eye centre, where the offsets found must
+       undo each within 2.5 steps; and with every clock edge moved so that the
+       loop locks on code 16, the first of a quadrant. Each ends with both
+       data slicers within 16 ps of their eye centres (M1, W1, W2)
+   * - centre_timeout
+     - A data offset range scaled to 0.3 of the measured one cannot hold the
+       eye: FAULT at TIMEOUT_CENTRE with the phase CENTRE, scans started again,
+       and the link stays in FAULT
+   * - rounding_step
+     - Trim thresholds placed 0.8 and 2.4 mV above the line's level at mid,
+       3.2 mV a code, with 1.5 mV of noise: every trim at the code nearer
+       zero, 16 where truncation keeps 15, and 15 where both keep it (M4)
 
 The planted fault ``tests/faults/mm_sign_swap.patch`` swaps the signs of the
 detector's terms. Applied to a copy of the tree, the bench reports 9 failed
@@ -494,53 +614,23 @@ cases on the synthetic parameters: the loop settles near the eye crossing, so
 words are lost, the checker sees no change when two words are sampled at the
 edge, wakes land on the wrong offsets, and the code slips cycles under jitter.
 
-The sinusoidal_jitter case fails on the synthetic parameters: 3 of 12,499
-words arrive wrong at 0.3 UIpp, and the model's jitter tolerance there is
-0.15 UIpp.
+The bring_up_under_jitter case fails on the synthetic parameters: one seed of
+six ends in FAULT at the CENTRE time-out. That made-up channel locks about
+140 ps late of its eye centre and only about 100 ps from its late edge, so
+0.36 UIpp (0.18 UI either way) carries the held error slicers out of the eye
+during the scan, and its bring-up tolerance on the model is 0.35 UIpp. The
+case passes on the measured tt parameters.
 
 Where the loop locks
 --------------------
 
 The loop locks where the detector's mean is zero, near h(1) = h(-1), and the
 sign-sign detector has slope only within about 40 ps of that point. Elsewhere
-each bit pair gives its full vote, about 0.49 of a pair, so a word's sum sits
-near 8 whichever way the phase is off. On the measured pulses at tt and
-ss_cold the front end's peaking pulls h(1) to -35 mV and -18 mV at the pulse
-peak, so the zero lies on the pulse's rising edge:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Pulse
-     - Lock (ps from the peak)
-     - Eye open at the mid threshold (ps)
-     - Eye centre (ps)
-   * - tt
-     - -100
-     - -172 to +305
-     - +66
-   * - ss_cold
-     - -112
-     - -226 to +255
-     - +15
-   * - synthetic
-     - +25
-     - -345 to +125
-     - -110
-
-A bias below the full vote moves the lock without jitter by at most 20 to
-25 ps, because the detector has no slope beyond that. Under jitter it makes the
-loop's dither lopsided: with kp 4 and a bias of +5 the median sampling instant
-at 0.3 UIpp moves from -98 to -57 ps at tt and from -112 to -72 ps at ss_cold,
-but a bias of +3 or +7 kept tt from a steady lock window, and on the synthetic
-pulse, whose lock lies late of its centre, a positive bias loses the eye. So the
-bias stays 0 by default, and no setting of the logic centres the lock at every
-corner. A pulse whose first postcursor equals its first precursor near the eye
-centre, a front end with less peaking, would move the lock there.
-
-The default kp of 4 makes each saturated word move the code by one step, which
-follows the 0.48 code a word of 0.3 UIpp at 2 MHz. Its dither, with about two
-words from a code change to the next change it causes, spans about 8 codes at
-0 UIpp: the earliest sampling instant at tt comes to -164 ps, 8 ps from the
-eye's early edge. A kp of 2 dithers less but slips cycles at 0.3 UIpp, and the
-integrator (ki) changes neither.
+each bit pair gives its full vote, so a word's sum sits near 8 whichever way
+the phase is off. The front end's peaking changes h(1) over the corners, so
+the lock moves against the eye centre: 65 ps late at tt, 110 ps late at
+ss_hot, 85 ps late at ss_cold and 67 ps early at ff_cold (Model page). A
+detector bias moves the lock only within that slope, and a bias large enough
+for ss_hot put the loop on the flat of its characteristic, where it slipped
+under 0.3 UIpp, so the bias stays 0 by default. The eye scan above leaves the
+loop at its own zero and centres the data slicers instead.

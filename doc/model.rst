@@ -22,14 +22,24 @@ and ``make model-all PARAMS=FILE`` runs the whole bench on one parameter file
    * - Command
      - Prints
    * - ``train --params FILE [--seed N] [--trace CSV]``
-     - pi_code, trim_de, trim_do, trim_ee, trim_eo, level_code,
-       level_margin_codes, model_eye_height_mv, model_eye_width_ui
+     - pi_code, trim_de, trim_do, trim_ee, trim_eo, level_code, data_offset,
+       level_margin_codes, model_eye_height_mv, model_eye_width_ui,
+       centre_distance_ps
    * - ``jtol --params FILE``
-     - jtol_uipp
+     - jtol_uipp, bringup_uipp
    * - ``wake --params FILE``
      - wake_words
+   * - ``track --params FILE``
+     - wander_ps_rms, wander_ps_pp, tracking_ps_rms, tracking_ps_pp
    * - ``all --params FILE``
-     - all of the above
+     - train, jtol and wake
+   * - ``carry --params FILE --trained FILE``
+     - carry_distance_ps, carry_error_rate: trained on one file, brought up on
+       the other with the trims and data offset held
+   * - ``compare --params FILE``
+     - lock_distance_ps, lock_jtol_uipp, delay_distance_ps, delay_jtol_uipp,
+       interpolator_distance_ps, interpolator_jtol_uipp,
+       interpolator_offset_ps, interpolator_wander_ps
    * - ``eye --params FILE --sent BITS --first N --last M [--pi-code C --trim-de T --trim-do T]``
      - eye_height_mv, eye_width_ui, eye_lag_ns, with the clock's ripple and
        kicks at code C (0 when not given) and the data slicers at trims T
@@ -37,7 +47,8 @@ and ``make model-all PARAMS=FILE`` runs the whole bench on one parameter file
    * - ``bathtub --params FILE``
      - error rate against sampling phase at the trained codes, as CSV
 
-The whole ``all`` costs about 5 CPU seconds on the synthetic parameters.
+Every command but ``eye`` and ``bathtub`` takes ``--loop-gains N`` to write
+LOOP_GAINS after reset.
 ``doc/plots/training.py`` and ``doc/plots/bathtub.py`` draw the training trace
 and the bathtub from the program (matplotlib is needed).
 
@@ -119,25 +130,31 @@ responses to superpose.
 Error rate and jitter tolerance
 -------------------------------
 
-After ``tx_ready`` the model sends user words for 100 us (200,000 bits). For
-each data decision it takes the noiseless sample at the decision instant
-without the random jitter, its signed margin to the slicer's threshold and the
-waveform's slope there. The error rate estimate is the mean of
-Q(margin / sigma), with sigma the root sum of squares of the noise and the
-random jitter times the slope. The jitter tolerance is the largest 2 MHz
-amplitude whose estimate stays at or below 1e-12, found by bisection over 0 to
-1.28 UIpp to 0.01 UIpp, with a new bring-up at each amplitude. An amplitude
-at which the link never reaches ``tx_ready`` fails, so a link that never
-trains gets a tolerance of 0. This is an estimate, not a count of errors.
+For each data decision the model takes the noiseless sample at the decision
+instant without the random jitter, its signed margin to the slicer's
+threshold and the waveform's slope there. The error rate estimate is the mean
+of Q(margin / sigma) over the decisions, with sigma the root sum of squares of
+the noise and the random jitter times the slope. This is an estimate, not a
+count of errors.
 
-Near the row's limit at ss_hot the estimate does not fall steadily with the
-amplitude, because each amplitude trains the loop anew and the lock point and
-the dither pattern move with it. In one run whose interpolator curve differed
-from the usual one by at most 0.007 ps, 0.275 UIpp passed at 1.9e-14, 0.28
-failed at 6.9e-9 and 0.32 failed at 9.7e-12, so the bisection returned 0.275
-UIpp where the usual curve gives 0.30. The tolerance at ss_hot therefore has
-no margin to its row, and a change as small as that can move it by one
-bisection step.
+The jitter tolerance is measured on the locked link, as a receiver is
+measured. Each of 4 seeds and 4 phases of the sinusoid (16 runs) brings the
+link up with 0.01 UIpp at 2 MHz, the drift and the random jitter on, and the
+seed's random slicer offsets. The amplitude is then raised by 0.01 UIpp at a
+zero crossing of the sinusoid, 32 words are let settle, and the error rate is
+estimated over the next 625 words (5 us, 10 periods of the sinusoid, 10,000
+data decisions) while user words are sent. A point passes at 1e-12 or below.
+``jtol_uipp`` is the largest amplitude below which every point of every run
+passes, so a run counts only up to its first failure, and a pass above a
+failure never lifts the figure. A run stops at its first failure or at the
+lowest failure found so far, because higher points cannot change the figure,
+and the grid ends at 0.55 UIpp.
+
+The bring-up tolerance, ``bringup_uipp``, is its own figure: each of the 4
+seeds is brought up anew at each amplitude of the 0.01 UIpp grid from 0.25 to
+0.50 UIpp, with the drift on, and the figure is the largest amplitude below
+which every seed reaches READY. Amplitudes below 0.25 UIpp are not run for
+it; every jitter tolerance run reaches READY at 0.01 UIpp.
 
 The ``train`` command trains under the transistor lane's own conditions: no
 sinusoidal jitter, no drift and no random slicer offsets, with the random
