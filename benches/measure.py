@@ -17,8 +17,12 @@ PULSE_SAMPLES = 12000
 CODES = 64
 MEASURED_CODES = CODES // 2 + 1
 TRIMS = 32
-TRIM_CODES = (0, 1, 2, 4, 8, 16, 31)
-TRIM_RANGE_V = 0.12
+TRIM_ENDS = (0, TRIMS - 1)
+TRIM_WINDOW_MV = 200
+TRIM_STEPS = 8
+CHANNEL_DC_OHM = 4.752
+LAG_TRIM = 16
+LAG_RANGE_V = 0.12
 THRESHOLD_STEPS = 10
 LAG_STEPS = 9
 LAG_STEP_V = 0.01
@@ -208,12 +212,14 @@ class Measure:
             raise MeasureError(f"{name}: {key} is {found[-1]}")
         return value
 
-    def receiver_lines(self, data_clocks, clock_path):
-        """Bias, data path with its slicers, trims at code 16 and level code 32, and the clock path."""
+    def receiver_lines(self, data_clocks, clock_path, trims=None):
+        """Bias, data path with its slicers, trims at code 16 unless given as 20 nets, level code 32, and the
+        clock path."""
+        trims = trims or ties(code_bits(16, 5) * 4)
         lines = ["iiref vdd iref 50u",
                  "xbias iref hi ib_fe_d ib_fe_c ib_pp ib_pib ib_pi ib_pob ib_lvl vdd vss bias"]
         lines += [f"xw_{net} {net} vss cparasitic c=15f" for net in BIAS_LINES]
-        lines += [f"xdata rxd_p rxd_n hi ib_fe_d ib_lvl {data_clocks} {ties(code_bits(16, 5) * 4)}",
+        lines += [f"xdata rxd_p rxd_n hi ib_fe_d ib_lvl {data_clocks} {trims}",
                   f"+ {ties(code_bits(LEVEL_CODE, 6))} sde sdo see seo vdd vdd vss rx_data"]
         lines += clock_path
         lines += ["* kit buffers stand in for the deserialiser inputs"]
@@ -409,6 +415,8 @@ class Measure:
             "ac lin 3 1e7 1e9",
             "let gain = vm(xdata.dp, xdata.dn) / vm(rxd_p, rxd_n)",
             "let low = gain[0]", "let high = gain[2]", "echo gain_10m = $&low", "echo gain_1g = $&high",
+            "* gain from the line's 1 V differential source",
+            "let line = vm(xdata.dp, xdata.dn)", "let low = line[0]", "echo gain_line_10m = $&low",
             "* output impedance of one side",
             "alter vlp acmag = 0", "alter vln acmag = 0", "alter izp acmag = 1", "alter izn acmag = 1",
             "ac lin 3 1e7 1e9",
@@ -422,8 +430,8 @@ class Measure:
             "let total = onoise_total", "echo noise_v = $&total", "quit", ".endc"]
         text = self.run("frontend", lines, "frontend")
         return {key: self.figure(text, key, "frontend")
-                for key in ("fe_cm_v", "fe_offset_v", "ref_v", "gain_10m", "gain_1g", "zout_10m", "zout_1g",
-                            "zout_20g", "noise_v")}
+                for key in ("fe_cm_v", "fe_offset_v", "ref_v", "gain_10m", "gain_1g", "gain_line_10m", "zout_10m",
+                            "zout_1g", "zout_20g", "noise_v")}
 
     # level DAC output over all codes, loaded by the error slicers' threshold pairs
     def level_curve(self, cm):
@@ -479,7 +487,7 @@ class Measure:
         lines.append(".nodeset " + " ".join(f"v(q_{name})=0 v(qb_{name})={vdd}" for name in slicers))
         return lines
 
-    def bisection(self, slicers, steps):
+    def bisection(self, slicers, steps, tag=""):
         """Control lines of a bisection with one decision a step for every slicer at once."""
         lines = ["let undecided = 0"]
         lines += [f"let low_{name} = {slicer['low']}" for name, slicer in slicers.items()]
@@ -498,84 +506,142 @@ class Measure:
                       f"let {'low' if slicer['on_one'] == 'high' else 'high'}_{name} = middle_{name}", "end"]
         lines += ["let step = step + 1", "end"]
         for name, slicer in slicers.items():
-            lines += [f"let found = (low_{name} + high_{name}) / 2", f"echo found_{name} = $&found",
+            lines += [f"let found = (low_{name} + high_{name}) / 2", f"echo {tag}found_{name} = $&found",
                       f"let margin = min(high_{name} - ({slicer['low']}), ({slicer['high']}) - low_{name})",
-                      f"echo margin_{name} = $&margin"]
-        lines.append("echo undecided = $&undecided")
+                      f"echo {tag}margin_{name} = $&margin"]
+        lines.append(f"echo {tag}undecided = $&undecided")
         return lines
 
-    def bisection_results(self, text, slicers, steps, name):
+    def bisection_results(self, text, slicers, steps, name, tag=""):
         found = {}
         for slicer in slicers:
-            found[slicer] = self.figure(text, f"found_{slicer}", name)
+            found[slicer] = self.figure(text, f"{tag}found_{slicer}", name)
             width = slicers[slicer]["high"] - slicers[slicer]["low"]
-            if self.figure(text, f"margin_{slicer}", name) < width * 2 ** -(steps - 1):
+            if self.figure(text, f"{tag}margin_{slicer}", name) < width * 2 ** -(steps - 1):
                 raise MeasureError(f"{name}: the search of slicer {slicer} ended at the edge of its range")
-        undecided = self.figure(text, "undecided", name)
+        undecided = self.figure(text, f"{tag}undecided", name)
         if undecided:
             self.log(f"{name}: {undecided:.0f} decisions had under 1 mV on the latch at the read time")
         return found
 
-    # input-referred threshold against trim code, and the threshold pair's gain at one level code
-    def threshold(self, cm, source_ohm, source_ff):
-        slicers = {}
-        for code in TRIM_CODES:
-            slicers[f"c{code}"] = {"trim": code, "threshold": ("ref", "ref"), "low": -TRIM_RANGE_V,
-                                   "high": TRIM_RANGE_V}
-        slicers["level"] = {"trim": 16, "threshold": ("lv_p", "lv_n"), "low": 0.0, "high": 0.6}
-        for name, slicer in slicers.items():
-            slicer |= {"sense": 1, "on_one": "high",
-                       "apply": [f"let plus = {cm} + middle_{name} / 2", f"let minus = {cm} - middle_{name} / 2",
-                                 f"alter vip_{name} dc = $&plus", f"alter vin_{name} dc = $&minus"]}
-        lines = self.slicer_lines("slicer thresholds by bisection, one decision a step", slicers, cm, source_ohm,
-                                  source_ff)
+    # even data slicer's threshold at both ends of its trim, driven by the data front end as in the lane
+    def threshold(self, line_gain):
+        """Bisections of the line differential at which de decides 1, one code after the other, with one decision
+        a step from the operating point. de and ee are clocked together and do and eo rest in precharge, both
+        data slicers take the code and the error slicers code 16, and the level code is 32. Each threshold is
+        the middle of the last bracket read at the slicer inputs, in mV."""
+        vdd = self.vdd
+        lines = self.header("data slicer threshold at the ends of the trim, through the front end") + [
+            ".option noopiter",
+            "* the SST at mid, 50 ohm per side, through the pads and the channel's DC resistance",
+            f"vlp lp 0 {vdd / 2}", f"vln ln 0 {vdd / 2}", "rlp lp txd_p 50", "rln ln txd_n 50",
+            f"rch_p txd_p rxd_p {CHANNEL_DC_OHM}", f"rch_n txd_n rxd_n {CHANNEL_DC_OHM}"]
+        lines += [f"xpad_{pin} {pin} vdd vss pad_esd" for pin in ("txd_p", "txd_n", "rxd_p", "rxd_n")]
+        lines += [f"xw_{pin} {pin} vss cparasitic c=7.5f" for pin in ("rxd_p", "rxd_n")]
+        lines += ["* trim code of both data slicers, one register bit a net"]
+        for k in range(5):
+            lines += [f"vset_code{k} set_code{k} 0 0", f"xset_code{k} code{k} set_code{k} vdd vss sg13g2_buf_1"]
+        lines += ["* de and ee clocked together from rest, do and eo held in precharge",
+                  f"vck ck_src 0 pulse(0 {vdd} {CLOCK_AT_NS}n 40p 40p 1n 2n)",
+                  "xck_de ck_de ck_src vdd vss sg13g2_buf_4", "xck_ee ck_ee ck_src vdd vss sg13g2_buf_4",
+                  "xw_ck_de ck_de vss cparasitic c=9f", "xw_ck_ee ck_ee vss cparasitic c=9f"]
+        codes = " ".join(f"code{k}" for k in range(5))
+        lines += self.receiver_lines("ck_de lo ck_ee lo", [], f"{codes} {codes} {ties(code_bits(16, 5) * 2)}")
+
+        # search each code over its window, converted to the line by the front end's gain
+        windows = {0: (-TRIM_WINDOW_MV, 0.0), TRIMS - 1: (0.0, TRIM_WINDOW_MV)}
         lines += [".control", "set num_threads=1",
-                  "save " + " ".join(f"v(xs_{name}.lat_p) v(xs_{name}.lat_n)" for name in slicers) + " v(lv_p) v(lv_n)"]
-        lines += self.bisection(slicers, THRESHOLD_STEPS)
-        lines += ["op", "let level = v(lv_p) - v(lv_n)", "echo level_v = $&level", "quit", ".endc"]
+                  "save v(xdata.xsde.lat_p) v(xdata.xsde.lat_n) v(xdata.dp) v(xdata.dn)"]
+        lines += [f"let {name} = 0" for name in ("undecided", "low", "high", "low_mv", "high_mv", "step")]
+        for code in TRIM_ENDS:
+            low, high = (edge / line_gain * 1e-3 for edge in windows[code])
+            lines += [f"alter vset_code{k} dc = {bit * vdd}" for k, bit in enumerate(code_bits(code, 5))]
+            lines += [f"let low = {low:.6f}", f"let high = {high:.6f}", "let low_mv = 0", "let high_mv = 0",
+                      "let step = 0", f"while step < {TRIM_STEPS}", "let middle = (low + high) / 2",
+                      f"let plus = {vdd / 2} + middle / 2", f"let minus = {vdd / 2} - middle / 2",
+                      "alter vlp dc = $&plus", "alter vln dc = $&minus",
+                      f"tran 5p {DECIDE_AT_NS + CLOCK_AT_NS}n 0 20p", "let last = length(time) - 1",
+                      "let decided = v(xdata.xsde.lat_n)[last] - v(xdata.xsde.lat_p)[last]",
+                      "let input_mv = (v(xdata.dp)[0] - v(xdata.dn)[0]) * 1000",
+                      "if abs(decided) < 1e-3", "let undecided = undecided + 1", "end",
+                      "if decided > 0", "let high = middle", "let high_mv = input_mv",
+                      "else", "let low = middle", "let low_mv = input_mv", "end",
+                      "destroy all", "let step = step + 1", "end",
+                      "let found = (low_mv + high_mv) / 2", f"echo found_c{code} = $&found",
+                      f"let margin = min(high - ({low:.6f}), {high:.6f} - low)", f"echo margin_c{code} = $&margin",
+                      f"echo width_c{code} = {high - low:.6f}"]
+        lines += ["echo undecided = $&undecided", "quit", ".endc"]
         text = self.run("threshold", lines, "threshold")
-        found = self.bisection_results(text, slicers, THRESHOLD_STEPS, "threshold")
-        found["level_v"] = self.figure(text, "level_v", "threshold")
+        found = {}
+        for code in TRIM_ENDS:
+            width = self.figure(text, f"width_c{code}", "threshold")
+            if self.figure(text, f"margin_c{code}", "threshold") < width * 2 ** -(TRIM_STEPS - 1):
+                raise MeasureError(f"threshold: the search at code {code} ended at the edge of its window")
+            found[code] = self.figure(text, f"found_c{code}", "threshold")
+        undecided = self.figure(text, "undecided", "threshold")
+        if undecided:
+            self.log(f"threshold: {undecided:.0f} decisions had under 1 mV on the latch at the read time")
         return found
 
-    # effective sampling instant: a small step across the threshold, its time searched around the clock edge
-    def decision_lag(self, cm, source_ohm, source_ff, threshold):
+    # effective sampling instant, and the threshold pair's gain at one level code
+    def decision_lag(self, cm, source_ohm, source_ff):
+        """Slicers driven from sources through the front end's output resistance and capacitance. Each lag
+        slicer's own threshold at code 16 is found first, then a small step across it is timed around the clock
+        edge. The level slicer's threshold at the same code gives the threshold pair's gain."""
         slicers = {}
+        for name in ("rise", "fall"):
+            slicers[name] = {"trim": LAG_TRIM, "threshold": ("ref", "ref"), "step": True,
+                             "low": -LAG_RANGE_V, "high": LAG_RANGE_V}
+        slicers["level"] = {"trim": LAG_TRIM, "threshold": ("lv_p", "lv_n"), "low": 0.0, "high": 0.6}
+        for name, slicer in slicers.items():
+            slicer |= {"sense": 1, "on_one": "high",
+                       "apply": [f"let plus = {cm} + middle_{name} / 2", f"let minus = {cm} - middle_{name} / 2"]}
+            if slicer.get("step"):
+                slicer["apply"] += [f"alter @vip_{name}[pwl] = [ 0 $&plus 1e-9 $&plus ]",
+                                    f"alter @vin_{name}[pwl] = [ 0 $&minus 1e-9 $&minus ]"]
+            else:
+                slicer["apply"] += [f"alter vip_{name} dc = $&plus", f"alter vin_{name} dc = $&minus"]
+
+        # a step before the sampling instant decides for its final level
+        timed = {}
         for name, sign in (("rise", 1), ("fall", -1)):
-            start, final = threshold - sign * LAG_STEP_V / 2, threshold + sign * LAG_STEP_V / 2
-            apply = ["let edge_start = (middle_{0} - 0.01) * 1e-9".format(name),
-                     "let edge_end = (middle_{0} + 0.01) * 1e-9".format(name)]
+            apply = [f"let edge_start = (middle_{name} - 0.01) * 1e-9", f"let edge_end = (middle_{name} + 0.01) * 1e-9"]
             for pin, factor in (("ip", 0.5), ("in", -0.5)):
-                before, after = cm + factor * start, cm + factor * final
-                apply.append(f"alter @v{pin}_{name}[pwl] = [ 0 {before:.6f} $&edge_start {before:.6f} "
-                             f"$&edge_end {after:.6f} ]")
-            # a step before the sampling instant decides for its final level
-            slicers[name] = {"trim": 16, "threshold": ("ref", "ref"), "step": True, "sense": sign, "on_one": "low",
-                             "low": CLOCK_AT_NS - 0.1, "high": CLOCK_AT_NS + 0.4, "apply": apply}
-        lines = self.slicer_lines("slicer sampling lag by bisection on the time of a step", slicers, cm,
-                                  source_ohm, source_ff)
+                apply += [f"let before = {cm} + {factor} * (centre_{name} - {sign * LAG_STEP_V / 2})",
+                          f"let after = {cm} + {factor} * (centre_{name} + {sign * LAG_STEP_V / 2})",
+                          f"alter @v{pin}_{name}[pwl] = [ 0 $&before $&edge_start $&before $&edge_end $&after ]"]
+            timed[name] = {"sense": sign, "on_one": "low", "low": CLOCK_AT_NS - 0.1, "high": CLOCK_AT_NS + 0.4,
+                           "apply": apply}
+        lines = self.slicer_lines("slicer thresholds at code 16, then the sampling lag by bisection on the time of a "
+                                  "step", slicers, cm, source_ohm, source_ff)
         lines += [".control", "set num_threads=1",
-                  "save " + " ".join(f"v(xs_{name}.lat_p) v(xs_{name}.lat_n) v(sp_{name}) v(sn_{name}) v(ck_{name})"
-                                     for name in slicers)]
-        lines += self.bisection(slicers, LAG_STEPS)
+                  "save " + " ".join(f"v(xs_{name}.lat_p) v(xs_{name}.lat_n)" for name in slicers) + " " +
+                  " ".join(f"v(sp_{name}) v(sn_{name}) v(ck_{name})" for name in timed) + " v(lv_p) v(lv_n)"]
+        lines += [f"let centre_{name} = 0" for name in timed]
+        lines += self.bisection(slicers, THRESHOLD_STEPS, "dc_")
+        lines += [f"let centre_{name} = (low_{name} + high_{name}) / 2" for name in timed]
+        lines += self.bisection(timed, LAG_STEPS)
+
         # time the input crossing and the clock edge of the last step
-        for name in slicers:
-            lines += [f"let input_{name} = v(sp_{name}) - v(sn_{name}) - {threshold}",
+        for name in timed:
+            lines += [f"let input_{name} = v(sp_{name}) - v(sn_{name}) - centre_{name}",
                       f"let crossed_{name} = -1", f"let clocked_{name} = -1",
                       f"meas tran crossed_{name} when input_{name}=0 cross=1",
                       f"meas tran clocked_{name} when v(ck_{name})={self.vdd / 2} rise=1",
                       f"echo crossed_{name} = $&crossed_{name}", f"echo clocked_{name} = $&clocked_{name}"]
-        lines += ["quit", ".endc"]
+        lines += ["op", "let level = v(lv_p) - v(lv_n)", "echo level_v = $&level", "quit", ".endc"]
         text = self.run("decision_lag", lines, "lag")
-        self.bisection_results(text, slicers, LAG_STEPS, "decision_lag")
-        lags = {}
-        for name in slicers:
+        found = self.bisection_results(text, slicers, THRESHOLD_STEPS, "decision_lag", "dc_")
+        self.bisection_results(text, timed, LAG_STEPS, "decision_lag")
+        result = {"centre_v": (found["rise"] + found["fall"]) / 2, "level": found["level"],
+                  "level_v": self.figure(text, "level_v", "decision_lag")}
+        for name in timed:
             crossed = self.figure(text, f"crossed_{name}", "decision_lag")
             clocked = self.figure(text, f"clocked_{name}", "decision_lag")
             if crossed <= 0 or clocked <= 0:
                 raise MeasureError(f"decision_lag: the last {name} step was not timed")
-            lags[name] = (crossed - clocked) * 1e12
-        return lags
+            result[name] = (crossed - clocked) * 1e12
+        return result
 
     # interpolator phase at 1 GHz against code, small signal
     def pi_phase(self):
@@ -728,8 +794,8 @@ def measure(folder, vdd, corner, out=None, note=None):
                   f"and {front['gain_1g']:.3f} at 1 GHz, output {source_ohm:.0f} ohm and {source_ff:.1f} fF a side")
         tail = bench.pulse_tail()
         level = bench.level_curve(front["fe_cm_v"])
-        found = bench.threshold(front["fe_cm_v"], source_ohm, source_ff)
-        lags = bench.decision_lag(front["fe_cm_v"], source_ohm, source_ff, found["c16"])
+        ends = bench.threshold(front["gain_line_10m"])
+        lags = bench.decision_lag(front["fe_cm_v"], source_ohm, source_ff)
         delays = bench.pi_phase()
         settle = bench.bias_settle()
     finally:
@@ -755,13 +821,13 @@ def measure(folder, vdd, corner, out=None, note=None):
         return kick[int(since)] if 0 <= since < KICK_SAMPLES else 0.0
     quiet = [value + kick_at(i) / 2 + kick_at((i - other) % PERIOD_PS) / 2 for i, value in enumerate(baseline)]
 
-    # trim by superposition of the binary bits, code 31 as the check
-    mv = {code: found[f"c{code}"] * 1e3 for code in TRIM_CODES}
-    thresholds = [mv[0] + sum(mv[1 << k] - mv[0] for k in range(5) if code >> k & 1) for code in range(TRIMS)]
-    trim_check_mv = thresholds[31] - mv[31]
+    # take the trim curve as a straight line between its ends, because the trim's capacitance
+    # difference is linear in its code
+    first, last = ends[0], ends[TRIMS - 1]
+    thresholds = [first + (last - first) * code / (TRIMS - 1) for code in range(TRIMS)]
 
     # level referred to the slicer input by the threshold pair's gain at one code
-    gain = (found["level"] - found["c16"]) / found["level_v"]
+    gain = (lags["level"] - lags["centre_v"]) / lags["level_v"]
     levels = [gain * value * 1e3 for value in level]
 
     steps = [b - a for a, b in zip(delays, delays[1:])]
@@ -802,8 +868,9 @@ def measure(folder, vdd, corner, out=None, note=None):
         f"{max(steps):.1f} ps, smallest {min(steps):.1f} ps, INL {inl_deg:.1f} degrees")
     if not 950 < delays[CODES] < 1050 or min(steps) <= 0:
         log("interpolator: WARNING the phase does not rise by about 1000 ps over 64 codes in single steps")
-    log(f"trim: {thresholds[0]:.1f} mV at code 0, {thresholds[16]:.1f} mV at 16, {thresholds[31]:.1f} mV at 31; "
-        f"superposed code 31 is {trim_check_mv:+.2f} mV from its own bisection")
+    log(f"trim: {thresholds[0]:.1f} mV at code 0 and {thresholds[31]:.1f} mV at 31 through the front end, "
+        f"{(last - first) / (TRIMS - 1):.2f} mV a code; {thresholds[16]:.1f} mV at 16 on that line, "
+        f"{lags['centre_v'] * 1e3:.1f} mV on the slicers driven from sources")
     log(f"level: full scale {levels[-1]:.1f} mV, {levels[1]:.2f} mV at code 1, threshold pair gain {gain:.3f} "
         f"at code {LEVEL_CODE}")
     log(f"noise: {noise_mv:.3f} mV rms at the slicer inputs, {NOISE_START:g} to {NOISE_STOP:g} Hz")
@@ -816,6 +883,7 @@ def measure(folder, vdd, corner, out=None, note=None):
                "post_cursor_mv": pulse[main + UI_PS], "kick_mv": kick[deepest], "kick_ps": deepest,
                "baseline_ripple_mv": max(baseline) - min(baseline), "clock_edge_de_ps": edges["de"],
                "decision_lag_ps": lag_ps, "pi_max_step_ps": max(steps), "pi_inl_deg": inl_deg,
+               "trim_code0_mv": thresholds[0], "trim_code31_mv": thresholds[31],
                "trim_span_mv": min(thresholds[31] - thresholds[16], thresholds[16] - thresholds[0]),
                "level_full_scale_mv": levels[-1], "noise_mv_rms": noise_mv, "bias_settle_ns": settle_ns,
                "cpu_s": sum(bench.cpu.values())}

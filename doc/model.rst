@@ -58,6 +58,15 @@ rest, and the baseline and the kick from a run with the slicers clocked at code
 edge whose decision lies nearest the pulse's peak. The clocked slicers load the
 front end and delay the pulse by about 4 ps, so the clean pulse is moved by the
 delay that fits the clocked run before the kick.
+
+The trim curve is taken as ``benches/slicer.sp`` takes its span: the even data
+slicer is driven by the data front end from a line at ``mid``, with the four
+slicers and the level DAC of ``rx_data`` present and ee clocked with de. Codes
+0 and 31 are bisected, and the curve between them is a straight line. The
+sampling lag and the threshold pair's gain come from slicers fed from sources
+through the front end's output resistance and capacitance, and the lag's step
+is centred on those slicers' own threshold at code 16 (measure trim-curve
+note).
 The reader is strict: a missing, repeated, unknown or unreadable key, or an
 array of the wrong length, stops the program. The file
 ``tests/cases/model_synthetic.params`` is synthetic (an RC-like channel with
