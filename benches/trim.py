@@ -14,7 +14,9 @@ from measure import Measure, MeasureError, code_bits, crossings, read_table
 
 SLICERS = ("de", "do", "ee", "eo")
 TRIM_BITS = 5
+TOP_CODE = 2 ** TRIM_BITS - 1
 START_CODE = 16
+VOTE = 64
 BALANCED_CODE = 15
 LEVEL_DURING_CAL = 0
 PERIOD_NS = 1.0
@@ -34,6 +36,7 @@ SIMULATOR_OPTIONS = "noopiter"
 NOMINAL_GAIN = 0.17
 RESIDUAL_START_MV = -10.5
 RESIDUAL_RESTART_MV = -26.0
+UPPER_START_MV = -6.0
 RESIDUAL_HIGH_MV = 14.0
 RESIDUAL_RATE_MV = 1.5
 BEFORE_RATE_MV = 8.0
@@ -42,7 +45,7 @@ BEFORE_MARGIN_MV = 10.0
 BEFORE_RESTART_MV = 40.0
 WIDE_LIMIT_MV = 120.0
 WIDE_RATE_MV = 8.0
-CONFIRM_EDGES = {"residual": 3, "before": 2}
+CONFIRM_EDGES = {"residual": 3, "upper": 3, "before": 2}
 EARLY_EDGES = 2
 ZERO_HOLD_NS = 2.5
 CHECK_AFTER_NS = 0.2
@@ -63,7 +66,8 @@ def progress(message):
 def successive_approximation(decide):
     """The trim search of rtl/offset_calibration.sv for one slicer, one decision standing for each vote:
     MSB first from code 10000, the trial bit kept when the slicer decides 1 at zero input, then the
-    ones-density check at the final code. Returns the final code and whether it is out of range."""
+    ones-density check at the code found, before the rounding step. Returns that code and whether it is out of
+    range."""
     code = START_CODE
     for bit in range(TRIM_BITS - 1, -1, -1):
         if not decide(code):
@@ -73,6 +77,29 @@ def successive_approximation(decide):
     ones = decide(code)
     out_of_range = (code == 31 and ones) or (code == 0 and not ones)
     return code, out_of_range
+
+
+def vote(threshold_mv, sigma_mv):
+    """Expected ones of a vote at zero input, with Gaussian noise of sigma_mv at the slicer input."""
+    return VOTE * 0.5 * math.erfc(threshold_mv / (sigma_mv * math.sqrt(2)))
+
+
+def rounded(code, threshold_mv, upper_mv, sigma_mv):
+    """The rounding step of rtl/offset_calibration.sv after the search ends at code: the check vote at code,
+    a second vote at code + 1 below the top code, and code + 1 when the two hold more than one vote of ones.
+    Returns the final code and the two votes' expected ones (None where no second vote is taken)."""
+    values = [threshold_mv, sigma_mv] + ([] if code == TOP_CODE else [upper_mv])
+    numbers = all(isinstance(value, (int, float)) and math.isfinite(value) for value in values)
+    if not isinstance(code, int) or not 0 <= code <= TOP_CODE or not numbers or sigma_mv <= 0:
+        raise TrimError(f"cannot round code {code} with thresholds {threshold_mv} and {upper_mv} mV and noise "
+                        f"{sigma_mv} mV")
+    ones = vote(threshold_mv, sigma_mv)
+    if code == TOP_CODE:
+        return code, ones, None
+    upper = vote(upper_mv, sigma_mv)
+
+    # compare with a margin far below one decision, so that thresholds mirrored about zero tie as counts do
+    return (code + 1 if ones + upper - VOTE > 1e-9 else code), ones, upper
 
 
 def flip_point(samples):
@@ -401,14 +428,21 @@ def pwl_text(points, vdd, sign):
     return " ".join(f"{at:.4f}n {source_volts(value, vdd, sign):.7f}" for at, value in points)
 
 
-def residual_phase(codes):
+def residual_phase(codes, label="residual", start_mv=RESIDUAL_START_MV):
     """The found codes, a slow ramp through the limit's window and a fast one beyond it. A slicer that decides
     1 from the start gets the slow ramp from further down, and then a fast one from the wide limit."""
     slow, fast = (RESIDUAL_HIGH_MV, RESIDUAL_RATE_MV), (WIDE_LIMIT_MV, WIDE_RATE_MV)
-    return {"label": "residual", "codes": codes,
-            "profile": profile(RESIDUAL_START_MV, slow, fast),
+    return {"label": label, "codes": codes,
+            "profile": profile(start_mv, slow, fast),
             "restarts": [profile(RESIDUAL_RESTART_MV, slow, fast),
                          profile(-WIDE_LIMIT_MV, (RESIDUAL_RESTART_MV, WIDE_RATE_MV), slow, fast)]}
+
+
+def upper_phase(codes):
+    """Every slicer one code above the code found (the top code stays), on the residual's ramp from a little
+    below zero, because a search that keeps a bit on a 1 leaves the threshold one code up at or above zero."""
+    return residual_phase({slicer: min(code + 1, TOP_CODE) for slicer, code in codes.items()}, "upper",
+                          UPPER_START_MV)
 
 
 def before_phase(codes):
@@ -444,8 +478,8 @@ def worst(values):
 
 
 def self_test():
-    """Known answers for the search, the flip, the worst case and the ramps, the search deck's waiting code, and
-    a garbled codes file."""
+    """Known answers for the search, the flip, the readings, the worst case and the ramps, the search deck's waiting
+    code, and a garbled codes file."""
     import tempfile
     failures = []
 
@@ -465,6 +499,14 @@ def self_test():
     check("flip doubled", flip_point([(2 * u, one) for u, one in rising]), (0.0, 0.0))
     check("flip overlap", flip_point([(-1.0, False), (-0.5, True), (0.5, False), (1.0, True)]), (0.0, 1.0))
     check("no flip", flip_point([(-1.0, True), (1.0, True)]), None)
+
+    # a flip less its zero reading, and the bound measured where a ramp ended unflipped
+    check("reading", reading(rising, 1.5), {"mv": -1.5, "spread": 0.0, "bound": False})
+    check("reading above", reading([(-10.0, False), (60.0, False), (120.0, False)], 2.0),
+          {"mv": 118.0, "spread": 0.0, "bound": True})
+    check("reading below", reading([(-90.0, True), (-120.0, True)], -1.0), {"mv": -119.0, "spread": 0.0, "bound": True})
+    check("reading empty", reading([], 0.0), None)
+
     check("worst", worst([-6.0, 2.0, 5.0, -1.0]), 6.0)
     check("worst reversed", worst([-1.0, 5.0, 2.0, -6.0]), 6.0)
 
@@ -484,6 +526,11 @@ def self_test():
     check("before at the limit", before_phase({s: 31 for s in SLICERS})["restarts"], [])
     check("residual restarts", [ramp["start"] for ramp in residual_phase(codes)["restarts"]],
           [RESIDUAL_RESTART_MV, -WIDE_LIMIT_MV])
+
+    # one code up for the rounding vote, the top code staying
+    upper = upper_phase({"de": 20, "do": 10, "ee": 30, "eo": 31})
+    check("upper codes", upper["codes"], {"de": 21, "do": 11, "ee": 31, "eo": 31})
+    check("upper start", (upper["label"], upper["profile"]["start"]), ("upper", UPPER_START_MV))
     # every slicer waits at the start code, and a slicer's trim moves only from its own first decision
     class Captured(Exception):
         pass
@@ -538,27 +585,49 @@ def cpu_minutes():
     return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
+def reading(samples, zero):
+    """A slicer's offset on one ramp: its flip less its zero reading, with the width of any overlap. Where it
+    never flipped, the bound that the ramp measured: its highest input decided 0, or its lowest decided 1.
+    None where the ramp gave no decision at all."""
+    flip = flip_point(samples)
+    if flip:
+        return {"mv": flip[0] - zero, "spread": flip[1], "bound": False}
+    if not samples:
+        return None
+    inputs = [u for u, _ in samples]
+    edge = min(inputs) if samples[0][1] else max(inputs)
+    return {"mv": edge - zero, "spread": 0.0, "bound": True}
+
+
 def measure_offsets(bench, codes, kinds=("residual", "before")):
-    """Residual at the found codes and offset before trim at the balanced code: the differential at the slicer
-    inputs where each slicer's decisions flip, less the one that the zero line gives, in mV."""
-    phases = [residual_phase(codes)] + ([before_phase(codes)] if "before" in kinds else [])
+    """Offsets at the found codes, one code above them and before trim at the balanced code: the differential at
+    the slicer inputs where each slicer's decisions flip, less the one that the zero line gives, in mV."""
+    phases = [residual_phase(codes)] + ([upper_phase(codes)] if "upper" in kinds else []) + \
+        ([before_phase(codes)] if "before" in kinds else [])
     found, zero, operating, bias = bench.thresholds(phases, "thresholds")
     result = {kind: {} for kind in kinds}
     for segment in found:
         for slicer in SLICERS:
-            flip = flip_point(segment["samples"][slicer])
-            if flip:
-                result[segment["label"]][slicer] = (flip[0] - zero[slicer], flip[1])
+            result[segment["label"]][slicer] = reading(segment["samples"][slicer], zero[slicer])
     return result, zero, operating, bias
+
+
+def shown(item):
+    if item is None:
+        return "no decision"
+    if item["bound"]:
+        return f"beyond {item['mv']:+.2f} mV"
+    return f"{item['mv']:+.2f} mV" + (f" (decisions overlap by {item['spread']:.2f} mV)" if item["spread"] else "")
 
 
 def main():
     parser = argparse.ArgumentParser(description="Offset calibration on transistors and the offsets it leaves")
-    parser.add_argument("--codes-out", help="folder for the codes found, one file a sample; skips the thresholds")
-    parser.add_argument("--codes-in", help="folder of codes found at another corner; skips the search")
+    parser.add_argument("--codes-out", help="folder for the rounded codes, one file a sample; leaves out the offsets "
+                                            "before trim")
+    parser.add_argument("--codes-in", help="folder of codes found at another corner; skips the search and rounding")
     parser.add_argument("--residual-only", action="store_true", help="leave out the offsets before trim")
     parser.add_argument("--self-test", action="store_true",
-                        help="check the search, flip, worst case, ramps and waiting code only")
+                        help="check the search, flip, readings, worst case, ramps and waiting code only")
     arguments = parser.parse_args()
     if arguments.self_test:
         sys.exit(0 if self_test() else 1)
@@ -573,6 +642,7 @@ def main():
     try:
         bench = TrimBench(Path(os.environ["SIGNOFF_DIR"]) / "trim", vdd, corner)
         progress(f"corner {corner}, sample {seed}, {vdd} V")
+        rounding = not arguments.codes_in
         if arguments.codes_in:
             source = Path(arguments.codes_in) / f"codes_{seed}.txt"
             codes = read_codes(source)
@@ -588,37 +658,62 @@ def main():
                 progress(f"{slicer}: trials {trials}, code {item['code']}{flag}")
             if undecided:
                 progress(f"{undecided} decisions had under {DECIDED_V} V on the latch when read")
-            if arguments.codes_out:
-                target = Path(arguments.codes_out)
-                target.mkdir(parents=True, exist_ok=True)
-                (target / f"codes_{seed}.txt").write_text("".join(f"{s} {codes[s]}\n" for s in SLICERS))
-                progress(f"codes written to {target / f'codes_{seed}.txt'}")
-                return
 
-        kinds = ("residual",) if arguments.residual_only else ("residual", "before")
+            # take the rounding votes' noise from the front end's .noise run of this sample
+            sigma = bench.bench.frontend()["noise_v"] * 1e3
+            progress(f"the front end's noise at the slicer inputs is {sigma:.3f} mV rms")
+
+        kinds = ("residual",) + (("upper",) if rounding else ()) + \
+            (() if arguments.residual_only or arguments.codes_out else ("before",))
         offsets, zero, operating, bias = measure_offsets(bench, codes, kinds)
         if search_bias is not None and search_bias != bias:
             raise TrimError(f"the search and threshold decks drew different mismatch: {search_bias} against {bias}")
         progress(f"the zero line gives {operating:+.2f} mV at the slicer inputs at rest, and "
                  + ", ".join(f"{zero[s]:+.2f}" for s in SLICERS) + " mV before the de, do, ee and eo edges")
 
-        # print each figure that was measured whole, and fail on any slicer that did not flip
-        def shown(kind, slicer):
-            if kind not in offsets:
-                return f"{kind} not measured"
-            if slicer not in offsets[kind]:
-                return f"{kind} beyond {-WIDE_LIMIT_MV:+.0f} to {WIDE_LIMIT_MV:+.0f} mV"
-            value, spread = offsets[kind][slicer]
-            return f"{kind} {value:+.2f} mV" + (f" (decisions overlap by {spread:.2f} mV)" if spread else "")
+        # round each slicer's code from its thresholds at the code found and one code up
+        final = dict(codes)
+        if rounding:
+            offsets["rounded"] = {}
+            for slicer in SLICERS:
+                here, above = offsets["residual"][slicer], offsets["upper"][slicer]
+                if here is None or (above is None and codes[slicer] < TOP_CODE):
+                    offsets["rounded"][slicer] = None
+                    progress(f"{slicer}: code {codes[slicer]} cannot be rounded, a ramp gave no decision")
+                    continue
+                final[slicer], ones, upper = rounded(codes[slicer], here["mv"], above and above["mv"], sigma)
+                offsets["rounded"][slicer] = above if final[slicer] > codes[slicer] else here
+                votes = f"{ones:.1f} ones of {VOTE} at {codes[slicer]}" + \
+                    ("" if upper is None else f" and {upper:.1f} at {codes[slicer] + 1}")
+                progress(f"{slicer}: code {codes[slicer]} ({shown(here)}), one code up {shown(above)}, "
+                         f"{votes}, final code {final[slicer]}")
+        if arguments.codes_out:
+            target = Path(arguments.codes_out)
+            target.mkdir(parents=True, exist_ok=True)
+            (target / f"codes_{seed}.txt").write_text("".join(f"{s} {final[s]}\n" for s in SLICERS))
+            progress(f"codes written to {target / f'codes_{seed}.txt'}")
 
+        # print each figure, a bound where a ramp ended unflipped, and fail where a slicer gave no decision
         for slicer in SLICERS:
-            progress(f"{slicer}: code {codes[slicer]}, {shown('before', slicer)}, {shown('residual', slicer)}")
-        unmeasured = []
-        for kind in kinds:
-            if len(offsets[kind]) == len(SLICERS):
-                print(f"{kind}_mv = {worst(offsets[kind][s][0] for s in SLICERS):.3f}")
+            if rounding:
+                text = f"code {codes[slicer]} found and {final[slicer]} final, residual " \
+                       f"{shown(offsets['rounded'][slicer])} at the final code and " \
+                       f"{shown(offsets['residual'][slicer])} at the code found"
             else:
-                unmeasured.append(kind)
+                text = f"code {codes[slicer]}, residual {shown(offsets['residual'][slicer])}"
+            if "before" in offsets:
+                text += f", before {shown(offsets['before'][slicer])}"
+            progress(f"{slicer}: {text}")
+        names = {"residual": "truncated_residual_mv" if rounding else "residual_mv", "rounded": "residual_mv",
+                 "before": "before_mv"}
+        unmeasured = []
+        for kind, name in names.items():
+            if kind not in offsets:
+                continue
+            if all(offsets[kind][s] is not None for s in SLICERS):
+                print(f"{name} = {worst(offsets[kind][s]['mv'] for s in SLICERS):.3f}")
+            else:
+                unmeasured.append(name)
         if unmeasured:
             raise TrimError(" and ".join(unmeasured) + " could not be measured on every slicer")
     except (MeasureError, TrimError) as error:

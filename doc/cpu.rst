@@ -72,9 +72,9 @@ measured with the machine shared, which inflates it somewhat.
        periods after a 20 ns warm-up, at each corner
      - 31.0 (tt), 24.7 (ss_hot), 27.1 (ss_cold), 36.6 (ff_cold)
    * - ``make trim-samples``
-     - the offset trim search and both offsets, over 16 mismatch samples at
-       tt
-     - 1.2 to 1.6 a sample, 21.8 in all
+     - the offset trim search, its rounding step and the offsets, over 16
+       mismatch samples at tt
+     - 1.9 to 2.1 a sample, 31.6 in all (three at a time)
    * - ``make trim-s5``
      - the 16 samples trimmed at -40 C and measured at 125 C
      - 0.7 to 0.9 a sample cold, 0.4 to 0.9 hot
@@ -89,9 +89,10 @@ The plan gave the interpolator bench 4 CPU minutes a corner, the trim bench
 8 for its 16 samples and the wake bench 10. The interpolator's deck holds
 about 1,050 MOSFETs (pi_core alone 393), and each code must be held 4
 periods to settle within about 2 ps, so a sweep simulates about 300 ns. The
-trim search takes 24 decisions, one a clock edge, and the two offset ramps 20
-to 30 ns more, at 1.4 to 1.7 CPU seconds a simulated nanosecond. Its planted
-fault reruns the 16 samples at 1.7 to 2.2 CPU minutes each.
+trim search takes 24 decisions, one a clock edge, the rounding step a
+``.noise`` run of the front end, and the three offset ramps 31 to 45 ns more,
+at 1.4 to 1.7 CPU seconds a simulated nanosecond. Its planted fault reruns the
+16 samples at 2.7 to 3.1 CPU minutes each (samples 1 and 2).
 
 The trim bench and its fault were put into CI once (clean clone of 9b23769).
 By their own prints the 16 samples took 21.4 CPU minutes and the fault's 16

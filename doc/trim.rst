@@ -6,17 +6,28 @@ bring-up the logic holds the data lane's SST at ``mid``, so the front end sees
 a zero-differential line at its running common mode, and
 ``rtl/offset_calibration.sv`` searches the trims in the order de, do, ee, eo.
 Every slicer waits at code 10000 from the start of the search, and a searched
-slicer keeps its final code. The bits are set MSB first, a trial bit is kept
-when the slicer decides 1, and the ones density is then checked at the final
-code. A slicer that ends at 0 or 31 and fails the check is out of range. The
-level code is 0 throughout, and code 15 puts equal capacitance on both
-integration nodes.
+slicer keeps its final code. The bits are set MSB first, and a trial bit is
+kept when the slicer decides 1 in a vote of 64 decisions. A higher code raises
+the threshold, and a slicer decides 1 at zero input while its threshold lies
+below zero, so the search alone truncates: it ends at the highest code c whose
+threshold lies below zero, up to one step below it.
+
+A rounding step follows. The ones density of the check vote at c, ones(c) of
+64 decisions, is kept, and below code 31 one more vote of 64 decisions is
+taken at c + 1. The final code is c + 1 when ones(c) + ones(c + 1) exceeds 64,
+and c otherwise. With Gaussian noise at the slicer input, the sum exceeds 64
+exactly when the threshold at c + 1 lies nearer zero than the threshold at c,
+so the residual is centred on zero. A slicer that ends at 0 or 31 and fails
+the density check is out of range. The level code is 0 throughout, and code
+15 puts equal capacitance on both integration nodes.
 
 Testbench
 ---------
 
 ``benches/trim.py`` is the command bench ``trim``. It runs once per mismatch
-sample at the typical corner and prints ``residual_mv`` and ``before_mv``.
+sample at the typical corner and prints ``residual_mv`` (at the final codes),
+``truncated_residual_mv`` (at the codes that the search found) and
+``before_mv``.
 
 Its decks hold the bias cell, the data lane's ``rx_data`` (front end, level
 DAC, four slicers and their trims), the real ``rx_clock_tree``, all eight
@@ -43,6 +54,17 @@ register's 2 kohm source resistance and resumes. One decision stands for each
 64-decision vote, because the devices are noiseless in a transient. The 24
 decisions take 23.4 ns.
 
+A noiseless decision cannot show the rounding step, so the bench computes its
+two votes instead. It reads each slicer's threshold at c and at c + 1 on the
+ramps below, and the front end's noise at the slicer inputs from the ``.noise``
+run of ``frontend()`` in ``benches/measure.py``, on the same sample (about
+1.5 mV rms at tt). Each vote's expected ones are 64 Phi(-t / sigma), with t
+the threshold and sigma the noise, and the rule above then gives the final
+code. Thresholds mirrored about zero fill exactly one vote between them and
+keep c, as a tie of counts does.
+The search deck keeps c for a slicer that has been searched, so a slicer
+searched later sees its neighbour at c, not at its rounded code.
+
 The offsets are measured in a second deck, in which a bench source at mid
 (VDD/2) and 50 ohm a side stands for the SST. The mismatch of a sample is
 drawn in instance order, so both decks list the shared devices in the same
@@ -53,10 +75,13 @@ that is read at the slicer inputs 50 ps before each of a slicer's clock
 edges. The line is
 held at zero for 2.5 ns, and each slicer's reading at its second edge is its
 zero reading. The line then rises with the found codes from -10.5 mV at
-1.5 mV a clock period, and at 8 mV a period above +14 mV. The trims then move
-to code 15 and the line rises at 8 mV a period from 10 mV below the lowest
-offset that the codes allow for, taken as 2 or 12 mV a code from code 15,
-whichever is lower.
+1.5 mV a clock period, and at 8 mV a period above +14 mV. Every trim then
+moves one code up (31 stays) and the line rises again from -6 mV at the same
+rates, since the threshold one code up lies at or just above zero. The
+trims then move to code 15 and the line rises at 8 mV a period from 10 mV
+below the lowest offset that the codes allow for, taken as 2 or 12 mV a code
+from code 15, whichever is lower. Each slicer's threshold one code up is
+therefore read with the other three slicers one code up as well.
 
 The transient stops once a period to read the four slicers' outputs, so the
 ramps follow the slicers:
@@ -64,164 +89,217 @@ ramps follow the slicers:
 - A ramp ends when every slicer has decided 1 on three edges in a row after a
   0 (two for the offsets before trim).
 - A slicer that decides 1 on its first two edges of a ramp has its flip below
-  the ramp's start. The residual ramp then starts again from -26 mV, and then
-  from -120 mV at 8 mV a period up to -26 mV. The ramp before trim starts
-  again 40 mV lower, and then from -120 mV.
+  the ramp's start. The residual ramp and the ramp one code up then start
+  again from -26 mV, and then from -120 mV at 8 mV a period up to -26 mV. The
+  ramp before trim starts again 40 mV lower, and then from -120 mV.
 - A ramp that reaches +120 mV ends with the slicers that have not flipped.
 
 A slicer's flip is the midpoint between the highest reading that it decided 0
 and the lowest that it decided 1, and its offset is the flip less its own zero
 reading. The front end's offset is therefore included. The residual has a
 resolution of 1.5 mV within -26 to +14 mV, and the offset before trim 8 mV.
-A figure that cannot be measured on every slicer within -120 to +120 mV is
-left out and the bench exits non-zero.
+A slicer that never flipped on a ramp gets the bound that the ramp measured,
+its highest reading decided 0 or its lowest decided 1, less its zero reading,
+and the figure takes it as the slicer's offset. A bound lies at the end of a
+ramp, so it can only fail a row. The bench exits non-zero only where a ramp
+gave a slicer no decision at all.
 
-``python3 benches/trim.py --self-test`` checks the search, the flip, the worst
-case and the ramps against known answers and a garbled codes file. You can run
-one sample with ``signoff sim`` on a configuration that holds the bench, for
-example ``--corner tt --samples 2``, and the 16 samples with
+``python3 benches/trim.py --self-test`` checks the search, the flip, the
+readings and their bounds, the worst case and the ramps against known answers
+and a garbled codes file, and ``tests/test_bench_figures.py`` checks the
+rounding step on known thresholds. You can run one sample with
+``signoff sim`` on a configuration that holds the bench, for example
+``--corner tt --samples 2``, and the 16 samples with
 ``make trim-samples TRIM_JOBS=4``.
 
 Results at tt
 -------------
 
 Schematic, typical corner, 1.2 V, 27 C, mismatch seeds 1 to 16, from
-``make trim-samples TRIM_JOBS=4`` (``signoff sim`` with four samples at a
-time). The residual is the flip less the zero line's reading, so a negative
-value is a threshold below the zero line.
+``make trim-samples TRIM_JOBS=3`` (``signoff sim`` with three samples at a
+time, other jobs sharing the machine). The residual is the flip less the zero
+line's reading, so a negative value is a threshold below the zero line. The
+final codes are those of the rounding step.
 
 .. list-table::
    :header-rows: 1
 
    * - Sample
-     - Codes de, do, ee, eo
-     - Before at code 15 (mV)
-     - Residual (mV)
+     - Codes found, de, do, ee, eo
+     - Final codes
+     - Residual at the codes found (mV)
+     - Residual at the final codes (mV)
+     - truncated_residual_mv
      - residual_mv
      - before_mv
      - CPU (s)
    * - 1
      - 16, 16, 15, 17
-     - -11.05, -14.04, -4.43, -13.88
+     - 16, 16, 15, 17
+     - -3.34, -3.62, -4.52, -1.63
      - -3.34, -3.62, -4.52, -1.63
      - 4.519
-     - 14.035
-     - 89
+     - 4.519
+     - 13.435
+     - 113
    * - 2
      - 12, 14, 14, 13
-     - +12.78, +9.28, +5.85, +9.28
+     - 13, 14, 14, 13
      - -6.98, -1.34, -1.89, -2.62
+     - +1.02, -1.34, -1.89, -2.62
      - 6.983
-     - 12.779
-     - 80
+     - 2.620
+     - 13.035
+     - 115
    * - 3
      - 12, 9, 9, 10
-     - +16.94, +35.89, +39.54, +35.89
+     - 13, 9, 9, 10
      - -4.75, -2.90, -3.35, -1.59
+     - +3.68, -2.90, -3.35, -1.59
      - 4.750
-     - 39.545
-     - 83
+     - 3.685
+     - 39.727
+     - 113
    * - 4
      - 16, 18, 13, 17
-     - -15.07, -24.85, +6.22, -18.30
+     - 16, 18, 13, 17
+     - -1.78, -1.26, -3.06, -1.26
      - -1.78, -1.26, -3.06, -1.26
      - 3.064
-     - 24.846
-     - 94
+     - 3.064
+     - 24.433
+     - 126
    * - 5
      - 22, 22, 20, 18
-     - -56.30, -59.50, -49.14, -29.85
+     - 22, 23, 21, 19
      - -3.31, -4.01, -5.84, -4.01
+     - -3.31, +3.38, +2.78, +3.38
      - 5.840
-     - 59.502
-     - 82
+     - 3.383
+     - 59.376
+     - 115
    * - 6
      - 18, 20, 20, 21
-     - -21.13, -46.27, -35.85, -52.93
+     - 18, 21, 20, 22
      - -0.65, -5.19, +3.68, -5.19
+     - -0.65, +1.92, +3.68, +3.34
      - 5.194
-     - 52.927
-     - 90
+     - 3.682
+     - 52.560
+     - 128
    * - 7
      - 17, 16, 13, 11
-     - -18.19, -14.73, +10.74, +30.03
+     - 17, 16, 13, 11
+     - -3.18, -1.25, -0.60, +0.13
      - -3.18, -1.25, -0.60, +0.13
      - 3.184
-     - 30.026
-     - 82
+     - 3.184
+     - 30.209
+     - 126
    * - 8
      - 10, 12, 13, 11
-     - +27.87, +17.38, +7.19, +24.41
+     - 11, 12, 13, 11
      - -6.75, -2.67, -3.16, -1.44
+     - +0.92, -2.67, -3.16, -1.44
      - 6.750
-     - 27.871
-     - 71
+     - 3.163
+     - 28.117
+     - 116
    * - 9
      - 19, 18, 20, 20
-     - -36.48, -26.30, -42.90, -45.53
+     - 20, 19, 20, 21
      - -5.34, -4.71, -0.59, -3.60
+     - +2.22, +0.67, -0.59, +3.27
      - 5.337
-     - 45.525
-     - 78
+     - 3.270
+     - 45.133
+     - 124
    * - 10
      - 19, 18, 18, 17
-     - -34.37, -30.62, -27.45, -23.69
+     - 20, 19, 19, 18
      - -4.42, -3.71, -3.17, -4.94
+     - +2.66, +3.35, +2.66, +2.04
      - 4.943
-     - 34.370
-     - 73
+     - 3.355
+     - 34.130
+     - 113
    * - 11
      - 13, 10, 13, 14
-     - +12.29, +30.49, +5.38, +2.26
+     - 14, 11, 14, 14
      - -4.52, -5.15, -5.65, -3.92
+     - +2.12, +1.63, +0.87, -3.92
      - 5.648
-     - 30.493
-     - 75
+     - 3.922
+     - 30.593
+     - 119
    * - 12
      - 15, 13, 15, 13
-     - -11.84, +5.93, -4.78, +5.93
+     - 16, 14, 16, 14
      - -7.91, -6.41, -4.74, -5.17
+     - +0.71, +1.58, +3.51, +2.88
      - 7.912
-     - 11.836
-     - 90
+     - 3.509
+     - 11.775
+     - 121
    * - 13
      - 15, 13, 14, 13
-     - -2.97, +13.74, +3.64, +6.92
+     - 15, 13, 14, 13
+     - -1.88, -1.38, -1.88, -2.51
      - -1.88, -1.38, -1.88, -2.51
      - 2.506
-     - 13.739
-     - 76
+     - 2.506
+     - 7.377
+     - 112
    * - 14
      - 9, 10, 13, 13
-     - +38.01, +34.34, +7.90, +11.64
+     - 9, 10, 14, 13
      - -1.09, -4.08, -5.98, -2.64
+     - -1.09, -4.08, +1.11, -2.64
      - 5.982
-     - 38.014
-     - 90
+     - 4.084
+     - 38.131
+     - 119
    * - 15
      - 19, 17, 17, 16
-     - -32.41, -22.38, -19.22, -15.65
+     - 19, 17, 17, 16
+     - -2.05, -2.24, -2.05, -3.56
      - -2.05, -2.24, -2.05, -3.56
      - 3.562
-     - 32.414
-     - 78
+     - 3.562
+     - 32.014
+     - 119
    * - 16
      - 12, 14, 13, 14
-     - +18.62, +2.07, +5.17, +2.07
+     - 12, 15, 14, 15
      - -3.58, -4.95, -5.60, -6.03
+     - -3.58, +2.70, +0.69, +0.26
      - 6.030
-     - 18.619
-     - 74
+     - 3.583
+     - 18.922
+     - 117
 
-The worst ``residual_mv`` is 7.91 mV on sample 12 (slicer de), so
-``offset_residual`` is met on all 16 samples with 4.1 mV to spare. The others
-give 2.5 to 7.0 mV. The worst ``before_mv`` is 59.5 mV on sample 5, and 3 of
-16 samples exceed the stretch row's 40 mV. No slicer ended out of range, no
-decision had under 0.3 V on the latch when read, and six flips show
-decisions that overlap by 1.0 to 1.4 mV. The ramp before trim of sample 12
-started again from -50 mV. The SST at ``mid`` left -2.6 to +1.3 mV
+The search found the same codes as before the rounding step, and its
+residuals repeat the earlier record: 62 of the 64 lie below zero, their mean
+is -3.36 mV and the worst is 7.91 mV (sample 12, de). The rounding step moved
+26 of the 64 slicers one code up. At the final codes 36 of the 64 residuals
+lie below zero, their mean is -0.39 mV, they range from -4.52 to +3.68 mV, and
+the worst ``residual_mv`` is 4.52 mV (sample 1, ee), so ``offset_residual`` is
+met on all 16 samples with 7.5 mV to spare. One code up the threshold lay 5.4 to
+9.4 mV higher (7.4 mV on average), so a residual of up to about half of that
+remains. The front
+end's noise at the slicer inputs was 1.42 to 1.56 mV rms.
+
+The worst ``before_mv`` is 59.4 mV on sample 5, and 3 of 16 samples exceed
+the stretch row's 40 mV. No slicer ended out of range, and no decision had
+under 0.3 V on the latch when read. Six flips at the codes found and four one
+code up show decisions that overlap by 1.0 to 1.6 mV. The ramp before trim of
+sample 12 started again from -50 mV. The SST at ``mid`` left -2.6 to +1.3 mV
 differential at the receiver pads, which the search sees and the bench source
-does not.
+does not. Against the earlier record, 60 of the 64 offsets before trim moved
+by +0.1 to +0.7 mV, now that their ramp follows the ramp one code up, and four
+by -6.2 to -7.2 mV (do of samples 2 and 13, de of samples 6 and 7), because
+at code 15 the slicers flip near the same input and move each other's flips
+(see below).
 
 Waiting code and the last trial bit
 -----------------------------------
@@ -254,23 +332,35 @@ spread further than the trim's step suggests, up to about 12 mV a code.
 CPU
 ---
 
-A sample took 71 to 94 CPU seconds (82 on average, 21.8 CPU minutes for the
-16 samples, four at a time on a shared machine): 38 to 51 for the search and
-33 to 46 for the ramps. Before this bench was reworked a sample took 156 to
-200 CPU seconds (47 CPU minutes for the 16), and the earlier bench took 160
-CPU seconds for sample 1 on the same machine during this work, against 89
-now. The search simulates 23.4 ns and the ramps 20.5 to 29.5 ns, each deck
-with about 4 s of parsing and 3 s of operating point. A nanosecond costs 1.4
-to 1.7 CPU seconds, of which the channel takes about a third (a 10 ns run
-took 18.9 s of transient with the channel and 12.6 s with its DC resistance
-in its place). These changes gave the saving:
+A sample took 112 to 128 CPU seconds (31.6 CPU minutes for the 16 samples,
+three at a time with other jobs on the machine): 44 to 52 for the search, 6 to
+11 for the front end's ``.noise`` run and 56 to 74 for the ramps. Run with
+sample 2 alone, two at a time, sample 1 took 101 CPU seconds (38, 8 and 54).
+Before the rounding step a sample took 71 to 94 CPU seconds (82 on average,
+21.8 CPU minutes for the 16, four at a time on a shared machine), 38 to 51 for
+the search and 33 to 46 for the ramps, and sample 1 took 89. The rounding step
+adds the ``.noise`` run and the ramp one code up, 11 to 16 ns from -6 mV at
+1.4 to 1.7 CPU seconds a nanosecond, about 20 to 40 CPU seconds a sample in
+all, so the 16 samples are not held to the 22 CPU minutes of the bench without
+it. The thresholds one code
+up lay at +0.26 mV and above, so that ramp could start nearer zero and save
+about 3 ns, with a restart from -26 mV for any slicer below its start.
+
+Before this bench was reworked a sample took 156 to 200 CPU seconds (47 CPU
+minutes for the 16), and the earlier bench took 160 CPU seconds for sample 1
+on the same machine during that work. The search simulates 23.4 ns and the
+ramps now 31.5 to 44.5 ns, each deck with about 4 s of parsing and 3 s of
+operating point. A nanosecond costs 1.4 to 1.7 CPU seconds, of which the
+channel takes about a third (a 10 ns run took 18.9 s of transient with the
+channel and 12.6 s with its DC resistance in its place). These changes gave
+the rework's saving:
 
 - the sine clock sources, a third fewer time points;
 - the search on consecutive edges from the operating point, 23.4 ns in place
   of 25.2 ns;
 - ramps that end when every slicer has flipped and start where the offsets
-  can lie, 20.5 to 29.5 ns in place of 54 ns, with no second deck for a wide
-  ramp;
+  can lie, 20.5 to 29.5 ns (before the ramp one code up) in place of 54 ns,
+  with no second deck for a wide ramp;
 - the offsets before trim at 8 mV a period in place of 5 mV.
 
 The following were timed on a 10 ns run of the search deck and not taken.
@@ -287,19 +377,22 @@ that output. The SST (68 of the search deck's 460 MOSFETs) stays in the
 search, and the clock tree (83) stays in both decks because it drives the
 slicer clocks.
 
-This is still well above the 8 CPU minutes that the plan gives the trim
-bench for its 16 samples, and the planted fault reruns the samples at 1.7 to
-2.2 CPU minutes each, so the bench stays a make target outside CI (see the
-planted fault below).
+This is well above the 8 CPU minutes that the plan gives the trim bench for
+its 16 samples, and the planted fault reruns the samples at 2.7 to 3.1 CPU
+minutes each (two samples run), so the bench stays a make target outside CI
+(see the planted fault below).
 
 Trim at -40 C, residual at 125 C
 --------------------------------
 
 ``make trim-s5`` writes a configuration with two corners at the typical
-process and 1.2 V (tt_cold at -40 C and tt_hot at 125 C), searches every
-sample at -40 C (``--codes-out``, no ramps), and measures the residual at
-125 C with the same codes (``--codes-in`` with ``--residual-only``). The
-record below comes from ``make trim-s5 TRIM_JOBS=4`` on seeds 1 to 16.
+process and 1.2 V (tt_cold at -40 C and tt_hot at 125 C), searches and rounds
+every sample at -40 C (``--codes-out``, with the ramps at the codes found and
+one code up but not the ramp before trim), and measures the residual at 125 C
+with the same codes (``--codes-in`` with ``--residual-only``). The record
+below comes from ``make trim-s5 TRIM_JOBS=4`` on seeds 1 to 16, before the
+bench had the rounding step, when ``--codes-out`` ran no ramps. It has not
+been run again with the rounding step.
 
 .. list-table::
    :header-rows: 1
@@ -410,8 +503,8 @@ Planted fault
 capacitors in reversed order, so bit 0 switches the largest capacitors. The
 search no longer converges on the threshold, and ``offset_residual`` fails.
 
-Samples 1 and 2 were run on a copy of the tree with the patch applied
-(``signoff sim`` with ``--samples 2``).
+Samples 1 and 2 were run on a copy of the tree with the patch applied and the
+rounding step in the bench (``signoff sim`` with ``--samples 2 -j 1``).
 
 .. list-table::
    :header-rows: 1
@@ -421,32 +514,37 @@ Samples 1 and 2 were run on a copy of the tree with the patch applied
      - Residual (mV)
      - residual_mv
      - Before at code 15 (mV)
+     - before_mv
      - CPU (s)
    * - 1
      - 30, 30, 30, 30
      - -12.17, -11.70, -5.68, -14.17
      - 14.172
-     - +99.28, +102.87, beyond +120, +102.87
-     - 128
+     - +99.56, +103.27, beyond +103.18, +95.91
+     - 103.269
+     - 164
    * - 2
      - 28, 28, 28, 28
      - -42.85, -46.45, -50.17, -46.45
      - 50.167
-     - beyond +120 on all four
-     - 133
+     - beyond +107.42, +111.09, +107.33 and +111.09
+     - 111.089
+     - 184
 
-The residual misses 12 mV on both samples, by 2.2 and 38.2 mV. Code 15 of
-the patched cell is its code 30, so one and four slicers did not flip below
-+120 mV on the ramp before trim. ``before_mv`` is then left out and the bench
-exits non-zero after printing ``residual_mv``, so ``signoff sim`` records both
-offset rows of these samples as not measured.
+The residual misses 12 mV on both samples, by 2.2 and 38.2 mV, and both
+offset rows are recorded as missed, not as errors. Code 15 of the patched
+cell is its code 30, so one and four slicers did not flip on the ramp before
+trim, which ended near +120 mV at the nominal gain and 103 to 111 mV at the
+slicer inputs, and those slicers' bounds stand in their place. The threshold
+one code up lay beyond +99 mV on sample 1 and 64 to 76 mV above zero on
+sample 2, so neither sample's codes were rounded up. The residuals are those of the bench without the rounding
+step.
 
 When the bench and the fault were put into CI once (clean clone of 9b23769),
-the 16 samples without the fault reproduced the table above exactly. Under
-the fault every sample gave a residual of 14.2 to 59.8 mV, but 11 of the 16
-exited non-zero because an offset before trim lay beyond 120 mV, and the
-sign-off counts a run that gives no value as an error of the row, not as a
-failed row, so the fault was not counted as caught. With the whole of CI at
-200.4 CPU minutes, both were taken out again. A bench that measures the
-offsets before trim wherever they lie, or that still prints them when the
-ramp ends, would make the fault's runs fail the row instead.
+before the bench printed its bounds, the 16 samples without the fault
+reproduced the table of that time exactly. Under the fault every sample gave
+a residual of 14.2 to 59.8 mV, but 11 of the 16 exited non-zero because an
+offset before trim lay beyond 120 mV, and the sign-off counts a run that gives
+no value as an error of the row, not as a failed row, so the fault was not
+counted as caught. With the whole of CI at 200.4 CPU minutes, both were taken
+out again. The fault's 16 samples have not been run with the bounds.

@@ -38,7 +38,7 @@ $(TRIM_S5_CONFIG): signoff/lane.toml mk/trim.mk
 	  printf 'cell = [%s]\nminutes = 30\n' '$(TRIM_CELLS)'; \
 	} > $@
 
-# Search every sample at -40 C, then measure the same samples at 125 C with the codes found
+# Search and round every sample at -40 C, then measure the same samples at 125 C with the final codes
 trim-s5: $(TRIM_S5_CONFIG)
 	rm -rf $(TRIM_S5_CODES)
 	signoff sim $(TRIM_S5_CONFIG) trim_cold --corner tt_cold --samples $(TRIM_S5_SAMPLES) -j $(TRIM_JOBS) \

@@ -85,6 +85,35 @@ def main():
     # check the trim bench's search, flip reading and worst case
     check("trim_self_test", trim.self_test())
 
+    # check the rounding step on known thresholds: the code whose threshold lies nearer zero is kept
+    check("trim_round_up", trim.rounded(16, -4.0, 1.0, 1.5)[0] == 17)
+    check("trim_round_down", trim.rounded(16, -1.0, 4.0, 1.5)[0] == 16)
+    check("trim_round_up_reversed", trim.rounded(9, -5.5, 2.5, 0.8)[0] == 10)
+    check("trim_round_down_reversed", trim.rounded(9, -2.5, 5.5, 0.8)[0] == 9)
+    # check the votes' expected ones, 64 Phi(-t / sigma): 63.75 at -4 mV and 16.16 at +1 mV with 1.5 mV rms
+    code, ones, upper = trim.rounded(16, -4.0, 1.0, 1.5)
+    check("trim_round_votes", abs(ones - 63.755) < 0.01 and abs(upper - 16.160) < 0.01)
+
+    # thresholds mirrored about zero fill exactly one vote, so the code found stays
+    check("trim_round_tie", trim.rounded(16, -2.5, 2.5, 1.5)[0] == 16)
+    check("trim_round_tie_wide_noise", trim.rounded(16, -2.5, 2.5, 10.0)[0] == 16)
+
+    # the top code takes no second vote
+    code, ones, upper = trim.rounded(31, -6.0, None, 1.5)
+    check("trim_round_top", code == 31 and upper is None and ones > 63.9)
+    check("trim_round_top_ignores_upper", trim.rounded(31, -6.0, -20.0, 1.5)[0] == 31)
+
+    # garbled input must fail
+    for name, arguments in (("nan", (16, float("nan"), 1.0, 1.5)), ("no_upper", (16, -4.0, None, 1.5)),
+                            ("no_noise", (16, -4.0, 1.0, 0.0)), ("negative_noise", (16, -4.0, 1.0, -1.5)),
+                            ("code_high", (32, -4.0, 1.0, 1.5)), ("code_low", (-1, -4.0, 1.0, 1.5)),
+                            ("code_text", ("16", -4.0, 1.0, 1.5)), ("text", (16, "-4", 1.0, 1.5))):
+        try:
+            trim.rounded(*arguments)
+            check(f"trim_round_{name}", False)
+        except trim.TrimError:
+            check(f"trim_round_{name}", True)
+
     # check runt counting: a clean 1 GHz clock, then one with a 200 ps high pulse, then a gate that never opens
     holder = SimpleNamespace(vdd=1.2)
     enable = clock([(0, 0), (3e-9, 1)])
