@@ -345,7 +345,8 @@ def main():
     # the model's eye over the same bits
     text = command([MODEL, "eye", "--params", params, "--sent", found["run"]["sent"], "--first", found["first"],
                     "--last", found["last"], "--pi-code", codes["pi_code"], "--trim-de", codes["trim_de"],
-                    "--trim-do", codes["trim_do"]], "lastrack_model eye")
+                    "--trim-do", codes["trim_do"], "--offset-de", codes["offset_de"], "--offset-do", codes["offset_do"]],
+                   "lastrack_model eye")
     model = figures(text, ["eye_height_mv", "eye_width_ui"], "lastrack_model eye")
     print_transistor(codes, found)
     print(f"model_eye_height_mv = {model['eye_height_mv']}")

@@ -40,10 +40,10 @@ and ``make model-all PARAMS=FILE`` runs the whole bench on one parameter file
      - lock_distance_ps, lock_jtol_uipp, delay_distance_ps, delay_jtol_uipp,
        interpolator_distance_ps, interpolator_jtol_uipp,
        interpolator_offset_ps, interpolator_wander_ps
-   * - ``eye --params FILE --sent BITS --first N --last M [--pi-code C --trim-de T --trim-do T]``
+   * - ``eye --params FILE --sent BITS --first N --last M [--pi-code C --trim-de T --trim-do T --offset-de O --offset-do O]``
      - eye_height_mv, eye_width_ui, eye_lag_ns, with the clock's ripple and
-       kicks at code C (0 when not given) and the data slicers at trims T
-       (16 when not given)
+       kicks at code C (0 when not given), the data slicers at trims T (16
+       when not given) and at clock offsets O (64 when not given)
    * - ``bathtub --params FILE``
      - error rate against sampling phase at the trained codes, as CSV
 
@@ -61,7 +61,10 @@ from a de clock edge (clock-pair crosstalk and the zero decisions' kickback
 included), the kick of one decision of 1 from its pair's clock edge, each
 slicer's clock edge at code 0, the slicer's sampling lag, the interpolator's
 phase at all 64 codes, the trim and level DAC curves referred to the slicer
-input, the input-referred noise and the bias settling time.
+input, the input-referred noise, the bias settling time, and the data
+slicers' clock offset against the error slicers' at each of the 128 offset
+codes. Every clock edge is measured with both offset codes at 64, where the
+offset is 0.
 
 ``benches/measure.py`` takes the clean pulse from a run with the slicers at
 rest, and the baseline and the kick from a run with the slicers clocked at code
@@ -104,7 +107,10 @@ given seed. On a tie the TX clocks go first.
   with t(de) the de clock edges at the code in use and t(k) the clock edges of
   the data decisions of 1 (taken on d(t) against the data slicer's threshold).
   Both pairs take the one measured kick, and the error slicers' own decisions
-  do not move it.
+  do not move it. The ripple and the kicks are placed at the data slicers'
+  own clock edges, with their offsets. They were measured with every slicer
+  clocked at one phase, so a data slicer's kick that now falls before the error
+  slicers' decisions is not in those decisions.
 * The clock's rising edge n falls at n ns plus the de clock edge, the
   interpolator phase of the decoded code, whole turns of the code past 63,
   the sinusoidal jitter (A/2 UI, 2 MHz), the drift ramp (0.2 UI per 100 us,
@@ -112,7 +118,10 @@ given seed. On a tie the TX clocks go first.
   edge. do and eo decide on the falling edge, each at its own measured edge.
   The code comes from decoding ``pi_w``, ``pi_sign_i`` and ``pi_sign_q``; a
   pattern that gives no code stops the run once the clock runs.
-* Each slicer decides at its edge plus the sampling lag. Data slicers compare
+* Each slicer decides at its edge plus the sampling lag, and a data slicer
+  also at its clock offset (``offset_de`` or ``offset_do``). The data and
+  error decisions of one bit land in the same deserialiser slot, as the
+  deserialiser's hand-over on the error clock makes them. Data slicers compare
   against the threshold of their trim code plus their own random offset,
   error slicers also add the level DAC, and every decision gets seeded
   Gaussian noise. Until the bias has settled the decisions are random.
@@ -169,9 +178,12 @@ The ``train`` command trains under the transistor lane's own conditions: no
 sinusoidal jitter, no drift and no random slicer offsets, with the random
 jitter and the noise on, because the lane has no mismatch and runs without
 jitter. ``all`` trains under the model bench's conditions (0.3 UIpp, drift
-and random offsets on) for its level margin. Either reports the codes at
-``tx_ready``. Its pi_code is the code nearest the phase that the loop held
-over its last 256 words with any sinusoidal jitter and drift taken out. When
+and random offsets on) for its level margin and ``centre_distance_ps``.
+Either reports the codes at ``tx_ready``. Its pi_code is the code nearest the
+loop's mean phase over its last 256 words, which takes out the sinusoidal
+jitter and the drift. ``centre_distance_ps`` is the larger distance of de and
+do from the centre of its own eye at 1e-12, from bathtubs (voltage noise only,
+1 ps steps) at the trained trims and offsets and at the loop's mean phase. When
 the link never reaches ``tx_ready``, ``train`` fails, and ``all`` prints the
 codes that the logic held, a tolerance of 0 and no ``wake_words``. The eye figures are taken at the data slicers' own instants for those
 codes over PRBS7 on the waveform at the slicer inputs, with the ripple and the

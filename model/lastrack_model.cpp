@@ -215,7 +215,8 @@ int run(int argc, char** argv) {
     std::clock_t start = std::clock();
 
     if (command == "eye") {
-        Options options = parse(argc, argv, {"params", "sent", "first", "last", "pi-code", "trim-de", "trim-do"});
+        Options options = parse(argc, argv,
+                                {"params", "sent", "first", "last", "pi-code", "trim-de", "trim-do", "offset-de", "offset-do"});
         Params params = read_params(options.text("params"));
         std::vector<int> sent = read_bits(options.text("sent"));
 
@@ -224,12 +225,18 @@ int run(int argc, char** argv) {
         codes.pi_code = options.has("pi-code") ? static_cast<int>(options.whole("pi-code")) : 0;
         codes.trim[data_even] = options.has("trim-de") ? static_cast<int>(options.whole("trim-de")) : 16;
         codes.trim[data_odd] = options.has("trim-do") ? static_cast<int>(options.whole("trim-do")) : 16;
+        for (int slicer : {data_even, data_odd}) {
+            const char* name = slicer == data_even ? "offset-de" : "offset-do";
+            codes.data_offset[slicer] = options.has(name) ? static_cast<int>(options.whole(name)) : offset_zero_code;
+            if (codes.data_offset[slicer] < 0 || codes.data_offset[slicer] >= offset_codes)
+                throw std::runtime_error("--offset-de and --offset-do lie in 0..127");
+        }
         if (codes.pi_code < 0 || codes.pi_code > 63 || codes.trim[data_even] < 0 || codes.trim[data_even] > 31 ||
             codes.trim[data_odd] < 0 || codes.trim[data_odd] > 31)
             throw std::runtime_error("--pi-code lies in 0..63 and the trims in 0..31");
-        std::printf("model: eye with the slicer clock at pi code %d, data trims %d and %d%s\n", codes.pi_code,
-                    codes.trim[data_even], codes.trim[data_odd],
-                    options.has("pi-code") ? "" : " (no --pi-code given: code 0 assumed)");
+        std::printf("model: eye with the slicer clock at pi code %d, data trims %d and %d, data offsets %d and %d%s\n",
+                    codes.pi_code, codes.trim[data_even], codes.trim[data_odd], codes.data_offset[data_even],
+                    codes.data_offset[data_odd], options.has("pi-code") ? "" : " (no --pi-code given: code 0 assumed)");
         ModelEye eye = model_eye(params, sent, static_cast<int>(options.whole("first")), static_cast<int>(options.whole("last")),
                                  codes);
         std::printf("eye_height_mv = %.2f\neye_width_ui = %.4f\neye_lag_ns = %.4f\n", eye.height_mv, eye.width_ui,

@@ -123,9 +123,10 @@ point's error changes sign between the corners.
 Fix
 ---
 
-None yet. The interpolator curve is found by gmin stepping at every code, and
-pi_core keeps its 50 uA reference, which gives 0.30 UIpp at ss_hot as in the
-clean-clone run at c9fd091. This restores the figure, not the margin. The
-margin needs the lock moved to the eye centre at each corner, for example by
-a bring-up step that scans the eye with the loop frozen and sets the detector
-bias from it. The row stays met with no margin, and the pending list says so.
+The jitter tolerance is now measured on the locked link over a 0.01 UIpp
+grid at 4 seeds and 4 phases of the sinusoid, and the figure stops at the
+first failure of any run, so it no longer rests on one bring-up at each
+amplitude (Model page). The margin comes from CENTRE, which leaves the loop at
+its own zero and moves each data slicer to its eye centre through a trimmed
+delay on its clock (Logic page, eye scan). The figures at each corner are on
+the Model page.
