@@ -18,7 +18,10 @@ ven enin 0 pwl(0 {vdd} 1n {vdd})
 xen en enin vddlog 0 sg13g2_inv_1
 xwen en 0 cparasitic c=3f
 
-xtree clk_pi clk_pi_b en ck_de ck_do ck_ee ck_eo ck_div vddt 0 rx_clock_tree
+* data offset at 32, the zero-offset code
+xoff_lo off_lo vddlog 0 sg13g2_tielo
+xoff_hi off_hi vddlog 0 sg13g2_tiehi
+xtree clk_pi clk_pi_b en off_lo off_lo off_lo off_lo off_lo off_hi ck_de ck_do ck_ee ck_eo ck_div vddt 0 rx_clock_tree
 
 * slicers on every slicer clock, inputs held at a 10 mV decision
 vip sin_p 0 0.905

@@ -23,6 +23,17 @@ THRESHOLD_STEPS = 10
 LAG_STEPS = 9
 LAG_STEP_V = 0.01
 LEVEL_CODE = 32
+# 32 is the data offset code at which the data slicers' clocks sit on the error slicers' (zero offset)
+OFFSET_ZERO = 32
+OFFSET_BITS = 6
+# data offset sweep: each code held OFFSET_HOLD_NS, long enough for an edge to cross the delay line at ss_hot,
+# the bits through the register's resistance with its edges, changed OFFSET_LEAD_NS before a clk_pi edge
+OFFSET_HOLD_NS = 4
+OFFSET_LEAD_NS = 0.35
+OFFSET_WARM_NS = 3
+OFFSET_SOURCE_OHMS = 2000
+OFFSET_EDGE_PS = 80
+OFFSET_MATCH_PS = 2
 CLOCK_AT_NS = 0.15
 DECIDE_AT_NS = 0.5
 NOISE_START = 1e6
@@ -256,7 +267,9 @@ class Measure:
             "xw_dd dd vss cparasitic c=3f", "xw_dd_b dd_b vss cparasitic c=3f",
             "xw_cc cc vss cparasitic c=3f", "xw_cc_b cc_b vss cparasitic c=3f"]
         lines += self.line_lines()
-        clock = ["xclock rxc_p rxc_n hi ib_fe_c ib_pp ib_pib ib_pi ib_pob hi lo " + ties(pi_bits(0)[0] + [1, 1]),
+        clock = ["* the data offset at the zero-offset code",
+                 "xclock rxc_p rxc_n hi ib_fe_c ib_pp ib_pib ib_pi ib_pob hi lo " + ties(pi_bits(0)[0] + [1, 1]),
+                 f"+ {ties(code_bits(OFFSET_ZERO, OFFSET_BITS))}",
                  "+ ck_de ck_do ck_ee ck_eo ck_div vdd vdd vdd vdd vss rx_clock",
                  "* kit buffers stand in for the deserialisers' clock inputs and the divider's"]
         clock += [f"xload_{net} {net}_in {net} vdd vss sg13g2_buf_1" for net in ("ck_de", "ck_do", "ck_ee", "ck_eo",
@@ -342,6 +355,102 @@ class Measure:
                 "repeat_mv": max(abs(a - b) for a, b in zip(baseline, earlier)),
                 "mean_shift_mv": sum(baseline) / PERIOD_PS - sum(earlier) / PERIOD_PS,
                 "clocked_peak_mv": clocked[peak]}
+
+    # data slicers' clock offset against the error slicers' at all 64 codes, one code every OFFSET_HOLD_NS
+    def data_offset(self):
+        vdd = self.vdd
+        first = FIRST_EDGE_NS
+        entries = [first + OFFSET_WARM_NS + code * OFFSET_HOLD_NS for code in range(CODES)]
+        end = entries[-1] + OFFSET_HOLD_NS - OFFSET_LEAD_NS
+        lines = self.header("data offset at every code, the clock tree with the loads of its block deck") + [
+            "* clk_pi pair, 1 GHz, 40 ps 20-80 % edges, 50 ohm per side, 20 um of wire",
+            f"vsp srcp 0 pulse(0 {vdd} {first}n 66.7p 66.7p 433.3p 1n)",
+            f"vsn srcn 0 pulse({vdd} 0 {first}n 66.7p 66.7p 433.3p 1n)",
+            "rsp srcp clk_pi 50", "rsn srcn clk_pi_b 50",
+            "xw_clk_pi clk_pi vss cparasitic c=3f", "xw_clk_pi_b clk_pi_b vss cparasitic c=3f",
+            f"* the code's bits from a register through {OFFSET_SOURCE_OHMS} ohm, {OFFSET_EDGE_PS} ps edges, "
+            f"{OFFSET_LEAD_NS} ns before the clk_pi edge that starts each code"]
+        edge = OFFSET_EDGE_PS * 1e-3
+        for k in range(OFFSET_BITS):
+            level = code_bits(0, OFFSET_BITS)[k]
+            points = [f"0 {level * vdd}"]
+            for code in range(1, CODES):
+                bit = code_bits(code, OFFSET_BITS)[k]
+                if bit != level:
+                    change = entries[code] - OFFSET_LEAD_NS
+                    points.append(f"{change:.3f}n {level * vdd} {change + edge:.3f}n {bit * vdd}")
+                    level = bit
+            lines += [f"voff{k} set_off{k} 0 pwl(" + " ".join(points) + ")",
+                      f"roff{k} set_off{k} off{k} {OFFSET_SOURCE_OHMS}"]
+        lines += [
+            "xtree clk_pi clk_pi_b hi " + " ".join(f"off{k}" for k in range(OFFSET_BITS))
+            + " ck_de ck_do ck_ee ck_eo ck_div vdd vss rx_clock_tree",
+            "* each slicer clock: a slicer with its trim at code 16, its deserialiser's 2 fF clock pin and 60 um",
+            "vip sin_p 0 0.905", "vin sin_n 0 0.895", "vref sref 0 0.9"]
+        for name in SLICERS:
+            lines += [f"xs{name} sin_p sin_n sref sref ck_{name} x{name}_p x{name}_n q{name} q{name}_b vdd vss slicer",
+                      f"xt{name} x{name}_p x{name}_n {ties(code_bits(16, 5))} vdd vss slicer_trim",
+                      f"xw_ck_{name} ck_{name} vss cparasitic c=9f", f"xdes_{name} ck_{name} vss cparasitic c=2f",
+                      f"xw_q{name} q{name} vss cparasitic c=3f"]
+        lines += [
+            "* divider on ck_div over 60 um, its outputs loaded by the four deserialisers and the logic",
+            "xw_ck_div ck_div vss cparasitic c=9f",
+            "xdiv ck_div r500 r500_b r250 r250_b r125 vdd vss rx_clock_divider",
+            "xl_r500 r500 vss cparasitic c=15f", "xl_r500_b r500_b vss cparasitic c=15f",
+            "xl_r250 r250 vss cparasitic c=20f", "xl_r250_b r250_b vss cparasitic c=15f",
+            "xl_r125 r125 vss cparasitic c=20f",
+            "* the gate open from the operating point, the latches where the running clock leaves them",
+            ".nodeset " + " ".join(f"v(xtree.{net})={vdd}" for net in ("sync1", "sync2", "sync3", "gate_e", "gate_o")),
+            ".nodeset " + " ".join(f"v(q{name})=0 v(q{name}_b)={vdd}" for name in SLICERS)]
+        probes = "v(clk_pi) v(clk_pi_b) " + " ".join(f"v(ck_{name})" for name in SLICERS)
+        lines += [".control", "set num_threads=1", f"save {probes}", f"tran 10p {end:.3f}n 0 10p",
+                  "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
+                  f"wrdata data_offset.txt {probes}", "echo offset_done = 1", "quit", ".endc"]
+        text = self.run("data_offset", lines, "offset")
+        self.figure(text, "offset_done", "data_offset")
+        columns = read_table(self.folder / "data_offset.txt")
+        times = columns["time"]
+        half = vdd / 2
+        rises = {net: crossings(times, columns[f"v({net})"], half, rising=True)
+                 for net in ("clk_pi", "clk_pi_b") + tuple(f"ck_{name}" for name in SLICERS)}
+
+        def nearest(net, t):
+            found = min(rises[net], key=lambda r: abs(r - t), default=None)
+            if found is None or abs(found - t) > 0.4e-9:
+                raise MeasureError(f"data_offset: no {net} edge near {t * 1e9:.3f} ns")
+            return found
+
+        # the first edge through each line from the operating point fixes which output edge an input edge makes
+        transit = {}
+        for name, source in (("de", "clk_pi"), ("ee", "clk_pi"), ("do", "clk_pi_b"), ("eo", "clk_pi_b")):
+            start = rises[source][0]
+            out = [r for r in rises[f"ck_{name}"] if r > start]
+            if not out:
+                raise MeasureError(f"data_offset: ck_{name} never rises")
+            transit[name] = out[0] - start
+        offsets = {}
+        for pair, (data, error, source, lag) in {"even": ("de", "ee", "clk_pi", 0.0),
+                                                  "odd": ("do", "eo", "clk_pi_b", 0.5)}.items():
+            found = [None] * CODES
+            # walk out from the zero-offset code, each code predicted by its neighbour
+            for order in (range(OFFSET_ZERO, CODES), range(OFFSET_ZERO - 1, -1, -1)):
+                previous = found[OFFSET_ZERO] or 0.0
+                for code in order:
+                    entry = nearest(source, (entries[code] + lag) * 1e-9)
+                    reference = nearest(f"ck_{error}", entry + transit[error])
+                    moved = nearest(f"ck_{data}", reference + previous)
+                    change = (entries[code + 1] if code + 1 < CODES else end + OFFSET_LEAD_NS) - OFFSET_LEAD_NS
+                    if moved > change * 1e-9:
+                        raise MeasureError(f"data_offset: the ck_{data} edge of code {code} leaves the line after the "
+                                           f"next code has started")
+                    found[code] = moved - reference
+                    previous = found[code]
+            offsets[pair] = [value * 1e12 for value in found]
+        worst = max(range(CODES), key=lambda c: abs(offsets["even"][c] - offsets["odd"][c]))
+        if abs(offsets["even"][worst] - offsets["odd"][worst]) > OFFSET_MATCH_PS:
+            raise MeasureError(f"data_offset: the do/eo offset is {offsets['odd'][worst]:.2f} ps and the de/ee offset "
+                               f"{offsets['even'][worst]:.2f} ps at code {worst}")
+        return offsets, worst
 
     # clean data pulse with the slicers at rest; no clock runs after the bit
     def pulse_tail(self):
@@ -732,6 +841,7 @@ def measure(folder, vdd, corner, out=None, note=None):
         lags = bench.decision_lag(front["fe_cm_v"], source_ohm, source_ff, found["c16"])
         delays = bench.pi_phase()
         settle = bench.bias_settle()
+        offsets, worst = bench.data_offset()
     finally:
         worker.join()
     if "error" in clocked:
@@ -764,6 +874,11 @@ def measure(folder, vdd, corner, out=None, note=None):
     gain = (found["level"] - found["c16"]) / found["level_v"]
     levels = [gain * value * 1e3 for value in level]
 
+    # data offset against code: the mean of the even and odd pairs, from its value at the zero-offset code
+    offset = [(e + o) / 2 for e, o in zip(offsets["even"], offsets["odd"])]
+    data_offset = [value - offset[OFFSET_ZERO] for value in offset]
+    offset_steps = [b - a for a, b in zip(data_offset, data_offset[1:])]
+
     steps = [b - a for a, b in zip(delays, delays[1:])]
     inl_deg = max(abs(delays[code] - code * PERIOD_PS / CODES) for code in range(CODES)) * 360 / PERIOD_PS
     noise_mv = front["noise_v"] * 1e3
@@ -777,7 +892,8 @@ def measure(folder, vdd, corner, out=None, note=None):
               "clock_edge_ps " + numbers([edges[name] for name in SLICERS], 2),
               f"decision_lag_ps {lag_ps:.2f}", f"pi_phase_ps {numbers(delays[:CODES], 3)}",
               f"threshold_mv {numbers(thresholds, 4)}", f"level_mv {numbers(levels, 4)}",
-              f"noise_mv_rms {noise_mv:.4f}", f"bias_settle_ns {settle_ns:.2f}"]
+              f"noise_mv_rms {noise_mv:.4f}", f"bias_settle_ns {settle_ns:.2f}",
+              f"data_offset_ps {numbers(data_offset, 2)}"]
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines) + "\n")
 
@@ -794,7 +910,7 @@ def measure(folder, vdd, corner, out=None, note=None):
     log(f"baseline: from the de edge, mean {mean:.1f} mV, ripple {max(baseline) - min(baseline):.1f} mV peak to peak, "
         f"{pulsed['repeat_mv']:.1f} mV at most from the period before (mean {pulsed['mean_shift_mv']:+.2f} mV); without "
         f"the zero decisions' kicks (estimate) mean {sum(quiet) / PERIOD_PS:.1f} mV, ripple {max(quiet) - min(quiet):.1f} mV")
-    log("clock edges: " + ", ".join(f"{name} {edges[name]:.1f} ps (moved {pulsed['moved'][name]:+.1f} ps in the "
+    log("clock edges at data offset code 32: " + ", ".join(f"{name} {edges[name]:.1f} ps (moved {pulsed['moved'][name]:+.1f} ps in the "
                                       f"last period)" for name in SLICERS))
     log(f"decision lag: {lag_ps:.1f} ps (rising step {lags['rise']:.1f}, falling step {lags['fall']:.1f})")
     log(f"interpolator: codes 0 to 32 measured, {delays[CODES // 2]:.2f} ps at code 32 (half a period is 500); "
@@ -806,6 +922,11 @@ def measure(folder, vdd, corner, out=None, note=None):
         f"superposed code 31 is {trim_check_mv:+.2f} mV from its own bisection")
     log(f"level: full scale {levels[-1]:.1f} mV, {levels[1]:.2f} mV at code 1, threshold pair gain {gain:.3f} "
         f"at code {LEVEL_CODE}")
+    log(f"data offset: {offset[0]:.1f} ps at code 0, {offset[OFFSET_ZERO]:.2f} ps at {OFFSET_ZERO} and {offset[-1]:.1f} ps "
+        f"at 63 (de/ee and do/eo mean, ck_de - ck_ee); steps from {min(offset_steps):.2f} to {max(offset_steps):.2f} ps, "
+        f"mean {(data_offset[-1] - data_offset[0]) / (CODES - 1):.2f} ps; de and do differ by at most "
+        f"{abs(offsets['even'][worst] - offsets['odd'][worst]):.2f} ps (code {worst}); "
+        f"{'monotonic' if min(offset_steps) > 0 else 'NOT monotonic'}")
     log(f"noise: {noise_mv:.3f} mV rms at the slicer inputs, {NOISE_START:g} to {NOISE_STOP:g} Hz")
     log("bias settle: " + ", ".join(f"{name} {value:.1f} ns" for name, value in settle.items()))
     for block, seconds in bench.cpu.items():
@@ -818,6 +939,8 @@ def measure(folder, vdd, corner, out=None, note=None):
                "decision_lag_ps": lag_ps, "pi_max_step_ps": max(steps), "pi_inl_deg": inl_deg,
                "trim_span_mv": min(thresholds[31] - thresholds[16], thresholds[16] - thresholds[0]),
                "level_full_scale_mv": levels[-1], "noise_mv_rms": noise_mv, "bias_settle_ns": settle_ns,
+               "data_offset_0_ps": data_offset[0], "data_offset_63_ps": data_offset[-1],
+               "data_offset_min_step_ps": min(offset_steps), "data_offset_max_step_ps": max(offset_steps),
                "cpu_s": sum(bench.cpu.values())}
     for name, value in figures.items():
         print(f"{name} = {value:.3f}", flush=True)

@@ -8,7 +8,8 @@ import sys
 from pathlib import Path
 
 from lane import DATA_EDGE, SOURCE_OHMS, cpu_minutes
-from measure import CODES, PERIOD_PS, Measure, MeasureError, crossings, pi_bits, read_table
+from measure import (CODES, OFFSET_BITS, OFFSET_ZERO, PERIOD_PS, Measure, MeasureError, code_bits, crossings, pi_bits,
+                     read_table, ties)
 
 # bench clock and warm-up
 # The clock lane holds mid until a quarter period after the first edge, so the clock path's AC couplings start
@@ -111,7 +112,9 @@ class Interpolator:
 
     def clock_path(self, code_pins):
         vdd = self.vdd
-        lines = ["xclock rxc_p rxc_n hi ib_fe_c ib_pp ib_pib ib_pi ib_pob hi lo " + " ".join(code_pins),
+        lines = ["* the data offset at 32, the zero-offset code",
+                 "xclock rxc_p rxc_n hi ib_fe_c ib_pp ib_pib ib_pi ib_pob hi lo " + " ".join(code_pins),
+                 f"+ {ties(code_bits(OFFSET_ZERO, OFFSET_BITS))}",
                  "+ ck_de ck_do ck_ee ck_eo ck_div vdd vdd vdd vdd vss rx_clock",
                  "xdiv ck_div rclk_500 rclk_500_b rclk_250 rclk_250_b rclk_125 vdd vss rx_clock_divider",
                  "xw_rclk_250 rclk_250 vss cparasitic c=15f", "xw_rclk_125 rclk_125 vss cparasitic c=15f",

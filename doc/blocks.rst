@@ -127,11 +127,15 @@ Receiver
      - CML gain stage and AC-coupled CMOS converter with hysteresis, duty
        50 +/- 2 %. ``park`` forces ``clk_pi`` low.
    * - rx_clock_tree
-     - ``clk_pi clk_pi_b en ck_de ck_do ck_ee ck_eo ck_div vdd vss``
+     - ``clk_pi clk_pi_b en off0 off1 off2 off3 off4 off5 ck_de ck_do ck_ee
+       ck_eo ck_div vdd vss``
      - Latch-based gate on ``en`` (``rxck_en``) that passes whole pulses only.
        ``ck_de`` and ``ck_ee`` follow ``clk_pi``, ``ck_do`` and ``ck_eo``
        follow ``clk_pi_b``, ``ck_div`` follows ``clk_pi``. Gated, every output
-       rests low. Outputs matched to 5 ps.
+       rests low. ``off[5:0]`` (``data_offset``, LSB first) delays ``ck_de``
+       and ``ck_do`` against ``ck_ee`` and ``ck_eo``: zero near code 32, rising
+       with the code, at least -240 to +240 ps at ff_cold. ``ck_ee``, ``ck_eo``
+       and ``ck_div`` are matched to 5 ps.
    * - slicer
      - ``in_p in_n th_p th_n clk xp xn q qb vdd vss``
      - StrongARM, deciding on rising ``clk``. ``q`` is 1 when
@@ -162,6 +166,23 @@ Receiver
      - Takes the 50 uA bench current into ``iref``. Each ``ib_*`` sources
        50 uA into a diode-connected NMOS of its block (0.4 to 0.9 V at the
        pin). ``en`` low stops every output and keeps the reference branch on.
+
+Data slicers' clock offset
+--------------------------
+
+rx_clock_tree carries four delay lines behind its gate. The data slicers'
+clocks pass two of them at the code ``off[5:0]``; the error slicers' clocks and
+the divider's pass the other two, the same lines with their bits wired to
+code 32. The offset ``ck_de - ck_ee`` (and ``ck_do - ck_eo``, equal within
+2 ps) is therefore near zero at code 32 at every corner and follows the
+process, supply and temperature of the lines. Each line is ten cap-loaded
+inverters with binary-weighted MIMs switched to ``vss`` by their bottom
+plates, so the offset rises by one step a code: about 8 ps at ff_cold and
+13 ps at tt, 20 ps at ss_hot. The logic takes the eye centre as the midpoint
+of two edge codes through the measured steps, which the model reads as
+``data_offset_ps`` (benches/measure.py). A code change while the clock runs
+moves the data clock edge by at most one step. The delay through a line is
+1 to 2 ns, so an edge is in flight for more than a period.
 
 Order of the bits
 -----------------

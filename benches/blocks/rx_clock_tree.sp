@@ -23,7 +23,20 @@ ven enin 0 pwl(0 1.2 5.000n 1.2 5.050n 0 10.000n 0 10.050n 1.2 15.125n 1.2 15.17
 + 80.875n 0 80.925n 1.2 85.206n 1.2 85.256n 0 96.000n 0 96.050n 1.2)
 xen en enin vddlog 0 sg13g2_inv_1
 
-xtree clk_pi clk_pi_b en ck_de ck_do ck_ee ck_eo ck_div vddt 0 rx_clock_tree
+* data offset bits from a register through 2 kohm, at 32 (the zero-offset code) until the sweep
+voff0 soff0 0 pwl(0 0)
+voff1 soff1 0 pwl(0 0)
+voff2 soff2 0 pwl(0 0)
+voff3 soff3 0 pwl(0 0)
+voff4 soff4 0 pwl(0 0)
+voff5 soff5 0 pwl(0 {vdd})
+roff0 soff0 off0 2k
+roff1 soff1 off1 2k
+roff2 soff2 off2 2k
+roff3 soff3 off3 2k
+roff4 soff4 off4 2k
+roff5 soff5 off5 2k
+xtree clk_pi clk_pi_b en off0 off1 off2 off3 off4 off5 ck_de ck_do ck_ee ck_eo ck_div vddt 0 rx_clock_tree
 
 * each slicer clock: a slicer with its trim at code 16 deciding on 10 mV, its deserialiser,
 * and 60 um of wire
@@ -92,7 +105,8 @@ rpp parkp pk_pi 50
 rpn parkn pk_pi_b 50
 ven2 en2in 0 pwl(0 1.2 8n 1.2 8.05n 0 19.75n 0 19.8n 1.2)
 xen2 en2 en2in vddlog 0 sg13g2_inv_1
-xpark pk_pi pk_pi_b en2 pk_de pk_do pk_ee pk_eo pk_div vddlog 0 rx_clock_tree
+* data offset at 32, the zero-offset code
+xpark pk_pi pk_pi_b en2 lo lo lo lo lo hi pk_de pk_do pk_ee pk_eo pk_div vddlog 0 rx_clock_tree
 xpkde pk_de 0 cparasitic c=71f
 xpkdo pk_do 0 cparasitic c=71f
 xpkee pk_ee 0 cparasitic c=71f
@@ -104,36 +118,9 @@ xpkdv pk_div 0 cparasitic c=14f
 set num_threads=1
 tran 5p 99n 0 10p
 
-* measure delay from each input crossing to each output, in the last window
-meas tran tin when v(clk_pi)=0.6 rise=1 td=90n
-meas tran tinb when v(clk_pi_b)=0.6 rise=1 td=90n
-meas tran tde when v(ck_de)=0.6 rise=1 td=90n
-meas tran tee when v(ck_ee)=0.6 rise=1 td=90n
-meas tran tdv when v(ck_div)=0.6 rise=1 td=90n
-meas tran tdo when v(ck_do)=0.6 rise=1 td=90n
-meas tran teo when v(ck_eo)=0.6 rise=1 td=90n
-let dde = (tde - tin) * 1e12
-let dee = (tee - tin) * 1e12
-let ddv = (tdv - tin) * 1e12
-let ddo = (tdo - tinb) * 1e12
-let deo = (teo - tinb) * 1e12
-let dall = vector(5)
-let dall[0] = dde
-let dall[1] = dee
-let dall[2] = ddv
-let dall[3] = ddo
-let dall[4] = deo
-let delay_ps = mean(dall)
-let skew_ps = vecmax(dall) - vecmin(dall)
-echo "rising delays de $&dde ee $&dee div $&ddv do $&ddo eo $&deo ps"
-echo "delay_ps = $&delay_ps"
-echo "skew_ps = $&skew_ps"
+* rising delays and skew come from the code sweep below, at code 32
 
-* check falling edges too, ck_de against ck_do half a period later
-meas tran tdef when v(ck_de)=0.6 fall=1 td=90n
-meas tran tinf when v(clk_pi)=0.6 fall=1 td=90n
-let fall_delay_ps = (tdef - tinf) * 1e12
-echo "fall_delay_ps = $&fall_delay_ps"
+* the falling delay comes from the code sweep below, at code 32
 
 * measure 20-80 % edges at ck_de
 meas tran trise trig v(ck_de) val=0.24 rise=1 td=90n targ v(ck_de) val=0.96 rise=1 td=90n
@@ -226,5 +213,129 @@ echo "powerup_clear_ns = $&powerup_clear_ns"
 echo "park_clear_ns = $&park_clear_ns"
 echo "parked_do_max_v = $&vpk"
 echo "parked_eo_max_v = $&vpke"
+* data offset sweep: the gate open from the operating point, every code held 4 ns from 3.2 ns,
+* the bits changed 0.35 ns before the clk_pi edge that starts the code, and the edges that this
+* clk_pi edge and the next clk_pi_b edge make at the outputs read. An edge takes up to 2.2 ns
+* to cross the delay line at ss_hot, so a shorter hold would let the next code reach it.
+let supply = @vddt[dc]
+let hold = 4n
+let first = 3.2n
+let lead = 0.35n
+let k = 0
+while k lt 6
+  let pwl = vector(2 + 4 * 63)
+  let pwl[0] = 0
+  let pwl[1] = 0
+  let n = 2
+  let c = 1
+  let level = 0
+  while c lt 64
+    let bit = floor(c / 2^k) - 2 * floor(c / 2^(k + 1))
+    if bit ne level
+      let pwl[n] = first + c * hold - lead
+      let pwl[n + 1] = level * supply
+      let pwl[n + 2] = first + c * hold - lead + 80p
+      let pwl[n + 3] = bit * supply
+      let n = n + 4
+      let level = bit
+    end
+    let c = c + 1
+  end
+  let used = pwl[0,n-1]
+  alter @voff{$&k}[pwl] = [ $&used ]
+  let k = k + 1
+end
+alter @ven[pwl] = [ 0 0 1n 0 ]
+alter @ven2[pwl] = [ 0 $&supply 1n $&supply ]
+save clk_pi clk_pi_b ck_de ck_do ck_ee ck_eo ck_div
+tran 10p 259n 0 10p
+
+* the first edge through each line from the operating point tells which output edge an input edge makes
+meas tran tp0 when v(clk_pi)=0.6 rise=1
+meas tran tb0 when v(clk_pi_b)=0.6 rise=1
+foreach out de ee div
+  meas tran t{$out}0 when v(ck_{$out})=0.6 rise=1 td=$&tp0
+  let x{$out} = t{$out}0 - tp0
+end
+foreach out do eo
+  meas tran t{$out}0 when v(ck_{$out})=0.6 rise=1 td=$&tb0
+  let x{$out} = t{$out}0 - tb0
+end
+
+* walk out from code 32, each code's output edge sought near its neighbour's offset
+let offe = vector(64)
+let offo = vector(64)
+let dir = 1
+while dir ge -1
+  let c = 32
+  if dir lt 0
+    let c = 31
+  end
+  let pe = offe[32] * (dir lt 0)
+  let po = offo[32] * (dir lt 0)
+  while c ge 0 and c le 63
+    let entry = first + c * hold - 0.1n
+    meas tran tin when v(clk_pi)=0.6 rise=1 td=$&entry
+    let look = tin + xee - 0.4n
+    meas tran tee when v(ck_ee)=0.6 rise=1 td=$&look
+    let look = tee + pe - 0.4n
+    meas tran tde when v(ck_de)=0.6 rise=1 td=$&look
+    meas tran tinb when v(clk_pi_b)=0.6 rise=1 td=$&tin
+    let look = tinb + xeo - 0.4n
+    meas tran teo when v(ck_eo)=0.6 rise=1 td=$&look
+    let look = teo + po - 0.4n
+    meas tran tdo when v(ck_do)=0.6 rise=1 td=$&look
+    if tdo gt first + (c + 1) * hold - lead
+      echo "error: code $&c: ck_do leaves the line after the next code has started"
+    end
+    let offe[c] = tde - tee
+    let offo[c] = tdo - teo
+    let pe = offe[c]
+    let po = offo[c]
+    if c eq 32
+      let look = tin + xdiv - 0.4n
+      meas tran tdv when v(ck_div)=0.6 rise=1 td=$&look
+      let dall = vector(5)
+      let dall[0] = (tde - tin) * 1e12
+      let dall[1] = (tee - tin) * 1e12
+      let dall[2] = (tdv - tin) * 1e12
+      let dall[3] = (tdo - tinb) * 1e12
+      let dall[4] = (teo - tinb) * 1e12
+      echo "rising delays at code 32: de $&dall[0] ee $&dall[1] div $&dall[2] do $&dall[3] eo $&dall[4] ps"
+      let delay_ps = mean(dall)
+      let skew_ps = vecmax(dall) - vecmin(dall)
+      echo "delay_ps = $&delay_ps"
+      echo "skew_ps = $&skew_ps"
+      meas tran tdef when v(ck_de)=0.6 fall=1 td=$&tde
+      meas tran tinf when v(clk_pi)=0.6 fall=1 td=$&tin
+      let fall_delay_ps = (tdef - tinf) * 1e12
+      echo "fall_delay_ps = $&fall_delay_ps"
+    end
+    let c = c + dir
+  end
+  let dir = dir - 2
+end
+let offe = offe * 1e12
+let offo = offo * 1e12
+let mis = vecmax(abs(offe - offo))
+let off = (offe + offo) / 2
+let steps = off[1,63] - off[0,62]
+let mean_step = (off[63] - off[0]) / 63
+let off0 = off[0] - off[32]
+let off32 = off[32]
+let off63 = off[63] - off[32]
+let smin = vecmin(steps)
+let smax = vecmax(steps)
+let rmin = smin / mean_step
+let rmax = smax / mean_step
+echo "offset_code0_ps = $&off0"
+echo "offset_code32_ps = $&off32"
+echo "offset_code63_ps = $&off63"
+echo "offset_step_min_ps = $&smin"
+echo "offset_step_max_ps = $&smax"
+echo "offset_step_mean_ps = $&mean_step"
+echo "offset_step_min_ratio = $&rmin"
+echo "offset_step_max_ratio = $&rmax"
+echo "offset_de_do_mismatch_ps = $&mis"
 .endc
 .end
