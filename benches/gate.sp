@@ -69,6 +69,10 @@ let narrowest = 1
 let start = 0
 let close = 3.78n
 let last = 4.6n
+* the delay lines after the gate hold an edge 1 to 2 ns; each run ends that much later and every
+* pulse is taken back by the tree's own latency, read from the gated phase xtree.ae, before it is
+* given to a window
+let tail = 2.5n
 let steps = 10
 
 * sweep the enable time every 50 ps over one clk_pi period, in the order 0, 500, 50,
@@ -141,14 +145,19 @@ while run < runs
     let w = w + 1
   end
   alter @ven[pwl] = [ $&pwl ]
-  let stop = start + starts[count - 1] + last
-  save ck_de ck_ee ck_div ck_do ck_eo
+  let stop = start + starts[count - 1] + last + tail
+  save ck_de ck_ee ck_div ck_do ck_eo xtree.ae
   tran 5p $&stop 0 40p
   let n = length(time)
   if time[n - 1] < stop - 1p
     echo "error: run $&run stopped early"
     let failures = failures + 1
   end
+
+  * the tree's latency: the first ck_de rise less the first rise of the gated phase
+  meas tran tae when v(xtree.ae)=0.6 rise=1
+  meas tran tde when v(ck_de)=0.6 rise=1
+  let latency = tde - tae
 
   * find every pulse on every output, high and low, and the enable time it follows
   let is_de = 1
@@ -195,7 +204,7 @@ while run < runs
         end
       end
       let previous = fall
-      let w = floor(mean(starts + times le rise - start) * windows + 0.5) - 1
+      let w = floor(mean(starts + times le rise - latency - start) * windows + 0.5) - 1
       if w ge 0 & w lt count
         let in_window[w] = in_window[w] + 1
         if is_de = 1 & in_window[w] = 1
