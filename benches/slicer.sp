@@ -55,9 +55,9 @@ xck_ee ck_ee ck_src vlog 0 sg13g2_buf_4
 xw_ck_de ck_de 0 cparasitic c=9f
 xw_ck_ee ck_ee 0 cparasitic c=9f
 
-* the deserialiser on de, its word clocks static
+* the deserialiser on de, on ck_ee as in the receiver at the zero-offset code, its word clocks static
 * do, ee and eo load the front end only, and their outputs are not read
-xdes_de sde ck_de lo hi lo hi dde0 dde1 dde2 dde3 vdes 0 rx_deserialiser
+xdes_de sde ck_de ck_ee hi lo hi lo hi dde0 dde1 dde2 dde3 vdes 0 rx_deserialiser
 
 .include top/rx.spice
 

@@ -1,5 +1,5 @@
 * RX deserialiser 1 to 4
-.subckt rx_deserialiser d ck rclk_500 rclk_500_b rclk_250 rclk_250_b q0 q1 q2 q3 vdd vss
+.subckt rx_deserialiser d ck ck_ref late rclk_500 rclk_500_b rclk_250 rclk_250_b q0 q1 q2 q3 vdd vss
 
 * static latch, transparent while c is high, q follows d
 .subckt rx_deserialiser_latch d c cb q vdd vss wn=0.42u wp=0.64u
@@ -28,24 +28,47 @@ XN out in vss vss sg13_lv_nmos w={wn} l={l} ng=1 ad={wn*0.34u} as={wn*0.34u} pd=
 XP out in vdd vdd sg13_lv_pmos w={wp} l={l} ng=1 ad={wp*0.34u} as={wp*0.34u} pd={2*wp+0.68u} ps={2*wp+0.68u}
 .ends rx_deserialiser_inv
 
-* buffer ck into both phases, 0.42u keeps the slicer clock load near 2 fF
-Xc1 ck ckb vdd vss rx_deserialiser_inv
+* buffer ck_ref into both phases, 0.42u keeps the slicer clock load near 2 fF
+Xc1 ck_ref ckb vdd vss rx_deserialiser_inv
 Xc2 ckb ckp vdd vss rx_deserialiser_inv wn=0.84u wp=1.28u
 
-* retime d on the next rising ck
-Xr d ckp ckb r vdd vss rx_deserialiser_flop
+* buffer the slicer's own ck for the hold latch alone
+* Same 0.42u input as Xc1, so that ck and ck_ref see equal loads and insertion delays
+Xo1 ck ownb vdd vss rx_deserialiser_inv
+Xo2 ownb own vdd vss rx_deserialiser_inv
 
-* copy r on falling ck, half a cycle later
-* a flop rather than a latch, because a latch closing on rising ck would race the new r
+* hold d while own ck is high
+* Open while ck is low, so dh carries the decision of a ck edge from 500 ps after it (plus the
+* latch delay) to 1.5 ns after it. Rising ck_ref then takes it for data clock offsets from
+* -500 ps up to 500 ps less the latch and flop delays (+150 ps at ss_cold). A flop on rising ck
+* would hold it from 1 to 2 ns and miss rising ck_ref from about -100 ps up.
+Xh d ownb own dh vdd vss rx_deserialiser_latch
+
+* take d itself while late is high, dh while it is low
+* d holds a decision from 450 ps (slowest SR latch) to 1.1 ns (next decision, fastest latch)
+* after its ck edge, which rising ck_ref takes for offsets from about -100 to +550 ps. late is
+* the offset code's MSB, so each path reaches at least 100 ps past its switch at offset 0.
+* 0.42u pass gates as in the pick below, since late is static
+Xs late lateb vdd vss rx_deserialiser_inv
+XMLN d late dm vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.143p as=0.143p pd=1.52u ps=1.52u
+XMLP d lateb dm vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 ad=0.143p as=0.143p pd=1.52u ps=1.52u
+XMEN dh lateb dm vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.143p as=0.143p pd=1.52u ps=1.52u
+XMEP dh late dm vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 ad=0.143p as=0.143p pd=1.52u ps=1.52u
+
+* retime on the next rising ck_ref
+Xr dm ckp ckb r vdd vss rx_deserialiser_flop
+
+* copy r on falling ck_ref, half a cycle later
+* a flop rather than a latch, because a latch closing on rising ck_ref would race the new r
 Xl r ckb ckp rl vdd vss rx_deserialiser_flop
 
-* sample ck about 250 ps after rising rclk_500, so sel is high when ck runs in phase with it
-* l=0.3u inverters: about 40 ps each, so the sample sits midway through the high half of ck_de
+* sample ck_ref one inverter after rising rclk_500, so sel is high when ck_ref runs in phase with it
+* The l=0.3u inverter takes 60 ps (ff_cold) to 130 ps (ss_hot) and rclk_500 follows ck_div by 180
+* to 330 ps, so the sample falls at least 160 ps inside the high half of ck_ee at every corner.
+* Three more inverters put it past the end of that half at ss_hot, where the odd cells then read 1.
 Xd1 rclk_500 rd1 vdd vss rx_deserialiser_inv l=0.3u
 Xd2 rd1 rd2 vdd vss rx_deserialiser_inv l=0.3u
-Xd3 rd2 rd3 vdd vss rx_deserialiser_inv l=0.3u
-Xd4 rd3 rd4 vdd vss rx_deserialiser_inv l=0.3u
-Xp ckp rd4 rd3 sel vdd vss rx_deserialiser_flop
+Xp ckp rd2 rd1 sel vdd vss rx_deserialiser_flop
 Xpb sel selb vdd vss rx_deserialiser_inv
 
 * pick the copy whose edges fall midway between the rclk_500 edges

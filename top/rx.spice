@@ -72,13 +72,16 @@ xw_ck_div ck_div vss cparasitic c=9f
 .ends rx_clock
 
 * deserialisers and recovered clock divider
-.subckt rx_deser sde sdo see seo ck_de ck_do ck_ee ck_eo ck_div
+* The data deserialisers hand their decisions over on the error clock of their parity, directly
+* when the data clock lies at or after it (offset code 64 and up, offd6 or offo6 high) and
+* through their hold latch before it. The error deserialisers are their own reference.
+.subckt rx_deser sde sdo see seo ck_de ck_do ck_ee ck_eo ck_div offd6 offo6
 + de0 de1 de2 de3 do0 do1 do2 do3 ee0 ee1 ee2 ee3 eo0 eo1 eo2 eo3 rclk_250 rclk_125 vdd_des vss
 xdiv ck_div rclk_500 rclk_500_b rclk_250 rclk_250_b rclk_125 vdd_des vss rx_clock_divider
-xdde sde ck_de rclk_500 rclk_500_b rclk_250 rclk_250_b de0 de1 de2 de3 vdd_des vss rx_deserialiser
-xddo sdo ck_do rclk_500 rclk_500_b rclk_250 rclk_250_b do0 do1 do2 do3 vdd_des vss rx_deserialiser
-xdee see ck_ee rclk_500 rclk_500_b rclk_250 rclk_250_b ee0 ee1 ee2 ee3 vdd_des vss rx_deserialiser
-xdeo seo ck_eo rclk_500 rclk_500_b rclk_250 rclk_250_b eo0 eo1 eo2 eo3 vdd_des vss rx_deserialiser
+xdde sde ck_de ck_ee offd6 rclk_500 rclk_500_b rclk_250 rclk_250_b de0 de1 de2 de3 vdd_des vss rx_deserialiser
+xddo sdo ck_do ck_eo offo6 rclk_500 rclk_500_b rclk_250 rclk_250_b do0 do1 do2 do3 vdd_des vss rx_deserialiser
+xdee see ck_ee ck_ee vdd_des rclk_500 rclk_500_b rclk_250 rclk_250_b ee0 ee1 ee2 ee3 vdd_des vss rx_deserialiser
+xdeo seo ck_eo ck_eo vdd_des rclk_500 rclk_500_b rclk_250 rclk_250_b eo0 eo1 eo2 eo3 vdd_des vss rx_deserialiser
 
 * deserialisers to the logic's edge, 100 um
 xw_de0 de0 vss cparasitic c=15f
@@ -115,7 +118,7 @@ xdata rxd_p rxd_n bias_en ib_fe_d ib_lvl ck_de ck_do ck_ee ck_eo
 xclock rxc_p rxc_n bias_en ib_fe_c ib_pp ib_pib ib_pi ib_pob rxck_en pi_park
 + w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 sign_i sign_q off0 off1 off2 off3 off4 off5
 + ck_de ck_do ck_ee ck_eo ck_div vdd_fe vdd_pp vdd_pi vdd_tree vss rx_clock
-xdeser sde sdo see seo ck_de ck_do ck_ee ck_eo ck_div
+xdeser sde sdo see seo ck_de ck_do ck_ee ck_eo ck_div offd6 offo6
 + de0 de1 de2 de3 do0 do1 do2 do3 ee0 ee1 ee2 ee3 eo0 eo1 eo2 eo3 rclk_250 rclk_125 vdd_des vss rx_deser
 
 * bias lines, 100 um

@@ -37,10 +37,11 @@ xw125 r125 0 cparasitic c=15f
 * next stages: four deserialisers with quiet inputs, and kit buffers standing for the
 * logic's clock inputs
 xtie_lo lo vddlog 0 sg13g2_tielo
-xdde lo ck_de r500 r500b r250 r250b dde0 dde1 dde2 dde3 vddx 0 rx_deserialiser
-xddo lo ck_do r500 r500b r250 r250b ddo0 ddo1 ddo2 ddo3 vddx 0 rx_deserialiser
-xdee lo ck_ee r500 r500b r250 r250b dee0 dee1 dee2 dee3 vddx 0 rx_deserialiser
-xdeo lo ck_eo r500 r500b r250 r250b deo0 deo1 deo2 deo3 vddx 0 rx_deserialiser
+xtie_hi hi vddlog 0 sg13g2_tiehi
+xdde lo ck_de ck_ee hi r500 r500b r250 r250b dde0 dde1 dde2 dde3 vddx 0 rx_deserialiser
+xddo lo ck_do ck_eo hi r500 r500b r250 r250b ddo0 ddo1 ddo2 ddo3 vddx 0 rx_deserialiser
+xdee lo ck_ee ck_ee hi r500 r500b r250 r250b dee0 dee1 dee2 dee3 vddx 0 rx_deserialiser
+xdeo lo ck_eo ck_eo hi r500 r500b r250 r250b deo0 deo1 deo2 deo3 vddx 0 rx_deserialiser
 xl250 lg250 r250 vddlog 0 sg13g2_buf_4
 xl125 lg125 r125 vddlog 0 sg13g2_buf_4
 

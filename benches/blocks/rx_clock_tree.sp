@@ -72,16 +72,18 @@ xw250b r250b 0 cparasitic c=3f
 xw125 r125 0 cparasitic c=15f
 
 * the even data slicer's deserialiser, each output 100 um to the logic
-* The other three clock pins carry the same 0.42u/0.64u input inverter (about 2 fF) as an
-* estimate, because each deserialiser adds 214 devices to the run.
-xdde qde ck_de r500 r500b r250 r250b dde0 dde1 dde2 dde3 vddx 0 rx_deserialiser
+* The other deserialiser clock pins are estimated as their 0.42u/0.64u input inverters (about
+* 2 fF each), because each deserialiser adds 232 devices to the run. ck_do carries the odd
+* data deserialiser's own pin, ck_ee the even error one's two, ck_eo the odd error one's two and
+* the odd data one's reference pin.
+xdde qde ck_de ck_ee hi r500 r500b r250 r250b dde0 dde1 dde2 dde3 vddx 0 rx_deserialiser
 xq0 dde0 0 cparasitic c=15f
 xq1 dde1 0 cparasitic c=15f
 xq2 dde2 0 cparasitic c=15f
 xq3 dde3 0 cparasitic c=15f
 xddo ck_do 0 cparasitic c=2f
-xdee ck_ee 0 cparasitic c=2f
-xdeo ck_eo 0 cparasitic c=2f
+xdee ck_ee 0 cparasitic c=4f
+xdeo ck_eo 0 cparasitic c=6f
 
 * second tree: parked clock, 15 cycles, then rxck_en falls as the clock parks
 * its odd gate starts high, as it can at power-up

@@ -35,7 +35,7 @@ XWq q 0 cparasitic c=3f
 * next stage: the slicer's deserialiser, its phases from a divider on the same clock
 * Each divider node starts low, so the operating point never rests a toggle at mid-rail.
 Xdiv clk_buf r500 r500b r250 r250b r125 vdd 0 rx_clock_divider
-Xdes q clk_buf r500 r500b r250 r250b d0 d1 d2 d3 vdd 0 rx_deserialiser
+Xdes q clk_buf clk_buf vdd r500 r500b r250 r250b d0 d1 d2 d3 vdd 0 rx_deserialiser
 .ic v(xdiv.xt1.m)=0 v(xdiv.s1)=0 v(xdiv.xt2.m)=0 v(xdiv.s2)=0 v(xdiv.xt3.m)=0 v(xdiv.s3)=0
 
 .control

@@ -70,11 +70,13 @@ rref th ref 300
 rthp th th_p 300
 rthn th th_n 300
 @SLICERS@
-* four deserialisers
-xde sde ck_de r500 r500b r250 r250b qde0 qde1 qde2 qde3 vddx 0 rx_deserialiser
-xdo sdo ck_do r500 r500b r250 r250b qdo0 qdo1 qdo2 qdo3 vddx 0 rx_deserialiser
-xee see ck_ee r500 r500b r250 r250b qee0 qee1 qee2 qee3 vddx 0 rx_deserialiser
-xeo seo ck_eo r500 r500b r250 r250b qeo0 qeo1 qeo2 qeo3 vddx 0 rx_deserialiser
+* four deserialisers, the data ones on the error clocks of their parity
+* The even data deserialiser takes its decision directly (late high, the lane's setting at the
+* zero-offset code) and the odd one through its hold latch (late low), so both paths run here.
+xde sde ck_de ck_ee hi r500 r500b r250 r250b qde0 qde1 qde2 qde3 vddx 0 rx_deserialiser
+xdo sdo ck_do ck_eo lo r500 r500b r250 r250b qdo0 qdo1 qdo2 qdo3 vddx 0 rx_deserialiser
+xee see ck_ee ck_ee hi r500 r500b r250 r250b qee0 qee1 qee2 qee3 vddx 0 rx_deserialiser
+xeo seo ck_eo ck_eo hi r500 r500b r250 r250b qeo0 qeo1 qeo2 qeo3 vddx 0 rx_deserialiser
 
 * each q: 100 um of route into the logic's flop, its D input modelled by a kit inverter
 * (0.74u/1.12u, larger than the flop's 0.42u pair) to keep the run short
@@ -202,9 +204,11 @@ while i le 8
   let i = i + 1
 end
 let even_start = 1 - (od - 2 * floor(od / 2))
+let data_slot_shift = od - oe
 echo "words_checked = $&words"
 echo "order_errors = $&order_errors"
 echo "word_starts_even = $&even_start"
+echo "data_slot_shift = $&data_slot_shift"
 
 * measure setup and hold of each transfer as the distance from data edges to the capturing edge
 let setup_min = 1
@@ -213,7 +217,7 @@ let ext_setup = 1
 let ext_hold = 1
 @MARGINS@
 let row = 1
-while row le 28
+while row le @ROWS@
   set ix = "$&row"
   set cell = $mcell[$ix]
   set node = $mnode[$ix]
@@ -311,9 +315,10 @@ echo "divider_failures = $&bad"
 '''
 
 def margins():
-    rows = [
-        ('dd', 'CK', 'rise', '1e-9'),
-        ('r', 'CK', 'fall', '1e-9'),
+    # node, capturing clock, its edge, the node's bit time; CK is the cell's own clock, REF its
+    # reference. xde takes d on its reference, xdo holds d on its own clock first.
+    back = [
+        ('r', 'REF', 'fall', '1e-9'),
         ('x', 'r500', 'cross', '1e-9'),
         ('bn', 'r500', 'rise', '2e-9'),
         ('a', 'r250', 'rise', '2e-9'),
@@ -327,20 +332,24 @@ def margins():
         ('q2', 'r250', 'rise', '4e-9'),
         ('q3', 'r250', 'rise', '4e-9'),
     ]
+    front = {
+        'xde': [('dd', 'REF', 'rise', '1e-9')],
+        'xdo': [('dd', 'CK', 'rise', '1e-9'), ('dh', 'REF', 'rise', '1e-9')],
+    }
     cells, nodes, clks, kinds, bits, ext = [], [], [], [], [], []
-    for cell, ck in (('xde', 'ck_de'), ('xdo', 'ck_do')):
-        for node, clk, kind, tb in rows:
+    for cell, ck, ref in (('xde', 'ck_de', 'ck_ee'), ('xdo', 'ck_do', 'ck_eo')):
+        for node, clk, kind, tb in front[cell] + back:
             if node == 'dd':
                 full = 's' + cell[1:]
             elif node.startswith('q'):
                 full = 'q' + cell[1:] + node[1]
             else:
                 full = cell + '.' + node
-            cells.append(cell); nodes.append(full); clks.append(ck if clk == 'CK' else clk)
+            cells.append(cell); nodes.append(full); clks.append({'CK': ck, 'REF': ref}.get(clk, clk))
             kinds.append(kind); bits.append(tb); ext.append('1' if node == 'dd' else '0')
     def lst(name, v):
         return 'set %s = ( %s )' % (name, ' '.join(v))
-    return '\n'.join([lst('mcell', cells), lst('mnode', nodes), lst('mclk', clks), lst('mkind', kinds), lst('mbit', bits), lst('mext', ext)])
+    return '\n'.join([lst('mcell', cells), lst('mnode', nodes), lst('mclk', clks), lst('mkind', kinds), lst('mbit', bits), lst('mext', ext)]), len(cells)
 
 def divcheck():
     return '''set dinst = ( xdiv xu1 xu2 xu3 xu4 )
@@ -391,7 +400,8 @@ def slicers():
 
 deck = deck.replace('@SLICERS@', slicers())
 deck = deck.replace('@DATA@', sec['data']).replace('@ERR@', sec['err'])
-deck = deck.replace('@MARGINS@', margins()).replace('@DIVCHECK@', divcheck())
+margin_rows, margin_count = margins()
+deck = deck.replace('@MARGINS@', margin_rows).replace('@ROWS@', str(margin_count)).replace('@DIVCHECK@', divcheck())
 # drop the placeholder loop that only names the dividers
 deck = deck.replace('''foreach div xdiv:r500:r250:r125 xu1:u1a:u1b:u1c xu2:u2a:u2b:u2c xu3:u3a:u3b:u3c xu4:u4a:u4b:u4c
   echo "$div"
