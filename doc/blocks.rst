@@ -154,10 +154,15 @@ Receiver
        threshold for the data slicers' threshold pairs. All three sit near the
        front end's output common mode.
    * - rx_deserialiser
-     - ``d ck rclk_500 rclk_500_b rclk_250 rclk_250_b q0 q1 q2 q3 vdd vss``
-     - ``d`` is a slicer's ``q``, retimed on that slicer's own next rising
-       ``ck``, then two 1:2 stages. ``q[3:0]`` are launched on falling
-       ``rclk_250``, ``q0`` the earliest decision.
+     - ``d ck ck_ref late rclk_500 rclk_500_b rclk_250 rclk_250_b q0 q1 q2 q3 vdd vss``
+     - ``d`` is the output of the slicer clocked by ``ck``. It is retimed on
+       the next rising ``ck_ref``, directly while ``late`` is high and from a
+       latch that holds it while ``ck`` is high when ``late`` is low. Two 1:2
+       stages on ``ck_ref`` follow. A data deserialiser takes the error
+       slicer's clock of its parity as ``ck_ref`` and the MSB of its offset
+       code as ``late``. An error deserialiser takes its own clock and ``late``
+       high. ``q[3:0]`` are launched on falling ``rclk_250``, ``q0`` the
+       earliest decision.
    * - rx_clock_divider
      - ``ck rclk_500 rclk_500_b rclk_250 rclk_250_b rclk_125 vdd vss``
      - ``ck`` (``ck_div``) divided by 2, 4 and 8, with no reset.
