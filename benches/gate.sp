@@ -18,10 +18,11 @@ ven enin 0 pwl(0 {vdd} 1n {vdd})
 xen en enin vddlog 0 sg13g2_inv_1
 xwen en 0 cparasitic c=3f
 
-* data offset at 32, the zero-offset code
+* both data offsets at 64, the zero-offset code
 xoff_lo off_lo vddlog 0 sg13g2_tielo
 xoff_hi off_hi vddlog 0 sg13g2_tiehi
-xtree clk_pi clk_pi_b en off_lo off_lo off_lo off_lo off_lo off_hi ck_de ck_do ck_ee ck_eo ck_div vddt 0 rx_clock_tree
+xtree clk_pi clk_pi_b en off_lo off_lo off_lo off_lo off_lo off_lo off_hi
++ off_lo off_lo off_lo off_lo off_lo off_lo off_hi ck_de ck_do ck_ee ck_eo ck_div vddt 0 rx_clock_tree
 
 * slicers on every slicer clock, inputs held at a 10 mV decision
 vip sin_p 0 0.905
@@ -69,10 +70,10 @@ let narrowest = 1
 let start = 0
 let close = 3.78n
 let last = 4.6n
-* the delay lines after the gate hold an edge 1 to 2 ns; each run ends that much later and every
-* pulse is taken back by the tree's own latency, read from the gated phase xtree.ae, before it is
-* given to a window
-let tail = 2.5n
+* the delay lines after the gate hold an edge 1.2 to 2.9 ns at code 64; each run ends that much later
+* and every pulse is taken back by the tree's own latency, read from the gated phase xtree.ae, before
+* it is given to a window
+let tail = 3.5n
 let steps = 10
 
 * sweep the enable time every 50 ps over one clk_pi period, in the order 0, 500, 50,

@@ -173,7 +173,8 @@ class Lane:
         for slicer in SLICERS:
             controls |= {f"t{slicer}{k}": bit for k, bit in enumerate(code_bits(codes[f"trim_{slicer}"], 5))}
         controls |= {f"l{k}": bit for k, bit in enumerate(code_bits(codes["level_code"], 6))}
-        controls |= {f"off{k}": bit for k, bit in enumerate(code_bits(codes["data_offset"], 6))}
+        controls |= {f"offd{k}": bit for k, bit in enumerate(code_bits(codes["offset_de"], 7))}
+        controls |= {f"offo{k}": bit for k, bit in enumerate(code_bits(codes["offset_do"], 7))}
         supplies = [f"vsup_{group} vdd vdd_{group} 0" for group in SUPPLIES]
         lines = [f"* lane {self.name}", f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
                  f".include {ROOT}/top/tx.spice", f".include {ROOT}/top/rx.spice", f".include {ROOT}/top/lane.spice",
@@ -197,7 +198,8 @@ class Lane:
             "xlane ckref_p ckref_n rst e0 e1 e2 e3 o0 o1 o2 o3 fwd_en sst_park sst_mid ck250 ck125",
             "+ iref bias_en rxck_en pi_park w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 sign_i sign_q",
             "+ tde0 tde1 tde2 tde3 tde4 tdo0 tdo1 tdo2 tdo3 tdo4 tee0 tee1 tee2 tee3 tee4 teo0 teo1 teo2 teo3 teo4",
-            "+ l0 l1 l2 l3 l4 l5 off0 off1 off2 off3 off4 off5",
+            "+ l0 l1 l2 l3 l4 l5 offd0 offd1 offd2 offd3 offd4 offd5 offd6",
+            "+ offo0 offo1 offo2 offo3 offo4 offo5 offo6",
             "+ de0 de1 de2 de3 do0 do1 do2 do3 ee0 ee1 ee2 ee3 eo0 eo1 eo2 eo3 rclk_250 rclk_125",
             "+ txd_p txd_n rxd_p rxd_n rxc_p rxc_n",
             "+ vdd " + " ".join(f"vdd_{group}" for group in SUPPLIES) + " vss lane"]
@@ -332,7 +334,7 @@ def main():
         return
 
     # train the logic on the model and take the codes it settled to
-    names = ["pi_code", "trim_de", "trim_do", "trim_ee", "trim_eo", "level_code", "data_offset"]
+    names = ["pi_code", "trim_de", "trim_do", "trim_ee", "trim_eo", "level_code", "offset_de", "offset_do"]
     text = command([MODEL, "train", "--params", params, "--seed", MODEL_SEED], "lastrack_model train")
     codes = {name: int(figures(text, names, "lastrack_model train")[name]) for name in names}
     print("lane: codes from the model: " + ", ".join(f"{name} {value}" for name, value in codes.items()), flush=True)

@@ -23,17 +23,25 @@ THRESHOLD_STEPS = 10
 LAG_STEPS = 9
 LAG_STEP_V = 0.01
 LEVEL_CODE = 32
-# 32 is the data offset code at which the data slicers' clocks sit on the error slicers' (zero offset)
-OFFSET_ZERO = 32
-OFFSET_BITS = 6
-# data offset sweep: each code held OFFSET_HOLD_NS, long enough for an edge to cross the delay line at ss_hot,
-# the bits through the register's resistance with its edges, changed OFFSET_LEAD_NS before a clk_pi edge
-OFFSET_HOLD_NS = 4
-OFFSET_LEAD_NS = 0.35
-OFFSET_WARM_NS = 3
+# 64 is the data offset code at which the data slicers' clocks sit on the error slicers' (zero offset)
+OFFSET_ZERO = 64
+OFFSET_BITS = 7
+OFFSET_CODES = 1 << OFFSET_BITS
+# the offset deck's codes: zero, each bit alone, all bits, and a mid code that checks the superposition
+OFFSET_SEQUENCE = (0, 1, 2, 4, 8, 16, 32, 64, 127, 85)
+OFFSET_CHECKS = (127, 85)
+OFFSET_CHECK_PS = 2
+# The gate before both lines opens for OFFSET_PULSES clock pulses a code and the last pulse's rising edge
+# is read. The bits change only while the gate is closed and the line is empty, and the gate opens again
+# OFFSET_SETTLE_NS later, once the inverted bits on the PMOS switches have settled. The line takes up to
+# OFFSET_TRANSIT_NS at code 0 and OFFSET_UNIT_PS more a code at the slow corners.
+OFFSET_PULSES = 1
+OFFSET_WARM_NS = 1
+OFFSET_SETTLE_NS = 0.5
+OFFSET_TRANSIT_NS = 2
+OFFSET_UNIT_PS = 15.5
 OFFSET_SOURCE_OHMS = 2000
 OFFSET_EDGE_PS = 80
-OFFSET_MATCH_PS = 2
 CLOCK_AT_NS = 0.15
 DECIDE_AT_NS = 0.5
 NOISE_START = 1e6
@@ -269,7 +277,7 @@ class Measure:
         lines += self.line_lines()
         clock = ["* the data offset at the zero-offset code",
                  "xclock rxc_p rxc_n hi ib_fe_c ib_pp ib_pib ib_pi ib_pob hi lo " + ties(pi_bits(0)[0] + [1, 1]),
-                 f"+ {ties(code_bits(OFFSET_ZERO, OFFSET_BITS))}",
+                 f"+ {ties(code_bits(OFFSET_ZERO, OFFSET_BITS) * 2)}",
                  "+ ck_de ck_do ck_ee ck_eo ck_div vdd vdd vdd vdd vss rx_clock",
                  "* kit buffers stand in for the deserialisers' clock inputs and the divider's"]
         clock += [f"xload_{net} {net}_in {net} vdd vss sg13g2_buf_1" for net in ("ck_de", "ck_do", "ck_ee", "ck_eo",
@@ -356,53 +364,75 @@ class Measure:
                 "mean_shift_mv": sum(baseline) / PERIOD_PS - sum(earlier) / PERIOD_PS,
                 "clocked_peak_mv": clocked[peak]}
 
-    # data slicers' clock offset against the error slicers' at all 64 codes, one code every OFFSET_HOLD_NS
+    # data slicer clock offset against the error slicer clock at a few codes, for the bits' superposition
     def data_offset(self):
         vdd = self.vdd
-        first = FIRST_EDGE_NS
-        entries = [first + OFFSET_WARM_NS + code * OFFSET_HOLD_NS for code in range(CODES)]
-        end = entries[-1] + OFFSET_HOLD_NS - OFFSET_LEAD_NS
-        lines = self.header("data offset at every code, the clock tree with the loads of its block deck") + [
-            "* clk_pi pair, 1 GHz, 40 ps 20-80 % edges, 50 ohm per side, 20 um of wire",
-            f"vsp srcp 0 pulse(0 {vdd} {first}n 66.7p 66.7p 433.3p 1n)",
-            f"vsn srcn 0 pulse({vdd} 0 {first}n 66.7p 66.7p 433.3p 1n)",
-            "rsp srcp clk_pi 50", "rsn srcn clk_pi_b 50",
-            "xw_clk_pi clk_pi vss cparasitic c=3f", "xw_clk_pi_b clk_pi_b vss cparasitic c=3f",
-            f"* the code's bits from a register through {OFFSET_SOURCE_OHMS} ohm, {OFFSET_EDGE_PS} ps edges, "
-            f"{OFFSET_LEAD_NS} ns before the clk_pi edge that starts each code"]
+        period = PERIOD_PS * 1e-3
+        # Each code: open the gate in a clk_pi low phase and let OFFSET_PULSES pulses in, set every bit once the
+        # last rising edge has left the line, set the code once its falling edge has left too, and open again
+        # OFFSET_SETTLE_NS later.
+        opens, sets, codes_at = [], [], [FIRST_EDGE_NS + OFFSET_WARM_NS - OFFSET_SETTLE_NS - period / 4]
+        rise = FIRST_EDGE_NS + OFFSET_WARM_NS
+        for code in OFFSET_SEQUENCE:
+            opens.append(rise - period / 4)
+            rise += (OFFSET_PULSES - 1) * period
+            sets.append(rise + OFFSET_TRANSIT_NS + OFFSET_UNIT_PS * 1e-3 * code)
+            codes_at.append(sets[-1] + period / 2)
+            rise += math.ceil(codes_at[-1] + OFFSET_SETTLE_NS + period / 4 - rise - 1e-6)
+        # the error line's bits never change, so its pulses only need to leave before the run ends
+        last = opens[-1] + period / 4 + (OFFSET_PULSES - 1) * period
+        end = max(codes_at[-1], last + OFFSET_TRANSIT_NS + OFFSET_UNIT_PS * 1e-3 * OFFSET_ZERO + period / 2)
         edge = OFFSET_EDGE_PS * 1e-3
+        gate = ["0 0"]
+        for opened in opens:
+            closed = opened + OFFSET_PULSES * period
+            gate.append(f"{opened:.3f}n 0 {opened + 0.05:.3f}n {vdd} {closed:.3f}n {vdd} {closed + 0.05:.3f}n 0")
+        lines = self.header("data offset: one data line and one error line of the clock tree, loaded as in its "
+                            "block deck") + [
+            "* clk_pi, 1 GHz, 40 ps 20-80 % edges, 50 ohm, 20 um of wire, into one gated phase for both lines",
+            f"vsp srcp 0 pulse(0 {vdd} {FIRST_EDGE_NS}n 66.7p 66.7p 433.3p 1n)", "rsp srcp clk_pi 50",
+            "xw_clk_pi clk_pi vss cparasitic c=3f",
+            "vgate gate 0 pwl(" + " ".join(gate) + ")",
+            "xpe clk_pi gate ae vdd vss rx_clock_tree_phase",
+            f"* the code's bits from a register through {OFFSET_SOURCE_OHMS} ohm, {OFFSET_EDGE_PS} ps edges, "
+            "while the gate is closed, inverted and wired as in the tree"]
         for k in range(OFFSET_BITS):
-            level = code_bits(0, OFFSET_BITS)[k]
-            points = [f"0 {level * vdd}"]
-            for code in range(1, CODES):
-                bit = code_bits(code, OFFSET_BITS)[k]
-                if bit != level:
-                    change = entries[code] - OFFSET_LEAD_NS
-                    points.append(f"{change:.3f}n {level * vdd} {change + edge:.3f}n {bit * vdd}")
-                    level = bit
+            # Set every bit before each code, so that every off switch of every code opens from on at rest: an
+            # off MIM's plate keeps the voltage its switch opened at, and a code read from the operating point
+            # instead read up to 2.5 ps earlier at tt.
+            level = 1
+            points = [f"0 {vdd}"]
+            for n, code in enumerate(OFFSET_SEQUENCE):
+                steps = ((1, sets[n - 1]),) if n else ()
+                for bit, at in steps + ((code_bits(code, OFFSET_BITS)[k], codes_at[n]),):
+                    if bit != level:
+                        points.append(f"{at:.3f}n {level * vdd} {at + edge:.3f}n {bit * vdd}")
+                        level = bit
             lines += [f"voff{k} set_off{k} 0 pwl(" + " ".join(points) + ")",
-                      f"roff{k} set_off{k} off{k} {OFFSET_SOURCE_OHMS}"]
+                      f"roff{k} set_off{k} off{k} {OFFSET_SOURCE_OHMS}",
+                      f"xi{k} off{k} off_b{k} vdd vss rx_clock_tree_invert",
+                      f"xw_off{k} off{k} vss cparasitic c=9f", f"xw_off_b{k} off_b{k} vss cparasitic c=9f"]
+        # The odd pair (ck_do against ck_eo) is the same line and driver on the other phase, so only the even
+        # pair is measured.
+        error = code_bits(OFFSET_ZERO, OFFSET_BITS)
         lines += [
-            "xtree clk_pi clk_pi_b hi " + " ".join(f"off{k}" for k in range(OFFSET_BITS))
-            + " ck_de ck_do ck_ee ck_eo ck_div vdd vss rx_clock_tree",
-            "* each slicer clock: a slicer with its trim at code 16, its deserialiser's 2 fF clock pin and 60 um",
-            "vip sin_p 0 0.905", "vin sin_n 0 0.895", "vref sref 0 0.9"]
-        for name in SLICERS:
+            "xlde ae lde " + " ".join(f"off{k}" for k in range(OFFSET_BITS)) + " "
+            + " ".join(f"off_b{k}" for k in range(OFFSET_BITS)) + " vdd vss rx_clock_tree_line",
+            "xlee ae lee " + " ".join("vdd" if bit else "vss" for bit in error) + " "
+            + " ".join("vss" if bit else "vdd" for bit in error) + " vdd vss rx_clock_tree_line",
+            "xde lde ck_de vdd vss rx_clock_tree_drive", "xee lee ck_ee vdd vss rx_clock_tree_drive",
+            "xdmde lde dummy_de vdd vss rx_clock_tree_drive_div", "xdv lee ck_div vdd vss rx_clock_tree_drive_div",
+            "* each slicer clock: a slicer with its trim at code 16, its deserialiser's 2 fF clock pin and 60 um;",
+            "* ck_div: 60 um and the divider's 3 fF input inverter",
+            "vip sin_p 0 0.905", "vin sin_n 0 0.895", "vref sref 0 0.9",
+            "xw_ck_div ck_div vss cparasitic c=9f", "xdiv_ck ck_div vss cparasitic c=3f"]
+        for name in ("de", "ee"):
             lines += [f"xs{name} sin_p sin_n sref sref ck_{name} x{name}_p x{name}_n q{name} q{name}_b vdd vss slicer",
                       f"xt{name} x{name}_p x{name}_n {ties(code_bits(16, 5))} vdd vss slicer_trim",
                       f"xw_ck_{name} ck_{name} vss cparasitic c=9f", f"xdes_{name} ck_{name} vss cparasitic c=2f",
                       f"xw_q{name} q{name} vss cparasitic c=3f"]
-        lines += [
-            "* divider on ck_div over 60 um, its outputs loaded by the four deserialisers and the logic",
-            "xw_ck_div ck_div vss cparasitic c=9f",
-            "xdiv ck_div r500 r500_b r250 r250_b r125 vdd vss rx_clock_divider",
-            "xl_r500 r500 vss cparasitic c=15f", "xl_r500_b r500_b vss cparasitic c=15f",
-            "xl_r250 r250 vss cparasitic c=20f", "xl_r250_b r250_b vss cparasitic c=15f",
-            "xl_r125 r125 vss cparasitic c=20f",
-            "* the gate open from the operating point, the latches where the running clock leaves them",
-            ".nodeset " + " ".join(f"v(xtree.{net})={vdd}" for net in ("sync1", "sync2", "sync3", "gate_e", "gate_o")),
-            ".nodeset " + " ".join(f"v(q{name})=0 v(q{name}_b)={vdd}" for name in SLICERS)]
-        probes = "v(clk_pi) v(clk_pi_b) " + " ".join(f"v(ck_{name})" for name in SLICERS)
+        lines.append(".nodeset " + " ".join(f"v(q{name})=0 v(q{name}_b)={vdd}" for name in ("de", "ee")))
+        probes = "v(clk_pi) v(ck_de) v(ck_ee)"
         lines += [".control", "set num_threads=1", f"save {probes}", f"tran 10p {end:.3f}n 0 10p",
                   "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
                   f"wrdata data_offset.txt {probes}", "echo offset_done = 1", "quit", ".endc"]
@@ -410,47 +440,33 @@ class Measure:
         self.figure(text, "offset_done", "data_offset")
         columns = read_table(self.folder / "data_offset.txt")
         times = columns["time"]
-        half = vdd / 2
-        rises = {net: crossings(times, columns[f"v({net})"], half, rising=True)
-                 for net in ("clk_pi", "clk_pi_b") + tuple(f"ck_{name}" for name in SLICERS)}
+        rises = {net: crossings(times, columns[f"v({net})"], vdd / 2, rising=True) for net in ("clk_pi", "ck_de", "ck_ee")}
+        pulses = OFFSET_PULSES * len(OFFSET_SEQUENCE)
+        for net in ("ck_de", "ck_ee"):
+            if len(rises[net]) != pulses:
+                raise MeasureError(f"data_offset: {net} rose {len(rises[net])} times for {pulses} pulses through the gate")
 
-        def nearest(net, t):
-            found = min(rises[net], key=lambda r: abs(r - t), default=None)
-            if found is None or abs(found - t) > 0.4e-9:
-                raise MeasureError(f"data_offset: no {net} edge near {t * 1e9:.3f} ns")
-            return found
-
-        # the first edge through each line from the operating point fixes which output edge an input edge makes
-        transit = {}
-        for name, source in (("de", "clk_pi"), ("ee", "clk_pi"), ("do", "clk_pi_b"), ("eo", "clk_pi_b")):
-            start = rises[source][0]
-            out = [r for r in rises[f"ck_{name}"] if r > start]
-            if not out:
-                raise MeasureError(f"data_offset: ck_{name} never rises")
-            transit[name] = out[0] - start
+        falls = {"ck_de": crossings(times, columns["v(ck_de)"], vdd / 2, rising=False)}
         offsets = {}
-        for pair, (data, error, source, lag) in {"even": ("de", "ee", "clk_pi", 0.0),
-                                                  "odd": ("do", "eo", "clk_pi_b", 0.5)}.items():
-            found = [None] * CODES
-            # walk out from the zero-offset code, each code predicted by its neighbour
-            for order in (range(OFFSET_ZERO, CODES), range(OFFSET_ZERO - 1, -1, -1)):
-                previous = found[OFFSET_ZERO] or 0.0
-                for code in order:
-                    entry = nearest(source, (entries[code] + lag) * 1e-9)
-                    reference = nearest(f"ck_{error}", entry + transit[error])
-                    moved = nearest(f"ck_{data}", reference + previous)
-                    change = (entries[code + 1] if code + 1 < CODES else end + OFFSET_LEAD_NS) - OFFSET_LEAD_NS
-                    if moved > change * 1e-9:
-                        raise MeasureError(f"data_offset: the ck_{data} edge of code {code} leaves the line after the "
-                                           f"next code has started")
-                    found[code] = moved - reference
-                    previous = found[code]
-            offsets[pair] = [value * 1e12 for value in found]
-        worst = max(range(CODES), key=lambda c: abs(offsets["even"][c] - offsets["odd"][c]))
-        if abs(offsets["even"][worst] - offsets["odd"][worst]) > OFFSET_MATCH_PS:
-            raise MeasureError(f"data_offset: the do/eo offset is {offsets['odd'][worst]:.2f} ps and the de/ee offset "
-                               f"{offsets['even'][worst]:.2f} ps at code {worst}")
-        return offsets, worst
+        for n, (code, opened) in enumerate(zip(OFFSET_SEQUENCE, opens)):
+            # take the last pulse of the code, whose edges must leave the data line before its bits change
+            source = opened + period / 4 + (OFFSET_PULSES - 1) * period
+            index = (n + 1) * OFFSET_PULSES - 1
+            data, reference = rises["ck_de"][index], rises["ck_ee"][index]
+            if not (source * 1e-9 < min(data, reference) and data < sets[n] * 1e-9
+                    and falls["ck_de"][index] < codes_at[n + 1] * 1e-9):
+                raise MeasureError(f"data_offset: the pulse of code {code} leaves the line after its bits change")
+            offsets[code] = (data - reference) * 1e12
+
+        # superpose the bits from code 0 and check the codes that hold several bits
+        weights = [offsets[1 << k] - offsets[0] for k in range(OFFSET_BITS)]
+        superposed = [offsets[0] + sum(w for k, w in enumerate(weights) if code >> k & 1) for code in range(OFFSET_CODES)]
+        errors = {code: superposed[code] - offsets[code] for code in OFFSET_CHECKS}
+        worst = max(errors, key=lambda code: abs(errors[code]))
+        if abs(errors[worst]) > OFFSET_CHECK_PS:
+            raise MeasureError(f"data_offset: the bits' superposition at code {worst} is {errors[worst]:+.2f} ps from "
+                               f"its own run, more than {OFFSET_CHECK_PS} ps")
+        return {"superposed": superposed, "measured": offsets, "errors": errors}
 
     # clean data pulse with the slicers at rest; no clock runs after the bit
     def pulse_tail(self):
@@ -841,7 +857,7 @@ def measure(folder, vdd, corner, out=None, note=None):
         lags = bench.decision_lag(front["fe_cm_v"], source_ohm, source_ff, found["c16"])
         delays = bench.pi_phase()
         settle = bench.bias_settle()
-        offsets, worst = bench.data_offset()
+        offset = bench.data_offset()
     finally:
         worker.join()
     if "error" in clocked:
@@ -874,10 +890,11 @@ def measure(folder, vdd, corner, out=None, note=None):
     gain = (found["level"] - found["c16"]) / found["level_v"]
     levels = [gain * value * 1e3 for value in level]
 
-    # data offset against code: the mean of the even and odd pairs, from its value at the zero-offset code
-    offset = [(e + o) / 2 for e, o in zip(offsets["even"], offsets["odd"])]
-    data_offset = [value - offset[OFFSET_ZERO] for value in offset]
+    # data offset against code from the bits' superposition, from its value at the zero-offset code
+    superposed = offset["superposed"]
+    data_offset = [value - superposed[OFFSET_ZERO] for value in superposed]
     offset_steps = [b - a for a, b in zip(data_offset, data_offset[1:])]
+    offset_mean = (data_offset[-1] - data_offset[0]) / (OFFSET_CODES - 1)
 
     steps = [b - a for a, b in zip(delays, delays[1:])]
     inl_deg = max(abs(delays[code] - code * PERIOD_PS / CODES) for code in range(CODES)) * 360 / PERIOD_PS
@@ -910,7 +927,7 @@ def measure(folder, vdd, corner, out=None, note=None):
     log(f"baseline: from the de edge, mean {mean:.1f} mV, ripple {max(baseline) - min(baseline):.1f} mV peak to peak, "
         f"{pulsed['repeat_mv']:.1f} mV at most from the period before (mean {pulsed['mean_shift_mv']:+.2f} mV); without "
         f"the zero decisions' kicks (estimate) mean {sum(quiet) / PERIOD_PS:.1f} mV, ripple {max(quiet) - min(quiet):.1f} mV")
-    log("clock edges at data offset code 32: " + ", ".join(f"{name} {edges[name]:.1f} ps (moved {pulsed['moved'][name]:+.1f} ps in the "
+    log(f"clock edges at data offset code {OFFSET_ZERO}: " + ", ".join(f"{name} {edges[name]:.1f} ps (moved {pulsed['moved'][name]:+.1f} ps in the "
                                       f"last period)" for name in SLICERS))
     log(f"decision lag: {lag_ps:.1f} ps (rising step {lags['rise']:.1f}, falling step {lags['fall']:.1f})")
     log(f"interpolator: codes 0 to 32 measured, {delays[CODES // 2]:.2f} ps at code 32 (half a period is 500); "
@@ -922,11 +939,13 @@ def measure(folder, vdd, corner, out=None, note=None):
         f"superposed code 31 is {trim_check_mv:+.2f} mV from its own bisection")
     log(f"level: full scale {levels[-1]:.1f} mV, {levels[1]:.2f} mV at code 1, threshold pair gain {gain:.3f} "
         f"at code {LEVEL_CODE}")
-    log(f"data offset: {offset[0]:.1f} ps at code 0, {offset[OFFSET_ZERO]:.2f} ps at {OFFSET_ZERO} and {offset[-1]:.1f} ps "
-        f"at 63 (de/ee and do/eo mean, ck_de - ck_ee); steps from {min(offset_steps):.2f} to {max(offset_steps):.2f} ps, "
-        f"mean {(data_offset[-1] - data_offset[0]) / (CODES - 1):.2f} ps; de and do differ by at most "
-        f"{abs(offsets['even'][worst] - offsets['odd'][worst]):.2f} ps (code {worst}); "
-        f"{'monotonic' if min(offset_steps) > 0 else 'NOT monotonic'}")
+    measured = offset["measured"]
+    log("data offset, ck_de - ck_ee as run: " + ", ".join(f"code {code} {measured[code]:.2f} ps" for code in OFFSET_SEQUENCE))
+    log(f"data offset: {data_offset[0]:.1f} ps at code 0 and {data_offset[-1]:.1f} ps at {OFFSET_CODES - 1} from code "
+        f"{OFFSET_ZERO}, which is {measured[OFFSET_ZERO]:.2f} ps from ck_ee; steps from {min(offset_steps):.2f} to "
+        f"{max(offset_steps):.2f} ps ({min(offset_steps) / offset_mean:.2f} to {max(offset_steps) / offset_mean:.2f} of "
+        f"the mean {offset_mean:.2f} ps), {'monotonic' if min(offset_steps) > 0 else 'NOT monotonic'}; superposed less "
+        f"run: " + ", ".join(f"code {code} {error:+.2f} ps" for code, error in offset["errors"].items()))
     log(f"noise: {noise_mv:.3f} mV rms at the slicer inputs, {NOISE_START:g} to {NOISE_STOP:g} Hz")
     log("bias settle: " + ", ".join(f"{name} {value:.1f} ns" for name, value in settle.items()))
     for block, seconds in bench.cpu.items():
@@ -939,8 +958,9 @@ def measure(folder, vdd, corner, out=None, note=None):
                "decision_lag_ps": lag_ps, "pi_max_step_ps": max(steps), "pi_inl_deg": inl_deg,
                "trim_span_mv": min(thresholds[31] - thresholds[16], thresholds[16] - thresholds[0]),
                "level_full_scale_mv": levels[-1], "noise_mv_rms": noise_mv, "bias_settle_ns": settle_ns,
-               "data_offset_0_ps": data_offset[0], "data_offset_63_ps": data_offset[-1],
+               "data_offset_0_ps": data_offset[0], "data_offset_127_ps": data_offset[-1],
                "data_offset_min_step_ps": min(offset_steps), "data_offset_max_step_ps": max(offset_steps),
+               "data_offset_superposition_ps": max(abs(error) for error in offset["errors"].values()),
                "cpu_s": sum(bench.cpu.values())}
     for name, value in figures.items():
         print(f"{name} = {value:.3f}", flush=True)

@@ -112,9 +112,9 @@ class Interpolator:
 
     def clock_path(self, code_pins):
         vdd = self.vdd
-        lines = ["* the data offset at 32, the zero-offset code",
+        lines = ["* both data offsets at 64, the zero-offset code",
                  "xclock rxc_p rxc_n hi ib_fe_c ib_pp ib_pib ib_pi ib_pob hi lo " + " ".join(code_pins),
-                 f"+ {ties(code_bits(OFFSET_ZERO, OFFSET_BITS))}",
+                 f"+ {ties(code_bits(OFFSET_ZERO, OFFSET_BITS) * 2)}",
                  "+ ck_de ck_do ck_ee ck_eo ck_div vdd vdd vdd vdd vss rx_clock",
                  "xdiv ck_div rclk_500 rclk_500_b rclk_250 rclk_250_b rclk_125 vdd vss rx_clock_divider",
                  "xw_rclk_250 rclk_250 vss cparasitic c=15f", "xw_rclk_125 rclk_125 vss cparasitic c=15f",

@@ -120,8 +120,8 @@ class TrimBench:
                   f"vckb ckb_src 0 sin({vdd / 2} {vdd / 2} {frequency}g 0 0 90)",
                   "xckp clk_pi ck_src vdd vss sg13g2_buf_4", "xckn clk_pi_b ckb_src vdd vss sg13g2_buf_4",
                   "xw_clk_pi clk_pi vss cparasitic c=3f", "xw_clk_pi_b clk_pi_b vss cparasitic c=3f",
-                  "* the data offset at 32, the zero-offset code",
-                  "xtree clk_pi clk_pi_b hi " + measure.ties(code_bits(measure.OFFSET_ZERO, measure.OFFSET_BITS))
+                  "* both data offsets at 64, the zero-offset code",
+                  "xtree clk_pi clk_pi_b hi " + measure.ties(code_bits(measure.OFFSET_ZERO, measure.OFFSET_BITS) * 2)
                   + " ck_de ck_do ck_ee ck_eo ck_div vdd vss rx_clock_tree"]
         lines += [f"xw_ck_{name} ck_{name} vss cparasitic c=9f" for name in SLICERS + ("div",)]
         lines += ["* kit buffers stand in for the deserialisers' data and clock inputs and the divider's"]

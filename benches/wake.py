@@ -98,10 +98,10 @@ class Wake:
             "xbias iref hi ib_fe_d ib_fe_c ib_pp ib_pib ib_pi ib_pob ib_lvl vdd vss bias"]
         lines += [f"xw_{net} {net} vss cparasitic c=15f" for net in measure.BIAS_LINES]
         lines += [
-            "* the data offset at 32, the zero-offset code",
+            "* both data offsets at 64, the zero-offset code",
             "xclock rxc_p rxc_n hi ib_fe_c ib_pp ib_pib ib_pi ib_pob rxck_en pi_park "
             + " ".join(f"w{k}" for k in range(16)) + " sign_i sign_q",
-            f"+ {measure.ties(measure.code_bits(measure.OFFSET_ZERO, measure.OFFSET_BITS))}",
+            f"+ {measure.ties(measure.code_bits(measure.OFFSET_ZERO, measure.OFFSET_BITS) * 2)}",
             "+ ck_de ck_do ck_ee ck_eo ck_div vdd vdd vdd vdd vss rx_clock",
             "* slicers deciding 10 mV through the front end's output resistance, ref from its decoupled node",
             "vfe_p fe_p 0 0.905", "vfe_n fe_n 0 0.895", "vref ref 0 0.9",

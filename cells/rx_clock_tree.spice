@@ -1,5 +1,4 @@
-* RX clock gate, data slicers' offset delay and buffers
-.subckt rx_clock_tree clk_pi clk_pi_b en off0 off1 off2 off3 off4 off5 ck_de ck_do ck_ee ck_eo ck_div vdd vss
+* RX clock gate, data slicers' offset delays and buffers
 
 * static latch, transparent while c is high, q follows d
 .subckt rx_clock_tree_latch d c cb q vdd vss
@@ -36,118 +35,177 @@ XNN1 nb ck x vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.204p pd=3.08u p
 XNN2 x gate vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.204p as=0.408p pd=1.54u ps=3.08u
 XNP1 nb ck vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 XNP2 nb gate vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
-* 1.5u/3u: a sharp edge into the first stages of the data line and the fixed line
+* 1.5u/3u: a sharp edge into the input buffers of a data line and an error line
 XAN a nb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=2 ad=0.255p as=0.51p pd=2.18u ps=4.36u
 XAP a nb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.51p as=1.02p pd=3.68u ps=7.36u
 .ends rx_clock_tree_phase
 
-* delay line, out follows in, delayed by about 8 ps (ff_cold) to 20 ps (ss_hot) per code of b[5:0]
-* Ten cap-loaded inverters. Code c switches c unit MIMs (1.14u x 1.14u, about 2.1 fF) to vss by
-* their bottom plates, spread over the stages so that no stage carries more than 7 units: at
-* ss_hot a stage then swings rail to rail within the 500 ps half period, which a shorter chain
-* with more units a stage did not (its pulses shrank from stage to stage and vanished). Each
-* bit is split evenly between the even (rising) and the odd (falling) stages, so both clock
-* edges move alike and the duty cycle holds.
-.subckt rx_clock_tree_line in out b0 b1 b2 b3 b4 b5 vdd vss
-* 0.42u/0.95u stages: 8 ps a unit at ff_cold, so 63 units span 500 ps there; rise and fall match
-* within 8 ps at every corner
-* pre-stage with a fixed 3-unit MIM, so that the first switched stage sees the edge rate of the
-* others and its units are worth theirs
-XPN p in vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
-XPP p in vdd vdd sg13_lv_pmos w=0.95u l=0.13u ng=1 ad=0.323p as=0.323p pd=2.58u ps=2.58u
-XPC p vss cap_cmim w=1.14u l=1.14u m=3
-* stage 0: bit 5 4, bit 2 1, bit 0 1 units
-X0N n0 p vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
-X0P n0 p vdd vdd sg13_lv_pmos w=0.95u l=0.13u ng=1 ad=0.323p as=0.323p pd=2.58u ps=2.58u
-XC0_5 n0 s0_5 cap_cmim w=1.14u l=1.14u m=4
-XS0_5 s0_5 b5 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XC0_2 n0 s0_2 cap_cmim w=1.14u l=1.14u m=1
-XS0_2 s0_2 b2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XC0_0 n0 s0_0 cap_cmim w=1.14u l=1.14u m=1
-XS0_0 s0_0 b0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-* stage 1: bit 5 3, bit 4 4 units
-X1N n1 n0 vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
-X1P n1 n0 vdd vdd sg13_lv_pmos w=0.95u l=0.13u ng=1 ad=0.323p as=0.323p pd=2.58u ps=2.58u
-XC1_5 n1 s1_5 cap_cmim w=1.14u l=1.14u m=3
-XS1_5 s1_5 b5 vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XC1_4 n1 s1_4 cap_cmim w=1.17u l=1.14u m=4
-XS1_4 s1_4 b4 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-* stage 2: bit 5 3, bit 3 2, bit 2 1 units
-X2N n2 n1 vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
-X2P n2 n1 vdd vdd sg13_lv_pmos w=0.95u l=0.13u ng=1 ad=0.323p as=0.323p pd=2.58u ps=2.58u
-XC2_5 n2 s2_5 cap_cmim w=1.14u l=1.14u m=3
-XS2_5 s2_5 b5 vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XC2_3 n2 s2_3 cap_cmim w=1.16u l=1.14u m=2
-XS2_3 s2_3 b3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XC2_2 n2 s2_2 cap_cmim w=1.14u l=1.14u m=1
-XS2_2 s2_2 b2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-* stage 3: bit 5 3, bit 3 2, bit 2 1 units
-X3N n3 n2 vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
-X3P n3 n2 vdd vdd sg13_lv_pmos w=0.95u l=0.13u ng=1 ad=0.323p as=0.323p pd=2.58u ps=2.58u
-XC3_5 n3 s3_5 cap_cmim w=1.14u l=1.14u m=3
-XS3_5 s3_5 b5 vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XC3_3 n3 s3_3 cap_cmim w=1.16u l=1.14u m=2
-XS3_3 s3_3 b3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XC3_2 n3 s3_2 cap_cmim w=1.14u l=1.14u m=1
-XS3_2 s3_2 b2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-* stage 4: bit 5 3, bit 4 4 units
-X4N n4 n3 vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
-X4P n4 n3 vdd vdd sg13_lv_pmos w=0.95u l=0.13u ng=1 ad=0.323p as=0.323p pd=2.58u ps=2.58u
-XC4_5 n4 s4_5 cap_cmim w=1.14u l=1.14u m=3
-XS4_5 s4_5 b5 vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XC4_4 n4 s4_4 cap_cmim w=1.17u l=1.14u m=4
-XS4_4 s4_4 b4 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-* stage 5: bit 5 3, bit 4 4 units
-X5N n5 n4 vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
-X5P n5 n4 vdd vdd sg13_lv_pmos w=0.95u l=0.13u ng=1 ad=0.323p as=0.323p pd=2.58u ps=2.58u
-XC5_5 n5 s5_5 cap_cmim w=1.14u l=1.14u m=3
-XS5_5 s5_5 b5 vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XC5_4 n5 s5_4 cap_cmim w=1.17u l=1.14u m=4
-XS5_4 s5_4 b4 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-* stage 6: bit 5 3, bit 3 2, bit 1 1 units
-X6N n6 n5 vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
-X6P n6 n5 vdd vdd sg13_lv_pmos w=0.95u l=0.13u ng=1 ad=0.323p as=0.323p pd=2.58u ps=2.58u
-XC6_5 n6 s6_5 cap_cmim w=1.14u l=1.14u m=3
-XS6_5 s6_5 b5 vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XC6_3 n6 s6_3 cap_cmim w=1.16u l=1.14u m=2
-XS6_3 s6_3 b3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XC6_1 n6 s6_1 cap_cmim w=1.14u l=1.14u m=1
-XS6_1 s6_1 b1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-* stage 7: bit 5 3, bit 3 2, bit 1 1 units
-X7N n7 n6 vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
-X7P n7 n6 vdd vdd sg13_lv_pmos w=0.95u l=0.13u ng=1 ad=0.323p as=0.323p pd=2.58u ps=2.58u
-XC7_5 n7 s7_5 cap_cmim w=1.14u l=1.14u m=3
-XS7_5 s7_5 b5 vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XC7_3 n7 s7_3 cap_cmim w=1.16u l=1.14u m=2
-XS7_3 s7_3 b3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XC7_1 n7 s7_1 cap_cmim w=1.14u l=1.14u m=1
-XS7_1 s7_1 b1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-* stage 8: bit 5 3, bit 4 4 units
-X8N n8 n7 vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
-X8P n8 n7 vdd vdd sg13_lv_pmos w=0.95u l=0.13u ng=1 ad=0.323p as=0.323p pd=2.58u ps=2.58u
-XC8_5 n8 s8_5 cap_cmim w=1.14u l=1.14u m=3
-XS8_5 s8_5 b5 vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XC8_4 n8 s8_4 cap_cmim w=1.17u l=1.14u m=4
-XS8_4 s8_4 b4 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-* stage 9: bit 5 4, bit 2 1 units
-X9N n9 n8 vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
-X9P n9 n8 vdd vdd sg13_lv_pmos w=0.95u l=0.13u ng=1 ad=0.323p as=0.323p pd=2.58u ps=2.58u
-XC9_5 n9 s9_5 cap_cmim w=1.14u l=1.14u m=4
-XS9_5 s9_5 b5 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XC9_2 n9 s9_2 cap_cmim w=1.14u l=1.14u m=1
-XS9_2 s9_2 b2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-* restore the edge: a stage-sized inverter, as the next stage would load n9, then 1.5u/3u into
-* the 6u/12u slicer driver and one 1.5u/3u divider driver or its dummy
-XRN r n9 vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
-XRP r n9 vdd vdd sg13_lv_pmos w=0.95u l=0.13u ng=1 ad=0.323p as=0.323p pd=2.58u ps=2.58u
-XON out r vss vss sg13_lv_nmos w=1.5u l=0.13u ng=2 ad=0.255p as=0.51p pd=2.18u ps=4.36u
-XOP out r vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.51p as=1.02p pd=3.68u ps=7.36u
+* delay line, out = not in, later by one step a code of b[6:0]
+* Each loaded node carries one bit and loaded stages come in pairs. Buffers between pairs, two of
+* them between bits from bit 4 down, restore the edge, so that the bits' delays add. Bits 4 to 6
+* are 1, 2 and 4 identical pairs of 8 units, which keeps their weights in ratio at every corner.
+* Nodes at rest low (odd stages) switch their MIMs to vss through NMOS, nodes at rest high to vdd
+* through PMOS on bb[6:0] = not b[6:0]. An off MIM's plate then rests at its node's rail, and the
+* first edge after the gate opens swings it away from the off switch's conduction. NMOS on a node
+* at rest high conducted on its first fall and shrank the first pulse by up to 350 ps at ss_hot.
+.subckt rx_clock_tree_line in out b0 b1 b2 b3 b4 b5 b6 bb0 bb1 bb2 bb3 bb4 bb5 bb6 vdd vss
+* 0.55u/1.1u loaded stages and 1.14u x 1.14u unit MIMs (about 2.1 fF): 5.6 ps a unit at ff_cold
+* and 14.2 ps at ss_hot, where a pair of 8-unit stages still settles within the half period
+* 0.15u NMOS and 0.6u PMOS switches a unit, wide enough that their on-resistance does not bend
+* the weights at ss_hot
+* 0.42u/1.05u buffers, the P/N ratio that centres the duty cycle
+* input buffer, so that bit 0 sees the edge of a buffer like every pair
+XB0N s0 in vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+XB0P s0 in vdd vdd sg13_lv_pmos w=1.05u l=0.13u ng=1 ad=0.357p as=0.357p pd=2.78u ps=2.78u
+
+* bit 0, 1 unit
+XL1N s1 s0 vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1 ad=0.187p as=0.187p pd=1.78u ps=1.78u
+XL1P s1 s0 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 ad=0.374p as=0.374p pd=2.88u ps=2.88u
+XC1 s1 m1 cap_cmim w=1.14u l=1.14u m=1
+XS1 m1 b0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XB2N s2 s1 vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+XB2P s2 s1 vdd vdd sg13_lv_pmos w=1.05u l=0.13u ng=1 ad=0.357p as=0.357p pd=2.78u ps=2.78u
+
+* bit 6, 8 units a stage, pair 1
+XL3N s3 s2 vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1 ad=0.187p as=0.187p pd=1.78u ps=1.78u
+XL3P s3 s2 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 ad=0.374p as=0.374p pd=2.88u ps=2.88u
+XC3 s3 m3 cap_cmim w=1.14u l=1.14u m=8
+XS3 m3 b6 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+XL4N s4 s3 vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1 ad=0.187p as=0.187p pd=1.78u ps=1.78u
+XL4P s4 s3 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 ad=0.374p as=0.374p pd=2.88u ps=2.88u
+XC4 s4 m4 cap_cmim w=1.14u l=1.14u m=8
+XS4 m4 bb6 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=1 ad=1.632p as=1.632p pd=10.28u ps=10.28u
+XB5N s5 s4 vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+XB5P s5 s4 vdd vdd sg13_lv_pmos w=1.05u l=0.13u ng=1 ad=0.357p as=0.357p pd=2.78u ps=2.78u
+
+* bit 6, 8 units a stage, pair 2
+XL6N s6 s5 vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1 ad=0.187p as=0.187p pd=1.78u ps=1.78u
+XL6P s6 s5 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 ad=0.374p as=0.374p pd=2.88u ps=2.88u
+XC6 s6 m6 cap_cmim w=1.14u l=1.14u m=8
+XS6 m6 bb6 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=1 ad=1.632p as=1.632p pd=10.28u ps=10.28u
+XL7N s7 s6 vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1 ad=0.187p as=0.187p pd=1.78u ps=1.78u
+XL7P s7 s6 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 ad=0.374p as=0.374p pd=2.88u ps=2.88u
+XC7 s7 m7 cap_cmim w=1.14u l=1.14u m=8
+XS7 m7 b6 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+XB8N s8 s7 vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+XB8P s8 s7 vdd vdd sg13_lv_pmos w=1.05u l=0.13u ng=1 ad=0.357p as=0.357p pd=2.78u ps=2.78u
+
+* bit 6, 8 units a stage, pair 3
+XL9N s9 s8 vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1 ad=0.187p as=0.187p pd=1.78u ps=1.78u
+XL9P s9 s8 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 ad=0.374p as=0.374p pd=2.88u ps=2.88u
+XC9 s9 m9 cap_cmim w=1.14u l=1.14u m=8
+XS9 m9 b6 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+XL10N s10 s9 vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1 ad=0.187p as=0.187p pd=1.78u ps=1.78u
+XL10P s10 s9 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 ad=0.374p as=0.374p pd=2.88u ps=2.88u
+XC10 s10 m10 cap_cmim w=1.14u l=1.14u m=8
+XS10 m10 bb6 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=1 ad=1.632p as=1.632p pd=10.28u ps=10.28u
+XB11N s11 s10 vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+XB11P s11 s10 vdd vdd sg13_lv_pmos w=1.05u l=0.13u ng=1 ad=0.357p as=0.357p pd=2.78u ps=2.78u
+
+* bit 6, 8 units a stage, pair 4
+XL12N s12 s11 vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1 ad=0.187p as=0.187p pd=1.78u ps=1.78u
+XL12P s12 s11 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 ad=0.374p as=0.374p pd=2.88u ps=2.88u
+XC12 s12 m12 cap_cmim w=1.14u l=1.14u m=8
+XS12 m12 bb6 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=1 ad=1.632p as=1.632p pd=10.28u ps=10.28u
+XL13N s13 s12 vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1 ad=0.187p as=0.187p pd=1.78u ps=1.78u
+XL13P s13 s12 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 ad=0.374p as=0.374p pd=2.88u ps=2.88u
+XC13 s13 m13 cap_cmim w=1.14u l=1.14u m=8
+XS13 m13 b6 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+XB14N s14 s13 vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+XB14P s14 s13 vdd vdd sg13_lv_pmos w=1.05u l=0.13u ng=1 ad=0.357p as=0.357p pd=2.78u ps=2.78u
+
+* bit 5, 8 units a stage, pair 1
+XL15N s15 s14 vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1 ad=0.187p as=0.187p pd=1.78u ps=1.78u
+XL15P s15 s14 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 ad=0.374p as=0.374p pd=2.88u ps=2.88u
+XC15 s15 m15 cap_cmim w=1.14u l=1.14u m=8
+XS15 m15 b5 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+XL16N s16 s15 vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1 ad=0.187p as=0.187p pd=1.78u ps=1.78u
+XL16P s16 s15 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 ad=0.374p as=0.374p pd=2.88u ps=2.88u
+XC16 s16 m16 cap_cmim w=1.14u l=1.14u m=8
+XS16 m16 bb5 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=1 ad=1.632p as=1.632p pd=10.28u ps=10.28u
+XB17N s17 s16 vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+XB17P s17 s16 vdd vdd sg13_lv_pmos w=1.05u l=0.13u ng=1 ad=0.357p as=0.357p pd=2.78u ps=2.78u
+
+* bit 5, 8 units a stage, pair 2
+XL18N s18 s17 vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1 ad=0.187p as=0.187p pd=1.78u ps=1.78u
+XL18P s18 s17 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 ad=0.374p as=0.374p pd=2.88u ps=2.88u
+XC18 s18 m18 cap_cmim w=1.14u l=1.14u m=8
+XS18 m18 bb5 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=1 ad=1.632p as=1.632p pd=10.28u ps=10.28u
+XL19N s19 s18 vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1 ad=0.187p as=0.187p pd=1.78u ps=1.78u
+XL19P s19 s18 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 ad=0.374p as=0.374p pd=2.88u ps=2.88u
+XC19 s19 m19 cap_cmim w=1.14u l=1.14u m=8
+XS19 m19 b5 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+XB20N s20 s19 vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+XB20P s20 s19 vdd vdd sg13_lv_pmos w=1.05u l=0.13u ng=1 ad=0.357p as=0.357p pd=2.78u ps=2.78u
+
+* bit 4, 8 units a stage
+XL21N s21 s20 vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1 ad=0.187p as=0.187p pd=1.78u ps=1.78u
+XL21P s21 s20 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 ad=0.374p as=0.374p pd=2.88u ps=2.88u
+XC21 s21 m21 cap_cmim w=1.14u l=1.14u m=8
+XS21 m21 b4 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+XL22N s22 s21 vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1 ad=0.187p as=0.187p pd=1.78u ps=1.78u
+XL22P s22 s21 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 ad=0.374p as=0.374p pd=2.88u ps=2.88u
+XC22 s22 m22 cap_cmim w=1.14u l=1.14u m=8
+XS22 m22 bb4 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=1 ad=1.632p as=1.632p pd=10.28u ps=10.28u
+XB23N s23 s22 vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+XB23P s23 s22 vdd vdd sg13_lv_pmos w=1.05u l=0.13u ng=1 ad=0.357p as=0.357p pd=2.78u ps=2.78u
+XB24N s24 s23 vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+XB24P s24 s23 vdd vdd sg13_lv_pmos w=1.05u l=0.13u ng=1 ad=0.357p as=0.357p pd=2.78u ps=2.78u
+
+* bit 3, 4 units a stage
+XL25N s25 s24 vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1 ad=0.187p as=0.187p pd=1.78u ps=1.78u
+XL25P s25 s24 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 ad=0.374p as=0.374p pd=2.88u ps=2.88u
+XC25 s25 m25 cap_cmim w=1.14u l=1.14u m=4
+XS25 m25 b3 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XL26N s26 s25 vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1 ad=0.187p as=0.187p pd=1.78u ps=1.78u
+XL26P s26 s25 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 ad=0.374p as=0.374p pd=2.88u ps=2.88u
+XC26 s26 m26 cap_cmim w=1.14u l=1.14u m=4
+XS26 m26 bb3 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
+XB27N s27 s26 vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+XB27P s27 s26 vdd vdd sg13_lv_pmos w=1.05u l=0.13u ng=1 ad=0.357p as=0.357p pd=2.78u ps=2.78u
+XB28N s28 s27 vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+XB28P s28 s27 vdd vdd sg13_lv_pmos w=1.05u l=0.13u ng=1 ad=0.357p as=0.357p pd=2.78u ps=2.78u
+
+* bit 2, 2 units a stage
+XL29N s29 s28 vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1 ad=0.187p as=0.187p pd=1.78u ps=1.78u
+XL29P s29 s28 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 ad=0.374p as=0.374p pd=2.88u ps=2.88u
+XC29 s29 m29 cap_cmim w=1.14u l=1.14u m=2
+XS29 m29 b2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XL30N s30 s29 vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1 ad=0.187p as=0.187p pd=1.78u ps=1.78u
+XL30P s30 s29 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 ad=0.374p as=0.374p pd=2.88u ps=2.88u
+XC30 s30 m30 cap_cmim w=1.14u l=1.14u m=2
+XS30 m30 bb2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+XB31N s31 s30 vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+XB31P s31 s30 vdd vdd sg13_lv_pmos w=1.05u l=0.13u ng=1 ad=0.357p as=0.357p pd=2.78u ps=2.78u
+XB32N s32 s31 vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+XB32P s32 s31 vdd vdd sg13_lv_pmos w=1.05u l=0.13u ng=1 ad=0.357p as=0.357p pd=2.78u ps=2.78u
+
+* bit 1, 1 unit a stage
+XL33N s33 s32 vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1 ad=0.187p as=0.187p pd=1.78u ps=1.78u
+XL33P s33 s32 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 ad=0.374p as=0.374p pd=2.88u ps=2.88u
+XC33 s33 m33 cap_cmim w=1.14u l=1.14u m=1
+XS33 m33 b1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XL34N s34 s33 vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1 ad=0.187p as=0.187p pd=1.78u ps=1.78u
+XL34P s34 s33 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 ad=0.374p as=0.374p pd=2.88u ps=2.88u
+XC34 s34 m34 cap_cmim w=1.14u l=1.14u m=1
+XS34 m34 bb1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XB35N s35 s34 vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+XB35P s35 s34 vdd vdd sg13_lv_pmos w=1.05u l=0.13u ng=1 ad=0.357p as=0.357p pd=2.78u ps=2.78u
+
+* 2.4u/4.8u output buffer into the 6u/12u slicer driver and a divider driver or its dummy:
+* 38 ps edges at ck_de at tt, where 1.5u/3u gave 44 ps
+XON out s35 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=2 ad=0.408p as=0.816p pd=3.08u ps=6.16u
+XOP out s35 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=2 ad=0.816p as=1.632p pd=5.48u ps=10.96u
+
 .ends rx_clock_tree_line
-* Switches: 0.15u of NMOS per unit, so that a bit's off-state junction load, like its on-state
-* capacitance, scales with its weight. The off switches leave the bottom plates floating on their
-* junctions. Bits 3 and 4 sit on fewer, heavier stages than bit 5 and bits 0 to 2, where a unit
-* is worth about 5 % less; their MIMs are 1.16u and 1.17u wide to keep the steps at codes 7, 15, 23
-* and 47 within half a step of the mean.
+
+* code bit inverter for the PMOS switches
+.subckt rx_clock_tree_invert in out vdd vss
+* 0.6u/1.2u: settles within 0.5 ns into up to 35 fF of PMOS gates and wire, because a half-off PMOS
+* switch adds delay at the next edge
+XN out in vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XP out in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+.ends rx_clock_tree_invert
 
 * final driver, out = not in
 .subckt rx_clock_tree_drive in out vdd vss
@@ -162,6 +220,9 @@ XDP out in vdd vdd sg13_lv_pmos w=12u l=0.13u ng=8 ad=2.04p as=2.55p pd=14.72u p
 XDN out in vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 XDP out in vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.51p as=1.02p pd=3.68u ps=7.36u
 .ends rx_clock_tree_drive_div
+
+.subckt rx_clock_tree clk_pi clk_pi_b en offd0 offd1 offd2 offd3 offd4 offd5 offd6
++ offo0 offo1 offo2 offo3 offo4 offo5 offo6 ck_de ck_do ck_ee ck_eo ck_div vdd vss
 
 * clear the synchroniser while en is low
 XCN en_b en vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.143p as=0.143p pd=1.52u ps=1.52u
@@ -202,24 +263,64 @@ XS2P2 clear_o gate_e cx vdd sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.143p as=0.286
 Xpe clk_pi gate_e ae vdd vss rx_clock_tree_phase
 Xpo clk_pi_b gate_o ao vdd vss rx_clock_tree_phase
 
-* The data slicers' clocks pass the delay lines at off[5:0], the error slicers' and the divider's the
-* same lines hard-wired at code 32, so ck_de - ck_ee is near zero at code 32 at every corner and
-* tracks. The lines follow the gate, so at rest no edge reaches them and a code change makes no
-* runt. While the clock runs, a code change moves the data clock edge by up to one step: an edge in
-* flight sees the old loads before its stage and the new ones after it, provided the six bits change
-* together (the logic changes the code at most once a word, from one register).
-Xlde ae lde off0 off1 off2 off3 off4 off5 vdd vss rx_clock_tree_line
-Xldo ao ldo off0 off1 off2 off3 off4 off5 vdd vss rx_clock_tree_line
-Xlee ae lee vss vss vss vss vss vdd vdd vss rx_clock_tree_line
-Xleo ao leo vss vss vss vss vss vdd vdd vss rx_clock_tree_line
+* The data slicers' clocks pass the delay lines at offd[6:0] and offo[6:0], the error slicers' and
+* the divider's the same lines hard-wired at code 64, so ck_de - ck_ee and ck_do - ck_eo are zero
+* at code 64 at every corner. The lines follow the gate, so at rest no edge reaches them and a code
+* change makes no runt. While the clock runs, an edge in flight sees the old loads before its stage
+* and the new ones after it, provided the seven bits change together (the logic changes a code at
+* most once a word, from one register).
+Xlde ae lde offd0 offd1 offd2 offd3 offd4 offd5 offd6
++ offd_b0 offd_b1 offd_b2 offd_b3 offd_b4 offd_b5 offd_b6 vdd vss rx_clock_tree_line
+Xldo ao ldo offo0 offo1 offo2 offo3 offo4 offo5 offo6
++ offo_b0 offo_b1 offo_b2 offo_b3 offo_b4 offo_b5 offo_b6 vdd vss rx_clock_tree_line
+Xlee ae lee vss vss vss vss vss vss vdd vdd vdd vdd vdd vdd vdd vss vdd vss rx_clock_tree_line
+Xleo ao leo vss vss vss vss vss vss vdd vdd vdd vdd vdd vdd vdd vss vdd vss rx_clock_tree_line
 
-* each code bit runs along both data lines, about 90 um
-xw_off0 off0 vss cparasitic c=13.5f
-xw_off1 off1 vss cparasitic c=13.5f
-xw_off2 off2 vss cparasitic c=13.5f
-xw_off3 off3 vss cparasitic c=13.5f
-xw_off4 off4 vss cparasitic c=13.5f
-xw_off5 off5 vss cparasitic c=13.5f
+* invert the code bits for the PMOS switches
+Xioffd0 offd0 offd_b0 vdd vss rx_clock_tree_invert
+Xioffd1 offd1 offd_b1 vdd vss rx_clock_tree_invert
+Xioffd2 offd2 offd_b2 vdd vss rx_clock_tree_invert
+Xioffd3 offd3 offd_b3 vdd vss rx_clock_tree_invert
+Xioffd4 offd4 offd_b4 vdd vss rx_clock_tree_invert
+Xioffd5 offd5 offd_b5 vdd vss rx_clock_tree_invert
+Xioffd6 offd6 offd_b6 vdd vss rx_clock_tree_invert
+Xioffo0 offo0 offo_b0 vdd vss rx_clock_tree_invert
+Xioffo1 offo1 offo_b1 vdd vss rx_clock_tree_invert
+Xioffo2 offo2 offo_b2 vdd vss rx_clock_tree_invert
+Xioffo3 offo3 offo_b3 vdd vss rx_clock_tree_invert
+Xioffo4 offo4 offo_b4 vdd vss rx_clock_tree_invert
+Xioffo5 offo5 offo_b5 vdd vss rx_clock_tree_invert
+Xioffo6 offo6 offo_b6 vdd vss rx_clock_tree_invert
+
+* each code bit and its inverse run along their line, about 60 um each
+xw_offd0 offd0 vss cparasitic c=9f
+xw_offd_b0 offd_b0 vss cparasitic c=9f
+xw_offd1 offd1 vss cparasitic c=9f
+xw_offd_b1 offd_b1 vss cparasitic c=9f
+xw_offd2 offd2 vss cparasitic c=9f
+xw_offd_b2 offd_b2 vss cparasitic c=9f
+xw_offd3 offd3 vss cparasitic c=9f
+xw_offd_b3 offd_b3 vss cparasitic c=9f
+xw_offd4 offd4 vss cparasitic c=9f
+xw_offd_b4 offd_b4 vss cparasitic c=9f
+xw_offd5 offd5 vss cparasitic c=9f
+xw_offd_b5 offd_b5 vss cparasitic c=9f
+xw_offd6 offd6 vss cparasitic c=9f
+xw_offd_b6 offd_b6 vss cparasitic c=9f
+xw_offo0 offo0 vss cparasitic c=9f
+xw_offo_b0 offo_b0 vss cparasitic c=9f
+xw_offo1 offo1 vss cparasitic c=9f
+xw_offo_b1 offo_b1 vss cparasitic c=9f
+xw_offo2 offo2 vss cparasitic c=9f
+xw_offo_b2 offo_b2 vss cparasitic c=9f
+xw_offo3 offo3 vss cparasitic c=9f
+xw_offo_b3 offo_b3 vss cparasitic c=9f
+xw_offo4 offo4 vss cparasitic c=9f
+xw_offo_b4 offo_b4 vss cparasitic c=9f
+xw_offo5 offo5 vss cparasitic c=9f
+xw_offo_b5 offo_b5 vss cparasitic c=9f
+xw_offo6 offo6 vss cparasitic c=9f
+xw_offo_b6 offo_b6 vss cparasitic c=9f
 
 * drive the slicers and the divider
 Xde lde ck_de vdd vss rx_clock_tree_drive
@@ -228,8 +329,13 @@ Xdv lee ck_div vdd vss rx_clock_tree_drive_div
 Xdo ldo ck_do vdd vss rx_clock_tree_drive
 Xeo leo ck_eo vdd vss rx_clock_tree_drive
 
-* load every line output like lee, the dummy outputs are left unloaded
+* load every line output like lee, each dummy output like ck_div
+* An unloaded dummy switches with its input and doubles its Miller capacitance, which made lde
+* 3 ps slower than lee at code 64 at tt.
 Xdmde lde dummy_de vdd vss rx_clock_tree_drive_div
 Xdmdo ldo dummy_do vdd vss rx_clock_tree_drive_div
 Xdmeo leo dummy_eo vdd vss rx_clock_tree_drive_div
+xw_dummy_de dummy_de vss cparasitic c=12f
+xw_dummy_do dummy_do vss cparasitic c=12f
+xw_dummy_eo dummy_eo vss cparasitic c=12f
 .ends rx_clock_tree

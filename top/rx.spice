@@ -33,7 +33,8 @@ xw_seo seo vss cparasitic c=3f
 
 * forwarded clock path: front end to the slicer clocks
 .subckt rx_clock rxc_p rxc_n en ib_fe ib_pp ib_pib ib_pi ib_pob rxck_en pi_park
-+ w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 sign_i sign_q off0 off1 off2 off3 off4 off5
++ w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 sign_i sign_q
++ offd0 offd1 offd2 offd3 offd4 offd5 offd6 offo0 offo1 offo2 offo3 offo4 offo5 offo6
 + ck_de ck_do ck_ee ck_eo ck_div vdd_fe vdd_pp vdd_pi vdd_tree vss
 xfe rxc_p rxc_n en ib_fe cp cn vdd_fe vss rx_front_end
 xpp cp cn ib_pp i_p i_n q_p q_n vdd_pp vss rx_polyphase
@@ -41,7 +42,8 @@ xpib i_p i_n q_p q_n ib_pib ai_p ai_n aq_p aq_n vdd_pp vss pi_input_buffer
 xpi ai_p ai_n aq_p aq_n w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 sign_i sign_q ib_pi
 + pi_p pi_n vdd_pi vss pi_core
 xpob pi_p pi_n pi_park ib_pob clk_pi clk_pi_b vdd_pi vss pi_output_buffer
-xtree clk_pi clk_pi_b rxck_en off0 off1 off2 off3 off4 off5 ck_de ck_do ck_ee ck_eo ck_div vdd_tree vss rx_clock_tree
+xtree clk_pi clk_pi_b rxck_en offd0 offd1 offd2 offd3 offd4 offd5 offd6
++ offo0 offo1 offo2 offo3 offo4 offo5 offo6 ck_de ck_do ck_ee ck_eo ck_div vdd_tree vss rx_clock_tree
 
 * clock front end to polyphase, 40 um
 xw_cp cp vss cparasitic c=6f
@@ -105,7 +107,8 @@ xw_rclk_125 rclk_125 vss cparasitic c=15f
 .subckt rx rxd_p rxd_n rxc_p rxc_n iref bias_en rxck_en pi_park
 + w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 sign_i sign_q
 + tde0 tde1 tde2 tde3 tde4 tdo0 tdo1 tdo2 tdo3 tdo4 tee0 tee1 tee2 tee3 tee4 teo0 teo1 teo2 teo3 teo4
-+ l0 l1 l2 l3 l4 l5 off0 off1 off2 off3 off4 off5
++ l0 l1 l2 l3 l4 l5 offd0 offd1 offd2 offd3 offd4 offd5 offd6
++ offo0 offo1 offo2 offo3 offo4 offo5 offo6
 + de0 de1 de2 de3 do0 do1 do2 do3 ee0 ee1 ee2 ee3 eo0 eo1 eo2 eo3 rclk_250 rclk_125
 + vdd_fe vdd_sl vdd_pp vdd_pi vdd_tree vdd_des vdd_bias vss
 xbias iref bias_en ib_fe_d ib_fe_c ib_pp ib_pib ib_pi ib_pob ib_lvl vdd_bias vss bias
@@ -113,7 +116,8 @@ xdata rxd_p rxd_n bias_en ib_fe_d ib_lvl ck_de ck_do ck_ee ck_eo
 + tde0 tde1 tde2 tde3 tde4 tdo0 tdo1 tdo2 tdo3 tdo4 tee0 tee1 tee2 tee3 tee4 teo0 teo1 teo2 teo3 teo4
 + l0 l1 l2 l3 l4 l5 sde sdo see seo vdd_fe vdd_sl vss rx_data
 xclock rxc_p rxc_n bias_en ib_fe_c ib_pp ib_pib ib_pi ib_pob rxck_en pi_park
-+ w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 sign_i sign_q off0 off1 off2 off3 off4 off5
++ w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 sign_i sign_q
++ offd0 offd1 offd2 offd3 offd4 offd5 offd6 offo0 offo1 offo2 offo3 offo4 offo5 offo6
 + ck_de ck_do ck_ee ck_eo ck_div vdd_fe vdd_pp vdd_pi vdd_tree vss rx_clock
 xdeser sde sdo see seo ck_de ck_do ck_ee ck_eo ck_div
 + de0 de1 de2 de3 do0 do1 do2 do3 ee0 ee1 ee2 ee3 eo0 eo1 eo2 eo3 rclk_250 rclk_125 vdd_des vss rx_deser

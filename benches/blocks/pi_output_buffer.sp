@@ -36,9 +36,9 @@ XDUT in_p in_n park ib clk_pi clk_pi_b vdd vss pi_output_buffer
 * deserialiser (60 fF and 2 fF, from their decks) and of the divider estimated beside 60 um of route
 XWP clk_pi vss cparasitic c=3f
 XWN clk_pi_b vss cparasitic c=3f
-* data offset at 32, the zero-offset code
+* both data offsets at 64, the zero-offset code
 xtie_lo lo vlog 0 sg13g2_tielo
-xtree clk_pi clk_pi_b hi lo lo lo lo lo hi ck_de ck_do ck_ee ck_eo ck_div vtree 0 rx_clock_tree
+xtree clk_pi clk_pi_b hi lo lo lo lo lo lo hi lo lo lo lo lo lo hi ck_de ck_do ck_ee ck_eo ck_div vtree 0 rx_clock_tree
 xw_de ck_de 0 cparasitic c=71f
 xw_do ck_do 0 cparasitic c=71f
 xw_ee ck_ee 0 cparasitic c=71f

@@ -5,38 +5,50 @@ vddlog vddlog 0 {vdd}
 vdds vdds 0 {vdd}
 vddx vddx 0 {vdd}
 
-* clk_pi pair, 1 GHz, 40 ps 20-80 % edges, 50 ohm per side, 20 um of wire
-vsp srcp 0 pulse(0 {vdd} 0.2n 66.7p 66.7p 433.3p 1n)
-vsn srcn 0 pulse({vdd} 0 0.2n 66.7p 66.7p 433.3p 1n)
+* clk_pi pair, 1 GHz, 40 ps 20-80 % edges, 50 ohm per side, 20 um of wire; parked (clk_pi low)
+* until 6 ns and after the run window, written by the control section
+vsp srcp 0 pwl(0 0)
+vsn srcn 0 pwl(0 {vdd})
 rsp srcp clk_pi 50
 rsn srcn clk_pi_b 50
 xwp clk_pi 0 cparasitic c=3f
 xwn clk_pi_b 0 cparasitic c=3f
 
-* rxck_en from a kit inverter, eight windows of 5 ns whose rising edge steps 125 ps
-* against the clock each time, then a longer window that opens on the clk_pi
-* rising edge itself and is used for delay and power
-ven enin 0 pwl(0 1.2 5.000n 1.2 5.050n 0 10.000n 0 10.050n 1.2 15.125n 1.2 15.175n 0
-+ 20.125n 0 20.175n 1.2 25.250n 1.2 25.300n 0 30.250n 0 30.300n 1.2 35.375n 1.2 35.425n 0
-+ 40.375n 0 40.425n 1.2 45.500n 1.2 45.550n 0 50.500n 0 50.550n 1.2 55.625n 1.2 55.675n 0
-+ 60.625n 0 60.675n 1.2 65.750n 1.2 65.800n 0 70.750n 0 70.800n 1.2 75.875n 1.2 75.925n 0
-+ 80.875n 0 80.925n 1.2 85.206n 1.2 85.256n 0 96.000n 0 96.050n 1.2)
+* rxck_en from a kit inverter, its input written by the control section
+ven enin 0 pwl(0 {vdd})
 xen en enin vddlog 0 sg13g2_inv_1
 
-* data offset bits from a register through 2 kohm, at 32 (the zero-offset code) until the sweep
-voff0 soff0 0 pwl(0 0)
-voff1 soff1 0 pwl(0 0)
-voff2 soff2 0 pwl(0 0)
-voff3 soff3 0 pwl(0 0)
-voff4 soff4 0 pwl(0 0)
-voff5 soff5 0 pwl(0 {vdd})
-roff0 soff0 off0 2k
-roff1 soff1 off1 2k
-roff2 soff2 off2 2k
-roff3 soff3 off3 2k
-roff4 soff4 off4 2k
-roff5 soff5 off5 2k
-xtree clk_pi clk_pi_b en off0 off1 off2 off3 off4 off5 ck_de ck_do ck_ee ck_eo ck_div vddt 0 rx_clock_tree
+* both codes' bits from a register through 2 kohm, written by the control section
+voffd0 soffd0 0 pwl(0 {vdd})
+voffd1 soffd1 0 pwl(0 {vdd})
+voffd2 soffd2 0 pwl(0 {vdd})
+voffd3 soffd3 0 pwl(0 {vdd})
+voffd4 soffd4 0 pwl(0 {vdd})
+voffd5 soffd5 0 pwl(0 {vdd})
+voffd6 soffd6 0 pwl(0 {vdd})
+voffo0 soffo0 0 pwl(0 {vdd})
+voffo1 soffo1 0 pwl(0 {vdd})
+voffo2 soffo2 0 pwl(0 {vdd})
+voffo3 soffo3 0 pwl(0 {vdd})
+voffo4 soffo4 0 pwl(0 {vdd})
+voffo5 soffo5 0 pwl(0 {vdd})
+voffo6 soffo6 0 pwl(0 {vdd})
+roffd0 soffd0 offd0 2k
+roffd1 soffd1 offd1 2k
+roffd2 soffd2 offd2 2k
+roffd3 soffd3 offd3 2k
+roffd4 soffd4 offd4 2k
+roffd5 soffd5 offd5 2k
+roffd6 soffd6 offd6 2k
+roffo0 soffo0 offo0 2k
+roffo1 soffo1 offo1 2k
+roffo2 soffo2 offo2 2k
+roffo3 soffo3 offo3 2k
+roffo4 soffo4 offo4 2k
+roffo5 soffo5 offo5 2k
+roffo6 soffo6 offo6 2k
+xtree clk_pi clk_pi_b en offd0 offd1 offd2 offd3 offd4 offd5 offd6
++ offo0 offo1 offo2 offo3 offo4 offo5 offo6 ck_de ck_do ck_ee ck_eo ck_div vddt 0 rx_clock_tree
 
 * each slicer clock: a slicer with its trim at code 16 deciding on 10 mV, its deserialiser,
 * and 60 um of wire
@@ -83,86 +95,283 @@ xddo ck_do 0 cparasitic c=2f
 xdee ck_ee 0 cparasitic c=2f
 xdeo ck_eo 0 cparasitic c=2f
 
-* second tree: parked clock, 15 cycles, then rxck_en falls as the clock parks
-* its odd gate starts high, as it can at power-up
-vpp parkp 0 pwl(0 0 5.2n 0 5.267n 1.2 5.700n 1.2 5.767n 0 6.200n 0 6.267n 1.2 6.700n 1.2
-+ 6.767n 0 7.200n 0 7.267n 1.2 7.700n 1.2 7.767n 0 8.200n 0 8.267n 1.2 8.700n 1.2
-+ 8.767n 0 9.200n 0 9.267n 1.2 9.700n 1.2 9.767n 0 10.200n 0 10.267n 1.2 10.700n 1.2
-+ 10.767n 0 11.200n 0 11.267n 1.2 11.700n 1.2 11.767n 0 12.200n 0 12.267n 1.2 12.700n 1.2
-+ 12.767n 0 13.200n 0 13.267n 1.2 13.700n 1.2 13.767n 0 14.200n 0 14.267n 1.2 14.700n 1.2
-+ 14.767n 0 15.200n 0 15.267n 1.2 15.700n 1.2 15.767n 0 16.200n 0 16.267n 1.2 16.700n 1.2
-+ 16.767n 0 17.200n 0 17.267n 1.2 17.700n 1.2 17.767n 0 18.200n 0 18.267n 1.2 18.700n 1.2
-+ 18.767n 0 19.200n 0 19.267n 1.2 19.700n 1.2 19.767n 0)
-vpn parkn 0 pwl(0 1.2 5.2n 1.2 5.267n 0 5.700n 0 5.767n 1.2 6.200n 1.2 6.267n 0 6.700n 0
-+ 6.767n 1.2 7.200n 1.2 7.267n 0 7.700n 0 7.767n 1.2 8.200n 1.2 8.267n 0 8.700n 0
-+ 8.767n 1.2 9.200n 1.2 9.267n 0 9.700n 0 9.767n 1.2 10.200n 1.2 10.267n 0 10.700n 0
-+ 10.767n 1.2 11.200n 1.2 11.267n 0 11.700n 0 11.767n 1.2 12.200n 1.2 12.267n 0 12.700n 0
-+ 12.767n 1.2 13.200n 1.2 13.267n 0 13.700n 0 13.767n 1.2 14.200n 1.2 14.267n 0 14.700n 0
-+ 14.767n 1.2 15.200n 1.2 15.267n 0 15.700n 0 15.767n 1.2 16.200n 1.2 16.267n 0 16.700n 0
-+ 16.767n 1.2 17.200n 1.2 17.267n 0 17.700n 0 17.767n 1.2 18.200n 1.2 18.267n 0 18.700n 0
-+ 18.767n 1.2 19.200n 1.2 19.267n 0 19.700n 0 19.767n 1.2)
-rpp parkp pk_pi 50
-rpn parkn pk_pi_b 50
-ven2 en2in 0 pwl(0 1.2 8n 1.2 8.05n 0 19.75n 0 19.8n 1.2)
-xen2 en2 en2in vddlog 0 sg13g2_inv_1
-* data offset at 32, the zero-offset code
-xpark pk_pi pk_pi_b en2 lo lo lo lo lo hi pk_de pk_do pk_ee pk_eo pk_div vddlog 0 rx_clock_tree
-xpkde pk_de 0 cparasitic c=71f
-xpkdo pk_do 0 cparasitic c=71f
-xpkee pk_ee 0 cparasitic c=71f
-xpkeo pk_eo 0 cparasitic c=71f
-xpkdv pk_div 0 cparasitic c=14f
-.ic v(xpark.gate_o)=1.2
-
 .control
 set num_threads=1
-tran 5p 99n 0 10p
+let supply = @vddt[dc]
+let half = supply / 2
 
-* rising delays and skew come from the code sweep below, at code 32
+* data offset codes: zero, each bit alone, all bits, and a mid code that checks the superposition
+* Each code opens the gate for one pulse (three at codes 0, 64 and 127, for the duty cycle), and the
+* bits of both codes change only while the gate is closed and both data lines are empty. Every code
+* is preceded by all bits set, so that every off switch opens from on at rest, because an off MIM's
+* plate keeps the voltage its switch opened at. A data line takes up to 2 ns at code 0 and 15.5 ps
+* more a code at the slow corners.
+compose codes values 0 1 2 4 8 16 32 64 127 85
+compose counts values 3 1 1 1 1 1 1 3 3 1
+let ncodes = length(codes)
 
-* the falling delay comes from the code sweep below, at code 32
+* schedule each code's first pulse on a clk_pi rising edge, the clock starting at 6.2 ns
+let starts = vector(ncodes)
+let t = 8.2n
+let n = 0
+while n lt ncodes
+  let starts[n] = t
+  let t = t + (counts[n] - 1) * 1n + 0.5n + 2n + codes[n] * 15.5p + 1.1n
+  let t = 0.2n + floor((t - 0.2n) / 1n + 0.999) * 1n
+  let n = n + 1
+end
 
-* measure 20-80 % edges at ck_de
-meas tran trise trig v(ck_de) val=0.24 rise=1 td=90n targ v(ck_de) val=0.96 rise=1 td=90n
-meas tran tfall trig v(ck_de) val=0.96 fall=1 td=90n targ v(ck_de) val=0.24 fall=1 td=90n
-let rise_ps = trise * 1e12
-let fall_ps = tfall * 1e12
-echo "edge_rise_ps = $&rise_ps"
-echo "edge_fall_ps = $&fall_ps"
+* then a run window at code 64 for the supply current; the clock parks low at its end, before the
+* odd gate closes, so that only the stalled-clock clear can close it
+let window = t
+let running = 8
+let park = window + running * 1n
+let stop = park + 20n
 
-* measure supply current with the gate open
-meas tran itree avg i(vddt) from=90n to=95n
-meas tran idiv avg i(vddd) from=90n to=95n
+* write the clock
+let periods = floor((park - 6.2n) / 1n + 0.5)
+let pwlp = vector(2 + 8 * periods)
+let pwln = vector(2 + 8 * periods)
+let pwlp[0] = 0
+let pwlp[1] = 0
+let pwln[0] = 0
+let pwln[1] = supply
+let k = 0
+while k lt periods
+  let tedge = 6.2n + k * 1n - 33.35p
+  let pwlp[2 + 8 * k] = tedge
+  let pwlp[3 + 8 * k] = 0
+  let pwlp[4 + 8 * k] = tedge + 66.7p
+  let pwlp[5 + 8 * k] = supply
+  let pwlp[6 + 8 * k] = tedge + 500p
+  let pwlp[7 + 8 * k] = supply
+  let pwlp[8 + 8 * k] = tedge + 566.7p
+  let pwlp[9 + 8 * k] = 0
+  let pwln[2 + 8 * k] = tedge
+  let pwln[3 + 8 * k] = supply
+  let pwln[4 + 8 * k] = tedge + 66.7p
+  let pwln[5 + 8 * k] = 0
+  let pwln[6 + 8 * k] = tedge + 500p
+  let pwln[7 + 8 * k] = 0
+  let pwln[8 + 8 * k] = tedge + 566.7p
+  let pwln[9 + 8 * k] = supply
+  let k = k + 1
+end
+alter @vsp[pwl] = [ $&pwlp ]
+alter @vsn[pwl] = [ $&pwln ]
+
+* write rxck_en: high from the low phase 2.4 ns before a code's first pulse, which gives every
+* synchroniser latch a whole half period at ss_hot, to the high phase of its last pulse
+let pwl = vector(2 + 8 * (ncodes + 1))
+let pwl[0] = 0
+let pwl[1] = supply
+let n = 0
+while n le ncodes
+  if n lt ncodes
+    let opened = starts[n]
+    let pulses = counts[n]
+  else
+    let opened = window
+    let pulses = running
+  end
+  let pwl[2 + 8 * n] = opened - 2.4n
+  let pwl[3 + 8 * n] = supply
+  let pwl[4 + 8 * n] = opened - 2.35n
+  let pwl[5 + 8 * n] = 0
+  let pwl[6 + 8 * n] = opened + (pulses - 1) * 1n + 0.25n
+  let pwl[7 + 8 * n] = 0
+  let pwl[8 + 8 * n] = opened + (pulses - 1) * 1n + 0.3n
+  let pwl[9 + 8 * n] = supply
+  let n = n + 1
+end
+alter @ven[pwl] = [ $&pwl ]
+
+* write the bits: all set 1.1 ns before each first pulse, the code 0.6 ns before it
+let k = 0
+while k lt 7
+  let pwl = vector(2 + 8 * (ncodes + 1))
+  let pwl[0] = 0
+  let pwl[1] = supply
+  let m = 2
+  let level = 1
+  let n = 0
+  while n le ncodes
+    if n lt ncodes
+      let opened = starts[n]
+      let code = codes[n]
+    else
+      let opened = window
+      let code = 64
+    end
+    if level lt 1
+      let pwl[m] = opened - 1.1n
+      let pwl[m + 1] = 0
+      let pwl[m + 2] = opened - 1.1n + 80p
+      let pwl[m + 3] = supply
+      let m = m + 4
+      let level = 1
+    end
+    let bit = floor(code / 2^k) - 2 * floor(code / 2^(k + 1))
+    if bit lt 1
+      let pwl[m] = opened - 0.6n
+      let pwl[m + 1] = supply
+      let pwl[m + 2] = opened - 0.6n + 80p
+      let pwl[m + 3] = 0
+      let m = m + 4
+      let level = 0
+    end
+    let n = n + 1
+  end
+  let used = pwl[0,m-1]
+  alter @voffd{$&k}[pwl] = [ $&used ]
+  alter @voffo{$&k}[pwl] = [ $&used ]
+  let k = k + 1
+end
+
+save clk_pi clk_pi_b ck_de ck_do ck_ee ck_eo ck_div i(vddt) i(vddd)
+tran 5p $&stop 0 10p
+
+* read the first rises after each opening, ck_de and ck_ee from clk_pi, ck_do and ck_eo from clk_pi_b
+let offe = vector(ncodes)
+let offo = vector(ncodes)
+let dutye = vector(ncodes)
+let dutyo = vector(ncodes)
+let edger = vector(ncodes)
+let edgef = vector(ncodes)
+let firsts = vector(ncodes)
+let missed = 0
+let n = 0
+while n lt ncodes
+  let from = starts[n] - 0.1n
+  let odd = starts[n] + 0.4n
+  let late = starts[n] + 2.6n + codes[n] * 15.5p
+  let tde = 0
+  let tee = 0
+  let tdo = 0
+  let teo = 0
+  meas tran tde when v(ck_de)=$&half rise=1 td=$&from
+  meas tran tee when v(ck_ee)=$&half rise=1 td=$&from
+  meas tran tdo when v(ck_do)=$&half rise=1 td=$&odd
+  meas tran teo when v(ck_eo)=$&half rise=1 td=$&odd
+  if tde lt from or tde gt late or tdo lt odd or tdo gt late + 0.5n or tee lt from or teo lt odd
+    let code = codes[n]
+    echo "error: code $&code: no rise of its own pulse"
+    let missed = missed + 1
+  end
+  let offe[n] = (tde - tee) * 1e12
+  let offo[n] = (tdo - teo) * 1e12
+  let code = codes[n]
+  let even = offe[n]
+  let odd_ps = offo[n]
+  echo "code $&code: ck_de - ck_ee $&even ps, ck_do - ck_eo $&odd_ps ps"
+
+  * the width of the first pulse through each data line
+  meas tran tfe when v(ck_de)=$&half fall=1 td=$&tde
+  meas tran tfo when v(ck_do)=$&half fall=1 td=$&tdo
+  let firsts[n] = tfe - tde
+  if tfo - tdo lt firsts[n]
+    let firsts[n] = tfo - tdo
+  end
+
+  * duty cycle and edges of the third pulse
+  if counts[n] gt 2
+    let tr = 0
+    let tf = 0
+    let tro = 0
+    let tfo = 0
+    meas tran tr when v(ck_de)=$&half rise=3 td=$&from
+    meas tran tf when v(ck_de)=$&half fall=1 td=$&tr
+    meas tran tro when v(ck_do)=$&half rise=3 td=$&odd
+    meas tran tfo when v(ck_do)=$&half fall=1 td=$&tro
+    if tr lt from or tf lt tr or tro lt odd or tfo lt tro
+      let code = codes[n]
+      echo "error: code $&code: no third pulse"
+      let missed = missed + 1
+    end
+    let dutye[n] = (tf - tr) / 1n * 100
+    let dutyo[n] = (tfo - tro) / 1n * 100
+    let low = supply * 0.2
+    let high = supply * 0.8
+    meas tran trise trig v(ck_de) val=$&low rise=3 td=$&from targ v(ck_de) val=$&high rise=3 td=$&from
+    meas tran tfall trig v(ck_de) val=$&high fall=1 td=$&tr targ v(ck_de) val=$&low fall=1 td=$&tr
+    let edger[n] = trise * 1e12
+    let edgef[n] = tfall * 1e12
+  end
+
+  * rising delays and skew at code 64, from the third clk_pi and clk_pi_b edges
+  if codes[n] eq 64
+    meas tran tin when v(clk_pi)=$&half rise=3 td=$&from
+    meas tran tinb when v(clk_pi_b)=$&half rise=3 td=$&from
+    meas tran tinf when v(clk_pi)=$&half fall=3 td=$&from
+    meas tran tdv when v(ck_div)=$&half rise=3 td=$&from
+    meas tran tee3 when v(ck_ee)=$&half rise=3 td=$&from
+    meas tran teo3 when v(ck_eo)=$&half rise=3 td=$&odd
+    let dall = vector(5)
+    let dall[0] = (tr - tin) * 1e12
+    let dall[1] = (tee3 - tin) * 1e12
+    let dall[2] = (tdv - tin) * 1e12
+    let dall[3] = (tro - tinb) * 1e12
+    let dall[4] = (teo3 - tinb) * 1e12
+    let d0 = dall[0]
+    let d1 = dall[1]
+    let d2 = dall[2]
+    let d3 = dall[3]
+    let d4 = dall[4]
+    echo "rising delays at code 64: de $&d0 ee $&d1 div $&d2 do $&d3 eo $&d4 ps"
+    let delay_ps = mean(dall)
+    let skew_ps = vecmax(dall) - vecmin(dall)
+    let fall_delay_ps = (tf - tinf) * 1e12
+  end
+  let n = n + 1
+end
+
+* supply current over the run window's last three periods, every line full
+let from = window + (running - 4) * 1n + 0.2n
+let to = from + 3n
+meas tran itree avg i(vddt) from=$&from to=$&to
+meas tran idiv avg i(vddd) from=$&from to=$&to
 let tree_ua = -itree * 1e6
-let tree_uw = tree_ua * 1.2
+let tree_uw = tree_ua * supply
 let div_ua = -idiv * 1e6
-echo "supply_ua = $&tree_ua"
-echo "power_uw = $&tree_uw"
-echo "divider_supply_ua = $&div_ua"
 
-* check the gated level, every output low between windows
-meas tran vgated max v(ck_de) from=11n to=15n
+* check the gated level before the run window opens, every line empty
+let from = window - 0.5n
+let to = window + 1n
+meas tran vgated max v(ck_de) from=$&from to=$&to
 let gmax = vgated
 foreach out ck_do ck_ee ck_eo ck_div
-  meas tran vgated max v({$out}) from=11n to=15n
+  meas tran vgated max v({$out}) from=$&from to=$&to
   if vgated gt gmax
     let gmax = vgated
   end
 end
-echo "gated_max_v = $&gmax"
 
-* count every pulse on every output after the first window opens and find the narrowest
+* check that the odd outputs clear once the clock has parked, and every output then rests low
+let from = park + 1n
+meas tran tpk when v(ck_do)=$&half fall=1 td=$&from
+let park_clear_ns = (tpk - park) * 1e9
+let from = tpk + 4n
+meas tran vpk max v(ck_de) from=$&from to=$&stop
+let pmax = vpk
+foreach out ck_do ck_ee ck_eo ck_div
+  meas tran vpk max v({$out}) from=$&from to=$&stop
+  if vpk gt pmax
+    let pmax = vpk
+  end
+end
+
+* count every pulse on every output once the clock runs, and find the narrowest high and low
 let runts = 0
 let wmin = 1
 foreach out ck_de ck_do ck_ee ck_eo ck_div
-  let hi = v({$out}) gt 0.6
-  let n = length(hi)
-  let up = hi[1,n-1] * (1 - hi[0,n-2]) * (time[1,n-1] gt 4n)
-  let np = mean(up) * (n - 1)
+  let hi = v({$out}) gt half
+  let nt = length(hi)
+  let up = hi[1,nt-1] * (1 - hi[0,nt-2]) * (time[1,nt-1] gt 6n) * (time[1,nt-1] lt park + 0.5n)
+  let np = mean(up) * (nt - 1)
   let k = 1
   let owmin = 1
   while k le np
-    meas tran w trig v({$out}) val=0.6 rise=$&k td=4n targ v({$out}) val=0.6 fall=$&k td=4n
+    meas tran w trig v({$out}) val=$&half rise=$&k td=6n targ v({$out}) val=$&half fall=$&k td=6n
     if w lt 400p
       let runts = runts + 1
     end
@@ -178,164 +387,110 @@ foreach out ck_de ck_do ck_ee ck_eo ck_div
   end
 end
 let narrowest_ps = wmin * 1e12
-echo "runt_pulses = $&runts"
-echo "narrowest_pulse_ps = $&narrowest_ps"
+let first_ps = vecmin(firsts) * 1e12
 
-* show the first pulse of ck_de and ck_do after each opening
-let j = 0
-while j lt 9
-  let topen = (5 + j * 10.125) * 1e-9
-  if j eq 8
-    let topen = 85.1n
-  end
-  meas tran ten when v(en)=0.6 rise=1 td=$&topen
-  meas tran tfe when v(ck_de)=0.6 rise=1 td=$&ten
-  meas tran tfo when v(ck_do)=0.6 rise=1 td=$&ten
-  meas tran wfe trig v(ck_de) val=0.6 rise=1 td=$&ten targ v(ck_de) val=0.6 fall=1 td=$&tfe
-  meas tran wfo trig v(ck_do) val=0.6 rise=1 td=$&ten targ v(ck_do) val=0.6 fall=1 td=$&tfo
-  let phase_ps = ((ten - 0.2n) - floor((ten - 0.2n) / 1n) * 1n) * 1e12
-  let ae = (tfe - ten) * 1e12
-  let ao = (tfo - ten) * 1e12
-  let we = wfe * 1e12
-  let wo = wfo * 1e12
-  echo "en rises $&phase_ps ps after clk_pi: first ck_de after $&ae ps, $&we ps wide, first ck_do after $&ao ps, $&wo ps wide"
-  let j = j + 1
-end
-
-* check that the parked tree rests low at power-up and after parking
-meas tran tpu when v(pk_do)=0.6 fall=1
-meas tran tpk when v(pk_do)=0.6 fall=1 td=19.5n
-meas tran vpk max v(pk_do) from=40n to=99n
-meas tran vpke max v(pk_eo) from=40n to=99n
-let park_clear_ns = (tpk - 19.767n) * 1e9
-let powerup_clear_ns = tpu * 1e9
-echo "powerup_clear_ns = $&powerup_clear_ns"
-echo "park_clear_ns = $&park_clear_ns"
-echo "parked_do_max_v = $&vpk"
-echo "parked_eo_max_v = $&vpke"
-* data offset sweep: the gate open from the operating point, every code held 4 ns from 3.2 ns,
-* the bits changed 0.35 ns before the clk_pi edge that starts the code, and the edges that this
-* clk_pi edge and the next clk_pi_b edge make at the outputs read. An edge takes up to 2.2 ns
-* to cross the delay line at ss_hot, so a shorter hold would let the next code reach it.
-let supply = @vddt[dc]
-let hold = 4n
-let first = 3.2n
-let lead = 0.35n
-let k = 0
-while k lt 6
-  let pwl = vector(2 + 4 * 63)
-  let pwl[0] = 0
-  let pwl[1] = 0
-  let n = 2
-  let c = 1
-  let level = 0
-  while c lt 64
+* superpose the bits from code 0, the even and odd pairs alike
+let supe = vector(128)
+let supo = vector(128)
+let c = 0
+while c lt 128
+  let ve = offe[0]
+  let vo = offo[0]
+  let k = 0
+  while k lt 7
     let bit = floor(c / 2^k) - 2 * floor(c / 2^(k + 1))
-    if bit ne level
-      let pwl[n] = first + c * hold - lead
-      let pwl[n + 1] = level * supply
-      let pwl[n + 2] = first + c * hold - lead + 80p
-      let pwl[n + 3] = bit * supply
-      let n = n + 4
-      let level = bit
-    end
-    let c = c + 1
+    let ve = ve + bit * (offe[k + 1] - offe[0])
+    let vo = vo + bit * (offo[k + 1] - offo[0])
+    let k = k + 1
   end
-  let used = pwl[0,n-1]
-  alter @voff{$&k}[pwl] = [ $&used ]
-  let k = k + 1
-end
-alter @ven[pwl] = [ 0 0 1n 0 ]
-alter @ven2[pwl] = [ 0 $&supply 1n $&supply ]
-save clk_pi clk_pi_b ck_de ck_do ck_ee ck_eo ck_div
-tran 10p 259n 0 10p
-
-* the first edge through each line from the operating point tells which output edge an input edge makes
-meas tran tp0 when v(clk_pi)=0.6 rise=1
-meas tran tb0 when v(clk_pi_b)=0.6 rise=1
-foreach out de ee div
-  meas tran t{$out}0 when v(ck_{$out})=0.6 rise=1 td=$&tp0
-  let x{$out} = t{$out}0 - tp0
-end
-foreach out do eo
-  meas tran t{$out}0 when v(ck_{$out})=0.6 rise=1 td=$&tb0
-  let x{$out} = t{$out}0 - tb0
+  let supe[c] = ve
+  let supo[c] = vo
+  let c = c + 1
 end
 
-* walk out from code 32, each code's output edge sought near its neighbour's offset
-let offe = vector(64)
-let offo = vector(64)
-let dir = 1
-while dir ge -1
-  let c = 32
-  if dir lt 0
-    let c = 31
+* check the superposition at the codes that hold several bits
+let worst = 0
+let n = 8
+while n lt ncodes
+  let c = codes[n]
+  let erre = supe[c] - offe[n]
+  let erro = supo[c] - offo[n]
+  echo "superposed less run at code $&c: $&erre ps (de), $&erro ps (do)"
+  if abs(erre) gt abs(worst)
+    let worst = erre
   end
-  let pe = offe[32] * (dir lt 0)
-  let po = offo[32] * (dir lt 0)
-  while c ge 0 and c le 63
-    let entry = first + c * hold - 0.1n
-    meas tran tin when v(clk_pi)=0.6 rise=1 td=$&entry
-    let look = tin + xee - 0.4n
-    meas tran tee when v(ck_ee)=0.6 rise=1 td=$&look
-    let look = tee + pe - 0.4n
-    meas tran tde when v(ck_de)=0.6 rise=1 td=$&look
-    meas tran tinb when v(clk_pi_b)=0.6 rise=1 td=$&tin
-    let look = tinb + xeo - 0.4n
-    meas tran teo when v(ck_eo)=0.6 rise=1 td=$&look
-    let look = teo + po - 0.4n
-    meas tran tdo when v(ck_do)=0.6 rise=1 td=$&look
-    if tdo gt first + (c + 1) * hold - lead
-      echo "error: code $&c: ck_do leaves the line after the next code has started"
-    end
-    let offe[c] = tde - tee
-    let offo[c] = tdo - teo
-    let pe = offe[c]
-    let po = offo[c]
-    if c eq 32
-      let look = tin + xdiv - 0.4n
-      meas tran tdv when v(ck_div)=0.6 rise=1 td=$&look
-      let dall = vector(5)
-      let dall[0] = (tde - tin) * 1e12
-      let dall[1] = (tee - tin) * 1e12
-      let dall[2] = (tdv - tin) * 1e12
-      let dall[3] = (tdo - tinb) * 1e12
-      let dall[4] = (teo - tinb) * 1e12
-      echo "rising delays at code 32: de $&dall[0] ee $&dall[1] div $&dall[2] do $&dall[3] eo $&dall[4] ps"
-      let delay_ps = mean(dall)
-      let skew_ps = vecmax(dall) - vecmin(dall)
-      echo "delay_ps = $&delay_ps"
-      echo "skew_ps = $&skew_ps"
-      meas tran tdef when v(ck_de)=0.6 fall=1 td=$&tde
-      meas tran tinf when v(clk_pi)=0.6 fall=1 td=$&tin
-      let fall_delay_ps = (tdef - tinf) * 1e12
-      echo "fall_delay_ps = $&fall_delay_ps"
-    end
-    let c = c + dir
+  if abs(erro) gt abs(worst)
+    let worst = erro
   end
-  let dir = dir - 2
+  let n = n + 1
 end
-let offe = offe * 1e12
-let offo = offo * 1e12
-let mis = vecmax(abs(offe - offo))
-let off = (offe + offo) / 2
-let steps = off[1,63] - off[0,62]
-let mean_step = (off[63] - off[0]) / 63
-let off0 = off[0] - off[32]
-let off32 = off[32]
-let off63 = off[63] - off[32]
+
+* steps of the superposed curves
+let steps = supe[1,127] - supe[0,126]
+let stepso = supo[1,127] - supo[0,126]
+let mean_step = (supe[127] - supe[0]) / 127
 let smin = vecmin(steps)
 let smax = vecmax(steps)
 let rmin = smin / mean_step
 let rmax = smax / mean_step
-echo "offset_code0_ps = $&off0"
-echo "offset_code32_ps = $&off32"
-echo "offset_code63_ps = $&off63"
-echo "offset_step_min_ps = $&smin"
-echo "offset_step_max_ps = $&smax"
-echo "offset_step_mean_ps = $&mean_step"
-echo "offset_step_min_ratio = $&rmin"
-echo "offset_step_max_ratio = $&rmax"
-echo "offset_de_do_mismatch_ps = $&mis"
+let mean_odd = (supo[127] - supo[0]) / 127
+let rmin_odd = vecmin(stepso) / mean_odd
+let rmax_odd = vecmax(stepso) / mean_odd
+let mis = vecmax(abs(offe - offo))
+let rel0 = offe[0] - offe[7]
+let rel127 = offe[8] - offe[7]
+echo "offset from code 64: $&rel0 ps at code 0, $&rel127 ps at 127"
+echo "odd pair: steps from $&rmin_odd to $&rmax_odd of its mean $&mean_odd ps"
+
+* report only if every measure ran
+if missed gt 0
+  echo "error: $&missed measures failed, no figures"
+else
+  let off0 = offe[0]
+  let off64 = offe[7]
+  let off127 = offe[8]
+  let duty0 = dutye[0]
+  let duty0o = dutyo[0]
+  let duty127 = dutye[8]
+  let duty127o = dutyo[8]
+  let rise0 = edger[0]
+  let fall0 = edgef[0]
+  let rise64 = edger[7]
+  let fall64 = edgef[7]
+  let rise127 = edger[8]
+  let fall127 = edgef[8]
+  echo "offset_code0_ps = $&off0"
+  echo "offset_code64_ps = $&off64"
+  echo "offset_code127_ps = $&off127"
+  echo "offset_step_min_ps = $&smin"
+  echo "offset_step_max_ps = $&smax"
+  echo "offset_step_mean_ps = $&mean_step"
+  echo "offset_step_min_ratio = $&rmin"
+  echo "offset_step_max_ratio = $&rmax"
+  echo "offset_superposition_ps = $&worst"
+  echo "offset_de_do_mismatch_ps = $&mis"
+  echo "duty_de_code0_pct = $&duty0"
+  echo "duty_do_code0_pct = $&duty0o"
+  echo "duty_de_code127_pct = $&duty127"
+  echo "duty_do_code127_pct = $&duty127o"
+  echo "edge_rise_code0_ps = $&rise0"
+  echo "edge_fall_code0_ps = $&fall0"
+  echo "edge_rise_code64_ps = $&rise64"
+  echo "edge_fall_code64_ps = $&fall64"
+  echo "edge_rise_code127_ps = $&rise127"
+  echo "edge_fall_code127_ps = $&fall127"
+  echo "delay_ps = $&delay_ps"
+  echo "skew_ps = $&skew_ps"
+  echo "fall_delay_ps = $&fall_delay_ps"
+  echo "first_pulse_ps = $&first_ps"
+  echo "runt_pulses = $&runts"
+  echo "narrowest_pulse_ps = $&narrowest_ps"
+  echo "gated_max_v = $&gmax"
+  echo "park_clear_ns = $&park_clear_ns"
+  echo "parked_max_v = $&pmax"
+  echo "supply_ua = $&tree_ua"
+  echo "power_uw = $&tree_uw"
+  echo "divider_supply_ua = $&div_ua"
+end
 .endc
 .end

@@ -50,8 +50,8 @@ xw4 rxc_n 0 cparasitic c=7.5f
 xw_ibc ib_fe_c 0 cparasitic c=15f
 xclk rxc_p rxc_n en ib_fe_c ib_pp ib_pib ib_pi ib_pob en lo
 + en lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
-* data offset at 32, the zero-offset code
-+ lo lo lo lo lo en
+* both data offsets at 64, the zero-offset code
++ lo lo lo lo lo lo en lo lo lo lo lo lo en
 + ck_de ck_do ck_ee ck_eo ck_div vck vck vck vck 0 rx_clock
 
 .include top/rx.spice
