@@ -37,10 +37,11 @@ xwn clk_pi_b 0 cparasitic c=3f
 * open the gate at 2 ns
 ven enin 0 pwl(0 1.2 2n 1.2 2.05n 0)
 xen en enin vddlog 0 sg13g2_inv_1
-* data offset at 32, the zero-offset code
+* data offsets at 64, the zero-offset code
 xoff_lo off_lo vddlog 0 sg13g2_tielo
 xoff_hi off_hi vddlog 0 sg13g2_tiehi
-xtree clk_pi clk_pi_b en off_lo off_lo off_lo off_lo off_lo off_hi ck_de ck_do ck_ee ck_eo ck_div vddt 0 rx_clock_tree
+xtree clk_pi clk_pi_b en off_lo off_lo off_lo off_lo off_lo off_lo off_hi
++ off_lo off_lo off_lo off_lo off_lo off_lo off_hi ck_de ck_do ck_ee ck_eo ck_div vddt 0 rx_clock_tree
 
 * 60 um routes to the slicers and the divider
 xwde ck_de 0 cparasitic c=9f
