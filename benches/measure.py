@@ -38,11 +38,12 @@ OFFSET_CHECK_PS = 2
 # The gate before both lines opens for OFFSET_PULSES clock pulses a code and the last pulse's rising edge
 # is read. The bits change only while the gate is closed and the line is empty, and the gate opens again
 # OFFSET_SETTLE_NS later, once the inverted bits on the PMOS switches have settled. The line takes up to
-# OFFSET_TRANSIT_NS at code 0 and OFFSET_UNIT_PS more a code at the slow corners.
+# OFFSET_TRANSIT_NS at code 0 and OFFSET_UNIT_PS more a code at the slow corners. At ss_hot code 0's rising
+# edge leaves the line 1.96 ns after clk_pi and its falling edge 0.53 ns later.
 OFFSET_PULSES = 1
 OFFSET_WARM_NS = 1
 OFFSET_SETTLE_NS = 0.5
-OFFSET_TRANSIT_NS = 2
+OFFSET_TRANSIT_NS = 2.5
 OFFSET_UNIT_PS = 15.5
 OFFSET_SOURCE_OHMS = 2000
 OFFSET_EDGE_PS = 80
@@ -55,11 +56,11 @@ BIAS_RUN_NS = 150
 BIAS_BAND = 0.02
 KIT_CELLS = ("sg13g2_buf_1", "sg13g2_buf_4")
 
-# clocked pulse run: the even select edge after the fifth ck1g high phase launches the bit, and the run
+# clocked pulse run: the even select edge after the seventh ck1g high phase launches the bit, and the run
 # ends once the kick of the pulse's decision has passed
 FIRST_EDGE_NS = 0.2
 MID_RELEASE_NS = 0.3
-WARM_PERIODS = 5
+WARM_PERIODS = 7
 CLOCKED_AFTER_NS = 2.2
 KICK_SAMPLES = 500
 ONSET_FRACTION = 0.01
@@ -299,7 +300,10 @@ class Measure:
                                          for net in ("sync1", "sync2", "sync3", "gate_e", "gate_o"))]
         lines += self.receiver_lines("ck_de ck_do ck_ee ck_eo", clock)
         probes = "v(xdata.dp) v(xdata.dn) v(ck1g) " + " ".join(f"v(ck_{name}) v(s{name})" for name in SLICERS)
-        lines += [".control", "set num_threads=1", f"save {probes}",
+        # The direct Newton step of the operating point ends in NaN at ss_cold and ff_cold, and at ff_cold gmin
+        # and source stepping fail too. Stepping from the start with 1 Gohm from every node to ground finds it
+        # at the four corners (with 1 Tohm it failed at ss_cold).
+        lines += [".option noopiter rshunt=1e9", ".control", "set num_threads=1", f"save {probes}",
                   f"tran 10p {end:.3f}n 0 10p",
                   "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
                   f"wrdata pulse_clocked.txt {probes}", "echo pulse_done = 1", "quit", ".endc"]
@@ -375,7 +379,7 @@ class Measure:
                 "mean_shift_mv": sum(baseline) / PERIOD_PS - sum(earlier) / PERIOD_PS,
                 "clocked_peak_mv": clocked[peak]}
 
-    # data slicer clock offset against the error slicer clock at a few codes, for the bits' superposition
+    # data slicer clock delay from clk_pi at a few codes, for the bits' superposition
     def data_offset(self):
         vdd = self.vdd
         period = PERIOD_PS * 1e-3
@@ -390,17 +394,14 @@ class Measure:
             sets.append(rise + OFFSET_TRANSIT_NS + OFFSET_UNIT_PS * 1e-3 * code)
             codes_at.append(sets[-1] + period / 2)
             rise += math.ceil(codes_at[-1] + OFFSET_SETTLE_NS + period / 4 - rise - 1e-6)
-        # the error line's bits never change, so its pulses only need to leave before the run ends
-        last = opens[-1] + period / 4 + (OFFSET_PULSES - 1) * period
-        end = max(codes_at[-1], last + OFFSET_TRANSIT_NS + OFFSET_UNIT_PS * 1e-3 * OFFSET_ZERO + period / 2)
+        end = codes_at[-1]
         edge = OFFSET_EDGE_PS * 1e-3
         gate = ["0 0"]
         for opened in opens:
             closed = opened + OFFSET_PULSES * period
             gate.append(f"{opened:.3f}n 0 {opened + 0.05:.3f}n {vdd} {closed:.3f}n {vdd} {closed + 0.05:.3f}n 0")
-        lines = self.header("data offset: one data line and one error line of the clock tree, loaded as in its "
-                            "block deck") + [
-            "* clk_pi, 1 GHz, 40 ps 20-80 % edges, 50 ohm, 20 um of wire, into one gated phase for both lines",
+        lines = self.header("data offset: one data line of the clock tree, loaded as in its block deck") + [
+            "* clk_pi, 1 GHz, 40 ps 20-80 % edges, 50 ohm, 20 um of wire, into one gated phase",
             f"vsp srcp 0 pulse(0 {vdd} {FIRST_EDGE_NS}n 66.7p 66.7p 433.3p 1n)", "rsp srcp clk_pi 50",
             "xw_clk_pi clk_pi vss cparasitic c=3f",
             "vgate gate 0 pwl(" + " ".join(gate) + ")",
@@ -423,27 +424,27 @@ class Measure:
                       f"roff{k} set_off{k} off{k} {OFFSET_SOURCE_OHMS}",
                       f"xi{k} off{k} off_b{k} vdd vss rx_clock_tree_invert",
                       f"xw_off{k} off{k} vss cparasitic c=9f", f"xw_off_b{k} off_b{k} vss cparasitic c=9f"]
-        # The odd pair (ck_do against ck_eo) is the same line and driver on the other phase, so only the even
-        # pair is measured.
-        error = code_bits(OFFSET_ZERO, OFFSET_BITS)
+        # The offset is ck_de - ck_ee, and the error line is the same line held at code 64, so the curve is the
+        # data line's delay from clk_pi less its delay at code 64. The error line is left out and its input
+        # buffer (0.42u/1.05u) stands in for its load on the gated phase. The odd pair (ck_do against ck_eo) is
+        # the same line and driver on the other phase, so only the even line is measured.
         lines += [
             "xlde ae lde " + " ".join(f"off{k}" for k in range(OFFSET_BITS)) + " "
             + " ".join(f"off_b{k}" for k in range(OFFSET_BITS)) + " vdd vss rx_clock_tree_line",
-            "xlee ae lee " + " ".join("vdd" if bit else "vss" for bit in error) + " "
-            + " ".join("vss" if bit else "vdd" for bit in error) + " vdd vss rx_clock_tree_line",
-            "xde lde ck_de vdd vss rx_clock_tree_drive", "xee lee ck_ee vdd vss rx_clock_tree_drive",
-            "xdmde lde dummy_de vdd vss rx_clock_tree_drive_div", "xdv lee ck_div vdd vss rx_clock_tree_drive_div",
-            "* each slicer clock: a slicer with its trim at code 16, its deserialiser's 2 fF clock pin and 60 um;",
-            "* ck_div: 60 um and the divider's 3 fF input inverter",
-            "vip sin_p 0 0.905", "vin sin_n 0 0.895", "vref sref 0 0.9",
-            "xw_ck_div ck_div vss cparasitic c=9f", "xdiv_ck ck_div vss cparasitic c=3f"]
-        for name in ("de", "ee"):
+            "XEN ee_in ae vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u",
+            "XEP ee_in ae vdd vdd sg13_lv_pmos w=1.05u l=0.13u ng=1 ad=0.357p as=0.357p pd=2.78u ps=2.78u",
+            "xw_ee_in ee_in vss cparasitic c=3f",
+            "xde lde ck_de vdd vss rx_clock_tree_drive",
+            "xdmde lde dummy_de vdd vss rx_clock_tree_drive_div",
+            "* the slicer clock: a slicer with its trim at code 16, its deserialiser's 2 fF clock pin and 60 um",
+            "vip sin_p 0 0.905", "vin sin_n 0 0.895", "vref sref 0 0.9"]
+        for name in ("de",):
             lines += [f"xs{name} sin_p sin_n sref sref ck_{name} x{name}_p x{name}_n q{name} q{name}_b vdd vss slicer",
                       f"xt{name} x{name}_p x{name}_n {ties(code_bits(16, 5))} vdd vss slicer_trim",
                       f"xw_ck_{name} ck_{name} vss cparasitic c=9f", f"xdes_{name} ck_{name} vss cparasitic c=2f",
                       f"xw_q{name} q{name} vss cparasitic c=3f"]
-        lines.append(".nodeset " + " ".join(f"v(q{name})=0 v(q{name}_b)={vdd}" for name in ("de", "ee")))
-        probes = "v(clk_pi) v(ck_de) v(ck_ee)"
+        lines.append(f".nodeset v(qde)=0 v(qde_b)={vdd}")
+        probes = "v(clk_pi) v(ck_de)"
         lines += [".control", "set num_threads=1", f"save {probes}", f"tran 10p {end:.3f}n 0 10p",
                   "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
                   f"wrdata data_offset.txt {probes}", "echo offset_done = 1", "quit", ".endc"]
@@ -451,11 +452,10 @@ class Measure:
         self.figure(text, "offset_done", "data_offset")
         columns = read_table(self.folder / "data_offset.txt")
         times = columns["time"]
-        rises = {net: crossings(times, columns[f"v({net})"], vdd / 2, rising=True) for net in ("clk_pi", "ck_de", "ck_ee")}
+        rises = {net: crossings(times, columns[f"v({net})"], vdd / 2, rising=True) for net in ("clk_pi", "ck_de")}
         pulses = OFFSET_PULSES * len(OFFSET_SEQUENCE)
-        for net in ("ck_de", "ck_ee"):
-            if len(rises[net]) != pulses:
-                raise MeasureError(f"data_offset: {net} rose {len(rises[net])} times for {pulses} pulses through the gate")
+        if len(rises["ck_de"]) != pulses:
+            raise MeasureError(f"data_offset: ck_de rose {len(rises['ck_de'])} times for {pulses} pulses through the gate")
 
         falls = {"ck_de": crossings(times, columns["v(ck_de)"], vdd / 2, rising=False)}
         offsets = {}
@@ -463,8 +463,11 @@ class Measure:
             # take the last pulse of the code, whose edges must leave the data line before its bits change
             source = opened + period / 4 + (OFFSET_PULSES - 1) * period
             index = (n + 1) * OFFSET_PULSES - 1
-            data, reference = rises["ck_de"][index], rises["ck_ee"][index]
-            if not (source * 1e-9 < min(data, reference) and data < sets[n] * 1e-9
+            data = rises["ck_de"][index]
+            reference = min(rises["clk_pi"], key=lambda rise: abs(rise - source * 1e-9))
+            if abs(reference - source * 1e-9) > period / 4 * 1e-9:
+                raise MeasureError(f"data_offset: no clk_pi edge near the pulse of code {code}")
+            if not (reference < data and data < sets[n] * 1e-9
                     and falls["ck_de"][index] < codes_at[n + 1] * 1e-9):
                 raise MeasureError(f"data_offset: the pulse of code {code} leaves the line after its bits change")
             offsets[code] = (data - reference) * 1e12
@@ -1028,9 +1031,10 @@ def measure(folder, vdd, corner, out=None, note=None):
     log(f"level: full scale {levels[-1]:.1f} mV, {levels[1]:.2f} mV at code 1, threshold pair gain {gain:.3f} "
         f"at code {LEVEL_CODE}")
     measured = offset["measured"]
-    log("data offset, ck_de - ck_ee as run: " + ", ".join(f"code {code} {measured[code]:.2f} ps" for code in OFFSET_SEQUENCE))
+    log("data offset, ck_de from clk_pi as run: " + ", ".join(f"code {code} {measured[code]:.2f} ps"
+                                                             for code in OFFSET_SEQUENCE))
     log(f"data offset: {data_offset[0]:.1f} ps at code 0 and {data_offset[-1]:.1f} ps at {OFFSET_CODES - 1} from code "
-        f"{OFFSET_ZERO}, which is {measured[OFFSET_ZERO]:.2f} ps from ck_ee; steps from {min(offset_steps):.2f} to "
+        f"{OFFSET_ZERO}, where ck_de is {measured[OFFSET_ZERO]:.2f} ps from clk_pi; steps from {min(offset_steps):.2f} to "
         f"{max(offset_steps):.2f} ps ({min(offset_steps) / offset_mean:.2f} to {max(offset_steps) / offset_mean:.2f} of "
         f"the mean {offset_mean:.2f} ps), {'monotonic' if min(offset_steps) > 0 else 'NOT monotonic'}; superposed less "
         f"run: " + ", ".join(f"code {code} {error:+.2f} ps" for code, error in offset["errors"].items()))

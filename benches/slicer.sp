@@ -61,7 +61,10 @@ xdes_de sde ck_de ck_ee hi lo hi lo hi dde0 dde1 dde2 dde3 vdes 0 rx_deserialise
 
 .include top/rx.spice
 
-.option noopiter
+* 1 Gohm from every node to ground: with the deserialiser on sde, the operating point of the second
+* search step found no solution by gmin or source stepping at ss_cold (without it, it did). At tt the shunt moved
+* the thresholds at codes 0 and 31 by 1.6 and 0.01 mV, within one step of the search.
+.option noopiter rshunt=1e9
 
 .control
 set num_threads=1
