@@ -1,11 +1,20 @@
-# Wake bench's enable-time sweep at tt, outside CI
+# Wake bench at tt and its enable-time sweep, outside CI
 
 WAKE_SWEEP_CONFIG := $(BUILD)/wake_sweep.toml
 WAKE_SWEEP_LOG := $(BUILD)/wake_sweep.log
 WAKE_CELLS := "tx_mux2", "tx_sst", "pad_esd", "channel_12mm", "rx_front_end", "rx_polyphase", "pi_input_buffer", \
 	"pi_core", "pi_output_buffer", "rx_clock_tree", "slicer", "rx_clock_divider", "bias"
 
-.PHONY: wake-sweep
+.PHONY: wake wake-sweep
+
+# Run benches/wake.py at tt: bias settling from step 0, and the gated clock from step 13 through idle entry
+# at one code in each quadrant (about 23 CPU minutes, one ngspice run at a time)
+wake:
+	@mkdir -p $(BUILD)
+	{ cat signoff/lane.toml; \
+	  printf '\n[[bench]]\nname = "wake"\ncommand = "python3 benches/wake.py"\n'; \
+	  printf 'cell = [%s]\nminutes = 60\n' '$(WAKE_CELLS)'; } > $(BUILD)/wake.toml
+	signoff sim $(BUILD)/wake.toml wake --corner tt 2>&1 | tee $(BUILD)/wake.log
 
 # Run benches/wake.py --sweep at tt: four codes, ten enable times across one clk_pi period, each from
 # wake step 13 through idle entry (about 3 CPU hours, two ngspice runs at a time)
