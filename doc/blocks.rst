@@ -127,15 +127,16 @@ Receiver
      - CML gain stage and AC-coupled CMOS converter with hysteresis, duty
        50 +/- 2 %. ``park`` forces ``clk_pi`` low.
    * - rx_clock_tree
-     - ``clk_pi clk_pi_b en off0 off1 off2 off3 off4 off5 ck_de ck_do ck_ee
+     - ``clk_pi clk_pi_b en offd0 .. offd6 offo0 .. offo6 ck_de ck_do ck_ee
        ck_eo ck_div vdd vss``
      - Latch-based gate on ``en`` (``rxck_en``) that passes whole pulses only.
        ``ck_de`` and ``ck_ee`` follow ``clk_pi``, ``ck_do`` and ``ck_eo``
        follow ``clk_pi_b``, ``ck_div`` follows ``clk_pi``. Gated, every output
-       rests low. ``off[5:0]`` (``data_offset``, LSB first) delays ``ck_de``
-       and ``ck_do`` against ``ck_ee`` and ``ck_eo``: zero near code 32, rising
-       with the code, at least -240 to +240 ps at ff_cold. ``ck_ee``, ``ck_eo``
-       and ``ck_div`` are matched to 5 ps.
+       rests low. ``offd[6:0]`` and ``offo[6:0]`` (``offset_de`` and
+       ``offset_do``, LSB first) delay ``ck_de`` against ``ck_ee`` and
+       ``ck_do`` against ``ck_eo``: zero at code 64, rising with the code,
+       at least -340 to +340 ps at ff_cold. ``ck_ee``, ``ck_eo`` and
+       ``ck_div`` pass matched lines held at code 64.
    * - slicer
      - ``in_p in_n th_p th_n clk xp xn q qb vdd vss``
      - StrongARM, deciding on rising ``clk``. ``q`` is 1 when
@@ -176,18 +177,75 @@ Data slicers' clock offset
 --------------------------
 
 rx_clock_tree carries four delay lines behind its gate. The data slicers'
-clocks pass two of them at the code ``off[5:0]``; the error slicers' clocks and
-the divider's pass the other two, the same lines with their bits wired to
-code 32. The offset ``ck_de - ck_ee`` (and ``ck_do - ck_eo``, equal within
-2 ps) is therefore near zero at code 32 at every corner and follows the
-process, supply and temperature of the lines. Each line is ten cap-loaded
-inverters with binary-weighted MIMs switched to ``vss`` by their bottom
-plates, so the offset rises by one step a code: about 8 ps at ff_cold and
-13 ps at tt, 20 ps at ss_hot. The logic takes the eye centre as the midpoint
-of two edge codes through the measured steps, which the model reads as
-``data_offset_ps`` (benches/measure.py). A code change while the clock runs
-moves the data clock edge by at most one step. The delay through a line is
-1 to 2 ns, so an edge is in flight for more than a period.
+clocks pass two of them, at ``offd[6:0]`` and ``offo[6:0]``; the error
+slicers' clocks and the divider's pass the other two, the same lines with
+their bits wired to code 64. The offset ``ck_de - ck_ee`` (and ``ck_do -
+ck_eo``) is therefore zero near code 64 at every corner and follows the
+process, supply and temperature of the lines.
+
+Each line is an input buffer and 24 cap-loaded inverters (0.55u/1.1u) in
+pairs, with buffers between the pairs, 37 stages in all. A loaded stage
+carries binary-weighted unit MIMs (1.14u x 1.14u) of one bit: bit 6 is four
+pairs of 8-unit stages, bit 5 two pairs, bit 4 one pair, bits 3 to 1 one
+pair of 4, 2 and 1 units, and bit 0 one stage of 1 unit, 127 units in all.
+No stage carries more than 8 units, so that each settles within the half period at ss_hot. A node that
+rests low switches its MIMs to ``vss`` through NMOS and a node that rests
+high to ``vdd`` through PMOS on the inverted bit, so that an off MIM's plate
+rests at its node's rail and the first edge after the gate opens is not
+shortened. The offset rises by one step a code, and a code change while the
+clock runs moves the data clock edge by at most the difference of the codes,
+because an edge in flight sees the old loads before its stage and the new
+ones after it. The logic changes a code at most once a word.
+
+The block deck (``benches/blocks/rx_clock_tree.sp``, schematic, both lines
+loaded by a slicer with its trim, the deserialiser clock pin and 60 um of
+wire) gave:
+
+.. list-table:: Data offset of rx_clock_tree, schematic
+   :header-rows: 1
+
+   * - Corner
+     - Code 0 (ps)
+     - Code 127 (ps)
+     - Mean step (ps)
+     - Steps against the mean
+     - ck_ee delay from clk_pi (ns)
+   * - tt
+     - -580.5
+     - +569.4
+     - 9.07
+     - 0.61 to 1.19
+     - 1.96
+   * - ss_hot
+     - -924.8
+     - +904.2
+     - 14.41
+     - 0.74 to 1.18
+     - 2.87
+   * - ss_cold
+     - -926.8
+     - +911.5
+     - 14.48
+     - 0.75 to 1.12
+     - 2.82
+   * - ff_cold
+     - -360.1
+     - +352.9
+     - 5.61
+     - 0.67 to 1.21
+     - 1.35
+
+The steps are those of the curve superposed from code 0 and each bit's own
+run, which lies within 2.3 ps of the runs at codes 127 and 85, and ``ck_do -
+ck_eo`` lies within 1 ps of ``ck_de - ck_ee`` at the measured codes. Every step
+is positive, so the offset is monotonic. The range is set by the eye scan, which must reach both edges
+of the eye from the loop's lock: the lock lies up to 110 ps late of the eye
+centre at ss_hot and 67 ps early at ff_cold, and the eye is about 470 ps
+wide, so the scan needs about -340 to +340 ps at ff_cold, where a unit is
+worth least. The model reads the measured curve as ``data_offset_ps``
+(``benches/measure.py``, the same superposition). The tree draws 2.28 to
+2.50 mA from ``vdd_tree`` at 1 GHz, of which the four lines take most
+(clock tree offset-line note).
 
 Order of the bits
 -----------------

@@ -355,8 +355,10 @@ Review of the changes for the second review and the first lane
      - Serious for CI
      - One code per quadrant from step 13 in CI, the full sweep a make
        target.
-     - The ``wake`` bench took 14.2 CPU minutes at tt in CI, each code deck
-       3.3 to 3.7 (CPU page). ``make wake-sweep`` holds the sweep.
+     - Not closed (pending list, ``review_v2``): with the clock tree's offset
+       lines each code deck takes 5.6 CPU minutes and the bench 22.7, so it
+       runs outside CI as ``make wake``, and ``make wake-sweep`` holds the
+       sweep (CPU page).
    * - V3
      - The loop was frozen through idle while the 2 MHz jitter was not, and
        the lane carried only zeros before the marker.
@@ -527,4 +529,5 @@ Review of the changes for the logic, model and block benches
      - The lane's CPU line had no headroom for the spread between runs.
      - Serious for CI
      - The lane line is 16 CPU minutes a corner with the savings named.
-     - CI's printed CPU time and the CPU page.
+     - Not closed (pending list, ``review_w5``): with the clock tree's offset
+       lines the tt lane deck takes about 24 CPU minutes (CPU page).

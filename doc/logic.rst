@@ -609,17 +609,15 @@ random jitter and the drift on.
        zero, 16 where truncation keeps 15, and 15 where both keep it (M4)
 
 The planted fault ``tests/faults/mm_sign_swap.patch`` swaps the signs of the
-detector's terms. Applied to a copy of the tree, the bench reports 9 failed
-cases on the synthetic parameters: the loop settles near the eye crossing, so
+detector's terms. Applied to a copy of the tree, the bench on the measured tt
+parameters reports 13 failed cases: the loop settles near the eye crossing, so
 words are lost, the checker sees no change when two words are sampled at the
 edge, wakes land on the wrong offsets, and the code slips cycles under jitter.
 
-The bring_up_under_jitter case fails on the synthetic parameters: one seed of
-six ends in FAULT at the CENTRE time-out. That made-up channel locks about
-140 ps late of its eye centre and only about 100 ps from its late edge, so
-0.36 UIpp (0.18 UI either way) carries the held error slicers out of the eye
-during the scan, and its bring-up tolerance on the model is 0.35 UIpp. The
-case passes on the measured tt parameters.
+Every case passes on both parameter files (the synthetic one and the measured
+tt one made by ``make model-params`` on this tree). An earlier form of the
+logic failed bring_up_under_jitter on the synthetic parameters, one seed of
+six ending in FAULT at the CENTRE time-out; it passes on this tree.
 
 Where the loop locks
 --------------------

@@ -191,6 +191,141 @@ kicks at that code, the height as the lowest one less the highest zero and the
 width as the opening at each slicer's threshold, the clock edges held where the
 code puts them. The bathtub and the error rate take the decisions' waveform.
 
+Centring the data slicers
+-------------------------
+
+The Mueller-Muller loop locks where the first pre-cursor and post-cursor are
+equal, which the front end's peaking moves against the eye centre from corner
+to corner. Three ways of putting the data slicers on their eye centre were
+weighed on the model before the circuit was built (``lastrack_model
+compare``, then with a straight stand-in offset curve of 6.25 ps a code),
+each trained with 0.3 UIpp at 2 MHz, the drift and the seed's random slicer
+offsets on. The table is the same comparison on the parameters of the
+``model`` bench at each corner on this tree, with the clock tree's measured
+offset curve; the distance is ``centre_distance_ps`` and the tolerance
+``jtol_uipp`` by the method above:
+
+* lock: the data slicers at the loop's lock, with the offset overridden at
+  code 64;
+* delay: a trimmed delay on each data slicer's clock, set by CENTRE;
+* second interpolator: the data slicers on an interpolator of their own, its
+  code the loop's code plus an offset set by CENTRE (the measured
+  interpolator curve, one interpolator code an offset code).
+
+.. list-table:: Distance from the eye centre (ps) and jitter tolerance (UIpp), model
+   :header-rows: 1
+
+   * - Corner
+     - lock
+     - delay
+     - second interpolator
+     - its offset's wander (ps)
+   * - tt
+     - 59.5, 0.44
+     - 2.5, 0.39
+     - 9.0, 0.39
+     - 26.4
+   * - ss_hot
+     - 129.5, 0.16
+     - 14.5, 0.55
+     - 6.5, 0.55
+     - 28.7
+   * - ss_cold
+     - 94.0, 0.46
+     - 8.0, 0.55
+     - 22.0, 0.55
+     - 28.8
+   * - ff_cold
+     - 76.5, 0.28
+     - 2.0, 0.49
+     - 22.5, 0.50
+     - 15.0
+
+At the lock the tolerance falls to 0.16 UIpp at ss_hot and 0.28 at ff_cold,
+under the specification's 0.3. Both offsets bring the slicers within 23 ps of
+the centre and the tolerance to 0.39 UIpp or more. The second interpolator
+holds an offset in interpolator codes, whose width in time changes round the
+circle, so its offset wanders by 15 to 29 ps as drift turns the loop's code
+(the wander column, the largest change of the held offset over the 64 loop
+codes); the delay's offset does not move with the loop's code. The delay was
+built: two delay lines in rx_clock_tree (Blocks page) instead of a second
+interpolator, its polyphase load and its bias. At ss_hot the delay lands
+14.5 ps from the centre, about one step of its curve there (14.4 ps), against
+6.5 ps for the second interpolator, which lands 22 ps away at ss_cold and
+ff_cold.
+
+A peaking trim, which moves the pulse's own zero instead, was weighed from
+pulses measured with the front end's 20 fF capacitor across each
+active-inductor gate resistor at about 55 fF (about 2 dB less peaking at
+1 GHz) and 6 fF (about 2 dB more). No single setting narrows the spread of
+the lock against the eye centre, -110.8 ps at ss_hot to +67.4 ps at ff_cold
+with the present capacitor, because more peaking moves every corner the same
+way; the best setting is the present one at tt, ss_cold and ff_cold and the
+smaller capacitor at ss_hot. With the smaller capacitor the centre moves
+165 ps between ss_cold and ss_hot at one setting, against 24.7 ps with the
+present one, so a setting held from a cold bring-up would be far off when hot.
+The smaller capacitor also failed to reach READY at ss_cold under 0.3 UIpp.
+These figures come from ``lastrack_model bathtub`` at 1e-12 on parameters
+measured on the schematic with each capacitor, as scratch runs that were not
+kept; the peaking trim was not built.
+
+Tracking and the carried centre
+-------------------------------
+
+``lastrack_model track`` holds the link at READY for 12,500 words with the
+drift off and prints the clock's phase against the data, with no sinusoidal
+jitter (wander) and with 0.3 UIpp at 2 MHz (tracking). The proportional path
+in 64ths of a code (``LOOP_GAINS`` 0x0113) cuts the wander of the earlier
+whole-step path (``--loop-gains 278``) to about two thirds, and tracks 0.3 UIpp
+about as well at the slow corners but less well at tt and ff_cold (model, on
+the parameters of the ``model`` bench at each corner on this tree):
+
+.. list-table:: Clock phase against the data (ps rms, peak to peak in brackets), model
+   :header-rows: 1
+
+   * - Corner
+     - wander, 0x0113
+     - wander, 278
+     - tracking, 0x0113
+     - tracking, 278
+   * - tt
+     - 10.4 (71.8)
+     - 16.1 (106.2)
+     - 40.4 (253.8)
+     - 31.5 (237.9)
+   * - ss_hot
+     - 11.8 (76.4)
+     - 17.8 (112.2)
+     - 27.6 (209.0)
+     - 21.8 (195.3)
+   * - ss_cold
+     - 12.1 (78.3)
+     - 17.5 (96.9)
+     - 20.7 (180.5)
+     - 20.4 (191.3)
+   * - ff_cold
+     - 8.3 (60.4)
+     - 12.8 (89.1)
+     - 53.5 (227.3)
+     - 37.1 (214.2)
+
+The jitter tolerance at 0x0113 is 0.39, 0.55, 0.55 and 0.49 UIpp at tt,
+ss_hot, ss_cold and ff_cold (the ``model`` bench).
+
+CENTRE runs once at bring-up, and the data offsets are held through idle and
+wake, so a part centred cold and heated keeps a centre that the lock has
+moved from (the design review's case W3). ``lastrack_model carry`` trains on
+one parameter file under 0.3 UIpp with drift and random offsets, then brings
+the link up on another with the trims and data offsets held and reports the
+data slicers' distance from their eye centre and the error rate estimate over
+200,000 decisions at 0.3 UIpp. Trained at ss_cold (codes 58 and 57, 8.0 ps
+from the centre there) and run at ss_hot, the slicers sample 74.0 ps late of
+the centre, with the eye at 1e-12 from -293 to +145 ps of the sampling
+instant and an estimate of 5.1e-231. Trained at ss_hot (codes 56 and 55,
+14.5 ps from the centre there) and run at ss_cold, they sample 30.5 ps early
+of it, with an estimate of 4.0e-266. The carried centre costs margin but not
+errors at 0.3 UIpp; a tracking burst that repeats CENTRE is not built.
+
 Wake
 ----
 

@@ -151,22 +151,26 @@ Running it
 ----------
 
 The bench is ``python3 benches/wake.py``, a command bench with the cells that
-its decks use. Run it at tt with
+its decks use. ``make wake`` writes a configuration of ``signoff/lane.toml``
+with the bench added and runs it at tt:
 
 .. code-block:: sh
 
-   signoff sim signoff/lane.toml wake --corner tt
+   make wake
 
 Its decks, logs and waveforms land in
-``build/signoff/lane.sim.wake/spec/wake/tt/wake/``. It runs one ngspice
+``build/signoff/wake.sim.wake/spec/wake/tt/wake/``. It runs one ngspice
 process at a time, because its CPU is over its share and parallel runs cost
 more CPU on a loaded machine, and it prints its own CPU at the end.
 
-Both rows bind at tt alone. ``signoff run`` runs a command bench only at the
-corners of the rows that read it (the specification check collects its runs
-from each row's own corners), so CI runs the wake bench at tt only. Nothing
-in the bench is tied to tt (it takes the corner's models and supply from
-signoff), but it has been run at tt only.
+Both rows bind at tt alone. Nothing in the bench is tied to tt (it takes the
+corner's models and supply from signoff), but it has been run at tt only.
+With the clock tree's offset lines each code deck takes 338 CPU seconds and
+the bench 22.7 CPU minutes, which CI's 200 CPU minutes cannot hold beside the
+lane, model and gate benches, so the bench is not in CI: ``make wake`` runs
+it at tt, and both rows stand on the pending list with the figures of that
+run (87.5 ns, no runt at codes 8, 24, 40 and 56; schematic, run on the cells
+of this tree).
 
 Enable-time sweep
 -----------------
@@ -254,8 +258,11 @@ Run time
 --------
 
 The plan gave the wake bench 10 CPU minutes at tt, and it does not fit. In the
-clean-clone CI run it took 14.2 CPU minutes, each code deck 3.3 to 3.7 and the
-bias settling 0.3 (CPU page). The figures below were measured while the
+clean-clone CI run before the clock tree had its offset lines it took 14.2 CPU
+minutes, each code deck 3.3 to 3.7 and the bias settling 0.3 (CPU page); with
+the lines, one run under ``/usr/bin/time`` beside other runs took 22.7, each
+code deck 5.6 and the bias settling 0.3. The figures below, from before the
+lines, were measured while the
 machine carried a load of 10 to 11 runnable processes on 8 cores, which
 inflates CPU time against a quiet machine.
 

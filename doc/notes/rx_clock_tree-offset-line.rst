@@ -1,9 +1,9 @@
 Clock tree data offset line
 ===========================
 
-The data slicers' clocks pass a delay line at ``off[5:0]`` and the error
-slicers' clocks the same line wired to code 32. The first cuts of the line
-failed in three ways.
+The data slicers' clocks pass a delay line at their offset code and the
+error slicers' clocks the same line wired to the zero-offset code. Each
+section below is a failure of the line or of its runs, its cause and its fix.
 
 Pulses vanishing at ss_hot
 --------------------------
@@ -11,48 +11,79 @@ Pulses vanishing at ss_hot
 A cap-loaded chain of four to eight inverters reached -240 to +240 ps at
 ff_cold, but at ss_hot, where a unit of capacitance is worth 2.5 times as
 much, its most loaded stages no longer swung rail to rail within the 500 ps
-half period at code 63. Each stage then started its next edge short of the
-rail, the pulses narrowed from stage to stage and vanished before the output
-(schematic, line alone with a 70 fF load, scratch runs of the cell). An RC
-stage (rppd into the switched MIMs) spreads less over the corners (1.55 against
-2.5) but spends more of the half period on its exponential tail, and needed
-more stages still.
+half period at the top code. Each stage then started its next edge short of
+the rail, the pulses narrowed from stage to stage and vanished before the
+output (schematic, line alone with a 70 fF load, scratch runs of the cell).
+An RC stage (rppd into the switched MIMs) spreads less over the corners (1.55
+against 2.5) but spends more of the half period on its exponential tail, and
+needed more stages still.
 
-Fix: ten stages of 0.42u/0.95u inverters carrying at most 7 unit MIMs each at
-code 63, so that every stage settles within the half period at ss_hot, and a
-pre-stage with a fixed 3-unit MIM so that the first switched stage sees the
-edge rate of the others.
+Fix: no stage carries more than 8 unit MIMs at the top code, so that every
+stage settles within the half period at ss_hot.
 
-Steps at the carries
---------------------
+Range too short for the eye scan
+--------------------------------
 
-With bit 5 spread over all ten stages and bits 0 to 4 over a few each, the
-step from code 15 to 16 was 0.10 to 0.23 of the mean step (schematic, 64 lines
-in parallel, ff_cold, tt and ss_hot): a unit MIM on a stage that carries 4
-units of one bit is worth about 5 % less than on a stage that carries 1 or 2,
-and bit 4 sat on stages of 4 units. The steps at codes 7, 23, 47 and 55 moved
-the same way by less.
+The first line had 6 bits and reached -240 to +240 ps at ff_cold, which
+holds the eye centre (the lock lies 110 ps late of it at ss_hot and 67 ps
+early at ff_cold) but not both edges of the eye, and the scan must find both:
+at ff_cold the late edge lies about +302 ps from the lock, at ss_hot the
+early edge about -315 ps. In the CI run of 633c8d4 its measurement also
+stopped at tt and ss_hot, where the edge of one code left the line after the
+next code had begun.
 
-Fix: the MIMs of bit 4 are 1.17u and those of bit 3 1.16u wide instead of
-1.14u, which brings these steps within half a step of the mean at the three
-corners. A placement with every bit on every stage would remove the cause,
-at 60 switches a line against 25.
+Fix: 7 bits and 127 units, -360 to +353 ps at ff_cold, and a measurement
+that opens the gate for one pulse a code and changes the bits only once that
+pulse has left the line (``benches/measure.py``, the data offset run). At
+ss_hot code 0's rising edge leaves 1.96 ns after ``clk_pi`` and its falling
+edge 0.53 ns later, so the run allows 2.5 ns at code 0.
 
-Deserialiser hand-over
-----------------------
+The first pulse shortened
+-------------------------
 
-rx_deserialiser picks its retimed copy (``r`` or ``rl``) from the level of its
-own ``ck`` about 250 ps after rising ``rclk_500``. With ``ck_de`` moved by the
-offset and ``rclk_500`` still on the error slicers' phase, that choice flips
-where the data clock's edge crosses the sampling instant, and the data
-decision then lands one word slot early or late. A sweep of the data clocks'
-offset against real deserialisers and the divider, with buffered ideal
-clocks and the slicer outputs changing 150 or 250 ps after each clock edge
-(scratch runs, schematic), kept every data decision in its error decision's
-slot only over about -230 to +280 ps at tt, -270 to +200 ps at ff_cold,
--110 to +200 ps at ss_cold and -30 to +200 ps at ss_hot. Moving ``ck_div``
-moves this window but not its width (about 500 ps at most), so no change in
-the tree can hold codes 0 and 63, and at ss_hot the window does not reach
-the eye centre (110 ps early of the lock). This is open: the deserialiser's
-phase choice has to come from the error slicer's clock of the same parity,
-or the choice has to be frozen with the offset.
+With every MIM switched to ``vss`` through NMOS, the off switch of a node at
+rest high conducted on the node's first fall after the gate opened, and the
+first pulse shrank by up to 350 ps at ss_hot (schematic, the block deck's
+gate opening).
+
+Fix: nodes at rest low switch their MIMs to ``vss`` through NMOS, nodes at
+rest high to ``vdd`` through PMOS on the inverted bit, so that an off plate
+rests at its node's rail and the first edge swings it away from the off
+switch's conduction. The first pulse is now 482 to 504 ps at the four
+corners.
+
+Stages and latency (tried, not kept)
+------------------------------------
+
+With each bit on stages of its own, the line has 24 loaded stages and 37 in
+all, 1.35 ns of delay at ff_cold and 2.87 ns at ss_hot at the zero code. Its
+edges keep a transient busy: the tt lane deck took 25.8 CPU minutes against
+16.0 before the lines (with other runs on the machine), and the gate deck
+about 300 CPU seconds a corner against 85.
+
+Tried: bits 0 to 3 on one shared pair of loaded stages (8 and 7 units), so
+that 127 units take the 16 loaded stages that the 8-unit limit needs, and 27
+stages in all. The first cut put bit 4's pair last, with one buffer into the
+output buffer. That pair then weighed 17.0 units against 15.9 for a pair of
+bit 5 or 6, because its buffer drove the heavy output buffer instead of the
+next loaded stage, and the steps from code 31 to 32 and 63 to 64 went
+negative at tt (-2.8 ps). With two buffers after it, the first loaded like
+the buffer after every other pair, the line was monotonic at the four
+corners (steps 0.72 to 1.38 of the mean), 1.15 ns at ff_cold and 2.47 ns at
+ss_hot, and the gate deck took 212 CPU seconds at ss_hot against 322, but
+the tt lane deck still took 24.1 CPU minutes (PRBS7 clean, 135 bits), and
+the measurements' check of the superposed curve failed at ss_cold: the run
+at code 127 lay 2.4 ps from the sum of the bits' runs, over the 2 ps that
+the model's curve is held to (block deck and model bench, schematic). The
+sum of bits 0 to 3 matched their own run at code 15 within 0.4 ps, so
+scaling them to it left 2.0 ps, still over. The line stays as above.
+
+Operating points at the cold corners
+------------------------------------
+
+The clocked pulse run of the measurements, which holds the whole receiver
+with the lines, found no operating point at ss_cold and ff_cold: the direct
+Newton step ended in NaN and ngspice gave up without stepping, and at
+ff_cold gmin and source stepping failed too. The run now steps from the
+start (``noopiter``) with 1 Gohm from every node to ground, which found the
+point at both corners (schematic, op-only copies of the run).
