@@ -221,7 +221,10 @@ class Lane:
         measures += [f".meas tran {side}_mean avg {slicer[side]} from={SETTLED:.4g} to={self.end:.4g}" for side in ("dp", "dn")]
         measures += [f".meas tran ck250_fall when v(ck250)={self.vdd / 2:g} fall=2"]
         # The .control block ends in quit, or batch mode would run the transient a second time for the .meas lines.
-        analysis = [f".tran {STEP:.3g} {self.end:.4g}"] + measures + [
+        # With the clock tree's offset lines the operating point at ss_cold found no solution by gmin, source or
+        # transient stepping. Stepping from the start with 1 Gohm from every node to ground finds it at the four
+        # corners (at ff_cold by source stepping).
+        analysis = [".option noopiter rshunt=1e9", f".tran {STEP:.3g} {self.end:.4g}"] + measures + [
             ".control", "set num_threads=1",
             "save " + " ".join(list(slicer.values()) + list(deser.values()) + currents + ["v(ck250)"]),
             "run",
