@@ -4,17 +4,17 @@ CPU
 CI must finish within 120 minutes on a machine with two cores, so the whole of
 ``.ci/run`` is held to 200 CPU minutes (user plus system). ``.ci/run`` prints
 its own total at the end. The figures below are from one run of ``.ci/run``
-on a clean clone of c671c74 with an empty HOME, on 8 cores: 133.7 CPU minutes
-and 28.9 minutes of wall time, with the verdict SIGNOFF OPEN. Other runs of
-the same benches took 147.3 CPU minutes (c9fd091) and 159.7 CPU minutes and
-35.3 minutes of wall time (b953fef, whose tree differs from c671c74 only in
-its documents), so the totals move by up to about 20 % from run to run.
+on a clean clone of 50f99e5 with an empty HOME, on 8 cores: 181.0 CPU minutes
+and 40.2 minutes of wall time, with the verdict SIGNOFF OPEN. Earlier runs of
+one tree moved by up to about 20 % from run to run (133.7, 147.3 and 159.7
+CPU minutes for trees before the clock tree had its offset lines), so this
+tree has less headroom than that spread.
 
-The lane, model and wake benches print their own CPU, which includes every
+The lane and model benches print their own CPU, which includes every
 ngspice run and model run that they wait for. The block measurements are part
 of the lane and model benches.
 
-.. list-table:: CPU minutes of the command benches in CI
+.. list-table:: CPU minutes of the command benches in CI (clean clone of 50f99e5)
    :header-rows: 1
 
    * - Bench
@@ -23,41 +23,47 @@ of the lane and model benches.
      - ss_cold
      - ff_cold
    * - ``lane``, whole bench
-     - 20.5
-     - 17.4
-     - 22.0
-     - 24.7
+     - 28.4
+     - 24.6
+     - 26.2
+     - 34.2
    * - of which the transistor lane deck
-     - 16.0
-     - 13.9
-     - 17.5
-     - 21.1
+     - 21.8
+     - 19.6
+     - 20.3
+     - 28.6
    * - ``model``, whole bench
-     - 4.7
-     - 3.5
-     - 4.5
-     - 3.5
-   * - ``wake`` (tt only)
-     - 13.6
-     -
-     -
-     -
+     - 7.0
+     - 5.7
+     - 6.3
+     - 6.1
 
-The planted level DAC fault reruns the ``model`` bench at its row's two
-corners, 2.3 CPU minutes at ss_hot and 3.0 at ss_cold. The ``wake`` bench's
-four code decks took 3.2 to 3.7 CPU minutes each and its bias settling 0.3. The ``channel``, ``slicer`` and ``gate`` decks do not print their
-CPU. Measured on their own with ``/usr/bin/time signoff sim`` while other runs
-shared the machine, the ``gate`` deck took 80.6, 88.6, 93.1 and 94.1 CPU
-seconds at tt, ss_hot, ss_cold and ff_cold (about 15 CPU minutes a corner
-before its sweep became one transient), the ``slicer`` deck 112.8, 63.9,
-111.9 and 133.7 CPU seconds, and the ``channel`` deck 2.3 CPU seconds at tt.
-The rest of the run is the build (Verilator, g++), the project's tests and the
-``logic`` bench with its sign-swap fault.
+The block measurements took 4.8 to 6.6 CPU minutes a bench, of which the two
+pulse runs 2.4 to 4.1 and the data offset run 0.4 to 0.7. The planted
+level DAC fault reruns the ``model`` bench at its row's two corners, 5.1 CPU
+minutes at ss_hot and 6.0 at ss_cold. The ``channel``, ``slicer`` and
+``gate`` decks do not print their CPU; the rest of the 181.0, 31.4 CPU
+minutes, is those decks, the build (Verilator, g++), the project's tests and
+the ``logic`` bench with its sign-swap fault. Measured on their own with
+``/usr/bin/time signoff sim`` while other runs shared the machine, the
+``gate`` deck took 322, 312 and 283 CPU seconds at ss_hot, ss_cold and
+ff_cold (about 90 before the offset lines).
+
+The clock tree's offset lines (Blocks page) raised the lane deck from 16.0
+CPU minutes at tt to about 22, the measurements from about 3 to 4 CPU
+minutes a bench to 5 to 7, and the wake bench from 14.2 to 22.7. Three changes hold CI under
+200: the wake bench runs outside CI (``make wake``, its rows on the pending
+list), the data offset run times one line against ``clk_pi`` instead of
+against a second line held at code 64 (25 CPU seconds at tt against 62 to
+74), and the clocked pulse run warms up 7 clock periods instead of the 9
+first used with the lines, which at every corner still leaves the two whole
+slicer clock periods before the bit that the run checks for. A 27-stage line that cut the gate deck by a third and the
+lane deck by about 7 % was tried and not kept (clock tree offset-line note).
 
 Benches outside CI
 ------------------
 
-Three benches cost more than CI's total can hold beside the lane, so they run
+Four benches cost more than CI's total can hold beside the lane, so they run
 as make targets, and their rows stay on the pending list. Their CPU below was
 measured with the machine shared, which inflates it somewhat.
 
@@ -78,6 +84,10 @@ measured with the machine shared, which inflates it somewhat.
    * - ``make trim-s5``
      - the 16 samples trimmed at -40 C and measured at 125 C
      - 0.7 to 0.9 a sample cold, 0.4 to 0.9 hot
+   * - ``make wake``
+     - the wake bench at tt: bias settling and the four code decks, one
+       ngspice run at a time
+     - 22.7 (each code deck 5.6)
    * - ``make wake-sweep``
      - 10 enable times across 1 ns at each of the 4 wake codes
      - 185.7
@@ -98,6 +108,7 @@ The trim bench and its fault were put into CI once (clean clone of 9b23769).
 By their own prints the 16 samples took 21.4 CPU minutes and the fault's 16
 samples 30.4, and the whole of ``.ci/run`` took 200.4 CPU minutes and 45.7
 minutes of wall time, over the limit, so both were taken out again. The fault
-was also not counted as caught there (Trim page). The wake bench runs in CI at 14.2 CPU minutes
-(18.2 with the machine shared), each of its four code decks simulating 98 ns
-of 880 MOSFETs.
+was also not counted as caught there (Trim page). The wake bench ran in CI
+at 14.2 CPU minutes before the clock tree had its offset lines, each of its
+four code decks simulating 98 ns of 880 MOSFETs; the lines add about 410
+MOSFETs and many edges a period to each deck.

@@ -245,6 +245,54 @@ slower inverter and gate latch still see the enable at the clock's next
 falling edge, and the deck reads the gated level from 11 ns. No output passed
 a pulse under 497 ps at any corner.
 
+The clock tree's offset lines at the crossings
+---------------------------------------------
+
+The table above is of the clock tree before its data offset lines. With the
+two 7-bit lines and their matched fixed lines (Blocks page), its deck ran
+again once at each crossing (schematic):
+
+.. list-table:: rx_clock_tree with its offset lines at the crossings
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - ff_hot_low
+     - ss_bcs
+     - ff_wcs
+   * - data offset at codes 0 and 127 (ps)
+     - -926.8, +911.5
+     - -452.0, +439.7
+     - -760.2, +749.0
+     - -437.8, +427.9
+   * - steps against their mean
+     - 0.75 to 1.12
+     - 0.67 to **1.71**
+     - 0.74 to 1.10
+     - 0.67 to 1.36
+   * - superposed curve less the runs at codes 127 and 85 (ps)
+     - 1.56
+     - **-2.19**
+     - 0.79
+     - -1.96
+   * - ck_ee delay from clk_pi (ns)
+     - 2.82
+     - 1.71
+     - 2.65
+     - 1.43
+   * - first pulse after the gate opens (ps), runt pulses
+     - 497, 0
+     - 497, 0
+     - 503, 0
+     - 501, 0
+
+The offset is monotonic at every crossing. At ff_hot_low one step is 1.71
+times the mean (12.0 ps against 7.0), and the superposed curve lies 2.19 ps
+from the run at one of its check codes, over the 2 ps that the measurements
+hold the model's curve to; no measurement runs at a crossing, so neither is
+judged by a row. The deserialiser's deck was not run again at the crossings
+with its hand-over on the error clock.
+
 Listed misses
 -------------
 
@@ -285,8 +333,10 @@ Listed misses
 Not run
 -------
 
-Every block deck has now run at every crossing, except channel_12mm, which
-ran at ss_cold and ff_wcs only and gave the same figures there, because it
+Every block deck ran at every crossing before the clock tree had its offset
+lines and the deserialiser its hand-over on the error clock; of those two,
+only the clock tree's deck ran at the crossings again. channel_12mm ran at
+ss_cold and ff_wcs only and gave the same figures there, because it
 holds no kit device. rx_clock_tree's first run reached the 30-minute limit of
 a deck with the machine shared; run again, it took 3.7 to 4.0 CPU minutes a
 corner.

@@ -4,7 +4,8 @@ Energy
 The lane bench measures the average supply current of each block group over
 the compared bits, from 12 ns to the end of the run, and divides the power by
 2 Gb/s. The figures below were printed by the ``lane`` bench in
-``signoff run signoff/lane.toml`` at tt and ss_cold, on the schematic. The
+``signoff run signoff/lane.toml`` at tt and ss_cold, on the schematic, in
+``.ci/run`` on a clean clone of 50f99e5. The
 bench's own sources (the 50 uA reference and the sources that stand in for
 the logic) are not counted.
 
@@ -34,7 +35,7 @@ the logic) are not counted.
    * - fe
      - 2 x rx_front_end
      - 2.141
-     - 1.759
+     - 1.755
      - 2.50
    * - pp
      - rx_polyphase, pi_input_buffer
@@ -44,22 +45,22 @@ the logic) are not counted.
    * - pi
      - pi_core, pi_output_buffer
      - 0.673
-     - 0.528
+     - 0.524
      -
    * - tree
      - rx_clock_tree
-     - 0.410
-     - 0.358
+     - 1.410
+     - 1.283
      - 0.50
    * - sl
      - 4 x slicer, 4 x slicer_trim, level_dac
-     - 0.815
-     - 0.728
+     - 0.804
+     - 0.734
      - 1.25
    * - des
      - 4 x rx_deserialiser, rx_clock_divider
-     - 0.272
-     - 0.219
+     - 0.237
+     - 0.223
      - 0.65 (with bias)
    * - bias
      - bias
@@ -68,8 +69,8 @@ the logic) are not counted.
      -
    * - Total
      -
-     - 12.423
-     - 10.365
+     - 13.377
+     - 11.292
      - 17.95
 
 The drivers take about half of the energy, 12.9 mW for both at tt against
@@ -78,5 +79,7 @@ through the 50 ohm legs, the channel, the 110 ohm termination and the sense
 resistors, and the clock lane switches every cycle. The front ends rose from
 1.59 to 2.14 pJ/b when their sinks were sized for the full line current and
 the cross-coupled pair got its own tail and feed (see the front end's
-linearity note). The total at tt is below the 22 pJ/b row and 0.42 pJ/b above
+linearity note). The clock tree rose from 0.41 to 1.41 pJ/b at tt with the
+data slicers' offset lines: four lines of 37 stages each switch every cycle
+(Blocks page). The total at tt is below the 22 pJ/b row and 1.38 pJ/b above
 the 12 pJ/b stretch row.

@@ -7,7 +7,9 @@ current with a common-gate front end, makes quadrature clocks from the
 forwarded clock with an RC polyphase filter, and places the sampling phase with
 a 6-bit current-mode phase interpolator. Two data and two error StrongARM
 slicers with capacitor trim decide at half rate, and CMOS deserialisers hand
-16 decisions per 250 MHz cycle to the logic. Every block of the data path is a
+16 decisions per 250 MHz cycle to the logic. The Mueller-Muller loop locks the
+error slicers, and a 7-bit trimmed delay on each data slicer's clock, set by
+a scan of the eye at bring-up, puts the data slicers on the eye centre. Every block of the data path is a
 hand-written SPICE subcircuit in `cells/`.
 
 ```
@@ -23,56 +25,60 @@ hand-written SPICE subcircuit in `cells/`.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/lane.toml`, the
-command that CI runs, from a clean clone of this tree. "Schematic" means that
-every block is a transistor subcircuit with estimated wire loads; nothing is
-extracted yet. "Model" means the C++ link model around the Verilated logic,
-built from block measurements on the schematic at the same corner. Devices
-are noiseless in a transient run, so the 134 to 140 compared bits a corner
-show that the lane carries data at the logic's codes, not that its error rate
-is low. The model's error rate is an estimate with 0.01 UI rms random jitter,
-the measured front-end noise and 8 mV sigma slicer offsets (Model page).
+Every figure below but the wake bench's comes from one `signoff run
+signoff/lane.toml`, the command that CI runs, in `.ci/run` on a clean clone of
+50f99e5 with an empty HOME. "Schematic" means that every block is a transistor
+subcircuit with estimated wire loads; nothing is extracted yet. "Model" means
+the C++ link model around the Verilated logic, built from block measurements
+on the schematic at the same corner. Devices are noiseless in a transient
+run, so the 135 to 142 compared bits a corner show that the lane carries data
+at the logic's codes, not that its error rate is low. The model's error rate
+is an estimate with 0.01 UI rms random jitter, the measured front-end noise
+and 8 mV sigma slicer offsets (Model page).
 
 | Row | Limit | Result | Corner | Bench | From |
 |---|---|---|---|---|---|
-| PRBS7 errors through both channels, at the logic's codes | 0 | 0 of 140 bits | tt | lane | schematic |
-| | | 0 of 134 bits | ss_hot | lane | schematic |
-| | | 0 of 134 bits | ss_cold | lane | schematic |
-| | | 0 of 139 bits | ff_cold | lane | schematic |
-| Eye height at the slicer inputs | at least 80 mV | 217.7 mV (280.4 mV at ss_cold) | ss_hot | lane | schematic |
-| Eye width at the slicer inputs | at least 0.55 UI | 0.867 UI (0.937 UI at ss_cold) | ss_hot | lane | schematic |
-| Model against transistors, eye height | within 20 % | 1.8 to 3.8 % | every corner | lane | model and schematic |
-| Model against transistors, eye width | within 20 % | 1.1 to 3.9 % | every corner | lane | model and schematic |
-| Jitter tolerance at 2 MHz, 1e-12 estimated | at least 0.3 UIpp | 0.30 UIpp (0.35 at ss_cold) | ss_hot | model | model |
+| PRBS7 errors through both channels, at the logic's codes | 0 | 0 of 135 bits | tt | lane | schematic |
+| | | 0 of 141 bits | ss_hot | lane | schematic |
+| | | 0 of 139 bits | ss_cold | lane | schematic |
+| | | 0 of 142 bits | ff_cold | lane | schematic |
+| Eye height at the slicer inputs | at least 80 mV | 211.5 mV (276.7 mV at ss_cold) | ss_hot | lane | schematic |
+| Eye width at the slicer inputs | at least 0.55 UI | 0.866 UI (0.939 UI at ss_cold) | ss_hot | lane | schematic |
+| Model against transistors, eye height | within 20 % | 1.6 to 6.9 % | every corner | lane | model and schematic |
+| Model against transistors, eye width | within 20 % | 0.4 to 3.3 % | every corner | lane | model and schematic |
+| Jitter tolerance at 2 MHz, 1e-12 estimated | at least 0.3 UIpp (stretch 0.5) | 0.55 UIpp | ss_hot and ss_cold | model | model |
 | First error-free word after idle | at most 64 words | 44 words | every corner | model | model |
-| Level codes left at lock | at least 4 | 36 codes (39 at tt) | ss_cold | model | model |
-| Energy per bit, every transistor block | at most 22 pJ/b | 12.4 pJ/b | tt | lane | schematic |
+| Level codes left at lock | at least 4 | 36 codes (39 to 43 at the others) | ss_cold | model | model |
+| Energy per bit, every transistor block | at most 22 pJ/b | 13.4 pJ/b | tt | lane | schematic |
 | Slicer input common mode | 0.85 to 0.95 V | 0.903 V (0.862 to 0.935 V over the corners) | tt | lane | schematic |
-| Trim span at codes 0 and 31, slicer driven by the front end | at least 40 mV | 52.6 mV (62.8 to 80.8 mV at the other corners) | ss_cold | slicer | schematic |
-| Bias settled within 2 % after `bias_en` | at most 100 ns | 87.5 ns | tt | wake | schematic |
-| Gated clock pulses under 400 ps from step 13 through idle entry, codes 8, 24, 40, 56 | 0 | 0 | tt | wake | schematic |
+| Trim span at codes 0 and 31, slicer driven by the front end | at least 40 mV | 52.1 mV (up to 79.7 mV at the other corners) | ss_cold | slicer | schematic |
+| Bias settled within 2 % after `bias_en` | at most 100 ns | 87.5 ns (outside CI, `make wake`) | tt | wake | schematic |
+| Gated clock pulses under 400 ps from step 13 through idle entry, codes 8, 24, 40, 56 | 0 | 0 (outside CI, `make wake`) | tt | wake | schematic |
 | Channel loss at 1 GHz, 100 ohm ports | 4.9 to 5.1 dB | 5.01 dB | tt | channel | schematic |
 | Channel's in-band differential impedance at 1 GHz (reported) | none | 219.5 ohm | tt | channel | schematic |
 | Pad and ESD capacitance at 0.6 V | 200 to 210 fF | 202.9 fF | tt | channel | schematic |
-| Gated clock pulses under 400 ps at wake | 0 | 0 | every corner | gate | schematic |
-| Logic bench cases failed | 0 | 1 of 27 (a listed miss) | none | logic | model |
+| Data slicers' distance from their eye centre at 1e-12 (project row) | at most 16 ps | 14.5 ps (2.0 to 8.0 ps at the others) | ss_hot | model | model |
+| Bring-up under 2 MHz jitter (project row) | at least 0.3 UIpp | 0.41 UIpp (0.50 at ss_cold) | ss_hot | model | model |
+| Gated clock pulses under 400 ps at wake (project row) | 0 | 0 | every corner | gate | schematic |
+| Logic bench cases failed | 0 | 0 of 35 | none | logic | model |
 | Unknown logic outputs after reset | 0 | 0 | none | logic | Icarus |
 
-The stretch rows are missed: 12.4 pJ/b against 12 pJ/b, and 0.30 UIpp
-against 0.5 UIpp. The one failed logic case, sinusoidal jitter on the
-synthetic parameters, is a listed miss on the pending list: that made-up
-channel tolerates only 0.15 UIpp on the model, and every case passes on the
-measured tt parameters.
+The energy stretch row is missed, 13.4 pJ/b against 12 pJ/b; the clock tree's
+offset lines take 1.4 pJ/b of it (Energy page). The jitter tolerance's stretch
+row, 0.5 UIpp, is met at both slow corners. The wake bench's figures come
+from `make wake` at tt on the cells of this tree, outside CI, because its 22.7
+CPU minutes do not fit beside the lane in CI's 200 (CPU page); its two rows
+stand on the pending list.
 
 The lane ran at these codes, which the logic settled to on the model under
 the lane's own conditions (no sinusoidal jitter, drift or mismatch):
 
-| Corner | Interpolator code | Trims (de, do, ee, eo) | Level |
-|---|---|---|---|
-| tt | 12 | 11, 11, 11, 11 | 25 |
-| ss_hot | 63 | 12, 12, 12, 12 | 20 |
-| ss_cold | 61 | 12, 12, 12, 12 | 27 |
-| ff_cold | 46 | 13, 13, 13, 13 | 25 |
+| Corner | Interpolator code | Trims (de, do, ee, eo) | Level | Data offsets (de, do) |
+|---|---|---|---|---|
+| tt | 59 | 16, 16, 16, 16 | 24 | 57, 56 |
+| ss_hot | 55 | 14, 14, 14, 14 | 21 | 57, 56 |
+| ss_cold | 56 | 15, 15, 15, 15 | 27 | 58, 57 |
+| ff_cold | 2 | 16, 16, 16, 16 | 25 | 77, 76 |
 
 `doc/model_training_tt.png` is a bring-up on the model at tt, drawn by
 `doc/plots/training.py` from `tests/cases/model_tt.params`, and
@@ -122,16 +128,17 @@ make test
 ```
 
 CI runs `bash .ci/run`, which installs what it uses, runs `make test` and
-prints its CPU and wall time. A clean clone took 133.7 CPU minutes, 28.9
+prints its CPU and wall time. A clean clone took 181.0 CPU minutes, 40.2
 minutes on 8 cores (CPU page).
 
 `make lane CORNER=ss_cold` runs another corner. These make targets run
 outside CI and write their logs in `build/`: `make pi-sweep` (the interpolator
 at every corner, about 25 to 40 CPU minutes a corner), `make trim-samples`
 (the offset trim over 16 samples, about 22 CPU minutes), `make trim-s5` (trimmed at -40 C and
-measured at 125 C), `make wake-sweep` (the enable time across 1 ns at each
-wake code, about 3 CPU hours) and `make crossed` (every block deck at the
-crossed corners). `make model-params` measures
+measured at 125 C), `make wake` (the wake bench at tt, about 23 CPU
+minutes), `make wake-sweep` (the enable time across 1 ns at each wake code,
+about 3 CPU hours) and `make crossed` (every block deck at the crossed
+corners). `make model-params` measures
 the blocks at tt and writes `tests/cases/model_tt.params`, the parameters
 that the logic bench runs on. `python3 benches/logic.py` runs the logic bench
 on its own, and `make model-all PARAMS=FILE` runs the model's figures on one
@@ -154,17 +161,19 @@ parameter file.
 ## The lane and model benches
 
 `benches/lane.py` is both benches. Each first measures the blocks at its
-corner with `benches/measure.py` (about 4 CPU minutes): the clean data pulse
+corner with `benches/measure.py` (about 5 CPU minutes): the clean data pulse
 response from the TX select edge to the slicer inputs, the slicers' kickback
 and clock edges, the interpolator's phase at all 64 codes by `.ac`, the trim
-and level DAC curves, the front end's noise and the bias settling. It writes
+and level DAC curves, the front end's noise, the bias settling and the data
+slicers' clock offset at all 128 offset codes. It writes
 them as the model's parameter file and runs the link model with the logic.
 
 As `model` it prints the model's figures: the jitter tolerance at 2 MHz, the
-word clocks from leaving idle to the first error-free word, and the level
-margin. As `lane` it trains the logic on the model under the lane's own
-conditions, then runs the whole transistor lane once at the trims,
-interpolator code and level that the logic settled to. The lane deck starts
+bring-up tolerance, the word clocks from leaving idle to the first error-free
+word, the level margin and the data slicers' distance from their eye centre.
+As `lane` it trains the logic on the model under the lane's own conditions,
+then runs the whole transistor lane once at the trims, interpolator code,
+level and data offsets that the logic settled to. The lane deck starts
 from an operating point, settles for 12 ns and carries PRBS7 through both
 channels, with 128 compared bits after an 8-bit alignment preamble. The bench
 recovers the bits from the deserialiser outputs at `rclk_250`, aligns them and
