@@ -290,8 +290,40 @@ The offset is monotonic at every crossing. At ff_hot_low one step is 1.71
 times the mean (12.0 ps against 7.0), and the superposed curve lies 2.19 ps
 from the run at one of its check codes, over the 2 ps that the measurements
 hold the model's curve to; no measurement runs at a crossing, so neither is
-judged by a row. The deserialiser's deck was not run again at the crossings
-with its hand-over on the error clock.
+judged by a row.
+
+The deserialiser's deck, with its hand-over on the error clock (the even data
+deserialiser with ``late`` high, the odd one with ``late`` low, both offsets
+at code 64), also ran again once at each crossing (schematic):
+
+.. list-table:: rx_deserialiser with its hand-over at the crossings
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - ff_hot_low
+     - ss_bcs
+     - ff_wcs
+   * - words in order (of 8), ``data_slot_shift``
+     - 8, 0
+     - 8, 0
+     - 8, 0
+     - 8, 0
+   * - smallest internal setup, hold (ps)
+     - 205, 474
+     - 299, 526
+     - **180**, 487
+     - 347, 479
+   * - slicer setup, hold (ps)
+     - 709, 256
+     - 853, 142
+     - 562, 278
+     - 859, 130
+
+Every word was in order at every crossing. The smallest internal setup, the
+half-cycle copy from ``r`` to ``rl``, is 180 ps at ss_bcs, under the 200 ps
+asked of an internal transfer, as at ss_hot and ss_cold (193 and 195 ps,
+deserialiser offset hand-over note).
 
 Listed misses
 -------------
@@ -333,10 +365,11 @@ Listed misses
 Not run
 -------
 
-Every block deck ran at every crossing before the clock tree had its offset
-lines and the deserialiser its hand-over on the error clock; of those two,
-only the clock tree's deck ran at the crossings again. channel_12mm ran at
-ss_cold and ff_wcs only and gave the same figures there, because it
+Every block deck ran at every crossing. The clock tree's and the
+deserialiser's ran again in their present form; the other decks that hold the
+clock tree as a load (pi_output_buffer, rx_clock_divider, rx_front_end_ac)
+ran with the tree before its offset lines and were not run again.
+channel_12mm ran at ss_cold and ff_wcs only and gave the same figures there, because it
 holds no kit device. rx_clock_tree's first run reached the 30-minute limit of
 a deck with the machine shared; run again, it took 3.7 to 4.0 CPU minutes a
 corner.

@@ -66,9 +66,9 @@ and 8 mV sigma slicer offsets (Model page).
 The energy stretch row is missed, 13.4 pJ/b against 12 pJ/b; the clock tree's
 offset lines take 1.4 pJ/b of it (Energy page). The jitter tolerance's stretch
 row, 0.5 UIpp, is met at both slow corners. The wake bench's figures come
-from `make wake` at tt on the cells of this tree, outside CI, because its 22.7
-CPU minutes do not fit beside the lane in CI's 200 (CPU page); its two rows
-stand on the pending list.
+from one run of that bench at tt on the cells of this tree, outside CI (`make
+wake` runs it), because its 22.7 CPU minutes do not fit beside the lane in
+CI's 200 (CPU page); its two rows stand on the pending list.
 
 The lane ran at these codes, which the logic settled to on the model under
 the lane's own conditions (no sinusoidal jitter, drift or mismatch):
