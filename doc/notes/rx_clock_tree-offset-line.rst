@@ -52,6 +52,17 @@ rests at its node's rail and the first edge swings it away from the off
 switch's conduction. The first pulse is now 482 to 504 ps at the four
 corners.
 
+Data decisions in the wrong word slot
+-------------------------------------
+
+With the first line, the deserialiser chose a data decision's word slot in
+the data clock's own domain against ``rclk_500`` on the error clock's phase,
+so a data decision landed one slot early or late wherever the offset moved
+the data clock across that sampling instant (scratch sweeps, schematic).
+Fix: the data deserialisers hand their decisions over on the error clock of
+their parity (deserialiser offset hand-over note), which holds them in their
+slot over at least -450 to +450 ps of offset at every corner.
+
 Stages and latency (tried, not kept)
 ------------------------------------
 

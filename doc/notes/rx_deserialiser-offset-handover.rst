@@ -18,7 +18,7 @@ cell retimed ``d`` on its own ``ck`` and picked ``r`` or ``rl`` from the level
 of its own ``ck`` sampled after rising ``rclk_500``. Where the data clock's
 edge crossed that sampling instant, the pick flipped and the data decision
 landed one slot early or late. The first sweep, with real deserialisers, the
-divider and ideal clocks (schematic, see the clock tree's offset-line note),
+divider and ideal clocks (schematic, scratch runs of the first offset line),
 kept every data decision in its slot only over about -230 to +280 ps at tt,
 -270 to +200 ps at ff_cold, -110 to +200 ps at ss_cold and -30 to +200 ps at
 ss_hot.
