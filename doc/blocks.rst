@@ -192,10 +192,11 @@ No stage carries more than 8 units, so that each settles within the half period 
 rests low switches its MIMs to ``vss`` through NMOS and a node that rests
 high to ``vdd`` through PMOS on the inverted bit, so that an off MIM's plate
 rests at its node's rail and the first edge after the gate opens is not
-shortened. The offset rises by one step a code, and a code change while the
-clock runs moves the data clock edge by at most the difference of the codes,
-because an edge in flight sees the old loads before its stage and the new
-ones after it. The logic changes a code at most once a word.
+shortened. The offset rises by one step a code. An edge in flight when the
+code changes sees the old loads before its stage and the new ones after it,
+so its delay lies between the two codes' delays; that follows from the
+line's structure and was not simulated. The logic changes a code at most once
+a word.
 
 The block deck (``benches/blocks/rx_clock_tree.sp``, schematic, both lines
 loaded by a slicer with its trim, the deserialiser clock pin and 60 um of
