@@ -5,10 +5,13 @@ CI must finish within 120 minutes on a machine with two cores, so the whole of
 ``.ci/run`` is held to 200 CPU minutes (user plus system). ``.ci/run`` prints
 its own total at the end. The figures below are from one run of ``.ci/run``
 on a clean clone of 50f99e5 with an empty HOME, on 8 cores: 181.0 CPU minutes
-and 40.2 minutes of wall time, with the verdict SIGNOFF OPEN. Earlier runs of
-one tree moved by up to about 20 % from run to run (133.7, 147.3 and 159.7
-CPU minutes for trees before the clock tree had its offset lines), so this
-tree has less headroom than that spread.
+and 40.2 minutes of wall time, with the verdict SIGNOFF OPEN. A second run on
+a clean clone of 5f495fb, whose tree differs from 50f99e5 only in documents
+and the pending list's reasons, took 155.9 CPU minutes and 36.0 minutes of
+wall time and printed the same figures. Earlier runs of one tree moved by up
+to about 20 % from run to run (133.7, 147.3 and 159.7 CPU minutes for trees
+before the clock tree had its offset lines), so 181.0 leaves less headroom
+than that spread.
 
 The lane and model benches print their own CPU, which includes every
 ngspice run and model run that they wait for. The block measurements are part

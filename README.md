@@ -129,7 +129,7 @@ make test
 
 CI runs `bash .ci/run`, which installs what it uses, runs `make test` and
 prints its CPU and wall time. A clean clone took 181.0 CPU minutes, 40.2
-minutes on 8 cores (CPU page).
+minutes on 8 cores, and a second one 155.9 CPU minutes (CPU page).
 
 `make lane CORNER=ss_cold` runs another corner. These make targets run
 outside CI and write their logs in `build/`: `make pi-sweep` (the interpolator
