@@ -438,12 +438,10 @@ class Measure:
             "xdmde lde dummy_de vdd vss rx_clock_tree_drive_div",
             "* the slicer clock: a slicer with its trim at code 16, its deserialiser's 2 fF clock pin and 60 um",
             "vip sin_p 0 0.905", "vin sin_n 0 0.895", "vref sref 0 0.9"]
-        for name in ("de",):
-            lines += [f"xs{name} sin_p sin_n sref sref ck_{name} x{name}_p x{name}_n q{name} q{name}_b vdd vss slicer",
-                      f"xt{name} x{name}_p x{name}_n {ties(code_bits(16, 5))} vdd vss slicer_trim",
-                      f"xw_ck_{name} ck_{name} vss cparasitic c=9f", f"xdes_{name} ck_{name} vss cparasitic c=2f",
-                      f"xw_q{name} q{name} vss cparasitic c=3f"]
-        lines.append(f".nodeset v(qde)=0 v(qde_b)={vdd}")
+        lines += ["xsde sin_p sin_n sref sref ck_de xde_p xde_n qde qde_b vdd vss slicer",
+                  f"xtde xde_p xde_n {ties(code_bits(16, 5))} vdd vss slicer_trim",
+                  "xw_ck_de ck_de vss cparasitic c=9f", "xdes_de ck_de vss cparasitic c=2f",
+                  "xw_qde qde vss cparasitic c=3f", f".nodeset v(qde)=0 v(qde_b)={vdd}"]
         probes = "v(clk_pi) v(ck_de)"
         lines += [".control", "set num_threads=1", f"save {probes}", f"tran 10p {end:.3f}n 0 10p",
                   "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
@@ -457,7 +455,7 @@ class Measure:
         if len(rises["ck_de"]) != pulses:
             raise MeasureError(f"data_offset: ck_de rose {len(rises['ck_de'])} times for {pulses} pulses through the gate")
 
-        falls = {"ck_de": crossings(times, columns["v(ck_de)"], vdd / 2, rising=False)}
+        falls = crossings(times, columns["v(ck_de)"], vdd / 2, rising=False)
         offsets = {}
         for n, (code, opened) in enumerate(zip(OFFSET_SEQUENCE, opens)):
             # take the last pulse of the code, whose edges must leave the data line before its bits change
@@ -468,7 +466,7 @@ class Measure:
             if abs(reference - source * 1e-9) > period / 4 * 1e-9:
                 raise MeasureError(f"data_offset: no clk_pi edge near the pulse of code {code}")
             if not (reference < data and data < sets[n] * 1e-9
-                    and falls["ck_de"][index] < codes_at[n + 1] * 1e-9):
+                    and falls[index] < codes_at[n + 1] * 1e-9):
                 raise MeasureError(f"data_offset: the pulse of code {code} leaves the line after its bits change")
             offsets[code] = (data - reference) * 1e12
 
