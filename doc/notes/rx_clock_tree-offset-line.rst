@@ -97,4 +97,14 @@ with the lines, found no operating point at ss_cold and ff_cold: the direct
 Newton step ended in NaN and ngspice gave up without stepping, and at
 ff_cold gmin and source stepping failed too. The run now steps from the
 start (``noopiter``) with 1 Gohm from every node to ground, which found the
-point at both corners (schematic, op-only copies of the run).
+point at all four corners (schematic, copies of the run cut to 0.1 ns); with
+1 Tohm it failed at ss_cold.
+
+The lane deck at ss_cold failed the same way (gmin, source and transient
+stepping) after 12 CPU minutes of trying. It now takes the same two options,
+and copies of it cut to 0.2 ns found the point at all four corners, at
+ff_cold by source stepping. The slicer deck's second search step at ss_cold
+found no point with the deserialiser on ``sde`` (it did without it); 1 Gohm
+fixed it, and at tt moved the thresholds at codes 0 and 31 by 1.6 and
+0.01 mV, within one step of its search. The clean-clone CI runs ran all
+three at every corner.
