@@ -8,7 +8,9 @@ on a clean clone of 50f99e5 with an empty HOME, on 8 cores: 181.0 CPU minutes
 and 40.2 minutes of wall time, with the verdict SIGNOFF OPEN. A second run on
 a clean clone of 5f495fb, whose tree differs from 50f99e5 only in documents
 and the pending list's reasons, took 155.9 CPU minutes and 36.0 minutes of
-wall time and printed the same figures. Earlier runs of one tree moved by up
+wall time and printed the same figures, and a third on a clean clone of
+821c372 (a measurement script tidied, its decks byte-identical) took 182.5
+CPU minutes and 40.6 minutes with the same figures. Earlier runs of one tree moved by up
 to about 20 % from run to run (133.7, 147.3 and 159.7 CPU minutes for trees
 before the clock tree had its offset lines), so 181.0 leaves less headroom
 than that spread.
