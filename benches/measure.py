@@ -54,7 +54,7 @@ NOISE_STOP = 20e9
 BIAS_ENABLE_NS = 2
 BIAS_RUN_NS = 150
 BIAS_BAND = 0.02
-KIT_CELLS = ("sg13g2_buf_1", "sg13g2_buf_4")
+KIT_CELLS = ("sg13g2_buf_1", "sg13g2_buf_4", "sg13g2_buf_8")
 
 # clocked pulse run: the even select edge after the seventh ck1g high phase launches the bit, and the run
 # ends once the kick of the pulse's decision has passed

@@ -22,10 +22,12 @@ LEVEL_DURING_CAL = 0
 PERIOD_NS = 1.0
 CLOCK_CROSS_NS = 0.25
 WARM_PERIODS = 1
-READ_AFTER_NS = 0.75
+READ_AFTER_NS = 0.64
 DECIDED_V = 0.3
 MAX_STEP = "50p"
 CONTROL_OHMS = 2000
+CHANNEL_OHMS = 4.752
+CLOCK_BUFFER = "sg13g2_buf_8"
 SIMULATOR_OPTIONS = "noopiter"
 
 # threshold ramps, in millivolts at the slicer inputs and millivolts a clock period
@@ -36,7 +38,7 @@ SIMULATOR_OPTIONS = "noopiter"
 NOMINAL_GAIN = 0.17
 RESIDUAL_START_MV = -10.5
 RESIDUAL_RESTART_MV = -26.0
-UPPER_START_MV = -6.0
+UPPER_START_MV = -1.5
 RESIDUAL_HIGH_MV = 14.0
 RESIDUAL_RATE_MV = 1.5
 BEFORE_RATE_MV = 8.0
@@ -47,12 +49,13 @@ WIDE_LIMIT_MV = 120.0
 WIDE_RATE_MV = 8.0
 CONFIRM_EDGES = {"residual": 3, "upper": 3, "before": 2}
 EARLY_EDGES = 2
-ZERO_HOLD_NS = 2.5
+ZERO_HOLD_NS = 2.05
 CHECK_AFTER_NS = 0.2
 READ_BEFORE_EDGE_NS = 0.05
-SLEW_NS = 1.0
+SLEW_NS = 0.5
 SETTLE_NS = 0.5
 SAMPLE_AFTER_NS = 0.45
+NOISE_POINTS = 20
 
 
 class TrimError(Exception):
@@ -121,7 +124,7 @@ class TrimBench:
         self.bench.log = lambda message: progress(message)
 
     def deck(self, title, trims, line):
-        """Receiver data path, clock tree and line, the line driver last: every ngspice run of a sample draws
+        """Receiver data path, slicer clocks and line, the line driver last: every ngspice run of a sample draws
         its mismatch in instance order, so both decks must list the shared devices in the same order."""
         vdd = self.vdd
         lines = self.bench.header(title) + [
@@ -140,32 +143,36 @@ class TrimBench:
         lines += [f"xdata rxd_p rxd_n hi ib_fe_d ib_lvl ck_de ck_do ck_ee ck_eo {' '.join(pins)}",
                   f"+ {level} sde sdo see seo vdd vdd vss rx_data"]
 
-        # Drive the clock tree from sine sources through kit buffers, clk_pi low at the operating point. A pulse
-        # source sets four breakpoints a period, and the buffers give the tree real edges without them.
+        # Drive the slicer clocks from sine sources through kit buffers, clk_pi low at the operating point. A pulse
+        # source sets four breakpoints a period, and the buffers give real edges without them.
+        # Kit buffers stand in for rx_clock_tree at the zero-offset code: its four offset lines switch on every
+        # edge and took 70% of the transient's CPU, and it opened its gate only two periods after the operating
+        # point. sg13g2_buf_8 gives 48 ps edges (20 to 80%) into a slicer clock at tt, within the tree's
+        # 45 to 51 ps, and drives ck_de with ck_ee and ck_do with ck_eo at the same instant, as the tree does.
         frequency = 1 / PERIOD_NS
         lines += [f"vck ck_src 0 sin({vdd / 2} {vdd / 2} {frequency}g 0 0 -90)",
                   f"vckb ckb_src 0 sin({vdd / 2} {vdd / 2} {frequency}g 0 0 90)",
                   "xckp clk_pi ck_src vdd vss sg13g2_buf_4", "xckn clk_pi_b ckb_src vdd vss sg13g2_buf_4",
-                  "xw_clk_pi clk_pi vss cparasitic c=3f", "xw_clk_pi_b clk_pi_b vss cparasitic c=3f",
-                  "* both data offsets at 64, the zero-offset code",
-                  "xtree clk_pi clk_pi_b hi " + measure.ties(code_bits(measure.OFFSET_ZERO, measure.OFFSET_BITS) * 2)
-                  + " ck_de ck_do ck_ee ck_eo ck_div vdd vss rx_clock_tree"]
-        lines += [f"xw_ck_{name} ck_{name} vss cparasitic c=9f" for name in SLICERS + ("div",)]
-        lines += ["* kit buffers stand in for the deserialisers' data and clock inputs and the divider's"]
+                  "xw_clk_pi clk_pi vss cparasitic c=3f", "xw_clk_pi_b clk_pi_b vss cparasitic c=3f"]
+        lines += [f"xclock_{name} ck_{name} {'clk_pi' if name.endswith('e') else 'clk_pi_b'} vdd vss {CLOCK_BUFFER}"
+                  for name in SLICERS]
+        lines += [f"xw_ck_{name} ck_{name} vss cparasitic c=9f" for name in SLICERS]
+        lines += ["* kit buffers stand in for the deserialisers' data and clock inputs"]
         lines += [f"xload_s{name} s{name}_in s{name} vdd vss sg13g2_buf_1" for name in SLICERS]
-        lines += [f"xload_ck_{name} ck_{name}_in ck_{name} vdd vss sg13g2_buf_1" for name in SLICERS + ("div",)]
+        lines += [f"xload_ck_{name} ck_{name}_in ck_{name} vdd vss sg13g2_buf_1" for name in SLICERS]
 
-        # pads and channel; the quiet clock pair ends in 50 ohm at mid at both ends
+        # pads and the channel by its DC resistance; the quiet clock pair ends in 50 ohm at mid at both ends
+        # The line is static in the search and moves at most 8 mV a nanosecond at the slicer inputs on the
+        # ramps, which read the differential at the slicer inputs themselves, so the 24-section ladder adds
+        # nothing there but a third of the transient's CPU. Its coupled inductors would also leave the noise
+        # run's operating point after the transient off its DC solution.
         lines += [f"xw_{net} {net} vss cparasitic c=3f" for net in ("txd_p", "txd_n", "txc_p", "txc_n")]
         lines += [f"xpad_{pin} {pin} vdd vss pad_esd" for pin in measure.PADS]
-        lines += ["xchannel txd_p txd_n txc_p txc_n rxd_p rxd_n rxc_p rxc_n vss channel_12mm"]
+        lines += [f"rchannel_{near[2:]} {near} {far} {CHANNEL_OHMS}"
+                  for near, far in (("txd_p", "rxd_p"), ("txd_n", "rxd_n"), ("txc_p", "rxc_p"), ("txc_n", "rxc_n"))]
         lines += [f"xw_{pin} {pin} vss cparasitic c=7.5f" for pin in measure.PADS[4:]]
         lines += [f"vclock_mid clock_mid 0 {vdd / 2}"]
         lines += [f"rend_{pin} {pin} clock_mid 50" for pin in ("txc_p", "txc_n", "rxc_p", "rxc_n")]
-
-        # Hold the gate's latches open through the operating point, as the running clock leaves them.
-        lines.append(".ic " + " ".join(f"v(xtree.{net})={vdd}" for net in ("sync1", "sync2", "sync3", "gate_e",
-                                                                            "gate_o")))
         return lines + line
 
     def schedule(self):
@@ -275,8 +282,8 @@ class TrimBench:
         opening = [(0.0, 0.0), (ZERO_HOLD_NS, 0.0)]
         opening += [(ZERO_HOLD_NS + at, value) for at, value in transition(first["profile"])]
         line = ["* bench source at mid, 50 ohm a side, in place of the SST",
-                f"vline_p line_p 0 pwl({pwl_text(opening, vdd, 1)})",
-                f"vline_n line_n 0 pwl({pwl_text(opening, vdd, -1)})",
+                f"vline_p line_p 0 ac 0.5 pwl({pwl_text(opening, vdd, 1)})",
+                f"vline_n line_n 0 ac 0.5 180 pwl({pwl_text(opening, vdd, -1)})",
                 "rline_p line_p txd_p 50", "rline_n line_n txd_n 50"]
         lines = self.deck("slicer thresholds on ramps of the line", trims, line)
 
@@ -338,7 +345,17 @@ class TrimBench:
             control += [f"let phase = {index + 1}", "end", "end", "end"]
         control += [f"if phase lt {len(phases)}", "resume", "end", "end",
                     "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-                    f"wrdata {name}.txt {probes} v(xdata.dp) v(xdata.dn)", "quit", ".endc"]
+                    f"wrdata {name}.txt {probes} v(xdata.dp) v(xdata.dn)"]
+
+        # Take the noise at the slicer inputs for the rounding votes, with the line back at mid and every slicer
+        # clock low, as in the front end's own noise run. The operating point after the transient is sound,
+        # because the channel stands as resistors.
+        control += ["delete all", f"alter @vline_p[pwl] = [ 0 {vdd / 2} 1e-9 {vdd / 2} ]",
+                    f"alter @vline_n[pwl] = [ 0 {vdd / 2} 1e-9 {vdd / 2} ]",
+                    f"alter @vckb[sin] = [ {vdd / 2} {vdd / 2} {1 / PERIOD_NS}g 0 0 -90 ]",
+                    f"noise v(xdata.dp, xdata.dn) vline_p dec {NOISE_POINTS} {measure.NOISE_START:g} "
+                    f"{measure.NOISE_STOP:g}",
+                    "let total = onoise_total", "echo noise_v = $&total", "quit", ".endc"]
         text = self.bench.run(name, lines + control, "thresholds")
 
         columns = read_table(self.bench.folder / f"{name}.txt")
@@ -375,7 +392,8 @@ class TrimBench:
             found.append({"label": phase["label"], "samples": samples, "start": start, "end": end})
         bias = {key: self.bench.figure(text, key, name) for key in ("bias_iref", "bias_level")}
         operating = self.bench.figure(text, "zero_line_v", name) * 1e3
-        return found, zero, operating, bias
+        noise = self.bench.figure(text, "noise_v", name) * 1e3
+        return found, zero, operating, bias, noise
 
     def move_line(self, profile):
         """Control lines that take the line from its level now to the start of a ramp and along it."""
@@ -606,12 +624,12 @@ def measure_offsets(bench, codes, kinds=("residual", "before")):
     the slicer inputs where each slicer's decisions flip, less the one that the zero line gives, in mV."""
     phases = [residual_phase(codes)] + ([upper_phase(codes)] if "upper" in kinds else []) + \
         ([before_phase(codes)] if "before" in kinds else [])
-    found, zero, operating, bias = bench.thresholds(phases, "thresholds")
+    found, zero, operating, bias, noise = bench.thresholds(phases, "thresholds")
     result = {kind: {} for kind in kinds}
     for segment in found:
         for slicer in SLICERS:
             result[segment["label"]][slicer] = reading(segment["samples"][slicer], zero[slicer])
-    return result, zero, operating, bias
+    return result, zero, operating, bias, noise
 
 
 def shown(item):
@@ -661,13 +679,11 @@ def main():
             if undecided:
                 progress(f"{undecided} decisions had under {DECIDED_V} V on the latch when read")
 
-            # take the rounding votes' noise from the front end's .noise run of this sample
-            sigma = bench.bench.frontend()["noise_v"] * 1e3
-            progress(f"the front end's noise at the slicer inputs is {sigma:.3f} mV rms")
 
         kinds = ("residual",) + (("upper",) if rounding else ()) + \
             (() if arguments.residual_only or arguments.codes_out else ("before",))
-        offsets, zero, operating, bias = measure_offsets(bench, codes, kinds)
+        offsets, zero, operating, bias, sigma = measure_offsets(bench, codes, kinds)
+        progress(f"the noise at the slicer inputs is {sigma:.3f} mV rms")
         if search_bias is not None and search_bias != bias:
             raise TrimError(f"the search and threshold decks drew different mismatch: {search_bias} against {bias}")
         progress(f"the zero line gives {operating:+.2f} mV at the slicer inputs at rest, and "
