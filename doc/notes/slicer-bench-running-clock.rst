@@ -1,0 +1,39 @@
+slicer bench: four slicers on a running clock
+=============================================
+
+What was seen
+-------------
+
+The slicer deck took each decision from its own operating point, so one
+step cost 7 to 13 CPU seconds at tt (126 CPU seconds for the 18 steps of the
+even data slicer at codes 0 and 31). Four slicers at four codes would have
+taken about 15 CPU minutes a corner, and the trim fault reruns the deck at
+every corner.
+
+The first deck with a running clock clocked both pairs at a 1.5 ns period,
+de and ee 0.5 ns after each move of the line and do and eo 0.5 ns later, and
+read the line's input once a step, before the de and ee edges. At code 15 it
+gave -12.0 mV for de and +1.6 mV for do, and -11.8 mV for ee and +1.5 mV for
+eo, although the two slicers of each kind are the same circuit on the same
+nets (tt, schematic, scratch runs).
+
+Cause
+-----
+
+The front end peaks, so a step of the line overshoots at the slicer inputs
+and settles in about 2 ns. A step of -0.6 V at the source gave -108.0 mV at
+the slicer inputs after 0.2 ns, -121.3 mV after 0.5 ns, -107.1 mV after 1 ns
+and -103.8 mV once settled (the slicer deck with a ramped source, tt). do and
+eo decided 0.5 ns after the reading that stood for their input, while the
+input was still moving by several millivolts.
+
+Fix
+---
+
+Only one pair of slicers is clocked at a time, de with ee and then do with
+eo, the other pair resting in precharge. The line moves once a 1.5 ns period,
+the input is read 50 ps before the pair's edge, 0.95 ns after the move, and
+the latch nodes 0.45 ns after the edge. The bisection's last steps move the
+line by a few millivolts at the source, so its overshoot there is far below
+the step of the search. de and do then agree within 0.01 mV at every code, as
+do ee and eo. The deck took about 3.5 CPU minutes at tt for 102 steps.
