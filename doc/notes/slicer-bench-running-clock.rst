@@ -35,5 +35,11 @@ eo, the other pair resting in precharge. The line moves once a 1.5 ns period,
 the input is read 50 ps before the pair's edge, 0.95 ns after the move, and
 the latch nodes 0.45 ns after the edge. The bisection's last steps move the
 line by a few millivolts at the source, so its overshoot there is far below
-the step of the search. de and do then agree within 0.01 mV at every code, as
-do ee and eo. The deck took about 3.5 CPU minutes at tt for 102 steps.
+the step of the search. de and do then agree within 0.01 mV at every code
+at tt, as do ee and eo.
+
+A 1.2 ns period, with the input read 0.65 ns after each move, was tried to
+cut the deck's CPU. It gave a middle step of 15.0 mV at tt against 11.3 mV at
+1.5 ns, and de and do 12 mV apart at code 0, so the line and the front end's
+recovery from each decision's kick had not settled, and the period stays at
+1.5 ns.
