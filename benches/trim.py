@@ -22,9 +22,7 @@ LEVEL_DURING_CAL = 0
 PERIOD_NS = 1.0
 CLOCK_CROSS_NS = 0.25
 WARM_PERIODS = 1
-# Read each search decision at the slicer's output just before the next crossing, where it holds at every
-# corner; the latch nodes 0.4 ns after the edge were not yet resolved at ss_cold.
-READ_AFTER_NS = 0.95
+READ_AFTER_NS = 0.64
 DECIDED_V = 0.3
 MAX_STEP = "50p"
 CONTROL_OHMS = 2000
@@ -51,7 +49,7 @@ WIDE_LIMIT_MV = 120.0
 WIDE_RATE_MV = 8.0
 CONFIRM_EDGES = {"residual": 3, "upper": 3, "before": 2}
 EARLY_EDGES = 2
-ZERO_HOLD_NS = 2.5
+ZERO_HOLD_NS = 2.05
 CHECK_AFTER_NS = 0.2
 READ_BEFORE_EDGE_NS = 0.05
 SLEW_NS = 0.5
@@ -201,7 +199,7 @@ class TrimBench:
         trims = {slicer: [bit * vdd for bit in code_bits(START_CODE, TRIM_BITS)] for slicer in SLICERS}
         line = ["* data lane held at mid, as during OFFSET_CAL", "xsstd lo hi lo hi txd_p txd_n vdd vss tx_sst"]
         lines = self.deck("offset calibration search with the data lane at mid", trims, line)
-        probes = " ".join(f"v(s{name})" for name in SLICERS)
+        probes = " ".join(f"v(xdata.xs{name}.lat_p) v(xdata.xs{name}.lat_n)" for name in SLICERS)
         control = [".control", "set num_threads=1", f"save {probes} v(iref) v(ib_lvl) v(rxd_p) v(rxd_n)"]
         control += [f"let code_{name} = {START_CODE}" for name in SLICERS]
         control += [f"stop when time = {read:.3f}n" for _, read in steps[:-1]]
@@ -223,7 +221,7 @@ class TrimBench:
                 if position:
                     control.append("resume")
                 control += ["let last = length(time) - 1",
-                            f"let decided = v(s{name})[last] - {vdd / 2}",
+                            f"let decided = v(xdata.xs{name}.lat_n)[last] - v(xdata.xs{name}.lat_p)[last]",
                             "let now = time[last]", f"echo decision_{position} = $&decided",
                             f"echo code_{position} = $&code_{name}", f"echo time_{position} = $&now"]
                 # drop the trial bit on a 0 and set the next; the sixth decision is the density check
@@ -679,7 +677,7 @@ def main():
                 flag = ", OUT OF RANGE" if item["out_of_range"] else ""
                 progress(f"{slicer}: trials {trials}, code {item['code']}{flag}")
             if undecided:
-                progress(f"{undecided} decisions lay within {DECIDED_V} V of mid-supply when read")
+                progress(f"{undecided} decisions had under {DECIDED_V} V on the latch when read")
 
 
         kinds = ("residual",) + (("upper",) if rounding else ()) + \

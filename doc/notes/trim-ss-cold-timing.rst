@@ -23,10 +23,14 @@ slicer's edge at tt, and at ss_cold the latch had not yet resolved there.
 Fix
 ---
 
-The zero line is held for 2.5 ns again, as before the bench was reworked, and
-the search reads each decision at the slicer's output, which its SR latch
-holds through the precharge, 0.95 ns after the crossing, just before the
-next one. The next trial code is set there, and it reaches the trim through
-its 2 kohm source resistance well before the slicer's next edge. At tt the
-search then found the same codes on samples 1 to 4 as with the latch read
-(Trim page).
+Not made yet. Holding the zero line for 2.5 ns again and reading each search
+decision at the slicer's output, which its SR latch holds through the
+precharge, 0.95 ns after the crossing, was tried. At tt it changed the codes
+found on every one of samples 1 to 4 (eo of sample 1 at 16 in place of 17,
+for instance), and three of the four residual ramps started again from
+-26 mV, so the search decided lower. The next trial code is then set only
+0.29 ns before the slicer's next edge, against 0.6 ns with the latch read,
+which is the likely cause; it was not separated from the longer zero line,
+which the search does not see. The bench therefore keeps its tt read times, and ``make
+trim-ss-cold`` waits for read times that follow the slicer clock's own edge
+at each corner.
