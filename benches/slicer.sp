@@ -124,26 +124,33 @@ save xdata.xsde.lat_p xdata.xsde.lat_n xdata.xsdo.lat_p xdata.xsdo.lat_n xdata.x
 * the line moved, since the front end overshoots a step of the line by about a sixth and settles in
 * 2 ns, and its decisions on the latch nodes 0.45 ns after the edge, where the next level is set.
 let k = 0
-while k < 120
+while k < 110
   let at = 0.95e-9 + 1.5e-9 * k
   stop when time = $&at
   let at = 1.45e-9 + 1.5e-9 * k
   stop when time = $&at
   let k = k + 1
 end
-tran 5p 180n 0 50p
+tran 5p 165n 0 50p
 let supply = v(vlog)[0]
 let half = supply / 2
 
 * Bisect each slicer's threshold on the line differential at the source, at codes 0, 31 and 15 with
-* the other slicers waiting at 16 as during calibration, over +/-1.2 V at the source, to 37.5 mV
-* there at the ends of the trim and 4.7 mV at 15. Every search starts with the line at zero.
+* the other slicers waiting at 16 as during calibration, to 37.5 mV at the source at the ends of the
+* trim, from 0 to -1.2 V at code 0 and to +1.2 V at 31, and to 4.7 mV at 15 from +/-1.2 V.
 
 * de at code 0
+* the run stands at the first reading of the line at rest, so it skips a period
+let plus = half - 0.3
+let minus = half + 0.3
+alter vlp dc = $&plus
+alter vln dc = $&minus
+resume
+resume
 let low = -1.2
-let high = 1.2
-let width = 2.4
-let middle = 0
+let high = 0
+let width = 1.2
+let middle = -0.6
 while width > 0.0376
   let input = (v(xdata.dp)[length(time) - 1] - v(xdata.dn)[length(time) - 1]) * 1000
   resume
@@ -179,13 +186,15 @@ echo "de at code 0: $&de_0 mV at the slicer inputs"
 * de at code 31
 alter vlow_de dc = $&supply
 alter vtop_de dc = $&supply
-alter vlp dc = $&half
-alter vln dc = $&half
+let plus = half + 0.3
+let minus = half - 0.3
+alter vlp dc = $&plus
+alter vln dc = $&minus
 resume
-let low = -1.2
+let low = 0
 let high = 1.2
-let width = 2.4
-let middle = 0
+let width = 1.2
+let middle = 0.6
 while width > 0.0376
   let input = (v(xdata.dp)[length(time) - 1] - v(xdata.dn)[length(time) - 1]) * 1000
   resume
@@ -265,13 +274,15 @@ alter vtop_de dc = $&supply
 * ee at code 0
 alter vlow_ee dc = 0
 alter vtop_ee dc = 0
-alter vlp dc = $&half
-alter vln dc = $&half
+let plus = half - 0.3
+let minus = half + 0.3
+alter vlp dc = $&plus
+alter vln dc = $&minus
 resume
 let low = -1.2
-let high = 1.2
-let width = 2.4
-let middle = 0
+let high = 0
+let width = 1.2
+let middle = -0.6
 while width > 0.0376
   let input = (v(xdata.dp)[length(time) - 1] - v(xdata.dn)[length(time) - 1]) * 1000
   resume
@@ -307,13 +318,15 @@ echo "ee at code 0: $&ee_0 mV at the slicer inputs"
 * ee at code 31
 alter vlow_ee dc = $&supply
 alter vtop_ee dc = $&supply
-alter vlp dc = $&half
-alter vln dc = $&half
+let plus = half + 0.3
+let minus = half - 0.3
+alter vlp dc = $&plus
+alter vln dc = $&minus
 resume
-let low = -1.2
+let low = 0
 let high = 1.2
-let width = 2.4
-let middle = 0
+let width = 1.2
+let middle = 0.6
 while width > 0.0376
   let input = (v(xdata.dp)[length(time) - 1] - v(xdata.dn)[length(time) - 1]) * 1000
   resume
@@ -466,15 +479,20 @@ echo "ee at code 16: $&ee_16 mV at the slicer inputs"
 * clock do and eo in place of de and ee
 alter @vck[pulse] = [ 0 0 0.98n 40p 40p 0.46n 1.5n ]
 alter @vcko[pulse] = [ 0 $&supply 0.98n 40p 40p 0.46n 1.5n ]
+* the first decision after a long rest in precharge is not taken, so the run skips a period
 alter vlow_do dc = 0
 alter vtop_do dc = 0
-alter vlp dc = $&half
-alter vln dc = $&half
+let plus = half - 0.3
+let minus = half + 0.3
+alter vlp dc = $&plus
+alter vln dc = $&minus
+resume
+resume
 resume
 let low = -1.2
-let high = 1.2
-let width = 2.4
-let middle = 0
+let high = 0
+let width = 1.2
+let middle = -0.6
 while width > 0.0376
   let input = (v(xdata.dp)[length(time) - 1] - v(xdata.dn)[length(time) - 1]) * 1000
   resume
@@ -510,13 +528,15 @@ echo "do at code 0: $&do_0 mV at the slicer inputs"
 * do at code 31
 alter vlow_do dc = $&supply
 alter vtop_do dc = $&supply
-alter vlp dc = $&half
-alter vln dc = $&half
+let plus = half + 0.3
+let minus = half - 0.3
+alter vlp dc = $&plus
+alter vln dc = $&minus
 resume
-let low = -1.2
+let low = 0
 let high = 1.2
-let width = 2.4
-let middle = 0
+let width = 1.2
+let middle = 0.6
 while width > 0.0376
   let input = (v(xdata.dp)[length(time) - 1] - v(xdata.dn)[length(time) - 1]) * 1000
   resume
@@ -596,13 +616,15 @@ alter vtop_do dc = $&supply
 * eo at code 0
 alter vlow_eo dc = 0
 alter vtop_eo dc = 0
-alter vlp dc = $&half
-alter vln dc = $&half
+let plus = half - 0.3
+let minus = half + 0.3
+alter vlp dc = $&plus
+alter vln dc = $&minus
 resume
 let low = -1.2
-let high = 1.2
-let width = 2.4
-let middle = 0
+let high = 0
+let width = 1.2
+let middle = -0.6
 while width > 0.0376
   let input = (v(xdata.dp)[length(time) - 1] - v(xdata.dn)[length(time) - 1]) * 1000
   resume
@@ -638,13 +660,15 @@ echo "eo at code 0: $&eo_0 mV at the slicer inputs"
 * eo at code 31
 alter vlow_eo dc = $&supply
 alter vtop_eo dc = $&supply
-alter vlp dc = $&half
-alter vln dc = $&half
+let plus = half + 0.3
+let minus = half - 0.3
+alter vlp dc = $&plus
+alter vln dc = $&minus
 resume
-let low = -1.2
+let low = 0
 let high = 1.2
-let width = 2.4
-let middle = 0
+let width = 1.2
+let middle = 0.6
 while width > 0.0376
   let input = (v(xdata.dp)[length(time) - 1] - v(xdata.dn)[length(time) - 1]) * 1000
   resume
