@@ -68,8 +68,9 @@ lane deck by about 7 % was tried and not kept (clock tree offset-line note).
 Benches outside CI
 ------------------
 
-Four benches cost more than CI's total can hold beside the lane, so they run
-as make targets, and their rows stay on the pending list. Their CPU below was
+The benches below cost more than CI's total can hold beside the lane, so they
+run as make targets, and the rows that only they measure stay on the pending
+list. Their CPU below was
 measured with the machine shared, which inflates it somewhat.
 
 .. list-table::
@@ -82,13 +83,15 @@ measured with the machine shared, which inflates it somewhat.
      - the 64 interpolator codes through the clock chain, each held 4
        periods after a 20 ns warm-up, at each corner
      - 31.0 (tt), 24.7 (ss_hot), 27.1 (ss_cold), 36.6 (ff_cold)
-   * - ``make trim-samples``
-     - the offset trim search, its rounding step and the offsets, over 16
-       mismatch samples at tt
-     - 1.9 to 2.1 a sample, 31.6 in all (three at a time)
    * - ``make trim-s5``
-     - the 16 samples trimmed at -40 C and measured at 125 C
-     - 0.7 to 0.9 a sample cold, 0.4 to 0.9 hot
+     - the 16 samples trimmed at each end of the temperature range and
+       measured at the other
+     - 31.9 in all: 0.7 to 1.0 a sample for the search at -40 C, 0.5 to 0.7
+       at 125 C, 0.2 to 0.5 for each residual (two at a time)
+   * - ``make trim-ss-cold``
+     - the trim bench's 16 samples at ss_cold
+     - 0.6 to 1.0 a sample on its first run, which stopped on the bench's tt
+       read times (Trim page)
    * - ``make wake``
      - the wake bench at tt: bias settling and the four code decks, one
        ngspice run at a time
@@ -103,11 +106,20 @@ measured with the machine shared, which inflates it somewhat.
 The plan gave the interpolator bench 4 CPU minutes a corner, the trim bench
 8 for its 16 samples and the wake bench 10. The interpolator's deck holds
 about 1,050 MOSFETs (pi_core alone 393), and each code must be held 4
-periods to settle within about 2 ps, so a sweep simulates about 300 ns. The
-trim search takes 24 decisions, one a clock edge, the rounding step a
-``.noise`` run of the front end, and the three offset ramps 31 to 45 ns more,
-at 1.4 to 1.7 CPU seconds a simulated nanosecond. Its planted fault reruns the
-16 samples at 2.7 to 3.1 CPU minutes each (samples 1 and 2).
+periods to settle within about 2 ps, so a sweep simulates about 300 ns.
+
+The trim bench is now in ``signoff/lane.toml``. Its 16 samples at tt took
+12.2 CPU minutes (35 to 63 CPU seconds a sample, two at a time on a loaded
+machine), with kit buffers in place of the clock tree and the channel as its
+DC resistance (Trim page). The trim bit-order fault is now held to the slicer
+bench's middle-step row, so it reruns the slicer deck at the four corners and
+no longer the trim bench's 16 samples. The slicer deck now measures four
+slicers at four codes in place of one slicer at two, at 129 to 188 CPU
+seconds a corner against 126 at tt before, and with its fault it took 21.5
+CPU minutes over the four corners (slicer trim-span note). Neither has been
+through a clean-clone CI run yet. Against the last one at 182.5 CPU minutes
+they add about 25 CPU minutes (the trim bench's 12.2 and the slicer deck's
+growth and fault, about 13), which would take CI over its 200.
 
 The trim bench and its fault were put into CI once (clean clone of 9b23769).
 By their own prints the 16 samples took 21.4 CPU minutes and the fault's 16

@@ -208,11 +208,13 @@ with its state.
      - Serious
      - The front end's common-mode reference stacks a diode-connected NMOS
        on a divider, so its output common mode follows the NMOS threshold.
-     - Open. ``make trim-s5`` trims the 16 mismatch samples at -40 C and
-       measures them at 125 C with the same codes (typical process, 1.2 V).
-       11 of 16 exceed 12 mV, up to 40.8 mV. The residual follows about
-       3.8 mV a code away from the balanced code, so the codes found cold
-       over-correct hot, far more than the 4 mV estimated (Trim page).
+     - Open. ``make trim-s5`` trims the 16 mismatch samples at one end of
+       the temperature range and measures them at the other with the same
+       codes (typical process, 1.2 V). Trimmed at -40 C, 11 of 16 exceed
+       12 mV at 125 C, up to 45.8 mV; trimmed at 125 C, 9 of 16 exceed it
+       at -40 C, up to 41.6 mV. The residual follows about 4 mV a code away
+       from the balanced code in both directions, far more than the 4 mV
+       estimated (Trim page).
    * - S6
      - The transmit side has no ready signal, so the user cannot tell which
        words are sent after ``idle_req`` falls.
@@ -452,7 +454,11 @@ offset and to the benches outside CI, and are still open (pending list).
        trim, so about one lane in twenty ends calibration in FAULT.
      - Serious
      - M5's fix, with the reach measured in the lane's own conditions.
-     - Not yet built (pending list, ``review_m6``).
+     - Open. The slicer bench gives the reach at ss_cold for every slicer
+       (-80.4 to -86.6 mV at code 0, +86.6 mV at code 31, others waiting at
+       16), but ``make trim-ss-cold`` does not yet run there, so the offsets
+       before trim at ss_cold are not measured (Trim page; pending list,
+       ``review_m6``).
    * - M7
      - Front-end sinks leave saturation at ss_hot.
      - Serious
@@ -471,7 +477,11 @@ offset and to the benches outside CI, and are still open (pending list).
      - Serious for the sign-off
      - Benches within the CPU budget, and a measured bound printed where a
        ramp ends unflipped.
-     - Not yet closed (pending list, ``review_m9``).
+     - Partly closed. The trim bench is in the lane configuration at about
+       12 CPU minutes for its 16 samples, and the trim fault is held to the
+       slicer bench's middle-step row at every corner (Trim page). The
+       interpolator rows are still met only outside CI (pending list,
+       ``review_m9``).
    * - M10
      - The proportional path moved the code a whole step nearly every word,
        16 to 20 ps rms of wander with no jitter.

@@ -30,16 +30,35 @@ sample at the typical corner and prints ``residual_mv`` (at the final codes),
 ``before_mv``.
 
 Its decks hold the bias cell, the data lane's ``rx_data`` (front end, level
-DAC, four slicers and their trims), the real ``rx_clock_tree``, all eight
-pads, ``channel_12mm`` and the line driver. The clock pair of the channel ends
-in 50 ohm at mid at both ends. Kit buffers stand in for the deserialisers'
-data and clock inputs and the divider's clock input, because the four
-deserialisers and the divider would add 918 MOSFETs to the 460 of the search
-deck. The clock tree is driven by 1 GHz sine sources through two
-sg13g2_buf_4, which give clk_pi edges of 52 to 59 ps (20 to 80%) and the
-slicer clocks 45 to 51 ps (34 and 44 ps from a 40 ps pulse). A pulse source is
-not used because each of its corners forces short time steps, and the sine
-sources cut the time points by 36% and the Newton iterations by 23%.
+DAC, four slicers and their trims), all eight pads, the channel and the line
+driver. The clock pair of the channel ends in 50 ohm at mid at both ends. Kit
+buffers stand in for the deserialisers' data and clock inputs, because the
+four deserialisers would add several hundred MOSFETs to the decks. Three more
+parts stand in for the lane's own, each for a reason given beside it in the
+bench:
+
+- The channel is its DC resistance, 4.752 ohm a line, as in the slicer bench.
+  The line is static during the search and moves at most 8 mV a nanosecond at
+  the slicer inputs on the ramps, whose readings are taken at the slicer
+  inputs themselves, so the 24-section ladder changes nothing that the bench
+  reads. It took about a third of the transient's CPU, and its coupled
+  inductors leave an operating point after a transient off its DC solution
+  (see the trim bench's operating-point note), which the noise run below
+  needs.
+- One sg13g2_buf_8 a slicer clock stands in for ``rx_clock_tree``. The
+  tree's four offset lines switch on every edge, and with them it took 69% of
+  the search deck's transient (a 10 ns run took 36.6 CPU seconds with the
+  tree and 13.1 with the buffers, both with the ladder). The tree also opened
+  its gate only on the third clk_pi edge after the operating point, so the
+  bench's first decision read a slicer at rest (trim bench clock-tree note).
+  Driven from clk_pi and clk_pi_b, the buffers give the slicer clocks 48 ps
+  rising and falling edges (20 to 80%) at tt, within the tree's 45 to 51 ps,
+  fire ck_de with ck_ee and ck_do with ck_eo at the same instant as the tree
+  does at the zero-offset code, and put the slicer edges 0.24 ns after
+  clk_pi's source crossing at tt, about where the tree puts them.
+- clk_pi and clk_pi_b come from 1 GHz sine sources through two
+  sg13g2_buf_4 in place of the interpolator's output buffer. A pulse source
+  is not used because each of its corners forces short time steps.
 
 The search runs in one transient from an operating point with the SST at
 ``mid`` and the clock running as on the chip. The first decision is taken one
@@ -47,21 +66,26 @@ clock period after the operating point, so every slicer has decided once
 before it. A slicer's six decisions (five trial bits and the density check)
 take six consecutive edges of its own clock, and the next slicer starts on
 the first edge of its own phase, half a period after the density check,
-because it already sits at code 10000. The transient stops 0.75 ns after each
-of the searched slicer's clock crossings, about 0.4 ns after its clock edge
-and still in evaluation, reads the latch, sets the next trial code through the
-register's 2 kohm source resistance and resumes. One decision stands for each
-64-decision vote, because the devices are noiseless in a transient. The 24
-decisions take 23.4 ns.
+because it already sits at code 10000. The transient stops 0.64 ns after each
+of the searched slicer's clock crossings, 0.4 ns after its clock edge at tt
+and still in evaluation, reads the latch, sets the next trial code through
+the register's 2 kohm source resistance and resumes. These read times are set
+for tt and do not hold at ss_cold (trim bench ss_cold read-time note). One
+decision stands for each 64-decision vote, because the devices are
+noiseless in a transient. The 24 decisions take 23.4 ns after the first
+clock period.
 
 A noiseless decision cannot show the rounding step, so the bench computes its
 two votes instead. It reads each slicer's threshold at c and at c + 1 on the
-ramps below, and the front end's noise at the slicer inputs from the ``.noise``
-run of ``frontend()`` in ``benches/measure.py``, on the same sample (about
-1.5 mV rms at tt). Each vote's expected ones are 64 Phi(-t / sigma), with t
-the threshold and sigma the noise, and the rule above then gives the final
-code. Thresholds mirrored about zero fill exactly one vote between them and
-keep c, as a tie of counts does.
+ramps below, and the noise at the slicer inputs from a ``.noise`` run at the
+end of the ramps, with the line back at mid and every slicer clock low, as in
+the front end's own noise run (about 1.5 mV rms at tt; 1.503 mV against the
+front end's own 1.506 mV on sample 1). Each vote's expected ones are 64
+Phi(-t / sigma), with t the threshold and sigma the noise, and the rule above
+then gives the final code. Thresholds mirrored about zero fill exactly one
+vote between them and keep c, as a tie of counts does. The sum of the two
+votes exceeds 64 exactly when t(c) + t(c + 1) < 0, whatever the noise, so
+the noise sets only the printed votes, never the final code.
 The search deck keeps c for a slicer that has been searched, so a slicer
 searched later sees its neighbour at c, not at its rounded code.
 
@@ -72,16 +96,20 @@ order, and the bench checks that the bias cell and the level DAC read the same
 in both. The line's levels below are given at the slicer inputs for a
 nominal gain of 0.17 from the source, and every figure uses the differential
 that is read at the slicer inputs 50 ps before each of a slicer's clock
-edges. The line is
-held at zero for 2.5 ns, and each slicer's reading at its second edge is its
-zero reading. The line then rises with the found codes from -10.5 mV at
-1.5 mV a clock period, and at 8 mV a period above +14 mV. Every trim then
-moves one code up (31 stays) and the line rises again from -6 mV at the same
-rates, since the threshold one code up lies at or just above zero. The
-trims then move to code 15 and the line rises at 8 mV a period from 10 mV
-below the lowest offset that the codes allow for, taken as 2 or 12 mV a code
-from code 15, whichever is lower. Each slicer's threshold one code up is
-therefore read with the other three slicers one code up as well.
+edges. The line is held at zero for 2.05 ns, and each slicer's reading at its
+second edge is its zero reading. The line then rises with the found codes
+from -10.5 mV at 1.5 mV a clock period, and at 8 mV a period above +14 mV.
+Every trim then moves one code up (31 stays) and the line rises again from
+-3 mV at the same rates, since the search decided 0 at code c + 1 and the
+threshold one code up therefore lies above zero in the search's conditions.
+The ramp's first counted edges come a period after its start, at -1.5 and
+0 mV, so a slicer whose threshold one code up lies below zero in the ramp
+deck starts the ramp again from -26 mV (samples 2 and 13 below, about 15 CPU
+seconds each). The trims then move to code 15 and the line rises at 8 mV a
+period from 10 mV below the lowest offset that the codes allow for, taken as
+2 or 12 mV a code from code 15, whichever is lower. Each move of the line
+between ramps takes a 0.5 ns slew and a 0.5 ns hold. Each slicer's threshold
+one code up is read with the other three slicers one code up as well.
 
 The transient stops once a period to read the four slicers' outputs, so the
 ramps follow the slicers:
@@ -107,19 +135,19 @@ gave a slicer no decision at all.
 ``python3 benches/trim.py --self-test`` checks the search, the flip, the
 readings and their bounds, the worst case and the ramps against known answers
 and a garbled codes file, and ``tests/test_bench_figures.py`` checks the
-rounding step on known thresholds. You can run one sample with
-``signoff sim`` on a configuration that holds the bench, for example
-``--corner tt --samples 2``, and the 16 samples with
-``make trim-samples TRIM_JOBS=4``.
+rounding step on known thresholds. The bench is in ``signoff/lane.toml``, so
+you can run two samples with ``signoff sim signoff/lane.toml trim --corner tt
+--samples 2`` and the 16 with ``make trim-samples TRIM_JOBS=3``.
 
 Results at tt
 -------------
 
 Schematic, typical corner, 1.2 V, 27 C, mismatch seeds 1 to 16, from
-``make trim-samples TRIM_JOBS=3`` (``signoff sim`` with three samples at a
-time, other jobs sharing the machine). The residual is the flip less the zero
-line's reading, so a negative value is a threshold below the zero line. The
-final codes are those of the rounding step.
+``signoff sim signoff/lane.toml trim --corner tt --samples 16 -j 2`` (two
+samples at a time, with other jobs loading the machine to a load average of
+about 7 on its 8 cores). The residual is the flip less the zero line's
+reading, so a negative value is a threshold below the zero line. The final
+codes are those of the rounding step.
 
 .. list-table::
    :header-rows: 1
@@ -136,170 +164,224 @@ final codes are those of the rounding step.
    * - 1
      - 16, 16, 15, 17
      - 16, 16, 15, 17
-     - -3.34, -3.62, -4.52, -1.63
-     - -3.34, -3.62, -4.52, -1.63
-     - 4.519
-     - 4.519
-     - 13.435
-     - 113
+     - -2.56, -3.32, -3.94, -0.74
+     - -2.56, -3.32, -3.94, -0.74
+     - 3.939
+     - 3.939
+     - 16.623
+     - 49
    * - 2
-     - 12, 14, 14, 13
+     - 12, 13, 14, 13
      - 13, 14, 14, 13
-     - -6.98, -1.34, -1.89, -2.62
-     - +1.02, -1.34, -1.89, -2.62
-     - 6.983
-     - 2.620
-     - 13.035
-     - 115
+     - -7.42, -8.10, -3.12, -3.68
+     - +0.31, -1.71, -3.12, -3.68
+     - 8.095
+     - 3.675
+     - 12.623
+     - 59
    * - 3
      - 12, 9, 9, 10
      - 13, 9, 9, 10
-     - -4.75, -2.90, -3.35, -1.59
-     - +3.68, -2.90, -3.35, -1.59
-     - 4.750
-     - 3.685
-     - 39.727
-     - 113
+     - -4.55, -2.36, -2.84, -0.85
+     - +2.50, -2.36, -2.84, -0.85
+     - 4.550
+     - 2.835
+     - 41.589
+     - 53
    * - 4
      - 16, 18, 13, 17
-     - 16, 18, 13, 17
-     - -1.78, -1.26, -3.06, -1.26
-     - -1.78, -1.26, -3.06, -1.26
-     - 3.064
-     - 3.064
-     - 24.433
-     - 126
+     - 16, 18, 14, 17
+     - -1.46, -3.42, -4.15, -0.60
+     - -1.46, -3.42, +4.14, -0.60
+     - 4.149
+     - 4.136
+     - 28.637
+     - 49
    * - 5
-     - 22, 22, 20, 18
+     - 22, 22, 21, 18
      - 22, 23, 21, 19
-     - -3.31, -4.01, -5.84, -4.01
-     - -3.31, +3.38, +2.78, +3.38
-     - 5.840
-     - 3.383
-     - 59.376
-     - 115
+     - -3.05, -5.30, +1.60, -3.68
+     - -3.05, +0.33, +1.60, +3.56
+     - 5.297
+     - 3.563
+     - 55.495
+     - 50
    * - 6
-     - 18, 20, 20, 21
+     - 18, 20, 19, 21
      - 18, 21, 20, 22
-     - -0.65, -5.19, +3.68, -5.19
-     - -0.65, +1.92, +3.68, +3.34
-     - 5.194
-     - 3.682
-     - 52.560
-     - 128
+     - -1.63, -6.38, -5.97, -6.38
+     - -1.63, +0.58, +2.29, +0.58
+     - 6.377
+     - 2.294
+     - 49.846
+     - 47
    * - 7
      - 17, 16, 13, 11
      - 17, 16, 13, 11
-     - -3.18, -1.25, -0.60, +0.13
-     - -3.18, -1.25, -0.60, +0.13
-     - 3.184
-     - 3.184
-     - 30.209
-     - 126
+     - -2.74, -2.05, -1.30, +0.66
+     - -2.74, -2.05, -1.30, +0.66
+     - 2.745
+     - 2.745
+     - 31.895
+     - 43
    * - 8
      - 10, 12, 13, 11
-     - 11, 12, 13, 11
-     - -6.75, -2.67, -3.16, -1.44
-     - +0.92, -2.67, -3.16, -1.44
-     - 6.750
-     - 3.163
-     - 28.117
-     - 116
+     - 11, 12, 14, 11
+     - -7.24, -4.02, -4.32, -2.68
+     - +0.94, -4.02, +3.88, -2.68
+     - 7.236
+     - 4.016
+     - 29.182
+     - 40
    * - 9
      - 19, 18, 20, 20
      - 20, 19, 20, 21
-     - -5.34, -4.71, -0.59, -3.60
-     - +2.22, +0.67, -0.59, +3.27
-     - 5.337
-     - 3.270
-     - 45.133
-     - 124
+     - -5.50, -6.40, -1.22, -3.59
+     - +2.64, +1.72, -1.22, +3.09
+     - 6.403
+     - 3.086
+     - 43.551
+     - 38
    * - 10
-     - 19, 18, 18, 17
-     - 20, 19, 19, 18
-     - -4.42, -3.71, -3.17, -4.94
-     - +2.66, +3.35, +2.66, +2.04
-     - 4.943
-     - 3.355
-     - 34.130
-     - 113
+     - 19, 18, 18, 18
+     - 20, 19, 18, 18
+     - -5.86, -5.07, -2.95, +0.88
+     - +2.80, +3.64, -2.95, +0.88
+     - 5.858
+     - 3.645
+     - 38.262
+     - 39
    * - 11
      - 13, 10, 13, 14
-     - 14, 11, 14, 14
-     - -4.52, -5.15, -5.65, -3.92
-     - +2.12, +1.63, +0.87, -3.92
-     - 5.648
-     - 3.922
-     - 30.593
-     - 119
+     - 14, 11, 14, 15
+     - -4.30, -4.95, -5.68, -3.72
+     - +2.39, +1.78, +1.05, +2.96
+     - 5.679
+     - 2.958
+     - 31.952
+     - 35
    * - 12
      - 15, 13, 15, 13
      - 16, 14, 16, 14
-     - -7.91, -6.41, -4.74, -5.17
-     - +0.71, +1.58, +3.51, +2.88
-     - 7.912
-     - 3.509
-     - 11.775
-     - 121
+     - -9.07, -6.65, -4.60, -5.09
+     - +0.91, +0.28, +3.79, +3.11
+     - 9.067
+     - 3.793
+     - 6.660
+     - 40
    * - 13
+     - 15, 13, 13, 13
      - 15, 13, 14, 13
-     - 15, 13, 14, 13
-     - -1.88, -1.38, -1.88, -2.51
-     - -1.88, -1.38, -1.88, -2.51
-     - 2.506
-     - 2.506
-     - 7.377
-     - 112
+     - -2.65, -2.21, -8.95, -2.09
+     - -2.65, -2.21, -1.04, -2.09
+     - 8.947
+     - 2.648
+     - 13.759
+     - 63
    * - 14
-     - 9, 10, 13, 13
-     - 9, 10, 14, 13
-     - -1.09, -4.08, -5.98, -2.64
-     - -1.09, -4.08, +1.11, -2.64
-     - 5.982
-     - 4.084
-     - 38.131
-     - 119
+     - 8, 10, 13, 13
+     - 9, 11, 14, 13
+     - -7.52, -4.11, -5.91, -4.11
+     - -0.45, +2.90, +1.20, -4.11
+     - 7.523
+     - 4.112
+     - 39.923
+     - 44
    * - 15
      - 19, 17, 17, 16
-     - 19, 17, 17, 16
-     - -2.05, -2.24, -2.05, -3.56
-     - -2.05, -2.24, -2.05, -3.56
-     - 3.562
-     - 3.562
-     - 32.014
-     - 119
+     - 19, 18, 17, 16
+     - -2.77, -3.59, -1.61, -3.59
+     - -2.77, +3.11, -1.61, -3.59
+     - 3.588
+     - 3.588
+     - 28.511
+     - 41
    * - 16
      - 12, 14, 13, 14
      - 12, 15, 14, 15
-     - -3.58, -4.95, -5.60, -6.03
-     - -3.58, +2.70, +0.69, +0.26
-     - 6.030
-     - 3.583
-     - 18.922
-     - 117
+     - -3.00, -4.96, -5.54, -6.31
+     - -3.00, +2.87, +0.91, +0.14
+     - 6.311
+     - 3.000
+     - 19.351
+     - 40
 
-The search found the same codes as before the rounding step, and its
-residuals repeat the earlier record: 62 of the 64 lie below zero, their mean
-is -3.36 mV and the worst is 7.91 mV (sample 12, de). The rounding step moved
-26 of the 64 slicers one code up. At the final codes 36 of the 64 residuals
-lie below zero, their mean is -0.39 mV, they range from -4.52 to +3.68 mV, and
-the worst ``residual_mv`` is 4.52 mV (sample 1, ee), so ``offset_residual`` is
-met on all 16 samples with 7.5 mV to spare. One code up the threshold lay 5.4 to
-9.4 mV higher (7.4 mV on average), so a residual of up to about half of that
-remains. The front
-end's noise at the slicer inputs was 1.42 to 1.56 mV rms.
+At the codes found, 61 of the 64 residuals lie below zero, their mean is
+-3.91 mV and the worst is 9.07 mV (sample 12, de). The rounding step moved 32
+of the 64 slicers one code up. At the final codes 32 of the 64 residuals lie
+below zero, their mean is -0.19 mV, they range from -4.11 to +4.14 mV, and the
+worst ``residual_mv`` is 4.14 mV (sample 4, ee), so ``offset_residual`` is met
+on all 16 samples with 7.9 mV to spare. The noise at the slicer inputs was
+1.42 to 1.55 mV rms.
 
-The worst ``before_mv`` is 59.4 mV on sample 5, and 3 of 16 samples exceed
-the stretch row's 40 mV. No slicer ended out of range, and no decision had
-under 0.3 V on the latch when read. Six flips at the codes found and four one
-code up show decisions that overlap by 1.0 to 1.6 mV. The ramp before trim of
-sample 12 started again from -50 mV. The SST at ``mid`` left -2.6 to +1.3 mV
-differential at the receiver pads, which the search sees and the bench source
-does not. Against the earlier record, 60 of the 64 offsets before trim moved
-by +0.1 to +0.7 mV, now that their ramp follows the ramp one code up, and four
-by -6.2 to -7.2 mV (do of samples 2 and 13, de of samples 6 and 7), because
-at code 15 the slicers flip near the same input and move each other's flips
-(see below).
+The worst ``before_mv`` is 55.5 mV on sample 5, and 4 of 16 samples exceed
+the stretch row's 40 mV (samples 3, 5, 6 and 9, at 41.6, 55.5, 49.8 and
+43.6 mV). The ramp one code up started again from -26 mV on
+samples 2 and 13, and the ramp before trim from -50 mV on samples 12 and 13.
+No slicer ended out of range.
+
+Against the bench before this rework
+------------------------------------
+
+The bench before the rework no longer runs on the present clock tree (trim
+bench clock-tree note), so the stand-ins were compared in two ways on the
+same schematic at tt.
+
+A copy of the bench with the real ``rx_clock_tree`` and ``channel_12mm`` in
+both decks, two more periods before the search's first decision and a zero
+line 2 ns longer, so that the tree's late gate is passed, ran samples 1 and 2
+(``signoff sim`` with ``--samples 2 -j 2``, at the same time as the bench's
+own run of them). It took 172 and 173 CPU seconds a sample (search 75 and 79,
+ramps 98 and 94) against 49 and 59 for the bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Bench
+     - Codes found
+     - Final codes
+     - Residual at the final codes (mV)
+   * - 1
+     - real tree and ladder
+     - 16, 16, 15, 17
+     - 16, 16, 15, 17
+     - -3.28, -2.72, -4.71, -0.25
+   * - 1
+     - kit buffers and resistance
+     - 16, 16, 15, 17
+     - 16, 16, 15, 17
+     - -2.56, -3.32, -3.94, -0.74
+   * - 2
+     - real tree and ladder
+     - 13, 14, 14, 13
+     - 13, 14, 14, 13
+     - +0.41, -1.24, -0.73, -1.24
+   * - 2
+     - kit buffers and resistance
+     - 12, 13, 14, 13
+     - 13, 14, 14, 13
+     - +0.31, -1.71, -3.12, -3.68
+
+On sample 1 the codes agree and the residuals move by -0.60 to +0.77 mV,
+about half of the ramp's 1.5 mV step, and a flip is the midpoint of two
+readings 1.5 mV apart, so a shift of a few tenths of a millivolt at the
+slicer can move it by a whole step. On sample 2 the search decided the last
+trial bit of de and of do the other way (12 and 13 in place of 13 and 14),
+the rounding step took both back up, and the final codes agree. The residual
+ramp runs at the codes found, so ee and eo, whose partners then sat one code
+lower, moved by 2.4 mV. The same sensitivity is described below for other
+slight changes to the decks. The noise run could not be made with the ladder,
+whose operating point after a transient is off (trim bench operating-point
+note), so the copy took 1.5 mV, which does not change any final code.
+
+Against the table that this page gave before the clock tree had its offset
+lines (samples 1 to 4, bench with the real tree then), the codes found agree
+on 15 of 16 slicers (do of sample 2 at 13 in place of 14) and the final codes
+on 15 of 16 (ee of sample 4 at 14 in place of 13, where its thresholds at 13
+and 14 lay at -4.15 and +4.14 mV, a tie within 0.01 mV). Where the codes
+agree, the residuals moved by -2.16 to +0.89 mV, most of them by +0.2 to
++0.9 mV.
 
 Waiting code and the last trial bit
 -----------------------------------
@@ -332,67 +414,223 @@ spread further than the trim's step suggests, up to about 12 mV a code.
 CPU
 ---
 
-A sample took 112 to 128 CPU seconds (31.6 CPU minutes for the 16 samples,
-three at a time with other jobs on the machine): 44 to 52 for the search, 6 to
-11 for the front end's ``.noise`` run and 56 to 74 for the ramps. Run with
-sample 2 alone, two at a time, sample 1 took 101 CPU seconds (38, 8 and 54).
-Before the rounding step a sample took 71 to 94 CPU seconds (82 on average,
-21.8 CPU minutes for the 16, four at a time on a shared machine), 38 to 51 for
-the search and 33 to 46 for the ramps, and sample 1 took 89. The rounding step
-adds the ``.noise`` run and the ramp one code up, 11 to 16 ns from -6 mV at
-1.4 to 1.7 CPU seconds a nanosecond, about 20 to 40 CPU seconds a sample in
-all, so the 16 samples are not held to the 22 CPU minutes of the bench without
-it. The thresholds one code
-up lay at +0.26 mV and above, so that ramp could start nearer zero and save
-about 3 ns, with a restart from -26 mV for any slicer below its start.
+The bench is in ``signoff/lane.toml``, and its 16 samples at tt took 730 CPU
+seconds (12.2 CPU minutes) in the run above: 35 to 63 CPU seconds a sample,
+45.6 on average, of which 18 to 26 for the search deck and 16 to 41 for the
+ramp deck with its noise run. The machine was shared with other jobs at a
+load average of about 7 on 8 cores, and on it the same deck's CPU time varied
+by up to 40% from one run to the next (a 10 ns copy of the ramp deck took
+10.0 and 6.1 CPU seconds). The two samples whose ramp one code up started again
+took 59 and 63.
 
-Before this bench was reworked a sample took 156 to 200 CPU seconds (47 CPU
-minutes for the 16), and the earlier bench took 160 CPU seconds for sample 1
-on the same machine during that work. The search simulates 23.4 ns and the
-ramps now 31.5 to 44.5 ns, each deck with about 4 s of parsing and 3 s of
-operating point. A nanosecond costs 1.4 to 1.7 CPU seconds, of which the
-channel takes about a third (a 10 ns run took 18.9 s of transient with the
-channel and 12.6 s with its DC resistance in its place). These changes gave
-the rework's saving:
+With the clock tree in its present form the bench before this rework took
+3.9 CPU minutes a sample (search 82 to 83 CPU seconds, thresholds 142), and
+it did not run to the end (trim bench clock-tree note). Earlier, with the
+tree before its offset lines, it took 112 to 128 CPU seconds a sample.
 
-- the sine clock sources, a third fewer time points;
-- the search on consecutive edges from the operating point, 23.4 ns in place
-  of 25.2 ns;
-- ramps that end when every slicer has flipped and start where the offsets
-  can lie, 20.5 to 29.5 ns (before the ramp one code up) in place of 54 ns,
-  with no second deck for a wide ramp;
-- the offsets before trim at 8 mV a period in place of 5 mV.
+Each deck costs about 2.6 CPU seconds to read and solve its operating point.
+Where the time went, from 10 ns copies of the search deck of sample 1 at tt,
+run one after the other:
 
-The following were timed on a 10 ns run of the search deck and not taken.
-reltol 2e-3 cut the Newton iterations by 22%, but whole runs of samples 1 and
-2 at that setting moved residuals by up to 4.1 mV and offsets before trim by
-up to 4.6 mV, with decisions overlapping by up to 4.1 mV. KLU cut the
-transient by about 13%, but its operating point took 1,600 iterations in
-place of 250. Maximum steps of 30, 40, 60, 100 and 200 ps all took more
-iterations than 50 ps, and bypass and itl4 did not change the time. chgtol
-1e-13 with abstol 1e-9 cut the iterations by a quarter and was not tried on
-the figures. Of the decks' devices only the kit buffer on ck_div (4 MOSFETs)
-loads nothing that the slicers see, and it stays as the tree's real load on
-that output. The SST (68 of the search deck's 460 MOSFETs) stays in the
-search, and the clock tree (83) stays in both decks because it drives the
-slicer clocks.
+.. list-table::
+   :header-rows: 1
 
-This is well above the 8 CPU minutes that the plan gives the trim bench for
-its 16 samples, and the planted fault reruns the samples at 2.7 to 3.1 CPU
-minutes each (two samples run), so the bench stays a make target outside CI
-(see the planted fault below).
+   * - Clock drivers
+     - Channel
+     - CPU (s)
+   * - rx_clock_tree
+     - ladder
+     - 36.6
+   * - rx_clock_tree
+     - DC resistance
+     - 30.0
+   * - kit buffers
+     - ladder
+     - 13.1
+   * - kit buffers
+     - DC resistance
+     - 8.2
 
-Trim at -40 C, residual at 125 C
---------------------------------
+The rework's saving came from these changes:
+
+- kit buffers in place of the clock tree, about two thirds of the transient;
+- the channel's DC resistance in place of the ladder, about half of what
+  was left;
+- the noise at the end of the ramp deck in place of the front end's own deck,
+  one deck fewer (about 8 to 11 CPU seconds);
+- a zero line of 2.05 ns in place of 2.5 ns, 0.5 ns slews in place of 1 ns
+  and the ramp one code up from -3 mV in place of -6 mV, about 4 ns of the
+  ramp deck.
+
+These were tried on whole copies of the ramp deck of sample 1 and not kept.
+KLU took as long as the default solver when both ran side by side, moved one
+flip by 1.34 mV, and cannot run the noise analysis. trtol 12 cut the deck's
+time by about 10% but moved the flips by up to 0.9 mV and one offset before
+trim by 8 mV. Gear integration took 64% longer, and maximum steps of 25 and
+100 ps each took longer than 50 ps. A noise run of 5 points a decade in place
+of 20 changed the noise by 1% and the CPU time by less than the machine's
+spread. Only 37 in place of 326 ``stop`` points in the ramp deck saved about
+1 CPU second. sg13g2_buf_8 or sg13g2_buf_16 driven straight from the sine
+sources gave rising slicer clock edges of 54 and 64 ps, outside the tree's 45
+to 51 ps, so the two sg13g2_buf_4 stay in front of them.
+
+Trim at one end of the temperature range, residual at the other
+---------------------------------------------------------------
 
 ``make trim-s5`` writes a configuration with two corners at the typical
-process and 1.2 V (tt_cold at -40 C and tt_hot at 125 C), searches and rounds
-every sample at -40 C (``--codes-out``, with the ramps at the codes found and
-one code up but not the ramp before trim), and measures the residual at 125 C
-with the same codes (``--codes-in`` with ``--residual-only``). The record
-below comes from ``make trim-s5 TRIM_JOBS=4`` on seeds 1 to 16, before the
-bench had the rounding step, when ``--codes-out`` ran no ramps. It has not
-been run again with the rounding step.
+process and 1.2 V (tt_cold at -40 C and tt_hot at 125 C). It searches and
+rounds every sample at -40 C (``--codes-out``, with the ramps at the codes
+found and one code up but not the ramp before trim) and measures the residual
+at 125 C with the same codes (``--codes-in`` with ``--residual-only``), then
+does the same the other way round, and prints both. The residual ramp at the
+other end is the bench's own, so a residual beyond +14 mV is read at 8 mV a
+period.
+
+Schematic, typical process, 1.2 V, mismatch seeds 1 to 16, from ``make
+trim-s5 TRIM_JOBS=2`` on the present front end. The codes are the final codes
+of the rounding step at the end where they were found.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Codes at -40 C
+     - Residual at 125 C (mV)
+     - residual_mv
+     - Codes at 125 C
+     - Residual at -40 C (mV)
+     - residual_mv
+   * - 1
+     - 17, 17, 16, 18
+     - +10.65, +6.06, +7.85, +14.16
+     - 14.155
+     - 16, 16, 15, 16
+     - -6.80, -5.95, -6.80, -11.77
+     - 11.769
+   * - 2
+     - 13, 14, 14, 13
+     - -0.16, -5.01, -5.43, -5.01
+     - 5.434
+     - 13, 15, 15, 14
+     - +0.06, +6.56, +7.39, +5.00
+     - 7.393
+   * - 3
+     - 11, 8, 8, 9
+     - -25.96, -24.24, -22.52, -22.44
+     - 25.961
+     - 14, 11, 11, 12
+     - +19.28, +16.61, +19.28, +23.65
+     - 23.647
+   * - 4
+     - 16, 18, 14, 17
+     - +1.08, -0.73, +4.99, +3.12
+     - 4.990
+     - 16, 18, 13, 17
+     - -2.90, -2.23, -4.33, -3.31
+     - 4.331
+   * - 5
+     - 23, 23, 22, 19
+     - +17.77, +10.78, +17.77, +15.47
+     - 17.769
+     - 21, 22, 19, 17
+     - -16.81, -11.44, -19.91, -17.52
+     - 19.908
+   * - 6
+     - 20, 23, 22, 24
+     - +25.12, +29.00, +32.64, +36.35
+     - 36.354
+     - 17, 19, 18, 20
+     - -19.16, -24.42, -24.53, -26.41
+     - 26.410
+   * - 7
+     - 18, 16, 13, 11
+     - +5.33, +1.79, +0.10, +0.49
+     - 5.333
+     - 17, 16, 13, 11
+     - -4.50, -2.34, +0.27, +1.02
+     - 4.498
+   * - 8
+     - 9, 11, 12, 10
+     - -31.77, -23.37, -25.07, -21.49
+     - 31.767
+     - 13, 14, 15, 13
+     - +25.84, +21.72, +17.90, +21.72
+     - 25.840
+   * - 9
+     - 23, 22, 23, 23
+     - +45.81, +42.43, +45.81, +42.43
+     - 45.813
+     - 17, 16, 17, 18
+     - -41.61, -37.96, -41.61, -37.96
+     - 41.610
+   * - 10
+     - 20, 19, 19, 18
+     - +9.71, +7.85, +8.50, +6.43
+     - 9.713
+     - 19, 18, 18, 17
+     - -9.39, -7.26, -7.47, -8.66
+     - 9.394
+   * - 11
+     - 13, 10, 14, 14
+     - -10.55, -13.80, -3.77, -8.50
+     - 13.802
+     - 14, 12, 14, 15
+     - +7.06, +15.64, +4.27, +6.47
+     - 15.638
+   * - 12
+     - 17, 14, 16, 14
+     - +16.91, +6.11, +10.79, +10.30
+     - 16.913
+     - 15, 13, 15, 13
+     - -14.14, -11.96, -11.18, -10.75
+     - 14.143
+   * - 13
+     - 15, 13, 14, 13
+     - -7.53, -7.06, -6.46, -7.06
+     - 7.533
+     - 16, 14, 15, 14
+     - +8.47, +7.98, +7.20, +7.98
+     - 8.474
+   * - 14
+     - 8, 10, 13, 13
+     - -16.44, -8.86, -9.39, -4.71
+     - 16.439
+     - 10, 11, 14, 13
+     - +10.61, +8.62, +2.85, -0.84
+     - 10.611
+   * - 15
+     - 20, 18, 18, 18
+     - +16.63, +8.73, +12.02, +20.28
+     - 20.279
+     - 18, 17, 16, 16
+     - -14.11, -9.25, -10.92, -10.56
+     - 14.109
+   * - 16
+     - 11, 14, 13, 14
+     - -17.97, -16.20, -14.33, -14.71
+     - 17.971
+     - 13, 16, 15, 16
+     - +12.82, +15.36, +17.66, +15.36
+     - 17.664
+
+Trimmed at -40 C and measured at 125 C, 11 of 16 samples exceed 12 mV and
+the worst is 45.8 mV (sample 9). Trimmed at 125 C and measured at -40 C, 9 of
+16 exceed it and the worst is 41.6 mV (sample 9 again). At the end where
+they were trimmed the same samples gave 1.5 to 4.3 mV at -40 C and 1.9 to
+5.7 mV at 125 C. Over the 64 slicers the residual at 125 C follows 3.8 mV a
+code times (code - 15), with a correlation of 0.90, as in the record below;
+the codes found at 125 C lie 6 codes lower to 4 codes higher than those found
+at -40 C (9 of 64 equal), and the residual at -40 C follows -4.0 mV a code
+from code 15, with a correlation of -0.62. In both directions the residual
+at the other end grows with the code's distance from 15, so the correction
+that a code makes differs between the two ends, and the S5 case stays open
+both ways. The run took 31.9 CPU minutes: 40 to 57 CPU
+seconds a sample for the search at -40 C, 29 to 43 at 125 C, and 10 to 28
+for each residual at the other end.
+
+The record below comes from ``make trim-s5 TRIM_JOBS=4`` on seeds 1 to 16,
+trimmed at -40 C only, before the bench had the rounding step, with the clock
+tree before its offset lines and the channel ladder.
 
 .. list-table::
    :header-rows: 1
@@ -496,14 +734,46 @@ drift is not separated. The circuit was not changed. The residual ramp started
 again from -26 mV on four samples, and on three more went on down to -120 mV.
 A sample took 43 to 55 CPU seconds cold and 25 to 52 hot.
 
+Offsets before trim against the reach at ss_cold
+------------------------------------------------
+
+``make trim-ss-cold`` runs the bench's 16 samples at ss_cold (slow process,
+1.14 V, -40 C), where the trim reaches least. The slicer bench gives each
+slicer's threshold at codes 0 and 31 there with the other slicers waiting at
+16 (slicer trim-span note), and an offset before trim can be cancelled only
+while it lies inside those ends, with some room for the rounding step.
+
+The first run of ``make trim-ss-cold TRIM_JOBS=2`` did not give figures.
+Its search read 6 to 10 of each sample's 24 decisions with under 0.3 V on
+the latch, and its ramp deck found only one ck_do edge on the zero line, so
+11 of the 12 samples that had finished stopped with an error, because the
+bench's read times are set for tt (trim bench ss_cold read-time note). The
+offsets before trim at ss_cold are therefore not measured yet.
+
+The reach at ss_cold from the slicer bench (schematic, ``signoff sim
+signoff/lane.toml slicer --corner ss_cold``), as the thresholds at codes 0
+and 31 with the other slicers waiting at 16, is -80.4 and +86.6 mV for de
+and do and -86.6 and +86.6 mV for ee and eo, each to about 3 mV. At tt the worst
+offset before trim is 55.5 mV (sample 5, table above), well inside that
+reach, but the offsets before trim at ss_cold and the front end's own offset
+there, which the redesign of ``rx_front_end`` in progress aims to lower, have
+to be measured with the bench itself once its read times follow each
+corner's slicer clock.
+
 Planted fault
 -------------
 
 ``tests/faults/slicer_trim_order.patch`` wires the trim code to slicer_trim's
-capacitors in reversed order, so bit 0 switches the largest capacitors. The
-search no longer converges on the threshold, and ``offset_residual`` fails.
+capacitors in reversed order, so bit 0 switches the largest capacitors. Code
+15 then switches 30 units and code 16 one, so the threshold falls by about
+29 steps from code 15 to 16. The fault is held in ``signoff/lane.toml`` to
+the slicer bench's ``trim_mid_step`` row, which runs at every corner at a
+small part of the trim bench's cost (see the slicer trim-span note for the
+deck and its figures with and without the fault).
 
-Samples 1 and 2 were run on a copy of the tree with the patch applied and the
+The search no longer converges on the threshold, and ``offset_residual``
+fails too. The trim bench's own record of the fault follows, from before the
+kit buffers and the channel's DC resistance. Samples 1 and 2 were run on a copy of the tree with the patch applied and the
 rounding step in the bench (``signoff sim`` with ``--samples 2 -j 1``).
 
 .. list-table::

@@ -35,8 +35,15 @@ eo, the other pair resting in precharge. The line moves once a 1.5 ns period,
 the input is read 50 ps before the pair's edge, 0.95 ns after the move, and
 the latch nodes 0.45 ns after the edge. The bisection's last steps move the
 line by a few millivolts at the source, so its overshoot there is far below
-the step of the search. de and do then agree within 0.01 mV at every code
+the step of the search. de and do then agree within 0.03 mV at every code
 at tt, as do ee and eo.
+
+do and eo rest in precharge while de and ee are searched, and the first
+decision after that rest came out wrong: with do's search at code 0 started
+on it, do ended at -101.6 mV at ff_cold against -138.1 mV for de, near the
+search's first level. The run now lets a period pass after switching the
+clocks, as it does after the operating point, before the first decision that
+it takes.
 
 A 1.2 ns period, with the input read 0.65 ns after each move, was tried to
 cut the deck's CPU. It gave a middle step of 15.0 mV at tt against 11.3 mV at

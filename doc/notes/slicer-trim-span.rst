@@ -79,3 +79,85 @@ about 4.8 mV at tt (benches/blocks/slicer_trim.sp). The planned 150 fF nodes
 would give a finer step and less reach, but a node of about 100 fF already
 made clock-to-q at ss_cold 430 ps (see slicer-regeneration.rst), so the nodes
 were sized for speed and the trim reach follows from them.
+
+Every slicer and the middle step
+--------------------------------
+
+The deck now measures all four slicers. The two slicers of a pair are
+clocked together at a 1.5 ns period, de with ee and then do with eo, while
+the other pair rests in precharge (slicer bench running-clock note). Each
+slicer is bisected at codes 0, 31 and 15 with the other three waiting at 16,
+as during calibration, and each pair together at 16, with the level code at
+0 as during calibration. The line moves once a period and the search runs
+over +/-1.2 V at the source, to 37.5 mV there at the ends of the trim and
+4.7 mV at codes 15 and 16 (about 6 and 0.8 mV at the slicer inputs at tt).
+``trim_span_mv`` is the smallest of every slicer's ``-threshold`` at code 0
+and threshold at code 31. ``trim_mid_step_mv`` is the smallest of every
+slicer's threshold at 16 less its threshold at 15, and the project's row
+``trim_mid_step`` holds it to at least 2.5 mV, a third of the mean step at tt
+(the span over 31 codes, 7.3 mV). At the middle all five bits switch, so a
+step there shows a bit that is missing, reversed or out of ratio first, and a
+code up must still raise the threshold by a usable part of a step for the
+rounding step to centre the residual.
+
+Schematic, ``signoff sim signoff/lane.toml slicer --corner CORNER``, and the
+same on a copy of the tree with ``tests/faults/slicer_trim_order.patch``
+applied. The CPU is that of the ``signoff sim`` run without and with the
+fault, two runs at a time on a machine shared with other jobs.
+
+.. list-table:: Thresholds at the slicer inputs (mV), de, do, ee, eo
+   :header-rows: 1
+
+   * - Corner
+     - Code 0
+     - Code 31
+     - Step 15 to 16
+     - ``trim_span_mv``
+     - ``trim_mid_step_mv``
+     - With the fault
+     - CPU (s)
+   * - tt
+     - -110.2, -110.2, -116.8, -116.8
+     - 116.8, 116.8, 116.8, 116.8
+     - 11.3, 11.3, 11.3, 11.3
+     - 110.2
+     - 11.3
+     - -221.6 (missed)
+     - 188, 186
+   * - ss_hot
+     - -94.6, -94.6, -94.7, -94.7
+     - 102.0, 102.1, 102.1, 102.1
+     - 9.0, 8.1, 9.0, 9.0
+     - 94.6
+     - 8.1
+     - -185.7 (missed)
+     - 130, 141
+   * - ss_cold
+     - -80.4, -80.4, -86.6, -86.6
+     - 86.6, 86.6, 86.6, 86.6
+     - 8.3, 8.3, 8.3, 8.3
+     - 80.4
+     - 8.3
+     - -162.4 (missed)
+     - 149, 161
+   * - ff_cold
+     - -138.1, -131.1, -138.1, -138.1
+     - 138.1, 138.1, 144.8, 144.8
+     - 11.9, 10.7, 10.9, 10.9
+     - 131.1
+     - 10.7
+     - -260.0 (missed)
+     - 172, 161
+
+Every corner meets both rows, and under the fault ``trim_mid_step_mv`` lies
+at -162 to -260 mV, so the fault fails the row at every corner. The ends of
+the trim reach further than with the first deck (110.2 against 68.4 mV at
+tt, 80.4 against 52.6 mV at ss_cold). The error slicers now sit at level code
+0 as during calibration and the slicers decide on a running clock, and which
+of the two moves the ends was not separated. The middle step is larger than
+the mean step over the trim (11.3 against 7.3 mV at tt), so
+the thresholds are not evenly spaced at the middle. At the ends, where the
+search stops at 37.5 mV at the source, the two slicers of a kind differ by up
+to 7 mV at ff_cold, one step of that search. The deck took 129 to 188 CPU
+seconds a corner, against 126 for the first deck at tt (one slicer at two
+codes, each decision from its own operating point).

@@ -95,13 +95,13 @@ The channel's differential impedance is 100 ohm only without loss. With
 about 220 ohm and its Sdd11 about -6 dB, so part of the 5 dB is mismatch
 (Blocks page).
 
-The interpolator and offset rows are met on the schematic where their benches
-ran, but those benches run outside CI, because their transistor runs cost more
-than CI's 200 CPU minutes can hold beside the lane. `make pi-sweep` runs the
-64 interpolator codes through the clock chain from the pads at every corner
-(Interpolator page). `make trim-samples` runs the offset trim over the 16
-mismatch samples at tt, where every sample meets the 12 mV row, at 2.5 to
-7.9 mV (Trim page). The interpolator is not drawn yet and the flow is not built. The
+The interpolator rows are met on the schematic where their bench ran, but
+that bench runs outside CI, because its transistor runs cost more than CI's
+200 CPU minutes can hold beside the lane. `make pi-sweep` runs the 64
+interpolator codes through the clock chain from the pads at every corner
+(Interpolator page). The offset trim bench is in the lane configuration and
+runs its 16 mismatch samples at tt in about 12 CPU minutes, where every
+sample meets the 12 mV row, at 2.3 to 4.1 mV (Trim page). The interpolator is not drawn yet and the flow is not built. The
 full list of what is not met or not built yet is `signoff/pending`, which the
 test command prints. Each block's own deck also ran at the crossed corners
 (Crossed corners page).
@@ -134,8 +134,9 @@ minutes on 8 cores, and a second one 155.9 CPU minutes (CPU page).
 `make lane CORNER=ss_cold` runs another corner. These make targets run
 outside CI and write their logs in `build/`: `make pi-sweep` (the interpolator
 at every corner, about 25 to 40 CPU minutes a corner), `make trim-samples`
-(the offset trim over 16 samples, about 22 CPU minutes), `make trim-s5` (trimmed at -40 C and
-measured at 125 C), `make wake` (the wake bench at tt, about 23 CPU
+(the offset trim over 16 samples, as CI runs it), `make trim-ss-cold` (the same
+at ss_cold), `make trim-s5` (trimmed at one end of the temperature range and
+measured at the other, both ways), `make wake` (the wake bench at tt, about 23 CPU
 minutes), `make wake-sweep` (the enable time across 1 ns at each wake code,
 about 3 CPU hours) and `make crossed` (every block deck at the crossed
 corners). `make model-params` measures
