@@ -78,3 +78,7 @@ lane leaves VDD/2 for its static level and starts toggling with the first
 Each figure is ngspice's analysis time less its transient time
 (``rusage``) in a 2 ns run of the lane deck. Reading the expanded deck takes
 another 15 to 19 s.
+
+Since the clock tree's offset lines the deck also puts 1 Gohm from every node
+to ground, and it now finds the operating point by source stepping alone
+(lane gmin-stepping note).

@@ -70,6 +70,39 @@ The step (20 ps), ``trtol`` (7) and ``reltol`` (1e-3) are those of the
 earlier bench. ``reltol`` 2e-3 would save about 12 % for 1 to 2 mV at the
 sampling instants, and it is not used.
 
+The 20 ps step caps most time steps, and each corner of the bench clock's PWL
+sources (four a period) is a breakpoint after which ngspice cuts the step to
+2 ps and doubles it back. Three changes were tried on the first 20 ns of the
+tt deck and compared with it at the slicer clocks' rising edges:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Time points
+     - Transient iterations
+     - ``dp - dn`` at the edges
+     - Edges moved
+   * - Bench clock as B sources of time, the same waveform without breakpoints
+     - 16 % fewer
+     - 10 % fewer
+     - up to 1.3 mV
+     - up to 6 ps
+   * - 30 ps step
+     - 5 % fewer
+     - 1 % fewer
+     - up to 3.1 mV
+     - up to 17 ps
+   * - ``itl4`` 30
+     - the same
+     - the same
+     - none
+     - none
+
+None is used. Without the breakpoints the clock's corners fall between time
+points, and the slicer clocks' edges moved by a different amount in each
+period, up to 6 ps.
+
 Result
 ------
 
