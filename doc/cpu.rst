@@ -65,6 +65,16 @@ first used with the lines, which at every corner still leaves the two whole
 slicer clock periods before the bit that the run checks for. A 27-stage line that cut the gate deck by a third and the
 lane deck by about 7 % was tried and not kept (clock tree offset-line note).
 
+The lane deck finds its operating point by source stepping alone, because
+ngspice tries gmin stepping first, which failed at ff_cold before source
+stepping found the point and took three times the iterations at tt (lane
+gmin-stepping note). In the ``lane`` bench at tt the lane deck took 20.2 CPU
+minutes with this change (f81363b) against 22.5 without it (40f9993), its
+operating point 23 s against 72, and every printed figure was the same. At
+ff_cold (f81363b) the lane deck took 24.8 CPU minutes and its operating point
+50 s, 536 Newton iterations against 3,179 by gmin stepping first. These runs
+shared the machine with other work.
+
 Benches outside CI
 ------------------
 
