@@ -101,7 +101,16 @@ tt deck and compared with it at the slicer clocks' rising edges:
 
 None is used. Without the breakpoints the clock's corners fall between time
 points, and the slicer clocks' edges moved by a different amount in each
-period, up to 6 ps.
+period, up to 6 ps. The whole tt deck with the B sources took 25,777
+transient iterations against 28,464 and 100 s less transient CPU. Its eye
+height moved by 0.18 mV, its eye width by 0.0019 UI and its energy by
+0.003 pJ/b, with the same 135 bits and no error, but ``dp - dn`` at single
+slicer clock edges moved by up to 1.9 mV, as much as ``reltol`` 2e-3 moves it.
+
+Cost follows the device count. With the two error deserialisers (456 of the
+deck's 2,863 MOSFETs) replaced by capacitors on the nets they load, the
+first 20 ns at tt took 14 % less transient CPU at the same time points. That
+changes the lane, so it was measured only.
 
 Result
 ------
