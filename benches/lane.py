@@ -223,8 +223,8 @@ class Lane:
         # The .control block ends in quit, or batch mode would run the transient a second time for the .meas lines.
         # With the clock tree's offset lines the operating point at ss_cold found no solution by gmin, source or
         # transient stepping. Stepping from the start with 1 Gohm from every node to ground finds it at the four
-        # corners. Source stepping alone reaches the point that gmin stepping reaches in a third of the iterations,
-        # and at ff_cold, where gmin stepping fails before source stepping finds it, in a sixth.
+        # corners. ngspice tries gmin stepping first, which fails at ff_cold before source stepping finds the point,
+        # so source stepping alone takes a sixth of the iterations there and a quarter at tt.
         analysis = [".option noopiter gminsteps=0 rshunt=1e9", f".tran {STEP:.3g} {self.end:.4g}"] + measures + [
             ".control", "set num_threads=1",
             "save " + " ".join(list(slicer.values()) + list(deser.values()) + currents + ["v(ck250)"]),
