@@ -525,14 +525,17 @@ class Measure:
         return [value - differential[0] for value in response]
 
     # data front end at rest: operating point, gain, output impedance and noise
-    def frontend(self):
+    def mid_line_lines(self, ac_p="", ac_n=""):
+        """The data pins driven from the line at mid, with their pads and wire."""
         vdd = self.vdd
-        lines = self.header("data front end at rest") + [
-            "* the line: 50 ohm per side at the driver's mid level, as a matched line looks from the pads",
-            f"vlp lp 0 dc {vdd / 2} ac 0.5", f"vln ln 0 dc {vdd / 2} ac 0.5 180",
-            "rlp lp rxd_p 50", "rln ln rxd_n 50",
-            "xpad_rxd_p rxd_p vdd vss pad_esd", "xpad_rxd_n rxd_n vdd vss pad_esd",
-            "xw_rxd_p rxd_p vss cparasitic c=7.5f", "xw_rxd_n rxd_n vss cparasitic c=7.5f",
+        return ["* the line: 50 ohm per side at the driver's mid level, as a matched line looks from the pads",
+                f"vlp lp 0 dc {vdd / 2}{ac_p}", f"vln ln 0 dc {vdd / 2}{ac_n}",
+                "rlp lp rxd_p 50", "rln ln rxd_n 50",
+                "xpad_rxd_p rxd_p vdd vss pad_esd", "xpad_rxd_n rxd_n vdd vss pad_esd",
+                "xw_rxd_p rxd_p vss cparasitic c=7.5f", "xw_rxd_n rxd_n vss cparasitic c=7.5f"]
+
+    def frontend(self):
+        lines = self.header("data front end at rest") + self.mid_line_lines(" ac 0.5", " ac 0.5 180") + [
             "* a test current into the slicer inputs for the output impedance",
             "izp vss xdata.dp dc 0 ac 0", "izn vss xdata.dn dc 0 ac 0 180"]
         lines += self.receiver_lines("lo lo lo lo", [])
