@@ -108,7 +108,12 @@ Receiver
    * - rx_front_end
      - ``in_p in_n en ib out_p out_n vdd vss``
      - Termination, current sense and peaking load. Output common mode 0.85
-       to 0.95 V, DC-coupled to the slicers. ``en`` low removes its bias.
+       to 0.95 V, DC-coupled to the slicers, falling about 0.2 mV/K so that
+       the slicers' overdrive follows their threshold. Output offset at most
+       8 mV sigma at 27 C and its change from -40 C to 125 C at most 3 mV
+       sigma (rows ``fe_offset`` and ``fe_offset_drift``). Every current sink
+       and source stays at least 50 mV out of triode at the locked corners
+       (row ``fe_headroom``). ``en`` low removes its bias.
    * - rx_polyphase
      - ``in_p in_n ib i_p i_n q_p q_n vdd vss``
      - AC-coupled CML driver and two-stage RC polyphase filter, ``q`` lags

@@ -1,0 +1,321 @@
+rx_front_end: output offset, drift and headroom
+===============================================
+
+The front end drives the four slicers directly, so its differential output
+offset adds to every slicer's own and must be taken out by the slicers'
+capacitor trims. The trims are found once, so the part of the offset that
+moves with temperature stays. This note covers the redesign of the data front
+end for a smaller offset and drift, and for headroom in every current sink and
+source at the locked corners.
+
+The figures come from the ``frontend`` bench (``benches/frontend.py``) on the
+schematic. It runs the bias cell and ``rx_data`` (front end, level DAC and
+slicers with their trims) from the line at mid, 50 ohm a side to half the
+supply through the pads and 7.5 fF of wire, and reads operating points only.
+Each sample reaches -40 C and 125 C by DC sweeps from 27 C inside one ngspice
+run. The mismatch holds across temperature changes in a run: for one seed of
+the old cell, a separate run at 27 C alone gave -35.1313 mV and one at 125 C
+alone -26.1755 mV, the same to the last digit as a run with an operating point
+at each of the three temperatures, and on another seed the DC sweeps agree
+with those operating points within 0.1 uV. Headroom is Vds less the PSP
+model's Vdsat (``vdss``) at the corner's own temperature and supply, over
+every device whose gate is ``nbias``, ``pbias`` or the trim line ``ota``
+(13 devices). The bench finds them in the netlist that signoff passes it and
+names them by matching nodes and sizes against the cell, so renumbered
+devices are still found. In these runs the netlist kept the schematic's names,
+a copy with every device renamed mapped back to the same 13, and a run with
+``--schematic`` gave the same 59.27 mV at ss_hot.
+
+A cold operating point from zero needs source stepping in this deck, so each
+sample starts at 27 C and skips the plain Newton start. The 40 samples and the
+nominal run at tt took 186 CPU seconds (``/usr/bin/time`` around
+``signoff sim``, with the machine loaded by other runs), and ss_hot, ss_cold
+and ff_cold 6, 6 and 4 s more. The offset and drift rows hold at tt only,
+because without mismatch every corner's offset is zero.
+
+Cause
+-----
+
+In the old cell the level shift of each active-inductor load was 45 uA through
+a 13.7 kohm gate resistor, drawn as 75 uA from a 6/0.5 um sink less about
+30 uA returned by the trim. A current error in the small sink became a gate
+voltage error of the load, and a run of the offset with only one group of
+devices mismatched at a time gave 15.0 mV (sigma, 40 samples) from the
+level-shift sinks and 9.5 mV from the loads. The loads' part came mostly from
+the 2 nm length spread of a 0.13 um device, which no width can average out.
+The gate resistors gave 3.2 mV and the trim devices 2.8 mV. These runs used a
+reduced deck (bias cell, front end, line and pads). In quadrature the groups
+give 18.6 mV against 24.9 mV with every device mismatched, so the split is a
+guide to where the offset sits, not a budget.
+
+The headroom was short at the slow corners because every sink and source ran
+at a high current density and the nodes they feed sat low. At ss_hot the
+common-gate sources were at 0.19 V, the level-shift sinks' drains at 0.21 V and
+the replica's PMOS source had 0.21 V across it.
+
+Fix
+---
+
+.. list-table:: Devices changed
+   :header-rows: 1
+
+   * - Device
+     - Old
+     - New
+     - Reason
+   * - XMib, XMpfeed
+     - 4/0.5 um
+     - 8/0.5 um
+     - half the current density on ``nbias``, every NMOS sink widened with it
+   * - XMpdio, XMprep
+     - 8/0.5 um
+     - 32/0.5 um
+     - a quarter of the density on ``pbias``
+   * - XMbp, XMbn
+     - 32/0.5 um
+     - 128/0.5 um
+     - 4 units of the new density
+   * - XMsp, XMsn
+     - 88/0.5 um
+     - 144/0.5 um
+     - 18 units, 0.85 mA, because the raised sources take less line current
+   * - XMcp, XMcn, XMrep
+     - 10, 0.9 um
+     - 40, 3.6 um
+     - a quarter of the density, so the raised sources leave the replica room
+   * - XRrep
+     - 4 kohm
+     - 5 kohm
+     - sources at 0.30 V at tt
+   * - XMxp, XMxn
+     - 5 um
+     - 14 um
+     - lower source-gate voltage, so the tails keep their headroom
+   * - XRx
+     - 2 kohm
+     - 1.2 kohm
+     - restores the low-frequency gain
+   * - XMlp, XMln
+     - 12/0.13 um
+     - 36/0.26 um
+     - half the length spread, a lower source-gate voltage for the sinks below
+   * - XRgp, XRgn
+     - 13.7 kohm, 0.5 um wide
+     - 6 kohm, 1.5 um wide
+     - 0.45 V of shift, better matching
+   * - XCgp, XCgn
+     - 14 fF
+     - removed
+     - the larger gate and sink drain take its place
+   * - XCbp, XCbn
+     - 20 fF
+     - 84 fF
+     - peaking at 1 GHz back to about 2.3 dB at tt
+   * - XMlsp, XMlsn
+     - 6/0.5 um, 75 uA
+     - 72/4 um, 137 uA
+     - 96 times the area
+   * - XMinjp, XMinjn
+     - 16/0.5 um
+     - 64/1 um
+     - matching and a lower trim offset
+   * - XMota, XMotb
+     - 4/0.5 um
+     - 2/1 um
+     - the pair stays saturated below the wider mirror
+   * - XMopa, XMopb
+     - 4/0.5 um
+     - 16/0.5 um
+     - ``otb`` near the trim gates' bias, for a small common-mode error
+   * - XMrefd, XRref1, XRref2
+     - 2/0.5 um, 12 and 17.2 kohm
+     - 16/0.5 um, 10.2 and 19 kohm
+     - the reference falls about 0.2 mV/K
+
+The supply current of one front end rises from 1.81 to 1.95 mA at tt
+(``benches/blocks/rx_front_end_ac.sp``), 0.16 mW. With the clock lane's front
+end that is 0.33 mW, about 0.16 pJ/b at 2 Gb/s.
+
+Results
+-------
+
+Offset and drift at tt, 40 samples, the old cell run through the same bench.
+
+.. list-table:: ``signoff sim signoff/lane.toml frontend --corner tt --samples 40 -j 3`` (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - Old cell
+     - New cell
+     - Row
+   * - Offset at 27 C, sigma
+     - 25.2 mV
+     - 4.31 mV
+     - at most 8 mV
+   * - Offset at 125 C less offset at -40 C, sigma
+     - 14.4 mV
+     - 3.14 mV
+     - at most 3 mV
+   * - Output common mode, sigma
+     - 3.6 mV
+     - 4.3 mV
+     -
+
+.. list-table:: Smallest headroom at each corner, nominal (``frontend`` bench)
+   :header-rows: 1
+
+   * - Corner
+     - Old cell
+     - New cell
+   * - tt
+     - 11.0 mV, XMsp
+     - 129.7 mV, XMbp
+   * - ss_hot
+     - -79.3 mV, XMprep
+     - 59.3 mV, XMprep
+   * - ss_cold
+     - -29.9 mV, XMprep
+     - 90.8 mV, XMprep
+   * - ff_cold
+     - 55.9 mV, XMsp
+     - 171.4 mV, XMsp
+   * - ss at -40 C, 1.14 V, bcs (crossing)
+     - -5.9 mV, XMprep
+     - 112.1 mV, XMbp
+   * - ff at 125 C, 1.14 V, bcs (crossing)
+     - -50.0 mV, XMsp
+     - 84.5 mV, XMsp
+
+The old cell's headroom comes from the bench's first version, which took an
+operating point at each temperature in place of the DC sweeps. At ss_hot the
+old cell had XMprep -79.3, XMsp -59.9, XMxtp -48.0, XMlsp -35.6
+and XMbp -16.3 mV; the new cell has 59.3, 87.5, 84.4, 81.1 and 82.7 mV.
+
+The slicers' overdrive proxy is the output common mode less the threshold of a
+10/0.13 um NMOS without mismatch at the same temperature (tt, 1.2 V).
+
+.. list-table:: Overdrive proxy at tt
+   :header-rows: 1
+
+   * - Temperature
+     - Old cell
+     - New cell
+   * - -40 C
+     - 438.1 mV
+     - 444.3 mV
+   * - 27 C
+     - 454.8 mV
+     - 454.3 mV
+   * - 125 C
+     - 490.6 mV
+     - 478.6 mV
+
+Small-signal figures come from ``frontend()`` of ``benches/measure.py``
+(gain from the pins, output impedance of one side, noise at the slicer inputs)
+and from ``benches/blocks/rx_front_end_ac.sp`` and
+``benches/blocks/rx_front_end_superpose.sp``, all on the schematic.
+
+.. list-table:: Small-signal figures, old cell and new cell
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Output common mode (``fe_cm_v``)
+     - 0.903, 0.902 V
+     - 0.862, 0.855 V
+     - 0.883, 0.891 V
+     - 0.935, 0.942 V
+   * - Gain at 10 MHz (``gain_10m``)
+     - 0.346, 0.345
+     - 0.343, 0.326
+     - 0.336, 0.333
+     - 0.365, 0.357
+   * - Gain at 1 GHz (``gain_1g``)
+     - 0.445, 0.452
+     - 0.329, 0.369
+     - 0.395, 0.387
+     - 0.541, 0.543
+   * - Output impedance at 10 MHz (``zout_10m``)
+     - 475, 414 ohm
+     - 610, 435 ohm
+     - 494, 434 ohm
+     - 440, 387 ohm
+   * - Output impedance at 1 GHz (``zout_1g``)
+     - 613, 544 ohm
+     - 588, 493 ohm
+     - 583, 505 ohm
+     - 652, 591 ohm
+   * - Noise at the slicer inputs (``noise_v``)
+     - 1.51, 1.21 mV
+     - 1.20, 1.03 mV
+     - 1.19, 1.12 mV
+     - 1.83, 1.36 mV
+   * - Largest peaking (``rx_front_end_ac.sp``)
+     - 2.4 dB at 0.73 GHz, 5.4 dB at 0.40 GHz
+     - 0.2 dB at 0.40 GHz, 4.0 dB at 0.33 GHz
+     - 1.7, 4.0 dB (reduced deck)
+     - 3.5, 6.7 dB (reduced deck)
+   * - Superposition error (``superpose_pct``)
+     - 6.9, 7.7 %
+     - 7.3, 9.2 %
+     - 9.2, 10.3 %
+     - 8.2, 8.5 %
+   * - Main cursor (``main_cursor_mv``)
+     - 371, 470 mV
+     - 293, 379 mV
+     - 338, 396 mV
+     - 432, 559 mV
+   * - Eye estimate (``eye_est_mv``)
+     - 324, 308 mV
+     - 206, 240 mV
+     - 280, 268 mV
+     - 349, 388 mV
+
+The gain at 1 GHz at ss_hot was low in the old cell because its source sinks
+were in triode there and took part of the signal current. The AC deck found no
+operating point for the old cell at ff_cold, and for the new cell at ss_cold
+it fell back to a transient operating point that had not finished after ten
+minutes, so the peaking at those corners comes from the reduced deck of the
+design runs (``rx_data`` with the line and pads, AC from 1 MHz to 10 GHz).
+
+What was tried
+--------------
+
+The design was iterated on a reduced deck (bias cell, front end, line and
+pads) with 40 mismatch samples a step, and on ``rx_data`` at the corners for
+headroom, common mode and gain.
+
+- Doubling the source sinks and the common-gate devices with the source
+  raised to 0.3 V first raised the common-gate current by 0.1 mA, because the
+  line then carries less. The sinks went down to 18 units.
+- Loads of 36/0.39 um needed so much gate drive that the level-shift sinks at
+  ss_hot fell 132 mV into triode and the common-mode loop ran out of range
+  (1.02 V at tt).
+- Longer common-mode amplifier loads (8/2 um) put the amplifier's reference
+  transistor into triode (60 mV across it at ss_hot), and the output common
+  mode settled 44 mV below the reference. Wide, short loads with a long, narrow
+  pair fixed it.
+- Level-shift sinks of 28/1 um left 7 mV of offset from the sinks alone, and
+  96/4 um sinks carried 194 uA, so that the trim had to return 118 uA and the
+  drift grew. The 72/4 um sinks were kept.
+- A reference diode of 16 um with the divider retuned first put the common
+  mode at 0.851 V at ss_hot. The divider was moved up by 10 mV.
+
+Open items
+----------
+
+The low-frequency part of the peaking was not kept. The larger load gate and
+level-shift sink drain lower the zero of the active inductor, so the response
+now peaks by 5.4 dB at 0.40 GHz at tt where the old cell peaked by 2.4 dB at
+0.73 GHz. The gain at 1 GHz and at 10 MHz match the old cell, but the pulse
+is taller and its first cursors larger, and the superposition error rises at
+the corners measured. A 4 kohm gate resistor with 81/3 um sinks and 24/0.18 um
+loads brought the peak to 3.5 dB (reduced deck) at an offset of 7.1 mV sigma
+and a drift of 3.1 mV, with the gain 5 % low, and was not carried further.
+
+The drift misses its row by 0.14 mV. Most of it comes from the level-shift
+sinks, whose current against the 0.5 um diode falls from 173 uA at ss_cold to
+114 uA at ss_hot.
