@@ -56,15 +56,17 @@ XMbn out_n pbias vdd vdd sg13_lv_pmos w=128u l=0.5u ng=32 ad=21.76p as=23.12p pd
 * active-inductor loads
 XMlp out_p gp vdd vdd sg13_lv_pmos w=36u l=0.26u ng=9 ad=6.8p as=6.8p pd=43.4u ps=43.4u $ 0.6 mA, gm 3 mS. The 0.26 um length halves the length spread, the larger part of the loads' offset.
 XMln out_n gn vdd vdd sg13_lv_pmos w=36u l=0.26u ng=9 ad=6.8p as=6.8p pd=43.4u ps=43.4u
-XRgp out_p gp vss rppd w=1.5u l=34u b=0 $ 6 kohm, wide for matching: carries the level shift and sets the inductance
-XRgn out_n gn vss rppd w=1.5u l=34u b=0
-XCbp out_p gp cap_cmim w=7.5u l=7.5u $ 84 fF across the resistor holds the peaking to about 2 dB at 1 GHz at tt, without ringing
-XCbn out_n gn cap_cmim w=7.5u l=7.5u
+XRgp out_p shift_p vss rppd w=1.5u l=34u b=0 $ 6 kohm, wide for matching: carries the level shift
+XRgn out_n shift_n vss rppd w=1.5u l=34u b=0
+XCbp out_p shift_p cap_cmim w=15.3u l=15.3u $ 350 fF bypasses the shift resistor at the peaking frequency
+XCbn out_n shift_n cap_cmim w=15.3u l=15.3u
+XRip shift_p gp vss rppd w=1.5u l=9.4u b=0 $ 1.65 kohm sets the inductance with the load's gate. It keeps the sink and trim drains off the gate.
+XRin shift_n gn vss rppd w=1.5u l=9.4u b=0
 
 * level shift
-* The shift current flows through the gate resistors, so each gate sits about 0.45 V below its output.
-XMlsp gp nbias vss vss sg13_lv_nmos w=72u l=4u ng=12 ad=12.24p as=14.28p pd=76.08u ps=88.76u $ 0.14 mA at tt, of which the trim returns about 60 uA. Its current error across the gate resistor was most of the output offset, hence the area.
-XMlsn gn nbias vss vss sg13_lv_nmos w=72u l=4u ng=12 ad=12.24p as=14.28p pd=76.08u ps=88.76u
+* The shift current flows through the shift resistors, so each gate sits about 0.45 V below its output.
+XMlsp shift_p nbias vss vss sg13_lv_nmos w=72u l=4u ng=12 ad=12.24p as=14.28p pd=76.08u ps=88.76u $ 0.14 mA at tt, of which the trim returns about 60 uA. Its current error across the gate resistor was most of the output offset, hence the area.
+XMlsn shift_n nbias vss vss sg13_lv_nmos w=72u l=4u ng=12 ad=12.24p as=14.28p pd=76.08u ps=88.76u
 
 * common-mode reference
 * The diode adds a threshold to the divider, so vref stays within 0.85 to 0.94 V over the corners.
@@ -87,6 +89,6 @@ XMooff ota en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u 
 XCota vdd ota cap_cmim w=18u l=18u $ 0.5 pF dominant pole, settles in about 30 ns
 
 * level-shift trim
-XMinjp gp ota vdd vdd sg13_lv_pmos w=64u l=1u ng=8 ad=10.88p as=13.6p pd=66.72u ps=83.4u $ about 60 uA at tt and 37 to 92 over the corners; long for matching
-XMinjn gn ota vdd vdd sg13_lv_pmos w=64u l=1u ng=8 ad=10.88p as=13.6p pd=66.72u ps=83.4u
+XMinjp shift_p ota vdd vdd sg13_lv_pmos w=64u l=1u ng=8 ad=10.88p as=13.6p pd=66.72u ps=83.4u $ about 60 uA at tt and 37 to 92 over the corners; long for matching
+XMinjn shift_n ota vdd vdd sg13_lv_pmos w=64u l=1u ng=8 ad=10.88p as=13.6p pd=66.72u ps=83.4u
 .ends rx_front_end
