@@ -41,11 +41,11 @@ XMcp out_p vgate src_p vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=42
 XMcn out_n vgate src_n vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
 
 * cross-coupled pair
-* Each side has its own tail and the sources are joined through 1.2 kohm, so the pair
+* Each side has its own tail and the sources are joined through 0.95 kohm, so the pair
 * stays linear at the full line swing.
 XMxp out_p out_n xs_p vss sg13_lv_nmos w=14u l=0.13u ng=2 ad=2.38p as=4.76p pd=14.68u ps=29.36u $ 0.2 mA each, wide so that the tails keep their headroom at ss_hot
 XMxn out_n out_p xs_n vss sg13_lv_nmos w=14u l=0.13u ng=2 ad=2.38p as=4.76p pd=14.68u ps=29.36u
-XRx xs_p xs_n vss rppd w=1u l=4.6u b=0 $ 1.2 kohm degeneration
+XRx xs_p xs_n vss rppd w=1u l=3.6u b=0 $ 0.95 kohm degeneration, makes up the gain that the smaller shift resistor takes
 XMxtp xs_p nbias vss vss sg13_lv_nmos w=32u l=0.5u ng=8 ad=5.44p as=6.8p pd=34.72u ps=43.4u $ 4 units, 0.2 mA a side
 XMxtn xs_n nbias vss vss sg13_lv_nmos w=32u l=0.5u ng=8 ad=5.44p as=6.8p pd=34.72u ps=43.4u
 
@@ -56,16 +56,16 @@ XMbn out_n pbias vdd vdd sg13_lv_pmos w=128u l=0.5u ng=32 ad=21.76p as=23.12p pd
 * active-inductor loads
 XMlp out_p gp vdd vdd sg13_lv_pmos w=36u l=0.26u ng=9 ad=6.8p as=6.8p pd=43.4u ps=43.4u $ 0.6 mA, gm 3 mS. The 0.26 um length halves the length spread, the larger part of the loads' offset.
 XMln out_n gn vdd vdd sg13_lv_pmos w=36u l=0.26u ng=9 ad=6.8p as=6.8p pd=43.4u ps=43.4u
-XRgp out_p shift_p vss rppd w=1.5u l=34u b=0 $ 6 kohm, wide for matching: carries the level shift
-XRgn out_n shift_n vss rppd w=1.5u l=34u b=0
+XRgp out_p shift_p vss rppd w=1.5u l=28.3u b=0 $ 5 kohm, wide for matching. Carries the level shift, and the sink's current error across it is most of the drift.
+XRgn out_n shift_n vss rppd w=1.5u l=28.3u b=0
 XCbp out_p shift_p cap_cmim w=15.3u l=15.3u $ 350 fF bypasses the shift resistor at the peaking frequency
 XCbn out_n shift_n cap_cmim w=15.3u l=15.3u
-XRip shift_p gp vss rppd w=1.5u l=9.4u b=0 $ 1.65 kohm sets the inductance with the load's gate. It keeps the sink and trim drains off the gate.
-XRin shift_n gn vss rppd w=1.5u l=9.4u b=0
+XRip shift_p gp vss rppd w=1.5u l=8.4u b=0 $ 1.5 kohm sets the inductance with the load's gate. It keeps the sink and trim drains off the gate.
+XRin shift_n gn vss rppd w=1.5u l=8.4u b=0
 
 * level shift
 * The shift current flows through the shift resistors, so each gate sits about 0.45 V below its output.
-XMlsp shift_p nbias vss vss sg13_lv_nmos w=72u l=4u ng=12 ad=12.24p as=14.28p pd=76.08u ps=88.76u $ 0.14 mA at tt, of which the trim returns about 60 uA. Its current error across the gate resistor was most of the output offset, hence the area.
+XMlsp shift_p nbias vss vss sg13_lv_nmos w=72u l=4u ng=12 ad=12.24p as=14.28p pd=76.08u ps=88.76u $ 0.14 mA at tt, of which the trim returns about 45 uA. Its current error across the gate resistor was most of the output offset, hence the area.
 XMlsn shift_n nbias vss vss sg13_lv_nmos w=72u l=4u ng=12 ad=12.24p as=14.28p pd=76.08u ps=88.76u
 
 * common-mode reference
@@ -89,6 +89,6 @@ XMooff ota en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u 
 XCota vdd ota cap_cmim w=18u l=18u $ 0.5 pF dominant pole, settles in about 30 ns
 
 * level-shift trim
-XMinjp shift_p ota vdd vdd sg13_lv_pmos w=64u l=1u ng=8 ad=10.88p as=13.6p pd=66.72u ps=83.4u $ about 60 uA at tt and 37 to 92 over the corners; long for matching
+XMinjp shift_p ota vdd vdd sg13_lv_pmos w=64u l=1u ng=8 ad=10.88p as=13.6p pd=66.72u ps=83.4u $ about 45 uA at tt and 21 to 78 over the corners, long for matching
 XMinjn shift_n ota vdd vdd sg13_lv_pmos w=64u l=1u ng=8 ad=10.88p as=13.6p pd=66.72u ps=83.4u
 .ends rx_front_end
