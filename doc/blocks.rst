@@ -113,7 +113,8 @@ Receiver
        8 mV sigma at 27 C and its change from -40 C to 125 C at most 3 mV
        sigma (rows ``fe_offset`` and ``fe_offset_drift``). Every current sink
        and source stays at least 50 mV out of triode at the locked corners
-       (row ``fe_headroom``). ``en`` low removes its bias.
+       (row ``fe_headroom``). The load peaks the response by about 2.7 dB
+       near 0.8 GHz at tt. ``en`` low removes its bias.
    * - rx_polyphase
      - ``in_p in_n ib i_p i_n q_p q_n vdd vss``
      - AC-coupled CML driver and two-stage RC polyphase filter, ``q`` lags
