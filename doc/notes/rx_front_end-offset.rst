@@ -394,10 +394,10 @@ redesign's at tt, ss_hot and ss_cold, and the eye estimate is larger at every
 corner. With the cross-coupled pair's degeneration left at 1.2 kohm and the
 5 kohm shift resistor, the error at tt was 7.5 % but the gain at 10 MHz 5 %
 low (``rx_front_end_superpose`` at tt, reduced deck for the gain), so the
-larger degeneration adds part of the error.
+smaller degeneration adds part of the error.
 
-The gain at 10 MHz at ss_hot stays 4.7 % under the old cell's (3 % allowed)
-and at ss_cold 2.9 % under, as in the first redesign. At ss_hot the response
+The gain at 10 MHz at ss_hot stays 4.7 % under the old cell's (3 % allowed),
+as in the first redesign, and at ss_cold and ff_cold it is 2.9 % under. At ss_hot the response
 peaks by 1.8 dB where the old cell peaked by 0.2 dB, because the old cell's
 sinks were in triode there. The crossing corners and the overdrive proxy were
 not run again for the final cell.
