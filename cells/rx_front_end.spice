@@ -65,7 +65,7 @@ XRin shift_n gn vss rppd w=1.5u l=8.4u b=0
 
 * level shift
 * The shift current flows through the shift resistors, so each gate sits about 0.45 V below its output.
-XMlsp shift_p nbias vss vss sg13_lv_nmos w=72u l=4u ng=12 ad=12.24p as=14.28p pd=76.08u ps=88.76u $ 0.14 mA at tt, of which the trim returns about 45 uA. Its current error across the gate resistor was most of the output offset, hence the area.
+XMlsp shift_p nbias vss vss sg13_lv_nmos w=72u l=4u ng=12 ad=12.24p as=14.28p pd=76.08u ps=88.76u $ 0.14 mA at tt, of which the trim returns about 45 uA. Its current error across the shift resistor was most of the output offset, hence the area.
 XMlsn shift_n nbias vss vss sg13_lv_nmos w=72u l=4u ng=12 ad=12.24p as=14.28p pd=76.08u ps=88.76u
 
 * common-mode reference
