@@ -22,7 +22,7 @@ LEVEL_DURING_CAL = 0
 PERIOD_NS = 1.0
 CLOCK_CROSS_NS = 0.25
 WARM_PERIODS = 1
-READ_AFTER_NS = 0.64
+READ_BEFORE_FALL_NS = 0.05
 DECIDED_V = 0.3
 MAX_STEP = "50p"
 CONTROL_OHMS = 2000
@@ -49,7 +49,10 @@ WIDE_LIMIT_MV = 120.0
 WIDE_RATE_MV = 8.0
 CONFIRM_EDGES = {"residual": 3, "upper": 3, "before": 2}
 EARLY_EDGES = 2
-ZERO_HOLD_NS = 2.05
+# The zero reading is taken at each slicer's second edge. The hold leaves room for that edge at a slow
+# corner and is a whole number of periods longer than before, so the ramps keep their phase to the clock.
+ZERO_HOLD_NS = 3.05
+ZERO_EDGE = 2
 CHECK_AFTER_NS = 0.2
 READ_BEFORE_EDGE_NS = 0.05
 SLEW_NS = 0.5
@@ -176,19 +179,30 @@ class TrimBench:
         return lines + line
 
     def schedule(self):
-        """Each search step's slicer and the time its decision is read, one clock period after the operating
-        point. A slicer's steps take its consecutive clock edges, and the next slicer starts on the first edge
-        of its own phase, which follows half a period later."""
+        """Each search step's slicer and the source crossing that ends its evaluate phase, one clock period
+        after the operating point. A slicer's steps take its consecutive clock edges, and the next slicer starts
+        on the first edge of its own phase, which follows half a period later."""
         steps = []
         edge = CLOCK_CROSS_NS + WARM_PERIODS * PERIOD_NS
         for index, slicer in enumerate(SLICERS):
             if index:
                 edge += PERIOD_NS / 2
             for step in range(TRIM_BITS + 1):
-                steps.append((slicer, edge + READ_AFTER_NS))
+                steps.append((slicer, edge + PERIOD_NS / 2))
                 if step < TRIM_BITS:
                     edge += PERIOD_NS
         return steps
+
+    @staticmethod
+    def lag_stop():
+        """The halt at which each slicer clock's lag is measured: after the warm period's falling edges of
+        both phases and before the first decision."""
+        return CLOCK_CROSS_NS + (WARM_PERIODS + 0.5) * PERIOD_NS
+
+    @staticmethod
+    def last_fall(slicer):
+        """The source's last falling crossing before the lag halt for a slicer's phase."""
+        return TrimBench.lag_stop() - (PERIOD_NS if slicer.endswith("e") else PERIOD_NS / 2)
 
     def search(self):
         """The calibration's search on transistors: one transient with the data lane's SST at mid, stopped
@@ -202,9 +216,15 @@ class TrimBench:
         probes = " ".join(f"v(xdata.xs{name}.lat_p) v(xdata.xs{name}.lat_n)" for name in SLICERS)
         control = [".control", "set num_threads=1", f"save {probes} v(iref) v(ib_lvl) v(rxd_p) v(rxd_n)"]
         control += [f"let code_{name} = {START_CODE}" for name in SLICERS]
-        control += [f"stop when time = {read:.3f}n" for _, read in steps[:-1]]
-        control += [f"tran 5p {steps[-1][1] + 0.01:.3f}n 0 {MAX_STEP}",
-                    "let bias_iref = v(iref)[0]", "let bias_level = v(ib_lvl)[0]",
+
+        # Read each decision on the latch just before the slicer clock's own falling edge, the end of the evaluate
+        # phase at every corner, and set the next code there. A fixed read set at tt came before the latch had
+        # resolved at ss_cold.
+        lags = self.clock_lags(lines)
+        reads = [fall + lags[name] - READ_BEFORE_FALL_NS for name, fall in steps]
+        control += [f"stop when time = {read:.4f}n" for read in reads]
+        control += [f"tran 5p {steps[-1][1] + PERIOD_NS:.3f}n 0 {MAX_STEP}"]
+        control += ["let bias_iref = v(iref)[0]", "let bias_level = v(ib_lvl)[0]",
                     "echo bias_iref = $&bias_iref", "echo bias_level = $&bias_level",
                     "let sst_line = v(rxd_p)[0] - v(rxd_n)[0]", "echo sst_line_v = $&sst_line"]
 
@@ -234,15 +254,34 @@ class TrimBench:
                 position += 1
         control += ["quit", ".endc"]
         text = self.bench.run("search", lines + control, "search")
-        return self.search_results(text, steps)
+        return self.search_results(text, steps, lags, reads)
 
-    def search_results(self, text, steps):
+    def clock_lags(self, lines):
+        """Each slicer clock's falling edge behind its source crossing, from a run of the search deck through the
+        warm period. A stop added while the search's transient was paused was passed over once in the 16 samples
+        at tt, so the search deck sets its read times before it starts."""
+        control = [".control", "set num_threads=1", "save " + " ".join(f"v(ck_{name})" for name in SLICERS),
+                   f"tran 5p {self.lag_stop():.3f}n 0 {MAX_STEP}"]
+        for name in SLICERS:
+            control += [f"meas tran fall_{name} when v(ck_{name})={self.vdd / 2} fall=last",
+                        f"let lag_{name} = fall_{name} - {self.last_fall(name) * 1e-9:.4e}",
+                        f"echo lag_{name} = $&lag_{name}"]
+        text = self.bench.run("lags", lines + control + ["quit", ".endc"], "lags")
+        lags = {name: self.bench.figure(text, f"lag_{name}", "lags") * 1e9 for name in SLICERS}
+        for name, lag in lags.items():
+            if not READ_BEFORE_FALL_NS < lag < PERIOD_NS / 2:
+                raise TrimError(f"lags: ck_{name} falls {lag:.3f} ns after its source")
+        progress("slicer clocks fall " + ", ".join(f"{lags[s]:.3f}" for s in SLICERS) + " ns after the source "
+                 f"(de, do, ee, eo), and each decision is read {READ_BEFORE_FALL_NS} ns before its falling edge")
+        return lags
+
+    def search_results(self, text, steps, lags, reads):
         decisions, codes = [], []
-        for position, (name, read) in enumerate(steps):
+        for position, read in enumerate(reads):
             decided = self.bench.figure(text, f"decision_{position}", "search")
             code = int(round(self.bench.figure(text, f"code_{position}", "search")))
             at = self.bench.figure(text, f"time_{position}", "search") * 1e9
-            if abs(at - read) > 0.02:
+            if abs(at - read) > 0.005:
                 raise TrimError(f"search step {position} was read at {at:.3f} ns, not {read:.3f} ns")
             decisions.append(decided)
             codes.append(code)
@@ -372,9 +411,9 @@ class TrimBench:
         zero = {}
         for slicer in SLICERS:
             held = [t for t in edges[slicer] if t * 1e9 < ZERO_HOLD_NS]
-            if len(held) < 2:
+            if len(held) < ZERO_EDGE:
                 raise TrimError(f"{name}: ck_{slicer} has {len(held)} edges on the zero line")
-            zero[slicer] = at(differential, held[-1] - READ_BEFORE_EDGE_NS * 1e-9)
+            zero[slicer] = at(differential, held[ZERO_EDGE - 1] - READ_BEFORE_EDGE_NS * 1e-9)
         found = []
         for phase in phases:
             start = self.bench.figure(text, f"{phase['label']}_start", name)
@@ -498,8 +537,8 @@ def worst(values):
 
 
 def self_test():
-    """Known answers for the search, the flip, the readings, the worst case and the ramps, the search deck's waiting
-    code, and a garbled codes file."""
+    """Known answers for the search, the flip, the readings, the worst case and the ramps, the search deck's read
+    times and waiting code, and a garbled codes file."""
     import tempfile
     failures = []
 
@@ -551,6 +590,9 @@ def self_test():
     upper = upper_phase({"de": 20, "do": 10, "ee": 30, "eo": 31})
     check("upper codes", upper["codes"], {"de": 21, "do": 11, "ee": 31, "eo": 31})
     check("upper start", (upper["label"], upper["profile"]["start"]), ("upper", UPPER_START_MV))
+    # the lag halt after both phases' warm falling edges, and every read after it for a lag above the read's lead
+    check("lag halt", (TrimBench.lag_stop(), TrimBench.last_fall("de"), TrimBench.last_fall("do")), (1.75, 0.75, 1.25))
+    check("reads after the halt", min(fall for _, fall in TrimBench.schedule(None)) >= TrimBench.lag_stop(), True)
     # every slicer waits at the start code, and a slicer's trim moves only from its own first decision
     class Captured(Exception):
         pass
@@ -560,7 +602,12 @@ def self_test():
             return [f"* {title}"]
 
         def run(self, name, lines, block):
+            if name == "lags":
+                return "".join(f"lag_{slicer} = 2.3e-10\n" for slicer in SLICERS)
             raise Captured(lines)
+
+        def figure(self, text, key, name):
+            return float(text.split(f"{key} = ")[1].split()[0])
 
     recorded = TrimBench.__new__(TrimBench)
     recorded.vdd, recorded.bench = 1.2, Recorder()

@@ -27,7 +27,7 @@ Testbench
 ``benches/trim.py`` is the command bench ``trim``. It runs once per mismatch
 sample at the typical corner and prints ``residual_mv`` (at the final codes),
 ``truncated_residual_mv`` (at the codes that the search found) and
-``before_mv``.
+``before_mv``. ``make trim-ss-cold`` runs the same samples at ss_cold.
 
 Its decks hold the bias cell, the data lane's ``rx_data`` (front end, level
 DAC, four slicers and their trims), all eight pads, the channel and the line
@@ -66,14 +66,16 @@ clock period after the operating point, so every slicer has decided once
 before it. A slicer's six decisions (five trial bits and the density check)
 take six consecutive edges of its own clock, and the next slicer starts on
 the first edge of its own phase, half a period after the density check,
-because it already sits at code 10000. The transient stops 0.64 ns after each
-of the searched slicer's clock crossings, 0.4 ns after its clock edge at tt
-and still in evaluation, reads the latch, sets the next trial code through
-the register's 2 kohm source resistance and resumes. These read times are set
-for tt and do not hold at ss_cold (trim bench ss_cold read-time note). One
-decision stands for each 64-decision vote, because the devices are
-noiseless in a transient. The 24 decisions take 23.4 ns after the first
-clock period.
+because it already sits at code 10000. A short run of the same deck to the
+end of the warm period first measures each slicer clock's falling edge
+against its source crossing. The transient then stops 50 ps before each of
+the searched slicer's falling clock edges, at the end of the evaluate phase, reads the latch, sets the next
+trial code through the register's 2 kohm source resistance and resumes. The
+read follows the corner's own clock, at 0.67 to 0.69 ns after the source
+crossing at tt and 0.74 to 0.76 ns at ss_cold (trim bench ss_cold read-time
+note). One decision stands for each 64-decision vote, because the devices
+are noiseless in a transient. The last of the 24 decisions is read 23.4 ns
+into the transient at tt.
 
 A noiseless decision cannot show the rounding step, so the bench computes its
 two votes instead. It reads each slicer's threshold at c and at c + 1 on the
@@ -96,7 +98,7 @@ order, and the bench checks that the bias cell and the level DAC read the same
 in both. The line's levels below are given at the slicer inputs for a
 nominal gain of 0.17 from the source, and every figure uses the differential
 that is read at the slicer inputs 50 ps before each of a slicer's clock
-edges. The line is held at zero for 2.05 ns, and each slicer's reading at its
+edges. The line is held at zero for 3.05 ns, and each slicer's reading at its
 second edge is its zero reading. The line then rises with the found codes
 from -10.5 mV at 1.5 mV a clock period, and at 8 mV a period above +14 mV.
 Every trim then moves one code up (31 stays) and the line rises again from
@@ -104,8 +106,8 @@ Every trim then moves one code up (31 stays) and the line rises again from
 threshold one code up therefore lies above zero in the search's conditions.
 The ramp's first counted edges come a period after its start, at -1.5 and
 0 mV, so a slicer whose threshold one code up lies below zero in the ramp
-deck starts the ramp again from -26 mV (samples 2 and 13 below, about 15 CPU
-seconds each). The trims then move to code 15 and the line rises at 8 mV a
+deck starts the ramp again from -26 mV (sample 13 below, about 15 CPU
+seconds). The trims then move to code 15 and the line rises at 8 mV a
 period from 10 mV below the lowest offset that the codes allow for, taken as
 2 or 12 mV a code from code 15, whichever is lower. Each move of the line
 between ramps takes a 0.5 ns slew and a 0.5 ns hold. Each slicer's threshold
@@ -143,11 +145,11 @@ Results at tt
 -------------
 
 Schematic, typical corner, 1.2 V, 27 C, mismatch seeds 1 to 16, from
-``signoff sim signoff/lane.toml trim --corner tt --samples 16 -j 2`` (two
-samples at a time, with other jobs loading the machine to a load average of
-about 7 on its 8 cores). The residual is the flip less the zero line's
-reading, so a negative value is a threshold below the zero line. The final
-codes are those of the rounding step.
+``signoff sim signoff/lane.toml trim --corner tt --samples 16 -j 2 --out
+build/sim_trim16b`` (two samples at a time, with other jobs loading the
+machine to a load average of about 4 on its 8 cores). The residual is the
+flip less the zero line's reading, so a negative value is a threshold below
+the zero line. The final codes are those of the rounding step.
 
 .. list-table::
    :header-rows: 1
@@ -164,161 +166,358 @@ codes are those of the rounding step.
    * - 1
      - 16, 16, 15, 17
      - 16, 16, 15, 17
-     - -2.56, -3.32, -3.94, -0.74
-     - -2.56, -3.32, -3.94, -0.74
-     - 3.939
-     - 3.939
-     - 16.623
-     - 49
+     - -2.56, -3.35, -3.93, -2.11
+     - -2.56, -3.35, -3.93, -2.11
+     - 3.929
+     - 3.929
+     - 16.618
+     - 56
    * - 2
-     - 12, 13, 14, 13
-     - 13, 14, 14, 13
-     - -7.42, -8.10, -3.12, -3.68
-     - +0.31, -1.71, -3.12, -3.68
-     - 8.095
-     - 3.675
-     - 12.623
-     - 59
+     - 12, 14, 13, 13
+     - 13, 14, 14, 14
+     - -5.85, -2.32, -7.38, -3.96 (overlap 1.54)
+     - +1.00, -2.32, -0.60, +2.92
+     - 7.381
+     - 2.918
+     - 12.551
+     - 56
    * - 3
      - 12, 9, 9, 10
-     - 13, 9, 9, 10
-     - -4.55, -2.36, -2.84, -0.85
-     - +2.50, -2.36, -2.84, -0.85
-     - 4.550
-     - 2.835
+     - 13, 10, 9, 10
+     - -3.09, -3.38, -3.09, -2.10
+     - +2.49, +3.34, -3.09, -2.10
+     - 3.380
+     - 3.335
      - 41.589
-     - 53
+     - 58
    * - 4
      - 16, 18, 13, 17
      - 16, 18, 14, 17
-     - -1.46, -3.42, -4.15, -0.60
-     - -1.46, -3.42, +4.14, -0.60
-     - 4.149
-     - 4.136
-     - 28.637
-     - 49
+     - -1.46, -3.44, -4.15, -0.60
+     - -1.46, -3.44, +4.12, -0.60
+     - 4.148
+     - 4.121
+     - 28.639
+     - 58
    * - 5
-     - 22, 22, 21, 18
+     - 22, 22, 20, 18
      - 22, 23, 21, 19
-     - -3.05, -5.30, +1.60, -3.68
-     - -3.05, +0.33, +1.60, +3.56
-     - 5.297
-     - 3.563
-     - 55.495
-     - 50
+     - -3.16, -5.04, -4.46, -5.04
+     - -3.16, +0.61, +2.62, +2.24
+     - 5.035
+     - 3.157
+     - 55.268
+     - 57
    * - 6
      - 18, 20, 19, 21
      - 18, 21, 20, 22
-     - -1.63, -6.38, -5.97, -6.38
+     - -1.63, -6.37, -5.98, -6.37
      - -1.63, +0.58, +2.29, +0.58
-     - 6.377
+     - 6.372
      - 2.294
      - 49.846
-     - 47
+     - 59
    * - 7
+     - 17, 16, 12, 10
      - 17, 16, 13, 11
-     - 17, 16, 13, 11
-     - -2.74, -2.05, -1.30, +0.66
-     - -2.74, -2.05, -1.30, +0.66
-     - 2.745
-     - 2.745
-     - 31.895
-     - 43
+     - -2.89, -2.27, -7.51, -6.79
+     - -2.89, -2.27, -0.29, +1.83
+     - 7.512
+     - 2.893
+     - 31.809
+     - 55
    * - 8
      - 10, 12, 13, 11
-     - 11, 12, 14, 11
-     - -7.24, -4.02, -4.32, -2.68
-     - +0.94, -4.02, +3.88, -2.68
-     - 7.236
-     - 4.016
-     - 29.182
-     - 40
+     - 11, 12, 13, 11
+     - -7.20, -2.53, -2.76, -2.53
+     - +0.94, -2.53, -2.76, -2.53
+     - 7.205
+     - 2.761
+     - 29.134
+     - 56
    * - 9
      - 19, 18, 20, 20
      - 20, 19, 20, 21
-     - -5.50, -6.40, -1.22, -3.59
-     - +2.64, +1.72, -1.22, +3.09
-     - 6.403
-     - 3.086
-     - 43.551
-     - 38
+     - -5.48, -6.39, -1.30, -3.66
+     - +2.53, +0.19, -1.30, +3.08
+     - 6.388
+     - 3.082
+     - 43.552
+     - 59
    * - 10
      - 19, 18, 18, 18
-     - 20, 19, 18, 18
-     - -5.86, -5.07, -2.95, +0.88
-     - +2.80, +3.64, -2.95, +0.88
-     - 5.858
-     - 3.645
-     - 38.262
-     - 39
+     - 20, 18, 18, 18
+     - -5.88, -3.55 (overlap 1.65), -2.96, +0.86
+     - +2.83, -3.55 (overlap 1.65), -2.96, +0.86
+     - 5.879
+     - 3.545
+     - 38.324
+     - 58
    * - 11
      - 13, 10, 13, 14
      - 14, 11, 14, 15
-     - -4.30, -4.95, -5.68, -3.72
-     - +2.39, +1.78, +1.05, +2.96
-     - 5.679
-     - 2.958
-     - 31.952
-     - 35
+     - -4.30, -4.94, -5.67, -3.72
+     - +2.40, +1.79, +0.93, +2.96
+     - 5.675
+     - 2.959
+     - 31.949
+     - 74
    * - 12
      - 15, 13, 15, 13
      - 16, 14, 16, 14
-     - -9.07, -6.65, -4.60, -5.09
-     - +0.91, +0.28, +3.79, +3.11
-     - 9.067
+     - -9.06, -6.65, -4.57, -5.10
+     - +0.90, +0.27, +3.79, +3.12
+     - 9.064
      - 3.793
-     - 6.660
-     - 40
+     - 6.656
+     - 63
    * - 13
      - 15, 13, 13, 13
      - 15, 13, 14, 13
-     - -2.65, -2.21, -8.95, -2.09
-     - -2.65, -2.21, -1.04, -2.09
-     - 8.947
-     - 2.648
+     - -2.63, -2.20, -8.98, -2.08
+     - -2.63, -2.20, -1.04 (overlap 1.50), -2.08
+     - 8.981
+     - 2.630
      - 13.759
-     - 63
+     - 68
    * - 14
      - 8, 10, 13, 13
      - 9, 11, 14, 13
-     - -7.52, -4.11, -5.91, -4.11
+     - -7.55, -4.11, -5.92, -4.11
      - -0.45, +2.90, +1.20, -4.11
-     - 7.523
-     - 4.112
-     - 39.923
-     - 44
+     - 7.553
+     - 4.111
+     - 39.919
+     - 49
    * - 15
      - 19, 17, 17, 16
-     - 19, 18, 17, 16
-     - -2.77, -3.59, -1.61, -3.59
-     - -2.77, +3.11, -1.61, -3.59
-     - 3.588
-     - 3.588
-     - 28.511
-     - 41
+     - 19, 17, 17, 16
+     - -2.84, -3.64, -1.62, -3.64
+     - -2.84, -3.64, -1.62, -3.64
+     - 3.636
+     - 3.636
+     - 28.460
+     - 55
    * - 16
      - 12, 14, 13, 14
      - 12, 15, 14, 15
-     - -3.00, -4.96, -5.54, -6.31
-     - -3.00, +2.87, +0.91, +0.14
-     - 6.311
-     - 3.000
+     - -3.17, -4.98, -5.54, -6.33
+     - -3.17, +2.84, +0.92, +0.14
+     - 6.332
+     - 3.171
      - 19.351
+     - 58
+
+At the codes found, 63 of the 64 residuals lie below zero, their mean is
+-4.17 mV and the worst is 9.06 mV (sample 12, de). The rounding step moved 34
+of the 64 slicers one code up. At the final codes 33 of the 64 residuals lie
+below zero, their mean is -0.31 mV, they range from -4.11 to +4.12 mV, and
+the worst ``residual_mv`` is 4.12 mV (sample 4, ee), so ``offset_residual``
+is met on all 16 samples with 7.9 mV to spare. The noise at the slicer inputs
+was 1.42 to 1.55 mV rms. The slicer clocks fell 0.218 to 0.236 ns after
+their source crossings, and every decision had at least 0.3 V on the latch
+when read.
+
+The worst ``before_mv`` is 55.3 mV on sample 5, and 4 of 16 samples exceed
+the stretch row's 40 mV (samples 3, 5, 6 and 9, at 41.6, 55.3, 49.8 and
+43.6 mV). The ramp one code up started again from -26 mV on sample 13, and
+the ramp before trim from -48 mV on sample 11 and from -50 mV on samples 12
+and 13. No slicer ended out of range.
+
+Against the same bench with the fixed read 0.64 ns after the crossing and the
+2.05 ns zero line, whose 16 samples this page gave before, the codes found
+differ on 5 of the 64 slicers (do and ee of sample 2, ee of sample 5, ee and
+eo of sample 7) and the final codes on 5 (eo of sample 2, do of samples 3,
+10 and 15, ee of sample 8). On samples 1 to 4 the two search decisions that
+turned were two of the three that the latch had not fully resolved at the
+fixed read, so their inputs lay nearest zero (trim bench ss_cold read-time
+note). Each final code that moved has t(c) + t(c + 1) within 1.1 mV of zero,
+under one ramp step, and on do of sample 3 it is -0.04 mV. Where the final
+codes agree, 39 of the 59 residuals repeat within 0.1 mV and the rest moved
+by -1.53 to +2.52 mV.
+
+Results at ss_cold
+------------------
+
+Schematic, slow corner at -40 C and 1.14 V, mismatch seeds 1 to 16, from
+``make trim-ss-cold`` (``signoff sim signoff/lane.toml trim --corner ss_cold
+--samples 16 -j 2``). The slicer clocks fell 0.287 to 0.309 ns after their
+source crossings, so each decision was read 0.74 to 0.76 ns after the
+crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Codes found, de, do, ee, eo
+     - Final codes
+     - Residual at the codes found (mV)
+     - Residual at the final codes (mV)
+     - Offset before trim (mV)
+     - residual_mv
+     - before_mv
+     - CPU (s)
+   * - 1
+     - 16, 16, 15, 17
+     - 17, 16, 15, 18
+     - -2.81, -1.51, -1.24, -3.78
+     - +2.67, -1.51, -1.24, +3.04
+     - -5.13, -7.92, -5.13, -17.03
+     - 3.043
+     - 17.032
+     - 43
+   * - 2
+     - 13, 14, 13, 13
+     - 13, 14, 13, 13
+     - +0.15, -0.28, -2.65, -0.28
+     - +0.15, -0.28, -2.65, -0.28
+     - +13.32, +1.07, +5.51, +9.31
+     - 2.645
+     - 13.322
      - 40
+   * - 3
+     - 11, 8, 8, 8
+     - 11, 8, 8, 8
+     - +1.39, -2.65, -2.78, -2.65
+     - +1.39, -2.65, -2.78, -2.65
+     - +20.52, +31.93, +37.39, +40.14
+     - 2.778
+     - 40.141
+     - 56
+   * - 4
+     - 16, 18, 14, 17
+     - 16, 18, 14, 17
+     - +0.25, -2.97, +0.26, -2.47 (overlap 0.10)
+     - +0.25, -2.97, +0.26, -2.47 (overlap 0.10)
+     - -9.01, -21.15, +6.95, -13.13
+     - 2.968
+     - 21.146
+     - 56
+   * - 5
+     - 23, 23, 21, 19
+     - 23, 23, 22, 19
+     - -0.88, -1.91, -4.52 (overlap 0.10), -1.91
+     - -0.88, -1.91, +3.18, -1.91
+     - -47.42, -51.16, -39.04, -26.09
+     - 3.180
+     - 51.156
+     - 65
+   * - 6
+     - 20, 22, 22, 24
+     - 20, 23, 22, 25
+     - +0.02, -3.75, +0.02, -3.75
+     - +0.02, +0.27, +0.02, +1.33
+     - -25.68, -46.58, -42.05, -54.83
+     - 1.335
+     - 54.833
+     - 62
+   * - 7
+     - 18, 16, 12, 11
+     - 18, 16, 12, 11
+     - +1.73, -1.60, -2.92, -0.47
+     - +1.73, -1.60, -2.92, -0.47
+     - -17.41, -13.62, +16.10, +20.25
+     - 2.923
+     - 20.248
+     - 58
+   * - 8
+     - 8, 10, 10, 9
+     - 8, 10, 11, 9
+     - -1.56, -1.18, -3.82, -1.18
+     - -1.56, -1.18, +2.65, -1.18
+     - +35.99, +24.31, +20.82, +32.16
+     - 2.647
+     - 35.986
+     - 56
+   * - 9
+     - 22, 21, 22, 23
+     - 22, 21, 22, 23
+     - -2.71, -1.31, -0.75, -1.31
+     - -2.71, -1.31, -0.75, -1.31
+     - -44.35, -32.03, -44.43, -47.44
+     - 2.706
+     - 47.442
+     - 52
+   * - 10
+     - 20, 17, 18, 17
+     - 20, 18, 18, 17
+     - +1.55, -3.47, +0.36, -0.95
+     - +1.55, +2.32, +0.36, -0.95
+     - -25.40, -13.67, -17.11, -13.67
+     - 2.317
+     - 25.395
+     - 52
+   * - 11
+     - 12, 9, 13, 12
+     - 13, 10, 13, 13
+     - -2.87, -2.80, +0.08, -5.60
+     - +2.49, +2.64, +0.08, +0.24
+     - +14.79, +26.23, +15.01, +10.58
+     - 2.639
+     - 26.229
+     - 56
+   * - 12
+     - 17, 15, 17, 14
+     - 17, 15, 17, 15
+     - -1.23, +0.44, +0.04, -2.89
+     - -1.23, +0.44, +0.04, +2.55
+     - -12.66, -2.06, -12.66, -2.06
+     - 2.554
+     - 12.656
+     - 56
+   * - 13
+     - 14, 12, 13, 12
+     - 14, 12, 14, 13
+     - -2.94, -2.18, -4.41, -3.90
+     - -2.94, -2.18, +1.04, +2.94
+     - +4.88, +16.52, +4.88, +16.03
+     - 2.943
+     - 16.518
+     - 59
+   * - 14
+     - 7, 9, 13, 13
+     - 8, 9, 13, 13
+     - -3.63, -2.11, -0.86, -2.11
+     - +2.05, -2.11, -0.86, -2.11
+     - +41.48, +28.37, +8.03, +11.57
+     - 2.106
+     - 41.477
+     - 56
+   * - 15
+     - 20, 18, 18, 18
+     - 20, 18, 18, 18
+     - -1.33, -0.93, +2.01, +0.75
+     - -1.33, -0.93, +2.01, +0.75
+     - -32.20, -20.93, -16.59, -20.93
+     - 2.009
+     - 32.205
+     - 49
+   * - 16
+     - 10, 12, 12, 13
+     - 10, 13, 12, 14
+     - -2.45, -3.39, -0.61, -3.39
+     - -2.45, +2.66, -0.61, +1.35
+     - +22.28, +18.04, +14.84, +10.47
+     - 2.662
+     - 22.282
+     - 45
 
-At the codes found, 61 of the 64 residuals lie below zero, their mean is
--3.91 mV and the worst is 9.07 mV (sample 12, de). The rounding step moved 32
-of the 64 slicers one code up. At the final codes 32 of the 64 residuals lie
-below zero, their mean is -0.19 mV, they range from -4.11 to +4.14 mV, and the
-worst ``residual_mv`` is 4.14 mV (sample 4, ee), so ``offset_residual`` is met
-on all 16 samples with 7.9 mV to spare. The noise at the slicer inputs was
-1.42 to 1.55 mV rms.
+All 16 samples ran to the end and meet ``offset_residual``, with a worst
+``residual_mv`` of 3.18 mV (sample 5, ee). At the final codes 34 of the 64
+residuals lie below zero, their mean is -0.23 mV and they range from -2.97 to
++3.18 mV. At the codes found 14 of the 64 residuals lie above zero, by up to
+2.01 mV (sample 15, ee), so at this corner the search's decisions and the
+ramps' thresholds differ by up to about one ramp step. The rounding step moved
+16 of the 64 slicers one code up. No search ended out of range, and no ramp
+started again. The noise at the slicer inputs was 1.10 to 1.23 mV rms.
 
-The worst ``before_mv`` is 55.5 mV on sample 5, and 4 of 16 samples exceed
-the stretch row's 40 mV (samples 3, 5, 6 and 9, at 41.6, 55.5, 49.8 and
-43.6 mV). The ramp one code up started again from -26 mV on
-samples 2 and 13, and the ramp before trim from -50 mV on samples 12 and 13.
-No slicer ended out of range.
+Fourteen of the 16 samples had one to four of their 24 decisions, 34 of 384
+in all, within 0.3 V on the latch when read. On sample 1 the latch took up to
+0.48 ns of the 0.49 ns evaluate phase to reach 90% of the supply, so these
+are near ties that the slicer does not resolve within its evaluate phase, and
+the bench takes the latch's sign. ``before_mv`` exceeds the stretch row's
+40 mV on 5 of the 16 samples (3, 5, 6, 9 and 14, at 40.1, 51.2, 54.8, 47.4
+and 41.5 mV). The 16 samples took 863 CPU seconds, 40 to 65 a sample.
 
 Against the bench before this rework
 ------------------------------------
@@ -414,14 +613,20 @@ spread further than the trim's step suggests, up to about 12 mV a code.
 CPU
 ---
 
-The bench is in ``signoff/lane.toml``, and its 16 samples at tt took 730 CPU
-seconds (12.2 CPU minutes) in the run above: 35 to 63 CPU seconds a sample,
-45.6 on average, of which 18 to 26 for the search deck and 16 to 41 for the
-ramp deck with its noise run. The machine was shared with other jobs at a
-load average of about 7 on 8 cores, and on it the same deck's CPU time varied
-by up to 40% from one run to the next (a 10 ns copy of the ramp deck took
-10.0 and 6.1 CPU seconds). The two samples whose ramp one code up started again
-took 59 and 63.
+The bench is in ``signoff/lane.toml``, and its 16 samples at tt took 939 CPU
+seconds (15.7 CPU minutes) in the run above: 49 to 74 CPU seconds a sample,
+58.7 on average, of which 3.7 to 6.5 for the short run that measures the
+slicer clocks' lags, 24.0 to 34.6 for the search deck and 17.2 to 39.1 for
+the ramp deck with its noise run. The same 16 samples with the fixed read took
+730 CPU seconds (12.2 CPU minutes, 18 to 26 for the search deck and 16 to 41
+for the ramp deck). The machine was shared with other jobs, at a load average
+of about 4 on 8 cores for the run above and about 7 for the earlier one, and
+on it the same deck's CPU time varied by up to 40% from one run to the next
+(a 10 ns copy of the ramp deck took 10.0 and 6.1 CPU seconds). Sample 1,
+run once more outside ``signoff`` with one other sample beside it, took 4.8,
+24.1 and 23.9 CPU seconds for its three decks, against 25.3 and 22.7 for the
+two decks of the fixed read, so the short run is most of what the read times
+add.
 
 With the clock tree in its present form the bench before this rework took
 3.9 CPU minutes a sample (search 82 to 83 CPU seconds, thresholds 142), and
@@ -458,9 +663,10 @@ The rework's saving came from these changes:
   was left;
 - the noise at the end of the ramp deck in place of the front end's own deck,
   one deck fewer (about 8 to 11 CPU seconds);
-- a zero line of 2.05 ns in place of 2.5 ns, 0.5 ns slews in place of 1 ns
-  and the ramp one code up from -3 mV in place of -6 mV, about 4 ns of the
-  ramp deck.
+- 0.5 ns slews in place of 1 ns and the ramp one code up from -3 mV in place
+  of -6 mV, about 3.5 ns of the ramp deck. A zero line of 2.05 ns in place of
+  2.5 ns saved another 0.45 ns, but it did not hold two ck_do edges at
+  ss_cold, and the line is now held for 3.05 ns.
 
 These were tried on whole copies of the ramp deck of sample 1 and not kept.
 KLU took as long as the default solver when both ran side by side, moved one

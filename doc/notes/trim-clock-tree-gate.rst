@@ -39,6 +39,7 @@ clk_pi_b for do and eo, stands in for the tree in both decks. Its edges are
 48 ps rising and falling (20 to 80%) at tt, within the 45 to 51 ps of the
 tree's slicer clocks, and its slicer edges lie 0.24 ns after clk_pi's source
 crossing. The search now reads each decision 0.64 ns after the crossing,
-0.4 ns after the slicer's edge as before. The Trim page gives the figures of
+0.4 ns after the slicer's edge as before. That fixed read was later replaced by one that
+follows each slicer clock's falling edge (trim bench ss_cold read-time note). The Trim page gives the figures of
 the bench with the buffers against those of a copy of the bench with the real
 tree and the ladder, two more warm-up periods and a longer zero line.
