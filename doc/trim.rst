@@ -531,7 +531,9 @@ both decks, two more periods before the search's first decision and a zero
 line 2 ns longer, so that the tree's late gate is passed, ran samples 1 and 2
 (``signoff sim`` with ``--samples 2 -j 2``, at the same time as the bench's
 own run of them). It took 172 and 173 CPU seconds a sample (search 75 and 79,
-ramps 98 and 94) against 49 and 59 for the bench.
+ramps 98 and 94) against 49 and 59 for the bench. The bench's figures in
+this section come from its earlier fixed read, 0.64 ns after the crossing,
+and its 2.05 ns zero line.
 
 .. list-table::
    :header-rows: 1
@@ -693,7 +695,8 @@ other end is the bench's own, so a residual beyond +14 mV is read at 8 mV a
 period.
 
 Schematic, typical process, 1.2 V, mismatch seeds 1 to 16, from ``make
-trim-s5 TRIM_JOBS=2`` on the present front end. The codes are the final codes
+trim-s5 TRIM_JOBS=2`` on the present front end, with the bench's earlier fixed
+read and 2.05 ns zero line. The codes are the final codes
 of the rounding step at the end where they were found.
 
 .. list-table::
