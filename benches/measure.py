@@ -509,6 +509,10 @@ class Measure:
                  "xw_cp cp vss cparasitic c=6f", "xw_cn cn vss cparasitic c=6f",
                  "xpp cp cn ib_pp i_p i_n q_p q_n vdd vss rx_polyphase"]
         lines += self.receiver_lines("lo lo lo lo", clock)
+
+        # With the resized front end this run found no operating point at ss_cold by gmin stepping; source
+        # stepping alone from a 1 Gohm shunt finds it, as in the lane deck.
+        lines += [".option noopiter gminsteps=0 rshunt=1e9"]
         lines += [".control", "set num_threads=1", "save v(xdata.dp) v(xdata.dn) v(ck1g)",
                   f"tran 10p {end:.3f}n 0 {TAIL_MAX_STEP_PS}p",
                   "set wr_singlescale", "set wr_vecnames", "option numdgt=8",

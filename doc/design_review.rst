@@ -448,7 +448,12 @@ offset and to the benches outside CI, and are still open (pending list).
      - Serious
      - Larger level-shift sinks and loads, or an offset trim of the front
        end's own.
-     - Not yet built (pending list, ``review_m5``).
+     - Held. The level-shift sinks (72/4 um) and loads (36/0.26 um) are
+       larger, and the shift sits on its own resistor behind the load's gate
+       resistor (rx_front_end offset note). Rows ``fe_offset`` and
+       ``fe_offset_drift`` of the ``frontend`` bench, 40 mismatch samples
+       at tt: 4.55 mV and 2.38 mV sigma on the schematic, against 8 and
+       3 mV.
    * - M6
      - The trim's reach at ss_cold is near two sigma of the offset before
        trim, so about one lane in twenty ends calibration in FAULT.
@@ -463,7 +468,10 @@ offset and to the benches outside CI, and are still open (pending list).
      - Front-end sinks leave saturation at ss_hot.
      - Serious
      - The common-gate sources raised or the sinks sized for their corner.
-     - Not yet built (pending list, ``review_m7``).
+     - Held. The common-gate sources sit at 0.3 V and every sink and source
+       runs at a lower current density. Row ``fe_headroom`` of the
+       ``frontend`` bench at every corner: at least 59.3 mV (ss_hot,
+       XMprep) on the schematic, against 50 mV.
    * - M8
      - The pi bench's code 0 returns 2 to 7 ps off after a sweep at the slow
        corners, because its warm-up does not settle the clock path's
@@ -477,11 +485,10 @@ offset and to the benches outside CI, and are still open (pending list).
      - Serious for the sign-off
      - Benches within the CPU budget, and a measured bound printed where a
        ramp ends unflipped.
-     - Partly closed. The trim bench is in the lane configuration at about
-       12 CPU minutes for its 16 samples, and the trim fault is held to the
-       slicer bench's middle-step row at every corner (Trim page). The
-       interpolator rows are still met only outside CI (pending list,
-       ``review_m9``).
+     - Partly closed. The trim bench runs in CI over its 16 samples, and
+       the trim fault is caught by the slicer bench's row ``trim_mid_step``
+       at tt (Trim page). The interpolator rows are still met only outside
+       CI (pending list, ``review_m9``).
    * - M10
      - The proportional path moved the code a whole step nearly every word,
        16 to 20 ps rms of wander with no jitter.
