@@ -56,11 +56,11 @@ BIAS_RUN_NS = 150
 BIAS_BAND = 0.02
 KIT_CELLS = ("sg13g2_buf_1", "sg13g2_buf_4", "sg13g2_buf_8")
 
-# clocked pulse run: the even select edge after the seventh ck1g high phase launches the bit, and the run
+# clocked pulse run: the even select edge after the eighth ck1g high phase launches the bit, and the run
 # ends once the kick of the pulse's decision has passed
 FIRST_EDGE_NS = 0.2
 MID_RELEASE_NS = 0.3
-WARM_PERIODS = 7
+WARM_PERIODS = 8
 CLOCKED_AFTER_NS = 2.2
 KICK_SAMPLES = 500
 ONSET_FRACTION = 0.01

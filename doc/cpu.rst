@@ -60,9 +60,9 @@ minutes a bench to 5 to 7, and the wake bench from 14.2 to 22.7. Three changes h
 200: the wake bench runs outside CI (``make wake``, its rows on the pending
 list), the data offset run times one line against ``clk_pi`` instead of
 against a second line held at code 64 (25 CPU seconds at tt against 62 to
-74), and the clocked pulse run warms up 7 clock periods instead of the 9
-first used with the lines, which at every corner still leaves the two whole
-slicer clock periods before the bit that the run checks for. A 27-stage line that cut the gate deck by a third and the
+74), and the clocked pulse run warms up 8 clock periods instead of the 9
+first used with the lines (7 were used until the front end's resize, which
+left one slicer clock edge too few at ss_cold; clocked pulse warm-up note). A 27-stage line that cut the gate deck by a third and the
 lane deck by about 7 % was tried and not kept (clock tree offset-line note).
 
 The lane deck finds its operating point by source stepping alone, because
