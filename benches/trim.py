@@ -28,7 +28,9 @@ MAX_STEP = "50p"
 CONTROL_OHMS = 2000
 CHANNEL_OHMS = 4.752
 CLOCK_BUFFER = "sg13g2_buf_8"
-SIMULATOR_OPTIONS = "noopiter"
+# With the resized front end 4 of 16 samples found no operating point at ss_cold by gmin stepping. Source
+# stepping alone from 1 Gohm on every node finds them, as in the lane and slicer decks.
+SIMULATOR_OPTIONS = "noopiter gminsteps=0 rshunt=1e9"
 
 # threshold ramps, in millivolts at the slicer inputs and millivolts a clock period
 # A ramp ends once every slicer has decided 1 on enough edges in a row, and starts again lower when a
