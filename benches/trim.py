@@ -24,6 +24,9 @@ CLOCK_CROSS_NS = 0.25
 WARM_PERIODS = 1
 READ_BEFORE_FALL_NS = 0.05
 DECIDED_V = 0.3
+# Both decks must draw the same mismatch. A different draw moves the bias lines by millivolts, and source
+# stepping from the shunt leaves them up to about 12 uV apart on the same draw.
+SAME_DRAW_V = 1e-4
 MAX_STEP = "50p"
 CONTROL_OHMS = 2000
 CHANNEL_OHMS = 4.752
@@ -733,7 +736,8 @@ def main():
             (() if arguments.residual_only or arguments.codes_out else ("before",))
         offsets, zero, operating, bias, sigma = measure_offsets(bench, codes, kinds)
         progress(f"the noise at the slicer inputs is {sigma:.3f} mV rms")
-        if search_bias is not None and search_bias != bias:
+        if search_bias is not None and (search_bias.keys() != bias.keys() or
+                                        any(abs(search_bias[key] - bias[key]) > SAME_DRAW_V for key in bias)):
             raise TrimError(f"the search and threshold decks drew different mismatch: {search_bias} against {bias}")
         progress(f"the zero line gives {operating:+.2f} mV at the slicer inputs at rest, and "
                  + ", ".join(f"{zero[s]:+.2f}" for s in SLICERS) + " mV before the de, do, ee and eo edges")

@@ -95,7 +95,9 @@ The offsets are measured in a second deck, in which a bench source at mid
 (VDD/2) and 50 ohm a side stands for the SST. The mismatch of a sample is
 drawn in instance order, so both decks list the shared devices in the same
 order, and the bench checks that the bias cell and the level DAC read the same
-in both. The line's levels below are given at the slicer inputs for a
+in both, within 0.1 mV. A different draw moves them by millivolts, and the
+operating point's source stepping leaves them up to about 12 uV apart on the
+same draw. The line's levels below are given at the slicer inputs for a
 nominal gain of 0.17 from the source, and every figure uses the differential
 that is read at the slicer inputs 50 ps before each of a slicer's clock
 edges. The line is held at zero for 3.05 ns, and each slicer's reading at its

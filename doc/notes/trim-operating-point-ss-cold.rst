@@ -26,3 +26,10 @@ options of the lane deck. On sample 3's lag deck this found the point in
 5.8 CPU seconds. The 1 Gohm from every node to ground is far above every
 impedance in the data path, and the search, the ramps and the noise run all
 carry it, so the codes and residuals are read on one circuit.
+
+The shunt and source stepping then tripped the bench's own check that both
+decks drew the same mismatch, on 5 of the 16 samples at tt. The check had
+compared the bias lines for equality, and the two decks' operating points
+now differ by up to 12 uV on the same draw (bias_iref 0.512218 V in the
+search deck against 0.512206 V in the threshold deck on sample 1), against
+1 to 6 mV between draws. The check now allows 0.1 mV.
