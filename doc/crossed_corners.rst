@@ -325,6 +325,38 @@ half-cycle copy from ``r`` to ``rl``, is 180 ps at ss_bcs, under the 200 ps
 asked of an internal transfer, as at ss_hot and ss_cold (193 and 195 ps,
 deserialiser offset hand-over note).
 
+The resized front end at the crossings
+--------------------------------------
+
+The front end was resized for its offset and headroom (rx_front_end offset
+note), and its decks ran again at the crossings on the new cell (schematic):
+the ``frontend`` bench's nominal run, which reads the operating point, and
+``rx_front_end_superpose``. ``rx_front_end_ac`` was not run again.
+
+.. list-table:: Resized rx_front_end at the crossings
+   :header-rows: 1
+
+   * - Figure
+     - ff_hot_low
+     - ss_bcs
+     - ff_wcs
+   * - smallest sink headroom (mV, at least 50 at the locked corners)
+     - 84.4
+     - 112.8
+     - 176.5
+   * - output common mode (V)
+     - **0.847**
+     - 0.876
+     - 0.925
+   * - superposition at every instant, at the cursor phase (%)
+     - 8.1, 5.8
+     - **15.9**, **12.8**
+     - 4.8, 3.3
+   * - main cursor, eye estimate (mV)
+     - 390, 331
+     - 418, 321
+     - 346, 307
+
 Listed misses
 -------------
 
@@ -339,11 +371,12 @@ Listed misses
   the largest cursor by 25 % there was not run, since no model runs at a
   crossing.
 - **rx_front_end output common mode at ff_hot_low**, 0.845 V against
-  0.85 V. The reference follows the NMOS threshold (review case S5) and the
+  0.85 V (0.847 V with the resized front end). The reference follows the NMOS threshold (review case S5) and the
   supply, and both are lowest there. The eye at that crossing is still 284 mV
   and 0.95 UI.
 - **Superposition**, the review's case L2, misses at every crossing as at
-  the locked corners.
+  the locked corners, except at ff_wcs with the resized front end, and
+  reaches 15.9 % at ss_bcs with it.
 - **pi_input_buffer's third harmonic**, 6.5 to 8.1 % at every corner run,
   against 5 %. The real clock front end delivers about 17 % third harmonic
   and the polyphase filter passes it. The interpolator's step and INL still
