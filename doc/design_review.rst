@@ -459,11 +459,12 @@ offset and to the benches outside CI, and are still open (pending list).
        trim, so about one lane in twenty ends calibration in FAULT.
      - Serious
      - M5's fix, with the reach measured in the lane's own conditions.
-     - Open. The slicer bench gives the reach at ss_cold for every slicer
-       (-80.4 to -86.6 mV at code 0, +86.6 mV at code 31, others waiting at
-       16), but ``make trim-ss-cold`` does not yet run there, so the offsets
-       before trim at ss_cold are not measured (Trim page; pending list,
-       ``review_m6``).
+     - Held. ``make trim-ss-cold`` runs the trim bench's 16 samples at
+       ss_cold with the resized front end: every search ended in range, the
+       offsets before trim reach 24.0 mV (10.6 mV sigma over the 64 slicers)
+       and the residuals 3.1 mV. The slicer bench gives the reach there,
+       -78.0 to -84.8 mV at code 0 and +85.4 mV at code 31, about seven
+       sigma (Trim page).
    * - M7
      - Front-end sinks leave saturation at ss_hot.
      - Serious
