@@ -208,13 +208,13 @@ with its state.
      - Serious
      - The front end's common-mode reference stacks a diode-connected NMOS
        on a divider, so its output common mode follows the NMOS threshold.
-     - Open. ``make trim-s5`` trims the 16 mismatch samples at one end of
-       the temperature range and measures them at the other with the same
-       codes (typical process, 1.2 V). Trimmed at -40 C, 11 of 16 exceed
-       12 mV at 125 C, up to 45.8 mV; trimmed at 125 C, 9 of 16 exceed it
-       at -40 C, up to 41.6 mV. The residual follows about 4 mV a code away
-       from the balanced code in both directions, far more than the 4 mV
-       estimated (Trim page).
+     - Held, with the resized front end (M5). ``make trim-s5`` trims the
+       16 mismatch samples at one end of the temperature range and measures
+       them at the other with the same codes (typical process, 1.2 V,
+       schematic). Trimmed at -40 C, the worst residual at 125 C is
+       11.30 mV; trimmed at 125 C, the worst at -40 C is 9.24 mV; no sample
+       exceeds 12 mV either way. With the old front end 11 and 9 of 16
+       exceeded it, up to 45.8 mV (Trim page).
    * - S6
      - The transmit side has no ready signal, so the user cannot tell which
        words are sent after ``idle_req`` falls.
@@ -542,7 +542,12 @@ Review of the changes for the logic, model and block benches
      - Serious
      - The slicers' common mode held on the NMOS threshold, and the offset
        that the trim must cancel made small.
-     - Not yet built (pending list, ``review_w4``).
+     - Held. The front end's offset is 4.55 mV sigma (M5), so the codes lie
+       within 12 to 19 at tt, and its common-mode reference falls about
+       0.2 mV/K, which cuts the slicers' overdrive swing (common mode less
+       the NMOS threshold) from -40 to 125 C from 52.5 to 32.8 mV
+       (``frontend`` bench at tt). ``make trim-s5`` leaves at most 11.30 mV
+       one way and 9.24 mV the other (S5).
    * - W5
      - The lane's CPU line had no headroom for the spread between runs.
      - Serious for CI

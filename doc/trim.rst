@@ -60,6 +60,16 @@ bench:
   sg13g2_buf_4 in place of the interpolator's output buffer. A pulse source
   is not used because each of its corners forces short time steps.
 
+Every deck finds its operating point with ``.option noopiter gminsteps=0
+rshunt=1e9``, the options of the lane deck. ngspice then skips the plain
+Newton attempt and gmin stepping and steps the sources, with 1 Gohm from
+every node to ground. With the resized front end (rx_front_end offset note),
+gmin stepping and then source stepping without the shunt failed on 4 of the
+16 samples at ss_cold (trim bench ss_cold operating-point note). The shunt
+lies far above every impedance in the data path, and the search, the ramps
+and the noise run all carry it, so the codes and residuals are read on one
+circuit.
+
 The search runs in one transient from an operating point with the SST at
 ``mid`` and the clock running as on the chip. The first decision is taken one
 clock period after the operating point, so every slicer has decided once
@@ -81,14 +91,15 @@ A noiseless decision cannot show the rounding step, so the bench computes its
 two votes instead. It reads each slicer's threshold at c and at c + 1 on the
 ramps below, and the noise at the slicer inputs from a ``.noise`` run at the
 end of the ramps, with the line back at mid and every slicer clock low, as in
-the front end's own noise run (about 1.5 mV rms at tt; 1.503 mV against the
-front end's own 1.506 mV on sample 1). Each vote's expected ones are 64
-Phi(-t / sigma), with t the threshold and sigma the noise, and the rule above
-then gives the final code. Thresholds mirrored about zero fill exactly one
-vote between them and keep c, as a tie of counts does. The sum of the two
-votes exceeds 64 exactly when t(c) + t(c + 1) < 0, whatever the noise, so
-the noise sets only the printed votes, never the final code.
-The search deck keeps c for a slicer that has been searched, so a slicer
+the front end's own noise run. The noise is 0.91 to 0.97 mV rms at tt in the
+run below. With the front end before its resize it was about 1.5 mV rms, and
+on sample 1 the bench gave 1.503 mV against the front end's own 1.506 mV. Each
+vote's expected ones are 64 Phi(-t / sigma), with t the threshold and sigma
+the noise, and the rule above then gives the final code. Thresholds mirrored
+about zero fill exactly one vote between them and keep c, as a tie of counts
+does. The sum of the two votes exceeds 64 exactly when t(c) + t(c + 1) < 0,
+whatever the noise, so the noise sets only the printed votes, never the final
+code. The search deck keeps c for a slicer that has been searched, so a slicer
 searched later sees its neighbour at c, not at its rounded code.
 
 The offsets are measured in a second deck, in which a bench source at mid
@@ -97,21 +108,21 @@ drawn in instance order, so both decks list the shared devices in the same
 order, and the bench checks that the bias cell and the level DAC read the same
 in both, within 0.1 mV. A different draw moves them by millivolts, and the
 operating point's source stepping leaves them up to about 12 uV apart on the
-same draw. The line's levels below are given at the slicer inputs for a
-nominal gain of 0.17 from the source, and every figure uses the differential
-that is read at the slicer inputs 50 ps before each of a slicer's clock
-edges. The line is held at zero for 3.05 ns, and each slicer's reading at its
-second edge is its zero reading. The line then rises with the found codes
-from -10.5 mV at 1.5 mV a clock period, and at 8 mV a period above +14 mV.
-Every trim then moves one code up (31 stays) and the line rises again from
--3 mV at the same rates, since the search decided 0 at code c + 1 and the
-threshold one code up therefore lies above zero in the search's conditions.
-The ramp's first counted edges come a period after its start, at -1.5 and
-0 mV, so a slicer whose threshold one code up lies below zero in the ramp
-deck starts the ramp again from -26 mV (sample 13 below, about 15 CPU
-seconds). The trims then move to code 15 and the line rises at 8 mV a
-period from 10 mV below the lowest offset that the codes allow for, taken as
-2 or 12 mV a code from code 15, whichever is lower. Each move of the line
+same draw (trim bench ss_cold operating-point note). The line's levels below
+are given at the slicer inputs for a nominal gain of 0.17 from the source, and
+every figure uses the differential that is read at the slicer inputs 50 ps
+before each of a slicer's clock edges. The line is held at zero for 3.05 ns,
+and each slicer's reading at its second edge is its zero reading. The line
+then rises with the found codes from -10.5 mV at 1.5 mV a clock period, and at
+8 mV a period above +14 mV. Every trim then moves one code up (31 stays) and
+the line rises again from -3 mV at the same rates, since the search decided 0
+at code c + 1 and the threshold one code up therefore lies above zero in the
+search's conditions. The ramp's first counted edges come a period after its
+start, at -1.5 and 0 mV, so a slicer whose threshold one code up lies below
+zero in the ramp deck starts the ramp again from -26 mV (samples 6, 8 and 16
+at tt below). The trims then move to code 15 and the line rises at 8 mV a
+period from 10 mV below the lowest offset that the codes allow for, taken as 2
+or 12 mV a code from code 15, whichever is lower. Each move of the line
 between ramps takes a 0.5 ns slew and a 0.5 ns hold. Each slicer's threshold
 one code up is read with the other three slicers one code up as well.
 
@@ -146,12 +157,13 @@ you can run two samples with ``signoff sim signoff/lane.toml trim --corner tt
 Results at tt
 -------------
 
-Schematic, typical corner, 1.2 V, 27 C, mismatch seeds 1 to 16, from
-``signoff sim signoff/lane.toml trim --corner tt --samples 16 -j 2 --out
-build/sim_trim16b`` (two samples at a time, with other jobs loading the
-machine to a load average of about 4 on its 8 cores). The residual is the
-flip less the zero line's reading, so a negative value is a threshold below
-the zero line. The final codes are those of the rounding step.
+Schematic, typical corner, 1.2 V, 27 C, mismatch seeds 1 to 16, with the
+resized front end (rx_front_end offset note), from ``signoff sim
+signoff/lane.toml trim --corner tt --samples 16 -j 3 --out build/pre_trim16``
+(three samples at a time, with other jobs loading the machine to a load
+average of about 8 on its 8 cores). The residual is the flip less the zero
+line's reading, so a negative value is a threshold below the zero line. The
+final codes are those of the rounding step.
 
 .. list-table::
    :header-rows: 1
@@ -161,173 +173,199 @@ the zero line. The final codes are those of the rounding step.
      - Final codes
      - Residual at the codes found (mV)
      - Residual at the final codes (mV)
+     - Offset before trim (mV)
      - truncated_residual_mv
      - residual_mv
      - before_mv
-     - CPU (s)
+     - CPU (min)
    * - 1
-     - 16, 16, 15, 17
-     - 16, 16, 15, 17
-     - -2.56, -3.35, -3.93, -2.11
-     - -2.56, -3.35, -3.93, -2.11
-     - 3.929
-     - 3.929
-     - 16.618
-     - 56
+     - 17, 15, 14, 15
+     - 17, 16, 14, 15
+     - -4.09, -8.48, -4.09, -3.28
+     - -4.09, +0.59, -4.09, -3.28
+     - -23.07, -8.67, +3.86, -8.67
+     - 8.476
+     - 4.092
+     - 23.072
+     - 0.94
    * - 2
-     - 12, 14, 13, 13
-     - 13, 14, 14, 14
-     - -5.85, -2.32, -7.38, -3.96 (overlap 1.54)
-     - +1.00, -2.32, -0.60, +2.92
-     - 7.381
-     - 2.918
-     - 12.551
-     - 56
+     - 13, 13, 11, 14
+     - 13, 14, 12, 15
+     - +0.34, -3.62, -5.74, -3.62
+     - +0.34, +3.43, +2.98 (overlap 1.63), +3.43
+     - +13.35, +8.79, +22.07, -1.10
+     - 5.741
+     - 3.434
+     - 22.074
+     - 0.98
    * - 3
-     - 12, 9, 9, 10
-     - 13, 10, 9, 10
-     - -3.09, -3.38, -3.09, -2.10
-     - +2.49, +3.34, -3.09, -2.10
-     - 3.380
-     - 3.335
-     - 41.589
-     - 58
+     - 17, 17, 15, 17
+     - 17, 17, 15, 17
+     - -1.11, -0.25, -1.11, -1.68
+     - -1.11, -0.25, -1.11, -1.68
+     - -14.79, -19.66, -5.13, -19.66
+     - 1.679
+     - 1.679
+     - 19.660
+     - 1.00
    * - 4
-     - 16, 18, 13, 17
-     - 16, 18, 14, 17
-     - -1.46, -3.44, -4.15, -0.60
-     - -1.46, -3.44, +4.12, -0.60
-     - 4.148
-     - 4.121
-     - 28.639
-     - 58
+     - 14, 15, 12, 15
+     - 14, 15, 13, 16
+     - -1.18, -5.18, -7.78, -5.18
+     - -1.18, -5.18, +1.32, +3.58 (overlap 1.69)
+     - +4.95, -7.65, +13.25, -7.65
+     - 7.782
+     - 5.184
+     - 13.249
+     - 1.12
    * - 5
-     - 22, 22, 20, 18
-     - 22, 23, 21, 19
-     - -3.16, -5.04, -4.46, -5.04
-     - -3.16, +0.61, +2.62, +2.24
-     - 5.035
-     - 3.157
-     - 55.268
-     - 57
+     - 17, 16, 17, 16
+     - 18, 16, 17, 16
+     - -6.18, -3.55, -2.73, -3.55
+     - +1.41, -3.55, -2.73, -3.55
+     - -25.75, -9.49, -14.42, -9.49
+     - 6.177
+     - 3.546
+     - 25.745
+     - 0.90
    * - 6
-     - 18, 20, 19, 21
-     - 18, 21, 20, 22
-     - -1.63, -6.37, -5.98, -6.37
-     - -1.63, +0.58, +2.29, +0.58
-     - 6.372
-     - 2.294
-     - 49.846
-     - 59
+     - 14, 14, 14, 17
+     - 15, 15, 15, 18
+     - -4.38, -3.50, -8.05, -7.01
+     - +2.63, +3.29, -1.94, +1.84
+     - +4.46, +0.06, -4.48, -18.97
+     - 8.046
+     - 3.286
+     - 18.974
+     - 1.14
    * - 7
-     - 17, 16, 12, 10
-     - 17, 16, 13, 11
-     - -2.89, -2.27, -7.51, -6.79
-     - -2.89, -2.27, -0.29, +1.83
-     - 7.512
-     - 2.893
-     - 31.809
-     - 55
+     - 15, 15, 15, 14
+     - 16, 15, 15, 14
+     - -4.10, -1.91, -2.52, -3.35
+     - +3.04, -1.91, -2.52, -3.35
+     - -3.39, +1.04, -3.39, +1.04
+     - 4.100
+     - 3.354
+     - 3.390
+     - 1.01
    * - 8
-     - 10, 12, 13, 11
-     - 11, 12, 13, 11
-     - -7.20, -2.53, -2.76, -2.53
-     - +0.94, -2.53, -2.76, -2.53
-     - 7.205
-     - 2.761
-     - 29.134
-     - 56
+     - 15, 16, 13, 14
+     - 16, 16, 14, 14
+     - -5.59, -1.94, -9.71, -3.50
+     - +4.10, -1.94, -3.24, -3.50
+     - -6.91, -10.99, +0.93, +4.64
+     - 9.712
+     - 4.098
+     - 10.991
+     - 1.26
    * - 9
-     - 19, 18, 20, 20
-     - 20, 19, 20, 21
-     - -5.48, -6.39, -1.30, -3.66
-     - +2.53, +0.19, -1.30, +3.08
-     - 6.388
-     - 3.082
-     - 43.552
-     - 59
+     - 14, 15, 14, 17
+     - 15, 16, 15, 18
+     - -5.71, -3.47, -7.66, -3.47
+     - +1.43, +3.42, -0.29, +3.42
+     - +4.22, +0.05, -4.33, -18.38
+     - 7.661
+     - 3.416
+     - 18.381
+     - 0.92
    * - 10
-     - 19, 18, 18, 18
-     - 20, 18, 18, 18
-     - -5.88, -3.55 (overlap 1.65), -2.96, +0.86
-     - +2.83, -3.55 (overlap 1.65), -2.96, +0.86
-     - 5.879
-     - 3.545
-     - 38.324
-     - 58
-   * - 11
-     - 13, 10, 13, 14
-     - 14, 11, 14, 15
-     - -4.30, -4.94, -5.67, -3.72
-     - +2.40, +1.79, +0.93, +2.96
-     - 5.675
-     - 2.959
-     - 31.949
-     - 74
-   * - 12
-     - 15, 13, 15, 13
-     - 16, 14, 16, 14
-     - -9.06, -6.65, -4.57, -5.10
-     - +0.90, +0.27, +3.79, +3.12
-     - 9.064
-     - 3.793
-     - 6.656
-     - 63
-   * - 13
-     - 15, 13, 13, 13
-     - 15, 13, 14, 13
-     - -2.63, -2.20, -8.98, -2.08
-     - -2.63, -2.20, -1.04 (overlap 1.50), -2.08
-     - 8.981
-     - 2.630
-     - 13.759
-     - 68
-   * - 14
-     - 8, 10, 13, 13
-     - 9, 11, 14, 13
-     - -7.55, -4.11, -5.92, -4.11
-     - -0.45, +2.90, +1.20, -4.11
-     - 7.553
-     - 4.111
-     - 39.919
-     - 49
-   * - 15
-     - 19, 17, 17, 16
-     - 19, 17, 17, 16
-     - -2.84, -3.64, -1.62, -3.64
-     - -2.84, -3.64, -1.62, -3.64
-     - 3.636
-     - 3.636
-     - 28.460
-     - 55
-   * - 16
-     - 12, 14, 13, 14
      - 12, 15, 14, 15
-     - -3.17, -4.98, -5.54, -6.33
-     - -3.17, +2.84, +0.92, +0.14
-     - 6.332
-     - 3.171
-     - 19.351
-     - 58
+     - 13, 15, 15, 16
+     - -5.98, -3.74, -5.98, -5.17
+     - +1.49, -3.74, +1.49, +2.47
+     - +13.57, -7.78, -3.36, -7.66
+     - 5.984
+     - 3.738
+     - 13.570
+     - 1.04
+   * - 11
+     - 14, 16, 17, 17
+     - 15, 17, 18, 18
+     - -4.26, -6.54, -5.74, -4.87
+     - +2.74, +0.58, +2.74, +3.52
+     - +3.93, -18.20, -23.31, -17.94
+     - 6.544
+     - 3.523
+     - 23.312
+     - 0.96
+   * - 12
+     - 11, 15, 13, 14
+     - 12, 15, 14, 15
+     - -5.68, -1.95, -7.56, -5.04
+     - +1.31, -1.95, -0.41, +1.81
+     - +19.60, -3.22, +1.75, -3.22
+     - 7.564
+     - 1.951
+     - 19.604
+     - 1.05
+   * - 13
+     - 16, 13, 16, 12
+     - 16, 13, 17, 12
+     - -2.77, +1.24, -4.29 (overlap 1.65), -3.11
+     - -2.77, +1.24, +2.43, -3.11
+     - -11.20, +11.84, -11.20, +20.03
+     - 4.288
+     - 3.112
+     - 20.026
+     - 1.11
+   * - 14
+     - 14, 14, 14, 15
+     - 14, 14, 15, 15
+     - -2.38, -1.90, -5.88, -1.90
+     - -2.38, -1.90, +1.37, -1.90
+     - +5.04, +0.99, +5.04, +0.99
+     - 5.875
+     - 2.377
+     - 5.038
+     - 1.16
+   * - 15
+     - 12, 14, 12, 16
+     - 13, 15, 12, 16
+     - -7.66, -6.69, -2.62, -0.38
+     - +1.10, +0.40, -2.62, -0.38
+     - +16.12, +3.30, +16.01, -5.85
+     - 7.659
+     - 2.623
+     - 16.118
+     - 0.98
+   * - 16
+     - 15, 18, 15, 17
+     - 15, 19, 15, 17
+     - -4.10, -8.46, -2.53, -1.79
+     - -4.10, -1.06, -2.53, -1.79
+     - -7.81, -30.51, -7.81, -20.76
+     - 8.455
+     - 4.104
+     - 30.509
+     - 1.23
 
-At the codes found, 63 of the 64 residuals lie below zero, their mean is
--4.17 mV and the worst is 9.06 mV (sample 12, de). The rounding step moved 34
-of the 64 slicers one code up. At the final codes 33 of the 64 residuals lie
-below zero, their mean is -0.31 mV, they range from -4.11 to +4.12 mV, and
-the worst ``residual_mv`` is 4.12 mV (sample 4, ee), so ``offset_residual``
-is met on all 16 samples with 7.9 mV to spare. The noise at the slicer inputs
-was 1.42 to 1.55 mV rms. The slicer clocks fell 0.218 to 0.236 ns after
+At the codes found, 62 of the 64 residuals lie below zero, their mean is
+-4.15 mV and the worst is 9.71 mV (sample 8, ee). The rounding step moved 33
+of the 64 slicers one code up. At the final codes 34 of the 64 residuals lie
+below zero, their mean is -0.25 mV, they range from -5.18 to +4.10 mV, and
+the worst ``residual_mv`` is 5.18 mV (sample 4, do), so ``offset_residual``
+is met on all 16 samples with 6.8 mV to spare. The noise at the slicer inputs
+was 0.91 to 0.97 mV rms. The slicer clocks fell 0.219 to 0.241 ns after
 their source crossings, and every decision had at least 0.3 V on the latch
 when read.
 
-The worst ``before_mv`` is 55.3 mV on sample 5, and 4 of 16 samples exceed
-the stretch row's 40 mV (samples 3, 5, 6 and 9, at 41.6, 55.3, 49.8 and
-43.6 mV). The ramp one code up started again from -26 mV on sample 13, and
-the ramp before trim from -48 mV on sample 11 and from -50 mV on samples 12
-and 13. No slicer ended out of range.
+The worst ``before_mv`` is 30.5 mV on sample 16 (do), so no sample exceeds
+the stretch row's 40 mV. Over the 64 slicers the offsets before trim range
+from -30.51 to +22.07 mV, with a mean of -3.52 mV and 11.9 mV sigma. The ramp
+one code up started again from -26 mV on samples 6, 8 and 16, and the ramp
+before trim from -50 mV on samples 4, 7, 10 and 14 and from -62 mV on
+sample 8. No slicer ended out of range.
 
-Against the same bench with the fixed read 0.64 ns after the crossing and the
-2.05 ns zero line, whose 16 samples this page gave before, the codes found
+The table that this page gave before came from ``signoff sim
+signoff/lane.toml trim --corner tt --samples 16 -j 2 --out
+build/sim_trim16b``, with the front end before its resize and decks without
+``gminsteps=0 rshunt=1e9``. Its worst ``residual_mv`` was 4.12 mV
+(sample 4, ee), its worst ``before_mv`` 55.3 mV (sample 5), and 4 of its 16
+samples exceeded 40 mV (samples 3, 5, 6 and 9, at 41.6, 55.3, 49.8 and
+43.6 mV). The noise at the slicer inputs was 1.42 to 1.55 mV rms.
+
+That run was also compared with the same bench and front end with the fixed
+read 0.64 ns after the crossing and the 2.05 ns zero line. The codes found
 differ on 5 of the 64 slicers (do and ee of sample 2, ee of sample 5, ee and
 eo of sample 7) and the final codes on 5 (eo of sample 2, do of samples 3,
 10 and 15, ee of sample 8). On samples 1 to 4 the two search decisions that
@@ -341,9 +379,10 @@ by -1.53 to +2.52 mV.
 Results at ss_cold
 ------------------
 
-Schematic, slow corner at -40 C and 1.14 V, mismatch seeds 1 to 16, from
-``make trim-ss-cold`` (``signoff sim signoff/lane.toml trim --corner ss_cold
---samples 16 -j 2``). The slicer clocks fell 0.287 to 0.309 ns after their
+Schematic, slow corner at -40 C and 1.14 V, mismatch seeds 1 to 16, with the
+resized front end, from ``make trim-ss-cold TRIM_JOBS=2`` (``signoff sim
+signoff/lane.toml trim --corner ss_cold --samples 16 -j 2 --out
+build/trim_ss_cold``). The slicer clocks fell 0.291 to 0.312 ns after their
 source crossings, so each decision was read 0.74 to 0.76 ns after the
 crossing.
 
@@ -358,168 +397,179 @@ crossing.
      - Offset before trim (mV)
      - residual_mv
      - before_mv
-     - CPU (s)
+     - CPU (min)
    * - 1
-     - 16, 16, 15, 17
-     - 17, 16, 15, 18
-     - -2.81, -1.51, -1.24, -3.78
-     - +2.67, -1.51, -1.24, +3.04
-     - -5.13, -7.92, -5.13, -17.03
-     - 3.043
-     - 17.032
-     - 43
+     - 18, 15, 14, 15
+     - 18, 16, 15, 15
+     - +0.43, -3.61, -3.84, -0.69
+     - +0.43, +3.07, +2.66, -0.69
+     - -16.16, -4.68, -0.67, -4.68
+     - 3.075
+     - 16.158
+     - 1.07
    * - 2
-     - 13, 14, 13, 13
-     - 13, 14, 13, 13
-     - +0.15, -0.28, -2.65, -0.28
-     - +0.15, -0.28, -2.65, -0.28
-     - +13.32, +1.07, +5.51, +9.31
-     - 2.645
-     - 13.322
-     - 40
+     - 12, 13, 11, 13
+     - 12, 13, 12, 13
+     - -1.96, +0.82, -4.89, -2.31
+     - -1.96, +0.82, +0.50, -2.31
+     - +14.14, +10.76, +14.14, +10.53
+     - 2.313
+     - 14.136
+     - 1.08
    * - 3
-     - 11, 8, 8, 8
-     - 11, 8, 8, 8
-     - +1.39, -2.65, -2.78, -2.65
-     - +1.39, -2.65, -2.78, -2.65
-     - +20.52, +31.93, +37.39, +40.14
-     - 2.778
-     - 40.141
-     - 56
+     - 17, 16, 14, 17
+     - 17, 17, 15, 17
+     - -1.09, -3.94, -4.35, -2.33
+     - -1.09, +1.63, +2.96, -2.33
+     - -14.11, -10.27, +3.36, -10.27
+     - 2.958
+     - 14.110
+     - 1.03
    * - 4
-     - 16, 18, 14, 17
-     - 16, 18, 14, 17
-     - +0.25, -2.97, +0.26, -2.47 (overlap 0.10)
-     - +0.25, -2.97, +0.26, -2.47 (overlap 0.10)
-     - -9.01, -21.15, +6.95, -13.13
-     - 2.968
-     - 21.146
-     - 56
+     - 13, 15, 12, 15
+     - 13, 16, 13, 16
+     - -1.20, -3.51, -4.40, -3.51
+     - -1.20, +1.81, +0.98, +1.81
+     - +10.96, -1.99, +10.96, -1.99
+     - 1.806
+     - 10.960
+     - 1.01
    * - 5
-     - 23, 23, 21, 19
-     - 23, 23, 22, 19
-     - -0.88, -1.91, -4.52 (overlap 0.10), -1.91
-     - -0.88, -1.91, +3.18, -1.91
-     - -47.42, -51.16, -39.04, -26.09
-     - 3.180
-     - 51.156
-     - 65
+     - 19, 17, 18, 17
+     - 19, 17, 18, 17
+     - +0.01, +0.78, +0.01, -0.83
+     - +0.01, +0.78, +0.01, -0.83
+     - -22.54, -9.32, -22.54, -18.22
+     - 0.833
+     - 22.535
+     - 0.99
    * - 6
-     - 20, 22, 22, 24
-     - 20, 23, 22, 25
-     - +0.02, -3.75, +0.02, -3.75
-     - +0.02, +0.27, +0.02, +1.33
-     - -25.68, -46.58, -42.05, -54.83
-     - 1.335
-     - 54.833
-     - 62
+     - 14, 13, 15, 18
+     - 15, 14, 15, 18
+     - -2.83, -3.57, -1.28, -0.95
+     - +2.66, +0.43, -1.28, -0.95
+     - -0.56, +3.59, -0.56, -22.47
+     - 2.660
+     - 22.468
+     - 1.02
    * - 7
-     - 18, 16, 12, 11
-     - 18, 16, 12, 11
-     - +1.73, -1.60, -2.92, -0.47
-     - +1.73, -1.60, -2.92, -0.47
-     - -17.41, -13.62, +16.10, +20.25
-     - 2.923
-     - 20.248
-     - 58
+     - 15, 14, 15, 14
+     - 15, 15, 15, 14
+     - -0.94, -4.85, -0.94, -1.85
+     - -0.94, +2.13, -0.94, -1.85
+     - -6.71, -1.89, +2.41, +6.98
+     - 2.131
+     - 6.981
+     - 0.99
    * - 8
-     - 8, 10, 10, 9
-     - 8, 10, 11, 9
-     - -1.56, -1.18, -3.82, -1.18
-     - -1.56, -1.18, +2.65, -1.18
-     - +35.99, +24.31, +20.82, +32.16
-     - 2.647
-     - 35.986
-     - 56
+     - 14, 16, 14, 14
+     - 15, 16, 14, 14
+     - -5.54, -2.09, +0.36, -0.58
+     - -0.39, -2.09, +0.36, -0.58
+     - -1.32, -5.53, +6.80, +2.61
+     - 2.088
+     - 6.800
+     - 1.15
    * - 9
-     - 22, 21, 22, 23
-     - 22, 21, 22, 23
-     - -2.71, -1.31, -0.75, -1.31
-     - -2.71, -1.31, -0.75, -1.31
-     - -44.35, -32.03, -44.43, -47.44
-     - 2.706
-     - 47.442
-     - 52
+     - 14, 15, 14, 17
+     - 14, 15, 14, 17
+     - -1.01, -0.50, -2.73, +0.81
+     - -1.01, -0.50, -2.73, +0.81
+     - +3.36, -0.95, +3.36, -9.22
+     - 2.730
+     - 9.224
+     - 1.14
    * - 10
-     - 20, 17, 18, 17
-     - 20, 18, 18, 17
-     - +1.55, -3.47, +0.36, -0.95
-     - +1.55, +2.32, +0.36, -0.95
-     - -25.40, -13.67, -17.11, -13.67
-     - 2.317
-     - 25.395
-     - 52
+     - 12, 14, 14, 15
+     - 12, 15, 14, 15
+     - +0.17, -4.41, -1.56, +0.50
+     - +0.17, +1.34, -1.56, +0.50
+     - +20.10, -2.79, +2.69, -2.79
+     - 1.555
+     - 20.097
+     - 1.06
    * - 11
-     - 12, 9, 13, 12
-     - 13, 10, 13, 13
-     - -2.87, -2.80, +0.08, -5.60
-     - +2.49, +2.64, +0.08, +0.24
-     - +14.79, +26.23, +15.01, +10.58
-     - 2.639
-     - 26.229
-     - 56
+     - 13, 16, 17, 18
+     - 14, 17, 17, 18
+     - -3.90, -3.51, +0.32, +0.92
+     - +1.27, +1.70, +0.32, +0.92
+     - +7.26, -12.67, -8.54, -12.67
+     - 1.704
+     - 12.674
+     - 1.07
    * - 12
-     - 17, 15, 17, 14
-     - 17, 15, 17, 15
-     - -1.23, +0.44, +0.04, -2.89
-     - -1.23, +0.44, +0.04, +2.55
-     - -12.66, -2.06, -12.66, -2.06
-     - 2.554
-     - 12.656
-     - 56
+     - 11, 15, 13, 14
+     - 11, 15, 14, 14
+     - +0.57, -0.64, -4.12, -1.94
+     - +0.57, -0.64, +1.17, -1.94
+     - +18.70, -1.83, +2.62, +6.57
+     - 1.937
+     - 18.704
+     - 1.09
    * - 13
-     - 14, 12, 13, 12
-     - 14, 12, 14, 13
-     - -2.94, -2.18, -4.41, -3.90
-     - -2.94, -2.18, +1.04, +2.94
-     - +4.88, +16.52, +4.88, +16.03
-     - 2.943
-     - 16.518
-     - 59
+     - 15, 12, 15, 11
+     - 16, 12, 16, 11
+     - -6.98, -0.64, -5.44, -1.84
+     - +1.10, -0.64, -0.12, -1.84
+     - -4.29, +15.32, -4.29, +22.77
+     - 1.839
+     - 22.767
+     - 1.09
    * - 14
-     - 7, 9, 13, 13
-     - 8, 9, 13, 13
-     - -3.63, -2.11, -0.86, -2.11
-     - +2.05, -2.11, -0.86, -2.11
-     - +41.48, +28.37, +8.03, +11.57
-     - 2.106
-     - 41.477
-     - 56
+     - 13, 14, 14, 14
+     - 14, 14, 15, 15
+     - -4.29, -0.69, -2.89, -3.81
+     - +2.52, -0.69, +2.52, +1.54
+     - +4.41, +8.43, +4.41, -0.16
+     - 2.518
+     - 8.429
+     - 1.05
    * - 15
-     - 20, 18, 18, 18
-     - 20, 18, 18, 18
-     - -1.33, -0.93, +2.01, +0.75
-     - -1.33, -0.93, +2.01, +0.75
-     - -32.20, -20.93, -16.59, -20.93
-     - 2.009
-     - 32.205
-     - 49
+     - 12, 14, 12, 15
+     - 12, 15, 12, 16
+     - -0.98, -4.05, -0.98, -5.40
+     - -0.98, +1.11, -0.98, +1.11
+     - +11.33, -1.10, +11.33, -1.10
+     - 1.109
+     - 11.334
+     - 1.04
    * - 16
-     - 10, 12, 12, 13
-     - 10, 13, 12, 14
-     - -2.45, -3.39, -0.61, -3.39
-     - -2.45, +2.66, -0.61, +1.35
-     - +22.28, +18.04, +14.84, +10.47
-     - 2.662
-     - 22.282
-     - 45
+     - 14, 19, 14, 17
+     - 15, 19, 15, 17
+     - -2.85, -0.36, -4.08, -1.57
+     - +2.53, -0.36, +1.33, -1.57
+     - +3.50, -23.96, +3.50, -16.11
+     - 2.527
+     - 23.961
+     - 0.96
 
 All 16 samples ran to the end and meet ``offset_residual``, with a worst
-``residual_mv`` of 3.18 mV (sample 5, ee). At the final codes 34 of the 64
-residuals lie below zero, their mean is -0.23 mV and they range from -2.97 to
-+3.18 mV. At the codes found 14 of the 64 residuals lie above zero, by up to
-2.01 mV (sample 15, ee), so at this corner the search's decisions and the
-ramps' thresholds differ by up to about one ramp step. The rounding step moved
-16 of the 64 slicers one code up. No search ended out of range, and no ramp
-started again. The noise at the slicer inputs was 1.10 to 1.23 mV rms.
+``residual_mv`` of 3.075 mV (sample 1, do). At the final codes 29 of the 64
+residuals lie below zero, their mean is +0.17 mV and they range from -2.73 to
++3.07 mV. At the codes found the worst residual is 6.98 mV (sample 13, de),
+and 12 of the 64 residuals lie above zero, by up to 0.92 mV (sample 11, eo),
+so at this corner the search's decisions and the ramps' thresholds differ by
+up to 0.92 mV, under one ramp step. The rounding step moved 25 of the 64
+slicers one code up. No search ended out of range, and the ramp one code up
+did not start again. The ramp before trim started again from -50 mV on samples
+13 and 15. The noise at the slicer inputs was 0.82 to 0.89 mV rms.
 
-Fourteen of the 16 samples had one to four of their 24 decisions, 34 of 384
-in all, within 0.3 V on the latch when read. On sample 1 the latch took up to
-0.48 ns of the 0.49 ns evaluate phase to reach 90% of the supply, so these
-are near ties that the slicer does not resolve within its evaluate phase, and
-the bench takes the latch's sign. ``before_mv`` exceeds the stretch row's
-40 mV on 5 of the 16 samples (3, 5, 6, 9 and 14, at 40.1, 51.2, 54.8, 47.4
-and 41.5 mV). The 16 samples took 863 CPU seconds, 40 to 65 a sample.
+Fifteen of the 16 samples had one to five of their 24 decisions, 37 of 384
+in all, with under 0.3 V on the latch when read. ``before_mv`` is at most
+23.96 mV (sample 16, do), so no sample exceeds the stretch row's 40 mV. Over
+the 64 slicers the offsets before trim range from -23.96 to +22.77 mV, with
+10.6 mV sigma. The 16 samples took 16.8 CPU minutes, 0.96 to 1.15 a sample.
+
+The table that this page gave before came from ``make trim-ss-cold`` with the
+front end before its resize and decks without ``gminsteps=0 rshunt=1e9``.
+Its worst ``residual_mv`` was 3.18 mV (sample 5, ee), its worst
+``before_mv`` 54.8 mV (sample 6), and 5 of its 16 samples exceeded 40 mV
+(samples 3, 5, 6, 9 and 14, at 40.1, 51.2, 54.8, 47.4 and 41.5 mV). The noise
+at the slicer inputs was 1.10 to 1.23 mV rms. In that run 34 of 384
+decisions, on 14 samples, had under 0.3 V on the latch. On sample 1 the
+latch took up to 0.48 ns of the 0.49 ns evaluate phase to reach 90% of the
+supply, so these are near ties that the slicer does not resolve within its
+evaluate phase, and the bench takes the latch's sign.
 
 Against the bench before this rework
 ------------------------------------
@@ -533,9 +583,10 @@ both decks, two more periods before the search's first decision and a zero
 line 2 ns longer, so that the tree's late gate is passed, ran samples 1 and 2
 (``signoff sim`` with ``--samples 2 -j 2``, at the same time as the bench's
 own run of them). It took 172 and 173 CPU seconds a sample (search 75 and 79,
-ramps 98 and 94) against 49 and 59 for the bench. The bench's figures in
-this section come from its earlier fixed read, 0.64 ns after the crossing,
-and its 2.05 ns zero line.
+ramps 98 and 94) against 49 and 59 for the bench. Every figure in this
+section comes from the front end before its resize, and the bench's figures
+come from its earlier fixed read, 0.64 ns after the crossing, and its 2.05 ns
+zero line.
 
 .. list-table::
    :header-rows: 1
@@ -589,14 +640,14 @@ agree, the residuals moved by -2.16 to +0.89 mV, most of them by +0.2 to
 Waiting code and the last trial bit
 -----------------------------------
 
-The two slicers that share a clock edge (de with ee, do with eo) move each
-other's thresholds through the front end's output, which all four slicers
-load. Slicers that wait at code 0 decide 1 on every edge and disturb the
-search of the others, so the calibration holds them at code 10000
-(offset_calibration waiting-code note). On sample 1 the same bench
-with slicers waiting at code 0 ends with do at code 15 and a residual of
--12.87 mV, and with slicers waiting at code 10000 do ends at code 16 and
--3.62 mV.
+The runs in this section had the front end before its resize. The two
+slicers that share a clock edge (de with ee, do with eo) move each other's
+thresholds through the front end's output, which all four slicers load.
+Slicers that wait at code 0 decide 1 on every edge and disturb the search of
+the others, so the calibration holds them at code 10000 (offset_calibration
+waiting-code note). On sample 1 the same bench with slicers waiting at code 0
+ends with do at code 15 and a residual of -12.87 mV, and with slicers waiting
+at code 10000 do ends at code 16 and -3.62 mV.
 
 The last trial bit of a slicer is decided by a small margin when its
 threshold at that code lies near zero, and a slight change to the deck can
@@ -617,16 +668,27 @@ spread further than the trim's step suggests, up to about 12 mV a code.
 CPU
 ---
 
-The bench is in ``signoff/lane.toml``, and its 16 samples at tt took 939 CPU
-seconds (15.7 CPU minutes) in the run above: 49 to 74 CPU seconds a sample,
-58.7 on average, of which 3.7 to 6.5 for the short run that measures the
-slicer clocks' lags, 24.0 to 34.6 for the search deck and 17.2 to 39.1 for
-the ramp deck with its noise run. The same 16 samples with the fixed read took
-730 CPU seconds (12.2 CPU minutes, 18 to 26 for the search deck and 16 to 41
-for the ramp deck). The machine was shared with other jobs, at a load average
-of about 4 on 8 cores for the run above and about 7 for the earlier one, and
-on it the same deck's CPU time varied by up to 40% from one run to the next
-(a 10 ns copy of the ramp deck took 10.0 and 6.1 CPU seconds). Sample 1,
+The bench is in ``signoff/lane.toml``. In the run at tt above, with the
+resized front end, the bench gave 0.90 to 1.26 CPU minutes a sample in its
+``trim: N CPU minutes`` lines, 1.05 on average and 16.8 for the 16 samples.
+Of this, 3.3 to 5.5 CPU seconds went to the short run that measures the
+slicer clocks' lags, 24.4 to 29.8 to the search deck and 23.9 to 44.4 to the
+ramp deck with its noise run. The whole ``signoff sim`` run took 1005.6 s of
+user and 7.6 s of system CPU. It ran three samples at a time on a machine
+that other jobs loaded to a load average of about 8 on 8 cores, so these
+times are not a clean measure. The run at ss_cold gave 0.96 to 1.15 CPU
+minutes a sample, 16.8 for the 16 samples.
+
+With the front end before its resize, the 16 samples at tt took 939 CPU
+seconds (15.7 CPU minutes) in ``build/sim_trim16b``: 49 to 74 CPU seconds a
+sample, 58.7 on average, of which 3.7 to 6.5 for the lag run, 24.0 to 34.6
+for the search deck and 17.2 to 39.1 for the ramp deck with its noise run.
+The same 16 samples with the fixed read took 730 CPU seconds (12.2 CPU
+minutes, 18 to 26 for the search deck and 16 to 41 for the ramp deck). The
+machine was shared with other jobs, at a load average of about 4 on 8 cores
+for the first of these runs and about 7 for the second, and on it the same
+deck's CPU time varied by up to 40% from one run to the next (a 10 ns copy of
+the ramp deck took 10.0 and 6.1 CPU seconds). Sample 1,
 run once more outside ``signoff`` with one other sample beside it, took 4.8,
 24.1 and 23.9 CPU seconds for its three decks, against 25.3 and 22.7 for the
 two decks of the fixed read, so the short run is most of what the read times
@@ -637,9 +699,10 @@ With the clock tree in its present form the bench before this rework took
 it did not run to the end (trim bench clock-tree note). Earlier, with the
 tree before its offset lines, it took 112 to 128 CPU seconds a sample.
 
-Each deck costs about 2.6 CPU seconds to read and solve its operating point.
-Where the time went, from 10 ns copies of the search deck of sample 1 at tt,
-run one after the other:
+With the front end before its resize and without ``gminsteps=0 rshunt=1e9``,
+each deck took about 2.6 CPU seconds to read and solve its operating point.
+Where the time went, from 10 ns copies of the search deck of sample 1 at tt
+with that front end, run one after the other:
 
 .. list-table::
    :header-rows: 1
@@ -696,10 +759,11 @@ does the same the other way round, and prints both. The residual ramp at the
 other end is the bench's own, so a residual beyond +14 mV is read at 8 mV a
 period.
 
-Schematic, typical process, 1.2 V, mismatch seeds 1 to 16, from ``make
-trim-s5 TRIM_JOBS=2`` on the present front end, with the bench's earlier fixed
-read and 2.05 ns zero line. The codes are the final codes
-of the rounding step at the end where they were found.
+Schematic, typical process, 1.2 V, mismatch seeds 1 to 16, with the resized
+front end and the bench as above, from ``make trim-s5 TRIM_JOBS=2`` (runs in
+``build/trim_s5_cold_codes``, ``build/trim_s5_cold_residual``,
+``build/trim_s5_hot_codes`` and ``build/trim_s5_hot_residual``). The codes
+are the final codes of the rounding step at the end where they were found.
 
 .. list-table::
    :header-rows: 1
@@ -712,136 +776,158 @@ of the rounding step at the end where they were found.
      - Residual at -40 C (mV)
      - residual_mv
    * - 1
-     - 17, 17, 16, 18
-     - +10.65, +6.06, +7.85, +14.16
-     - 14.155
-     - 16, 16, 15, 16
-     - -6.80, -5.95, -6.80, -11.77
-     - 11.769
+     - 18, 16, 15, 15
+     - +9.12, -0.34, +6.18, -7.02
+     - 9.121
+     - 17, 16, 14, 16
+     - -5.64, -0.54, -5.64, +5.24
+     - 5.636
    * - 2
-     - 13, 14, 14, 13
-     - -0.16, -5.01, -5.43, -5.01
-     - 5.434
-     - 13, 15, 15, 14
-     - +0.06, +6.56, +7.39, +5.00
-     - 7.393
+     - 13, 14, 12, 14
+     - -4.40, +2.66, +2.00, -5.17
+     - 5.175
+     - 14, 14, 12, 15
+     - +9.14, +3.95, +0.72 (overlap 1.53), +3.95 (overlap 1.51)
+     - 9.144
    * - 3
-     - 11, 8, 8, 9
-     - -25.96, -24.24, -22.52, -22.44
-     - 25.961
-     - 14, 11, 11, 12
-     - +19.28, +16.61, +19.28, +23.65
-     - 23.647
+     - 18, 17, 15, 17
+     - +11.30, +1.34, -2.61, -0.29
+     - 11.297
+     - 17, 17, 15, 17
+     - -4.32, -0.36, -1.27, -3.38
+     - 4.316
    * - 4
-     - 16, 18, 14, 17
-     - +1.08, -0.73, +4.99, +3.12
-     - 4.990
-     - 16, 18, 13, 17
-     - -2.90, -2.23, -4.33, -3.31
-     - 4.331
+     - 14, 16, 13, 16
+     - -2.77, +5.68, -1.16, +4.13
+     - 5.685
+     - 14, 15, 13, 15
+     - +0.28, -5.37, +0.28, -3.68 (overlap 1.64)
+     - 5.365
    * - 5
-     - 23, 23, 22, 19
-     - +17.77, +10.78, +17.77, +15.47
-     - 17.769
-     - 21, 22, 19, 17
-     - -16.81, -11.44, -19.91, -17.52
-     - 19.908
+     - 18, 16, 18, 17
+     - +5.43, -2.01, +9.98, +7.61
+     - 9.979
+     - 17, 16, 17, 16
+     - -8.05, -3.76, -6.07, -5.40
+     - 8.046
    * - 6
-     - 20, 23, 22, 24
-     - +25.12, +29.00, +32.64, +36.35
-     - 36.354
-     - 17, 19, 18, 20
-     - -19.16, -24.42, -24.53, -26.41
-     - 26.410
+     - 14, 14, 15, 18
+     - -2.63, -3.22, -1.10, +6.02
+     - 6.024
+     - 14, 14, 15, 17
+     - -2.67, -2.20, -1.17, -9.24
+     - 9.241
    * - 7
-     - 18, 16, 13, 11
-     - +5.33, +1.79, +0.10, +0.49
-     - 5.333
-     - 17, 16, 13, 11
-     - -4.50, -2.34, +0.27, +1.02
-     - 4.498
+     - 16, 15, 15, 15
+     - +3.67, -1.85, -2.53, +5.76
+     - 5.757
+     - 15, 15, 15, 14
+     - -4.22, -2.03, -4.22, -4.91
+     - 4.906
    * - 8
-     - 9, 11, 12, 10
-     - -31.77, -23.37, -25.07, -21.49
-     - 31.767
-     - 13, 14, 15, 13
-     - +25.84, +21.72, +17.90, +21.72
-     - 25.840
+     - 15, 16, 14, 14
+     - -9.99, -0.35, -2.49, -5.04
+     - 9.992
+     - 16, 16, 14, 15
+     - +6.04 (overlap 1.27), -1.89, -2.31, +6.62 (overlap 1.72)
+     - 6.623
    * - 9
-     - 23, 22, 23, 23
-     - +45.81, +42.43, +45.81, +42.43
-     - 45.813
-     - 17, 16, 17, 18
-     - -41.61, -37.96, -41.61, -37.96
-     - 41.610
+     - 15, 16, 15, 17
+     - +2.02, +4.08, -1.00, -1.74
+     - 4.080
+     - 15, 15, 15, 17
+     - +1.72 (overlap 1.47), -1.83 (overlap 1.50), -0.83, -1.83
+     - 1.830
    * - 10
-     - 20, 19, 19, 18
-     - +9.71, +7.85, +8.50, +6.43
-     - 9.713
-     - 19, 18, 18, 17
-     - -9.39, -7.26, -7.47, -8.66
-     - 9.394
-   * - 11
-     - 13, 10, 14, 14
-     - -10.55, -13.80, -3.77, -8.50
-     - 13.802
-     - 14, 12, 14, 15
-     - +7.06, +15.64, +4.27, +6.47
-     - 15.638
-   * - 12
-     - 17, 14, 16, 14
-     - +16.91, +6.11, +10.79, +10.30
-     - 16.913
-     - 15, 13, 15, 13
-     - -14.14, -11.96, -11.18, -10.75
-     - 14.143
-   * - 13
-     - 15, 13, 14, 13
-     - -7.53, -7.06, -6.46, -7.06
-     - 7.533
-     - 16, 14, 15, 14
-     - +8.47, +7.98, +7.20, +7.98
-     - 8.474
-   * - 14
-     - 8, 10, 13, 13
-     - -16.44, -8.86, -9.39, -4.71
-     - 16.439
-     - 10, 11, 14, 13
-     - +10.61, +8.62, +2.85, -0.84
-     - 10.611
-   * - 15
-     - 20, 18, 18, 18
-     - +16.63, +8.73, +12.02, +20.28
-     - 20.279
-     - 18, 17, 16, 16
-     - -14.11, -9.25, -10.92, -10.56
-     - 14.109
-   * - 16
-     - 11, 14, 13, 14
-     - -17.97, -16.20, -14.33, -14.71
-     - 17.971
+     - 12, 15, 15, 15
+     - -10.66, -7.40, +2.07, -9.57
+     - 10.662
      - 13, 16, 15, 16
-     - +12.82, +15.36, +17.66, +15.36
-     - 17.664
+     - +4.85, +6.92 (overlap 1.54), +1.79 (overlap 1.59), +4.12
+     - 6.922
+   * - 11
+     - 14, 17, 18, 18
+     - -8.05, +1.16, +3.24, +4.06
+     - 8.052
+     - 15, 17, 17, 17
+     - +4.38, -0.49, -4.15, -4.86 (overlap 1.62)
+     - 4.863
+   * - 12
+     - 12, 15, 14, 15
+     - -2.64, -3.39, +0.39, +2.53
+     - 3.386
+     - 12, 15, 14, 15
+     - +1.43, -0.38, -1.27, +1.00
+     - 1.427
+   * - 13
+     - 16, 12, 16, 12
+     - -1.08, -8.75, -7.77, -6.71
+     - 8.749
+     - 16, 13, 17, 13
+     - -1.27, +2.36, +4.33 (overlap 1.44), +8.11
+     - 8.106
+   * - 14
+     - 14, 14, 15, 15
+     - -5.92, -3.73, +2.04, -2.00
+     - 5.918
+     - 15, 15, 15, 15
+     - +4.81, +6.68 (overlap 1.51), +1.78, -2.09
+     - 6.682
+   * - 15
+     - 13, 15, 12, 16
+     - -1.13, +2.73, -1.13, -0.14
+     - 2.728
+     - 13, 15, 12, 16
+     - +1.51 (overlap 1.45), -0.40, -1.00, -0.40
+     - 1.507
+   * - 16
+     - 15, 19, 15, 17
+     - -7.61, -1.90, -3.90, -1.90
+     - 7.612
+     - 16, 19, 15, 17
+     - +8.57 (overlap 1.44), +1.00, -2.51, -1.82
+     - 8.572
 
-Trimmed at -40 C and measured at 125 C, 11 of 16 samples exceed 12 mV and
-the worst is 45.8 mV (sample 9). Trimmed at 125 C and measured at -40 C, 9 of
-16 exceed it and the worst is 41.6 mV (sample 9 again). At the end where
-they were trimmed the same samples gave 1.5 to 4.3 mV at -40 C and 1.9 to
-5.7 mV at 125 C. Over the 64 slicers the residual at 125 C follows 3.8 mV a
-code times (code - 15), with a correlation of 0.90, as in the record below;
-the codes found at 125 C lie 6 codes lower to 4 codes higher than those found
-at -40 C (9 of 64 equal), and the residual at -40 C follows -4.0 mV a code
-from code 15, with a correlation of -0.62. In both directions the residual
-at the other end grows with the code's distance from 15, so the correction
-that a code makes differs between the two ends, and the S5 case stays open
-both ways. The run took 31.9 CPU minutes: 40 to 57 CPU
-seconds a sample for the search at -40 C, 29 to 43 at 125 C, and 10 to 28
-for each residual at the other end.
+Trimmed at -40 C and measured at 125 C, none of the 16 samples exceeds
+12 mV, and the worst is 11.30 mV (sample 3, de). Trimmed at 125 C and
+measured at -40 C, none exceeds it either, and the worst is 9.24 mV
+(sample 6, eo). At the end where they were trimmed the same samples gave
+1.99 to 4.22 mV at -40 C and 1.82 to 4.09 mV at 125 C. The codes found at
+125 C lie within one code of those found at -40 C (35 of 64 equal, 15 one
+code higher and 14 one code lower). A least-squares line over the 64
+slicers, against the code of the end where it was found, gives the residual
+at 125 C as 1.6 mV a code times (code - 15) - 1.0 mV, with a correlation of
+0.55, and the residual at -40 C as -0.75 mV a code times (code - 15), with a
+correlation of -0.26. The residual at the other end therefore still grows
+with the code's distance from 15 when the codes are found at -40 C, but at
+less than half the slope of the run with the front end before its resize
+(below). On these 16 samples at the typical process both directions stay
+within the 12 mV of ``offset_residual``. The resized front end's own drift
+from -40 to 125 C is 2.38 mV sigma (rx_front_end offset note). The ramp one
+code up started again from -26 mV on samples 8, 12, 14 and 15 of the search
+at -40 C, and one decision of that search (sample 11) had under 0.3 V on the
+latch when read. By the bench's ``trim: N CPU minutes`` lines the run took
+38.3 CPU minutes: 0.83 to 1.27 CPU minutes a sample for the search at
+-40 C, 0.64 to 0.98 at 125 C, and 0.17 to 0.41 for each residual at the
+other end.
+
+The table that this page gave before came from the same ``make trim-s5
+TRIM_JOBS=2`` with the front end before its resize and the bench's earlier
+fixed read and 2.05 ns zero line. Trimmed at -40 C and measured at 125 C, 11
+of its 16 samples exceeded 12 mV and the worst was 45.8 mV (sample 9).
+Trimmed at 125 C and measured at -40 C, 9 of 16 exceeded it and the worst
+was 41.6 mV (sample 9 again). Its residual at 125 C followed 3.8 mV a code
+times (code - 15), with a correlation of 0.90, and its residual at -40 C
+followed -4.0 mV a code from code 15, with a correlation of -0.62. Its codes
+found at 125 C lay 6 codes lower to 4 codes higher than those found at
+-40 C (9 of 64 equal). In both directions its residual at the other end grew
+with the code's distance from 15, so the correction that a code made
+differed between the two ends. That run took 31.9 CPU minutes.
 
 The record below comes from ``make trim-s5 TRIM_JOBS=4`` on seeds 1 to 16,
 trimmed at -40 C only, before the bench had the rounding step, with the clock
-tree before its offset lines and the channel ladder.
+tree before its offset lines, the channel ladder and the front end before its
+resize.
 
 .. list-table::
    :header-rows: 1
@@ -954,22 +1040,32 @@ slicer's threshold at codes 0 and 31 there with the other slicers waiting at
 16 (slicer trim-span note), and an offset before trim can be cancelled only
 while it lies inside those ends, with some room for the rounding step.
 
-The first run of ``make trim-ss-cold TRIM_JOBS=2`` did not give figures.
-Its search read 6 to 10 of each sample's 24 decisions with under 0.3 V on
-the latch, and its ramp deck found only one ck_do edge on the zero line, so
-11 of the 12 samples that had finished stopped with an error, because the
-bench's read times are set for tt (trim bench ss_cold read-time note). The
-offsets before trim at ss_cold are therefore not measured yet.
+The first run of ``make trim-ss-cold TRIM_JOBS=2``, with the bench's read
+times then set for tt, did not give figures. Its search read 6 to 10 of each
+sample's 24 decisions with under 0.3 V on the latch, and its ramp deck found
+only one ck_do edge on the zero line, so 11 of the 12 samples that had
+finished stopped with an error (trim bench ss_cold read-time note). The bench
+now reads each decision on the corner's own slicer clock.
 
 The reach at ss_cold from the slicer bench (schematic, ``signoff sim
-signoff/lane.toml slicer --corner ss_cold``), as the thresholds at codes 0
-and 31 with the other slicers waiting at 16, is -80.4 and +86.6 mV for de
-and do and -86.6 and +86.6 mV for ee and eo, each to about 3 mV. At tt the worst
-offset before trim is 55.5 mV (sample 5, table above), well inside that
-reach, but the offsets before trim at ss_cold and the front end's own offset
-there, which the redesign of ``rx_front_end`` in progress aims to lower, have
-to be measured with the bench itself once its read times follow each
-corner's slicer clock.
+signoff/lane.toml slicer --corner ss_cold``, in
+``build/pre_slicer_ss_cold.log``), as the thresholds at codes 0 and 31 with
+the other slicers waiting at 16, is -78.2 and +85.4 mV for de, -78.0 and +85.4
+mV for do, and -84.8 and +85.4 mV for ee and eo. With the resized front end
+the offsets before trim at ss_cold (results at ss_cold above) range from
+-23.96 to +22.77 mV, with 10.6 mV sigma over the 64 slicers. The one nearest
+an end, -23.96 mV on do of sample 16, lies 54 mV inside do's -78.0 mV. No
+search ended out of range, and the final codes lie from 11 to 19. At tt the
+offsets before trim have 11.9 mV sigma over the 64 slicers, and the worst is
+30.5 mV (sample 16, do). The resized front end's own output offset is 4.55 mV
+sigma at 27 C, with 2.38 mV sigma of drift from -40 to 125 C, from the
+``frontend`` bench's 40 samples at tt (rx_front_end offset note).
+
+Before the resize this page gave the reach at ss_cold from an earlier run of
+the slicer bench as -80.4 and +86.6 mV for de and do and -86.6 and +86.6 mV
+for ee and eo, each to about 3 mV. With the front end before its resize the
+worst offset before trim was 55.3 mV at tt (sample 5) and 54.8 mV at ss_cold
+(sample 6).
 
 Planted fault
 -------------
@@ -982,10 +1078,11 @@ the slicer bench's ``trim_mid_step`` row, which runs at every corner at a
 small part of the trim bench's cost (see the slicer trim-span note for the
 deck and its figures with and without the fault).
 
-The search no longer converges on the threshold, and ``offset_residual``
-fails too. The trim bench's own record of the fault follows, from before the
-kit buffers and the channel's DC resistance. Samples 1 and 2 were run on a copy of the tree with the patch applied and the
-rounding step in the bench (``signoff sim`` with ``--samples 2 -j 1``).
+The search no longer converges on the threshold, and ``offset_residual`` fails
+too. The trim bench's own record of the fault follows, from before the kit
+buffers, the channel's DC resistance and the front end's resize. Samples 1 and
+2 were run on a copy of the tree with the patch applied and the rounding step
+in the bench (``signoff sim`` with ``--samples 2 -j 1``).
 
 .. list-table::
    :header-rows: 1
