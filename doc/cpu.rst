@@ -15,6 +15,18 @@ to about 20 % from run to run (133.7, 147.3 and 159.7 CPU minutes for trees
 before the clock tree had its offset lines), so 181.0 leaves less headroom
 than that spread.
 
+A fourth run, on a clean clone of cea9729 (the front end resized, the trim
+bench, the ``frontend`` bench and the trim bit-order fault in CI), took 224.6
+CPU minutes and 45.4 minutes of wall time, over the 200 that CI is held to.
+A 64-code interpolator run and a measurement run shared the machine for most
+of it. Its lane benches took 30.4, 24.7, 31.8 and 35.3 CPU minutes at tt,
+ss_hot, ss_cold and ff_cold (lane decks 25.1, 19.7, 22.9 and 27.9), and its
+model benches 5.5, 5.5, 8.8 and 7.4. Run alone on a machine loaded to about
+8, the trim bench took 16.9 CPU minutes for its 16 samples and the
+``frontend`` bench about 3.4; the ``slicer`` deck took 144, 133, 151 and 190
+CPU seconds at the four corners, and the bit-order fault reruns it at tt.
+The excess stays on the pending list (``review_w5``).
+
 The lane and model benches print their own CPU, which includes every
 ngspice run and model run that they wait for. The block measurements are part
 of the lane and model benches.

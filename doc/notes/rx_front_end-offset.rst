@@ -401,3 +401,53 @@ as in the first redesign, and at ss_cold and ff_cold it is 2.9 % under. At ss_ho
 peaks by 1.8 dB where the old cell peaked by 0.2 dB, because the old cell's
 sinks were in triode there. The crossing corners and the overdrive proxy were
 not run again for the final cell.
+
+The lane after the resize
+-------------------------
+
+Both lanes' front ends are this cell, so the lane and the model were run
+again at every corner by ``.ci/run`` on a clean clone of cea9729, against
+the clean clone of 821c372 before the resize (schematic lane, model around
+the logic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - PRBS7 errors and bits (tt, ss_hot, ss_cold, ff_cold)
+     - 0 of 135, 141, 139, 142
+     - 0 of 135, 139, 139, 142
+   * - Eye height at ss_hot, ss_cold (mV)
+     - 211.5, 276.7
+     - 269.1, 271.6
+   * - Eye width at ss_hot, ss_cold (UI)
+     - 0.866, 0.939
+     - 0.901, 0.926
+   * - Model against transistors, height and width (%)
+     - 1.6 to 6.9, 0.4 to 3.3
+     - 1.5 to 4.9, 0.1 to 5.1
+   * - Jitter tolerance at ss_hot, ss_cold (UIpp)
+     - 0.55, 0.55
+     - 0.55, 0.47
+   * - Distance from the eye centre (ps, tt, ss_hot, ss_cold, ff_cold)
+     - 2.5, 14.5, 8.0, 2.0
+     - 9.0, 3.5, 13.5, 14.5
+   * - Level codes left (tt, ss_hot, ss_cold, ff_cold)
+     - 39, 43, 36, 38
+     - 34, 37, 33, 32
+   * - Energy at tt (pJ/b)
+     - 13.377
+     - 13.428
+   * - Trained trims (every slicer, tt)
+     - 16
+     - 15
+
+The eye opens at ss_hot, where the old cell's sinks were in triode. The
+jitter tolerance at ss_cold falls to 0.47 UIpp, still over the 0.3 UIpp row
+but under the 0.5 UIpp stretch, and the data slicers sit up to 14.5 ps from
+the eye centre (ff_cold), against the 16 ps row. The interpolator bench at
+tt (``make pi-sweep PI_CORNERS=tt``) stopped on its own check after the
+resize, because code 0 came back 2.24 ps late after the sweep, so it gave no
+step or INL (pending list).

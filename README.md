@@ -27,7 +27,7 @@ hand-written SPICE subcircuit in `cells/`.
 
 Every figure below but the wake bench's comes from one `signoff run
 signoff/lane.toml`, the command that CI runs, in `.ci/run` on a clean clone of
-50f99e5 with an empty HOME. "Schematic" means that every block is a transistor
+cea9729 with an empty HOME. "Schematic" means that every block is a transistor
 subcircuit with estimated wire loads; nothing is extracted yet. "Model" means
 the C++ link model around the Verilated logic, built from block measurements
 on the schematic at the same corner. Devices are noiseless in a transient
@@ -42,30 +42,36 @@ and 8 mV sigma slicer offsets (Model page).
 | | | 0 of 141 bits | ss_hot | lane | schematic |
 | | | 0 of 139 bits | ss_cold | lane | schematic |
 | | | 0 of 142 bits | ff_cold | lane | schematic |
-| Eye height at the slicer inputs | at least 80 mV | 211.5 mV (276.7 mV at ss_cold) | ss_hot | lane | schematic |
-| Eye width at the slicer inputs | at least 0.55 UI | 0.866 UI (0.939 UI at ss_cold) | ss_hot | lane | schematic |
-| Model against transistors, eye height | within 20 % | 1.6 to 6.9 % | every corner | lane | model and schematic |
-| Model against transistors, eye width | within 20 % | 0.4 to 3.3 % | every corner | lane | model and schematic |
-| Jitter tolerance at 2 MHz, 1e-12 estimated | at least 0.3 UIpp (stretch 0.5) | 0.55 UIpp | ss_hot and ss_cold | model | model |
+| Eye height at the slicer inputs | at least 80 mV | 269.1 mV (271.6 mV at ss_cold) | ss_hot | lane | schematic |
+| Eye width at the slicer inputs | at least 0.55 UI | 0.901 UI (0.926 UI at ss_cold) | ss_hot | lane | schematic |
+| Model against transistors, eye height | within 20 % | 1.5 to 4.9 % | every corner | lane | model and schematic |
+| Model against transistors, eye width | within 20 % | 0.1 to 5.1 % | every corner | lane | model and schematic |
+| Jitter tolerance at 2 MHz, 1e-12 estimated | at least 0.3 UIpp (stretch 0.5) | 0.47 UIpp (0.55 at ss_hot) | ss_cold | model | model |
 | First error-free word after idle | at most 64 words | 44 words | every corner | model | model |
-| Level codes left at lock | at least 4 | 36 codes (39 to 43 at the others) | ss_cold | model | model |
-| Energy per bit, every transistor block | at most 22 pJ/b | 13.4 pJ/b | tt | lane | schematic |
-| Slicer input common mode | 0.85 to 0.95 V | 0.903 V (0.862 to 0.935 V over the corners) | tt | lane | schematic |
-| Trim span at codes 0 and 31, slicer driven by the front end | at least 40 mV | 52.1 mV (up to 79.7 mV at the other corners) | ss_cold | slicer | schematic |
+| Level codes left at lock | at least 4 | 32 codes (33 to 37 at the others) | ff_cold | model | model |
+| Energy per bit, every transistor block | at most 22 pJ/b | 13.4 pJ/b (13.43) | tt | lane | schematic |
+| Slicer input common mode | 0.85 to 0.95 V | 0.901 V (0.852 to 0.941 V over the corners) | tt | lane | schematic |
+| Trim span at codes 0 and 31, every slicer driven by the front end | at least 40 mV | 78.0 mV (up to 114.1 mV at the other corners) | ss_cold | slicer | schematic |
+| Offset after trim, worst of the four slicers, front end included | at most 12 mV | 5.18 mV (1.68 to 5.18 over the 16 samples) | tt, 16 mismatch samples | trim | schematic |
+| Offset before trim, worst of the four slicers (stretch) | at most 40 mV | 30.5 mV | tt, 16 mismatch samples | trim | schematic |
+| Front end's output offset, sigma (project row) | at most 8 mV | 4.55 mV | tt, 40 mismatch samples | frontend | schematic |
+| Front end's offset change from -40 to 125 C, sigma (project row) | at most 3 mV | 2.38 mV | tt, 40 mismatch samples | frontend | schematic |
+| Front end's smallest sink headroom, Vds less Vdsat (project row) | at least 50 mV | 59.3 mV (90.8 to 171.4 at the others) | ss_hot | frontend | schematic |
+| Trim threshold step from code 15 to 16, smallest slicer (project row) | at least 2.5 mV | 7.5 mV | tt | slicer | schematic |
 | Bias settled within 2 % after `bias_en` | at most 100 ns | 87.5 ns (outside CI, `make wake`) | tt | wake | schematic |
 | Gated clock pulses under 400 ps from step 13 through idle entry, codes 8, 24, 40, 56 | 0 | 0 (outside CI, `make wake`) | tt | wake | schematic |
 | Channel loss at 1 GHz, 100 ohm ports | 4.9 to 5.1 dB | 5.01 dB | tt | channel | schematic |
 | Channel's in-band differential impedance at 1 GHz (reported) | none | 219.5 ohm | tt | channel | schematic |
 | Pad and ESD capacitance at 0.6 V | 200 to 210 fF | 202.9 fF | tt | channel | schematic |
-| Data slicers' distance from their eye centre at 1e-12 (project row) | at most 16 ps | 14.5 ps (2.0 to 8.0 ps at the others) | ss_hot | model | model |
-| Bring-up under 2 MHz jitter (project row) | at least 0.3 UIpp | 0.41 UIpp (0.50 at ss_cold) | ss_hot | model | model |
+| Data slicers' distance from their eye centre at 1e-12 (project row) | at most 16 ps | 14.5 ps (3.5 to 13.5 ps at the others) | ff_cold | model | model |
+| Bring-up under 2 MHz jitter (project row) | at least 0.3 UIpp | 0.50 UIpp | ss_hot and ss_cold | model | model |
 | Gated clock pulses under 400 ps at wake (project row) | 0 | 0 | every corner | gate | schematic |
 | Logic bench cases failed | 0 | 0 of 35 | none | logic | model |
 | Unknown logic outputs after reset | 0 | 0 | none | logic | Icarus |
 
 The energy stretch row is missed, 13.4 pJ/b against 12 pJ/b; the clock tree's
 offset lines take 1.4 pJ/b of it (Energy page). The jitter tolerance's stretch
-row, 0.5 UIpp, is met at both slow corners. The wake bench's figures come
+row, 0.5 UIpp, is met at ss_hot and missed at ss_cold (0.47 UIpp). The wake bench's figures come
 from one run of that bench at tt on the cells of this tree, outside CI (`make
 wake` runs it), because its 22.7 CPU minutes do not fit beside the lane in
 CI's 200 (CPU page); its two rows stand on the pending list.
@@ -75,10 +81,10 @@ the lane's own conditions (no sinusoidal jitter, drift or mismatch):
 
 | Corner | Interpolator code | Trims (de, do, ee, eo) | Level | Data offsets (de, do) |
 |---|---|---|---|---|
-| tt | 59 | 16, 16, 16, 16 | 24 | 57, 56 |
-| ss_hot | 55 | 14, 14, 14, 14 | 21 | 57, 56 |
-| ss_cold | 56 | 15, 15, 15, 15 | 27 | 58, 57 |
-| ff_cold | 2 | 16, 16, 16, 16 | 25 | 77, 76 |
+| tt | 57 | 15, 15, 15, 15 | 29 | 58, 58 |
+| ss_hot | 52 | 15, 15, 15, 15 | 25 | 61, 60 |
+| ss_cold | 53 | 15, 15, 15, 15 | 30 | 63, 62 |
+| ff_cold | 9 | 16, 16, 16, 16 | 31 | 54, 53 |
 
 `doc/model_training_tt.png` is a bring-up on the model at tt, drawn by
 `doc/plots/training.py` from `tests/cases/model_tt.params`, and
@@ -99,9 +105,11 @@ The interpolator rows are met on the schematic where their bench ran, but
 that bench runs outside CI, because its transistor runs cost more than CI's
 200 CPU minutes can hold beside the lane. `make pi-sweep` runs the 64
 interpolator codes through the clock chain from the pads at every corner
-(Interpolator page). The offset trim bench is in the lane configuration and
-runs its 16 mismatch samples at tt in about 12 CPU minutes, where every
-sample meets the 12 mV row, at 2.3 to 4.1 mV (Trim page). The interpolator is not drawn yet and the flow is not built. The
+(Interpolator page). The offset trim bench runs in CI over its 16 mismatch
+samples at tt, and the `frontend` bench holds the front end's offset, its
+drift over temperature and its headroom (rx_front_end offset note). Trims
+made at one end of the temperature range leave at most 11.3 mV at the other
+(`make trim-s5`, Trim page). The interpolator is not drawn yet and the flow is not built. The
 full list of what is not met or not built yet is `signoff/pending`, which the
 test command prints. Each block's own deck also ran at the crossed corners
 (Crossed corners page).
@@ -128,8 +136,10 @@ make test
 ```
 
 CI runs `bash .ci/run`, which installs what it uses, runs `make test` and
-prints its CPU and wall time. A clean clone took 181.0 CPU minutes, 40.2
-minutes on 8 cores, and a second one 155.9 CPU minutes (CPU page).
+prints its CPU and wall time. A clean clone of cea9729 took 224.6 CPU
+minutes and 45.4 minutes on 8 cores, with a 64-code interpolator run and a
+measurement run sharing the machine, which is over the 200 CPU minutes that
+CI is held to (CPU page, pending list).
 
 `make lane CORNER=ss_cold` runs another corner. These make targets run
 outside CI and write their logs in `build/`: `make pi-sweep` (the interpolator
