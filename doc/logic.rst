@@ -615,7 +615,7 @@ words are lost, the checker sees no change when two words are sampled at the
 edge, wakes land on the wrong offsets, and the code slips cycles under jitter.
 
 Every case passes on both parameter files (the synthetic one and the measured
-tt one made by ``make model-params`` on this tree). An earlier form of the
+tt one made by ``make model-params`` on this tree, after the front end's resize, run by hand). An earlier form of the
 logic failed bring_up_under_jitter on the synthetic parameters, one seed of
 six ending in FAULT at the CENTRE time-out; it passes on this tree.
 

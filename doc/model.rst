@@ -201,7 +201,7 @@ weighed on the model before the circuit was built (``lastrack_model
 compare``, then with a straight stand-in offset curve of 6.25 ps a code),
 each trained with 0.3 UIpp at 2 MHz, the drift and the seed's random slicer
 offsets on. The table is the same comparison on the parameters of the
-``model`` bench at each corner on this tree, with the clock tree's measured
+``model`` bench at each corner before the front end's resize, with the clock tree's measured
 offset curve; the distance is ``centre_distance_ps`` and the tolerance
 ``jtol_uipp`` by the method above:
 
@@ -278,7 +278,7 @@ jitter (wander) and with 0.3 UIpp at 2 MHz (tracking). The proportional path
 in 64ths of a code (``LOOP_GAINS`` 0x0113) cuts the wander of the earlier
 whole-step path (``--loop-gains 278``) to about two thirds, and tracks 0.3 UIpp
 about as well at the slow corners but less well at tt and ff_cold (model, on
-the parameters of the ``model`` bench at each corner on this tree):
+the parameters of the ``model`` bench at each corner before the front end's resize):
 
 .. list-table:: Clock phase against the data (ps rms, peak to peak in brackets), model
    :header-rows: 1

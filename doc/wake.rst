@@ -169,7 +169,7 @@ With the clock tree's offset lines each code deck takes 338 CPU seconds and
 the bench 22.7 CPU minutes, which CI's 200 CPU minutes cannot hold beside the
 lane, model and gate benches, so the bench is not in CI: ``make wake`` runs
 it at tt, and both rows stand on the pending list with the figures of one
-run of the bench on the cells of this tree (87.5 ns, no runt at codes 8, 24,
+run of the bench made before the front end's resize (87.5 ns, no runt at codes 8, 24,
 40 and 56; schematic).
 
 Enable-time sweep

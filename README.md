@@ -72,7 +72,8 @@ and 8 mV sigma slicer offsets (Model page).
 The energy stretch row is missed, 13.4 pJ/b against 12 pJ/b; the clock tree's
 offset lines take 1.4 pJ/b of it (Energy page). The jitter tolerance's stretch
 row, 0.5 UIpp, is met at ss_hot and missed at ss_cold (0.47 UIpp). The wake bench's figures come
-from one run of that bench at tt on the cells of this tree, outside CI (`make
+from one run of that bench at tt, made before the front end's resize and
+not made again since, outside CI (`make
 wake` runs it), because its 22.7 CPU minutes do not fit beside the lane in
 CI's 200 (CPU page); its two rows stand on the pending list.
 
