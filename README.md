@@ -39,7 +39,7 @@ and 8 mV sigma slicer offsets (Model page).
 | Row | Limit | Result | Corner | Bench | From |
 |---|---|---|---|---|---|
 | PRBS7 errors through both channels, at the logic's codes | 0 | 0 of 135 bits | tt | lane | schematic |
-| | | 0 of 141 bits | ss_hot | lane | schematic |
+| | | 0 of 139 bits | ss_hot | lane | schematic |
 | | | 0 of 139 bits | ss_cold | lane | schematic |
 | | | 0 of 142 bits | ff_cold | lane | schematic |
 | Eye height at the slicer inputs | at least 80 mV | 269.1 mV (271.6 mV at ss_cold) | ss_hot | lane | schematic |
