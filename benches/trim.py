@@ -259,7 +259,7 @@ class TrimBench:
                 position += 1
         control += ["quit", ".endc"]
         text = self.bench.run("search", lines + control, "search")
-        return self.search_results(text, steps, lags, reads)
+        return self.search_results(text, reads)
 
     def clock_lags(self, lines):
         """Each slicer clock's falling edge behind its source crossing, from a run of the search deck through the
@@ -280,7 +280,7 @@ class TrimBench:
                  f"(de, do, ee, eo), and each decision is read {READ_BEFORE_FALL_NS} ns before its falling edge")
         return lags
 
-    def search_results(self, text, steps, lags, reads):
+    def search_results(self, text, reads):
         decisions, codes = [], []
         for position, read in enumerate(reads):
             decided = self.bench.figure(text, f"decision_{position}", "search")
@@ -730,7 +730,6 @@ def main():
                 progress(f"{slicer}: trials {trials}, code {item['code']}{flag}")
             if undecided:
                 progress(f"{undecided} decisions had under {DECIDED_V} V on the latch when read")
-
 
         kinds = ("residual",) + (("upper",) if rounding else ()) + \
             (() if arguments.residual_only or arguments.codes_out else ("before",))
