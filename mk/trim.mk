@@ -20,6 +20,7 @@ trim-ss-cold:
 	  --out $(BUILD)/trim_ss_cold > $(BUILD)/trim_ss_cold.log 2>&1 || true
 	grep -h "^trim: .*\(code .* found\|CPU\|noise\)\|_mv = " $(BUILD)/trim_ss_cold/spec/trim/*/command.log
 	grep "^row" $(BUILD)/trim_ss_cold.log
+	@! grep -h "not measured" $(BUILD)/trim_ss_cold.log
 
 # Write a configuration with every cell of signoff/lane.toml, typical process at 1.2 V and both ends of
 # the temperature range, and a search and a residual bench for each end
@@ -39,6 +40,8 @@ $(TRIM_S5_CONFIG): signoff/lane.toml mk/trim.mk
 	} > $@
 
 # Search and round every sample at -40 C and measure it at 125 C with the final codes, then the reverse
+# A residual run exits non-zero where a row is missed, which is a result to record; a run that gave no
+# value fails the target.
 trim-s5: $(TRIM_S5_CONFIG)
 	rm -rf $(TRIM_S5_CODES)_cold $(TRIM_S5_CODES)_hot
 	signoff sim $(TRIM_S5_CONFIG) trim_cold_codes --corner tt_cold --samples $(TRIM_S5_SAMPLES) -j $(TRIM_JOBS) \
@@ -53,3 +56,4 @@ trim-s5: $(TRIM_S5_CONFIG)
 	@grep -h "^trim: \(codes from\|[de][eo]: code\)\|_mv = " $(BUILD)/trim_s5_cold_residual/spec/*/*/command.log
 	@echo "trimmed at 125 C, measured at -40 C"
 	@grep -h "^trim: \(codes from\|[de][eo]: code\)\|_mv = " $(BUILD)/trim_s5_hot_residual/spec/*/*/command.log
+	@! grep -h "not measured" $(BUILD)/trim_s5_cold_residual.log $(BUILD)/trim_s5_hot_residual.log
