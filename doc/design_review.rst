@@ -437,8 +437,10 @@ offset and to the benches outside CI, and are still open (pending list).
      - The trim search truncates, so 62 of 64 residuals on transistors were
        negative, mean -3.4 mV.
      - Medium
-     - A rounding step votes at the upper neighbour and keeps the code whose
-       threshold lies nearer zero.
+     - A rounding step votes at the upper neighbour and keeps it when the two
+       votes hold more than 64 ones. For expected counts this keeps the
+       nearer threshold; the logic's votes move the code only within about
+       two noise sigma (Trim page).
      - The logic bench's ``rounding_step`` case, and the trim bench's
        residuals (Trim page, outside CI).
    * - M5

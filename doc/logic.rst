@@ -6,7 +6,11 @@ The logic is synthesisable SystemVerilog in ``rtl/`` with one top,
 runs the timing and level loops, and takes the link in and out of idle. The
 same sources compile in Verilator, Icarus (``iverilog -g2012``) and Yosys
 (``read_slang``), and ``RTL_SOURCES`` in ``mk/logic.mk`` lists them in order,
-top last.
+top last. Only the reset test runs in Icarus, because Icarus 13 evaluates a
+port connection that compares a signal with a constant of an imported package
+wrongly (``.a(s == K)`` gives 0 or x where s equals K, while the same
+comparison through a wire gives 1), so in Icarus the deframer never sees a
+marker sent; the logic's function is simulated in Verilator.
 
 Modules
 -------
@@ -235,10 +239,13 @@ final code one more count checks the ones density. The search truncates: it
 ends at the highest code whose threshold lies below the line, up to a step
 below zero. A rounding step therefore counts 64 decisions once more at the
 upper neighbour and keeps it when the two counts add up to more than 64. With
-noise of sigma at the slicer the two counts are 64 Q(t(c) / sigma) and
+noise of sigma at the slicer the expected counts are 64 Q(t(c) / sigma) and
 64 Q(t(c + 1) / sigma), whose sum exceeds 64 exactly when the threshold at
-c + 1 lies nearer zero, so the residual is centred on zero. Without noise the
-two counts are 64 and 0 and the truncated code is kept. Code 31 has no upper
+c + 1 lies nearer zero. The counts themselves move the code only where the
+threshold at c + 1 lies within about two sigma of zero, so with a step
+several times the noise most codes keep the truncation (Trim page, the
+rounding step). Without noise the two counts are 64 and 0 and the truncated
+code is kept. Code 31 has no upper
 neighbour. While the trims are overridden, OFFSET_CAL ends at once. A slicer that ends at code
 31 with at least 56 ones, or at code 0 with at most 8 ones, still has its
 threshold on the wrong side of zero at the end of the range. That slicer is

@@ -15,11 +15,22 @@ threshold lies below zero, up to one step below it.
 A rounding step follows. The ones density of the check vote at c, ones(c) of
 64 decisions, is kept, and below code 31 one more vote of 64 decisions is
 taken at c + 1. The final code is c + 1 when ones(c) + ones(c + 1) exceeds 64,
-and c otherwise. With Gaussian noise at the slicer input, the sum exceeds 64
-exactly when the threshold at c + 1 lies nearer zero than the threshold at c,
-so the residual is centred on zero. A slicer that ends at 0 or 31 and fails
-the density check is out of range. The level code is 0 throughout, and code
-15 puts equal capacitance on both integration nodes.
+and c otherwise. With Gaussian noise at the slicer input, the expected counts
+are 64 Phi(-t / sigma), with t the threshold and sigma the noise, and their
+sum exceeds 64 exactly when the threshold at c + 1 lies nearer zero than the
+threshold at c, so for expected counts the rule picks the nearer threshold.
+The logic's 64-decision votes move the code only where the threshold at c + 1
+lies within about two noise sigma of zero: where the threshold at c lies more
+than about three sigma below zero, its vote is 64, and the code moves only if
+at least one of the 64 decisions at c + 1 is 1. With about 0.9 mV of noise and
+a step of about 7.5 mV, most codes therefore keep the truncation, and the
+residual can come close to one trim step below zero. For example, with 0.93 mV
+of noise, t(c) = -5.0 mV and t(c + 1) = +2.5 mV, the expected counts are 64.0
+and 0.23 and pick c + 1, but the vote at c + 1 is 0 in about four votes of
+five ((1 - 0.0036)^64 = 0.79), and the logic then keeps c and its -5.0 mV. A
+slicer that ends at 0 or 31 and fails the density check is out of range. The
+level code is 0 throughout, and code 15 puts equal capacitance on both
+integration nodes.
 
 Testbench
 ---------
@@ -97,10 +108,15 @@ on sample 1 the bench gave 1.503 mV against the front end's own 1.506 mV. Each
 vote's expected ones are 64 Phi(-t / sigma), with t the threshold and sigma
 the noise, and the rule above then gives the final code. Thresholds mirrored
 about zero fill exactly one vote between them and keep c, as a tie of counts
-does. The sum of the two votes exceeds 64 exactly when t(c) + t(c + 1) < 0,
-whatever the noise, so the noise sets only the printed votes, never the final
-code. The search deck keeps c for a slicer that has been searched, so a slicer
-searched later sees its neighbour at c, not at its rounded code.
+does. The sum of the two expected votes exceeds 64 exactly when t(c) +
+t(c + 1) < 0, so the noise sets only the printed votes, never the final code.
+The bench's final codes and residuals are therefore those of an exact
+rounding, not those of the logic's counts, which with a step several times the noise
+keep c more often (see the rounding step above). Where the logic's search ends at the bench's code c, its
+final code is c or c + 1, so its residual is one of the two that the bench
+prints, at the codes found or at the final codes. The search deck keeps c for
+a slicer that has been searched, so a slicer searched later sees its neighbour
+at c, not at its rounded code.
 
 The offsets are measured in a second deck, in which a bench source at mid
 (VDD/2) and 50 ohm a side stands for the SST. The mismatch of a sample is
@@ -163,7 +179,8 @@ signoff/lane.toml trim --corner tt --samples 16 -j 3 --out build/pre_trim16``
 (three samples at a time, with other jobs loading the machine to a load
 average of about 8 on its 8 cores). The residual is the flip less the zero
 line's reading, so a negative value is a threshold below the zero line. The
-final codes are those of the rounding step.
+final codes are those of the bench's rounding step, which takes each vote as
+its expected count.
 
 .. list-table::
    :header-rows: 1
@@ -342,12 +359,14 @@ final codes are those of the rounding step.
 At the codes found, 62 of the 64 residuals lie below zero, their mean is
 -4.15 mV and the worst is 9.71 mV (sample 8, ee). The rounding step moved 33
 of the 64 slicers one code up. At the final codes 34 of the 64 residuals lie
-below zero, their mean is -0.25 mV, they range from -5.18 to +4.10 mV, and
-the worst ``residual_mv`` is 5.18 mV (sample 4, do), so ``offset_residual``
-is met on all 16 samples with 6.8 mV to spare. The noise at the slicer inputs
-was 0.91 to 0.97 mV rms. The slicer clocks fell 0.219 to 0.241 ns after
-their source crossings, and every decision had at least 0.3 V on the latch
-when read.
+below zero, their mean is -0.25 mV, they range from -5.18 to +4.10 mV, and the
+worst ``residual_mv`` is 5.18 mV (sample 4, do), so ``offset_residual`` is met
+on all 16 samples with 6.8 mV to spare. These final codes come from expected
+votes; the logic's votes keep more of the codes found, and a slicer that keeps
+its code found has its residual at the codes found, at worst 9.71 mV here,
+which also meets ``offset_residual``. The noise at the slicer inputs was 0.91
+to 0.97 mV rms. The slicer clocks fell 0.219 to 0.241 ns after their source
+crossings, and every decision had at least 0.3 V on the latch when read.
 
 The worst ``before_mv`` is 30.5 mV on sample 16 (do), so no sample exceeds
 the stretch row's 40 mV. Over the 64 slicers the offsets before trim range
@@ -763,7 +782,8 @@ Schematic, typical process, 1.2 V, mismatch seeds 1 to 16, with the resized
 front end and the bench as above, from ``make trim-s5 TRIM_JOBS=2`` (runs in
 ``build/trim_s5_cold_codes``, ``build/trim_s5_cold_residual``,
 ``build/trim_s5_hot_codes`` and ``build/trim_s5_hot_residual``). The codes
-are the final codes of the rounding step at the end where they were found.
+are the final codes of the bench's rounding step from expected votes, at the
+end where they were found.
 
 .. list-table::
    :header-rows: 1

@@ -113,10 +113,11 @@ module offset_calibration (
             end
           end
 
-          // Keep the neighbour whose threshold lies nearer zero
-          // With noise of sigma at the slicer, ones(c) + ones(c + 1) > 64 exactly where the threshold at
-          // c + 1 is nearer zero than the one at c, so the residual is centred on zero and not up to a
-          // step below it. Code 31 has no upper neighbour and is kept.
+          // Keep the upper neighbour when the two votes hold more than 64 ones
+          // For expected counts, 64 Phi(-t / sigma), the sum exceeds 64 exactly where the threshold at c + 1
+          // is nearer zero than the one at c. The 64-decision votes move the code only where the threshold
+          // at c + 1 lies within about two noise sigma of zero, so with a step several times the noise most
+          // codes keep the truncation. Code 31 has no upper neighbour and is kept.
           ROUND: if (vote_done || code == 5'd31) begin
             if (code != 5'd31 && ones_pair > 8'd64) trims[slicer * 5 +: 5] <= code + 5'd1;
             else trims[slicer * 5 +: 5] <= code;

@@ -52,7 +52,7 @@ and 8 mV sigma slicer offsets (Model page).
 | Energy per bit, every transistor block | at most 22 pJ/b | 13.4 pJ/b (13.43) | tt | lane | schematic |
 | Slicer input common mode | 0.85 to 0.95 V | 0.901 V (0.852 to 0.941 V over the corners) | tt | lane | schematic |
 | Trim span at codes 0 and 31, every slicer driven by the front end | at least 40 mV | 78.0 mV (up to 114.1 mV at the other corners) | ss_cold | slicer | schematic |
-| Offset after trim, worst of the four slicers, front end included | at most 12 mV | 5.18 mV (1.68 to 5.18 over the 16 samples) | tt, 16 mismatch samples | trim | schematic |
+| Offset after trim, worst of the four slicers, front end included | at most 12 mV | 5.18 mV (1.68 to 5.18 over the 16 samples), with the rounding step's votes taken as expected counts; 9.71 mV at the codes before rounding | tt, 16 mismatch samples | trim | schematic |
 | Offset before trim, worst of the four slicers (stretch) | at most 40 mV | 30.5 mV | tt, 16 mismatch samples | trim | schematic |
 | Front end's output offset, sigma (project row) | at most 8 mV | 4.55 mV | tt, 40 mismatch samples | frontend | schematic |
 | Front end's offset change from -40 to 125 C, sigma (project row) | at most 3 mV | 2.38 mV | tt, 40 mismatch samples | frontend | schematic |
@@ -110,7 +110,9 @@ interpolator codes through the clock chain from the pads at every corner
 samples at tt, and the `frontend` bench holds the front end's offset, its
 drift over temperature and its headroom (rx_front_end offset note). Trims
 made at one end of the temperature range leave at most 11.3 mV at the other
-(`make trim-s5`, Trim page). The interpolator is not drawn yet and the flow is not built. The
+(`make trim-s5`, Trim page), with the rounding step's votes taken as expected
+counts, as in the row above; the logic's own 64-decision votes keep the code
+before rounding more often (Trim page, the rounding step). The interpolator is not drawn yet and the flow is not built. The
 full list of what is not met or not built yet is `signoff/pending`, which the
 test command prints. Each block's own deck also ran at the crossed corners
 (Crossed corners page).
