@@ -439,8 +439,9 @@ offset and to the benches outside CI, and are still open (pending list).
      - Medium
      - A rounding step votes at the upper neighbour and keeps it when the two
        votes hold more than 64 ones. For expected counts this keeps the
-       nearer threshold; the logic's votes move the code only within about
-       two noise sigma (Trim page).
+       nearer threshold; the logic's votes move the code only where the
+       threshold one code up lies within about two noise sigma of zero (Trim
+       page).
      - The logic bench's ``rounding_step`` case, and the trim bench's
        residuals (Trim page, outside CI).
    * - M5

@@ -111,12 +111,12 @@ about zero fill exactly one vote between them and keep c, as a tie of counts
 does. The sum of the two expected votes exceeds 64 exactly when t(c) +
 t(c + 1) < 0, so the noise sets only the printed votes, never the final code.
 The bench's final codes and residuals are therefore those of an exact
-rounding, not those of the logic's counts, which with a step several times the noise
-keep c more often (see the rounding step above). Where the logic's search ends at the bench's code c, its
-final code is c or c + 1, so its residual is one of the two that the bench
-prints, at the codes found or at the final codes. The search deck keeps c for
-a slicer that has been searched, so a slicer searched later sees its neighbour
-at c, not at its rounded code.
+rounding, not those of the logic's counts, which with a step several times the
+noise keep c more often (see the rounding step above). Where the logic's
+search ends at the bench's code c, its final code is c or c + 1, so its
+residual is one of the two that the bench prints, at the codes found or at the
+final codes. The search deck keeps c for a slicer that has been searched, so a
+slicer searched later sees its neighbour at c, not at its rounded code.
 
 The offsets are measured in a second deck, in which a bench source at mid
 (VDD/2) and 50 ohm a side stands for the SST. The mismatch of a sample is
@@ -362,11 +362,11 @@ of the 64 slicers one code up. At the final codes 34 of the 64 residuals lie
 below zero, their mean is -0.25 mV, they range from -5.18 to +4.10 mV, and the
 worst ``residual_mv`` is 5.18 mV (sample 4, do), so ``offset_residual`` is met
 on all 16 samples with 6.8 mV to spare. These final codes come from expected
-votes; the logic's votes keep more of the codes found, and a slicer that keeps
-its code found has its residual at the codes found, at worst 9.71 mV here,
-which also meets ``offset_residual``. The noise at the slicer inputs was 0.91
-to 0.97 mV rms. The slicer clocks fell 0.219 to 0.241 ns after their source
-crossings, and every decision had at least 0.3 V on the latch when read.
+votes; a slicer whose logic keeps the code found has its residual at the codes
+found, at worst 9.71 mV here, which also meets ``offset_residual``. The noise
+at the slicer inputs was 0.91 to 0.97 mV rms. The slicer clocks fell 0.219 to
+0.241 ns after their source crossings, and every decision had at least 0.3 V
+on the latch when read.
 
 The worst ``before_mv`` is 30.5 mV on sample 16 (do), so no sample exceeds
 the stretch row's 40 mV. Over the 64 slicers the offsets before trim range

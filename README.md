@@ -111,8 +111,7 @@ samples at tt, and the `frontend` bench holds the front end's offset, its
 drift over temperature and its headroom (rx_front_end offset note). Trims
 made at one end of the temperature range leave at most 11.3 mV at the other
 (`make trim-s5`, Trim page), with the rounding step's votes taken as expected
-counts, as in the row above; the logic's own 64-decision votes keep the code
-before rounding more often (Trim page, the rounding step). The interpolator is not drawn yet and the flow is not built. The
+counts, as in the row above. The interpolator is not drawn yet and the flow is not built. The
 full list of what is not met or not built yet is `signoff/pending`, which the
 test command prints. Each block's own deck also ran at the crossed corners
 (Crossed corners page).
