@@ -55,8 +55,8 @@ First review
        not settle within 100 ns when park was released.
      - Serious
      - Both SST drivers leave park with ``bias_en`` at wake step 0.
-     - Row ``bias_settle`` (``wake`` bench on transistors at tt): 87.5 ns,
-       the front ends' common mode within 32.6 ns (Wake page).
+     - Row ``bias_settle`` (``wake`` bench on transistors at tt, in CI):
+       85.8 ns, the front ends' common mode within 77.8 ns (Wake page).
    * - R4
      - With a +60 mV offset the SAR ends at code 31 and fails its density
        check near word 84, long before the 4096-word time-out, with no
@@ -357,10 +357,10 @@ Review of the changes for the second review and the first lane
      - Serious for CI
      - One code per quadrant from step 13 in CI, the full sweep a make
        target.
-     - Not closed (pending list, ``review_v2``): with the clock tree's offset
-       lines each code deck takes 5.6 CPU minutes and the bench 22.7, so it
-       runs outside CI as ``make wake``, and ``make wake-sweep`` holds the
-       sweep (CPU page).
+     - Held. The ``wake`` bench runs in CI at one code in each quadrant,
+       rows ``bias_settle`` and ``wake_clean``; on 6fb839c it took 11.5 CPU
+       minutes alone on the machine, each code deck 2.7 to 3.0 (CPU page).
+       ``make wake-sweep`` holds the sweep of the enable time.
    * - V3
      - The loop was frozen through idle while the 2 MHz jitter was not, and
        the lane carried only zeros before the marker.
@@ -443,7 +443,8 @@ offset and to the benches outside CI, and are still open (pending list).
        threshold one code up lies within about two noise sigma of zero (Trim
        page).
      - The logic bench's ``rounding_step`` case, and the trim bench's
-       residuals (Trim page, outside CI).
+       residuals over its 16 samples in CI (row ``offset_residual``, Trim
+       page).
    * - M5
      - The front end's output offset is 24.3 mV sigma at 27 C and drifts
        with temperature, so trims found at -40 C leave up to 40.8 mV at
@@ -555,5 +556,8 @@ Review of the changes for the logic, model and block benches
      - The lane's CPU line had no headroom for the spread between runs.
      - Serious for CI
      - The lane line is 16 CPU minutes a corner with the savings named.
-     - Not closed (pending list, ``review_w5``): with the clock tree's offset
-       lines the tt lane deck takes about 24 CPU minutes (CPU page).
+     - Held. In a clean-clone run of ``.ci/run`` on 6fb839c with nothing
+       else on the machine, the lane decks took 12.6, 9.9, 11.9 and 14.9 CPU
+       minutes at tt, ss_hot, ss_cold and ff_cold, and the whole of CI 111.1;
+       two more clean-clone runs of the same benches took 88.9 and 93.2
+       (CPU page).

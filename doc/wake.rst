@@ -7,7 +7,9 @@ transistors at tt. It gives the figures of two rows of the specification:
 within 2 % of its final value after ``bias_en`` rises, at most 100 ns) and
 ``runt_pulses`` for ``wake_clean`` (no gated ``clk_pi`` pulse under 400 ps
 after the gate opens, over one code in each quadrant). Every figure on this
-page is from the schematic.
+page is from the schematic. The bench runs in CI; the figures of the first
+two sections are from ``make wake`` on 6fb839c, with the resized front end and
+the clock tree's offset lines, alone on the machine.
 
 Bias settling
 -------------
@@ -27,25 +29,38 @@ bench prints each node's time as it goes.
 
    * - Node
      - Settled (ns)
+     - Before the front end's resize (ns)
    * - data front end output common mode
+     - 77.8
      - 32.6
    * - clock front end output common mode
+     - 77.8
      - 32.6
    * - ``ib_pp``
+     - 17.3
      - 16.6
    * - ``ib_pib``
+     - 16.3
      - 16.6
    * - ``ib_pi``
+     - 20.3
      - 20.6
    * - ``ib_pob``
+     - 17.3
      - 17.6
    * - pi_input_buffer tail gate
+     - 85.8
      - 87.5
    * - pi_core output common mode
+     - 68.3
      - 18.6
 
-``settle_ns`` is 87.54 ns at tt, so the row is met with 12 ns to spare. The
-pi_input_buffer tail gate is the slowest node, well behind the front ends.
+``settle_ns`` is 85.79 ns at tt, so the row is met with 14 ns to spare. The
+pi_input_buffer tail gate is still the slowest node, but the front ends'
+common mode now settles 8 ns behind it, against 55 ns before the resize, and
+the interpolator's common mode follows them. The right-hand column is from
+the clean-clone CI run of c9fd091, before the front end's resize and before
+the clock tree's offset lines.
 
 Gated clock from wake step 13
 -----------------------------
@@ -120,57 +135,62 @@ interpolator edge at wake (R2).
      - Runts
    * - 8
      - 7
-     - 59.455
-     - 3
-     - 488
+     - 61.375
+     - 5
+     - 481
    * - 24
      - 6
-     - 59.697
-     - 3
-     - 484
+     - 61.636
+     - 5
+     - 468
    * - 40
      - 6
-     - 59.951
-     - 3
-     - 478
+     - 61.877
+     - 5
+     - 452
    * - 56
      - 7
-     - 59.194
-     - 2
-     - 471
+     - 61.131
+     - 4
+     - 473
 
 ``runt_pulses`` is 0 at tt. The narrowest pulses are the low phases within
-the bursts. Outside its burst no pin rose by more than 18 mV, neither while
-pi_output_buffer left park (the first ``clk_pi`` edge came at 49.4 to
-50.0 ns, within one period of the release) nor after the park or after
-``fwd_en`` fell, and every pin ended low. The last pulse ended between 0.03 ns
-before and 1.2 ns after ``rxck_en`` fell, the odd outputs half a period after
-the even ones.
+the bursts. Read from the same run's saved waveforms, more than 0.3 ns from
+the first and last crossing of a burst no pin rose by more than 6 mV, neither
+while pi_output_buffer left park (the first ``clk_pi`` edge came at 49.4 to
+49.8 ns, within one period of the release) nor after the park or after
+``fwd_en`` fell, and every pin ended low. The last pulse ended 1.9 to 3.2 ns
+after ``rxck_en`` fell, the odd outputs half a period after the even ones.
+
+In the clean-clone CI run of c9fd091, before the clock tree had its offset
+lines and before the front end's resize, the first ``ck_de`` pulse came two ``clk_pi`` edges sooner (59.194 to 59.951 ns) and the last
+pulse ended between 0.03 ns before and 1.2 ns after ``rxck_en`` fell, with
+the same whole pulses at each code. The lines delay the data slicers' clocks
+and, by matched fixed lines, the error slicers' and the divider's, by 1.35 ns
+at ff_cold to 2.87 ns at ss_hot at the zero code (clock tree offset-line
+note); the bursts here moved by about 1.9 ns.
 
 Running it
 ----------
 
-The bench is ``python3 benches/wake.py``, a command bench with the cells that
-its decks use. ``make wake`` writes a configuration of ``signoff/lane.toml``
-with the bench added and runs it at tt:
+The bench is ``python3 benches/wake.py``, a command bench of
+``signoff/lane.toml`` with the cells that its decks use, so CI runs it.
+``make wake`` runs it alone at tt:
 
 .. code-block:: sh
 
    make wake
 
 Its decks, logs and waveforms land in
-``build/signoff/wake.sim.wake/spec/wake/tt/wake/``. It runs one ngspice
-process at a time, because its CPU is over its share and parallel runs cost
-more CPU on a loaded machine, and it prints its own CPU at the end.
+``build/signoff/lane.sim.wake/spec/wake/tt/wake/``. It runs one ngspice
+process at a time, because parallel runs cost more CPU on a loaded machine,
+and it prints its own CPU at the end.
 
 Both rows bind at tt alone. Nothing in the bench is tied to tt (it takes the
 corner's models and supply from signoff), but it has been run at tt only.
-With the clock tree's offset lines each code deck takes 338 CPU seconds and
-the bench 22.7 CPU minutes, which CI's 200 CPU minutes cannot hold beside the
-lane, model and gate benches, so the bench is not in CI: ``make wake`` runs
-it at tt, and both rows stand on the pending list with the figures of one
-run of the bench made before the front end's resize (87.5 ns, no runt at codes 8, 24,
-40 and 56; schematic).
+The bench was kept out of CI while CI stood near or over its 200 CPU
+minutes, and came back once clean-clone runs of ``.ci/run`` took 88.9 to
+111.1 CPU minutes alone on the machine (CPU page); the bench adds 11.5.
 
 Enable-time sweep
 -----------------
@@ -257,14 +277,16 @@ the wake bench's own list in the target now; the decks were the same.
 Run time
 --------
 
-The plan gave the wake bench 10 CPU minutes at tt, and it does not fit. In the
-clean-clone CI run before the clock tree had its offset lines it took 14.2 CPU
+The plan gave the wake bench 10 CPU minutes at tt. ``make wake`` on 6fb839c,
+alone on the machine under ``/usr/bin/time``, took 11.5 CPU minutes and 11.5
+of wall time: each code deck 2.70 to 2.95 by the bench's own lines and the
+bias settling 0.18. Earlier runs took more on a shared machine: in the
+clean-clone CI run before the clock tree had its offset lines 14.2 CPU
 minutes, each code deck 3.3 to 3.7 and the bias settling 0.3 (CPU page); with
-the lines, one run under ``/usr/bin/time`` beside other runs took 22.7, each
-code deck 5.6 and the bias settling 0.3. The figures below, from before the
-lines, were measured while the
-machine carried a load of 10 to 11 runnable processes on 8 cores, which
-inflates CPU time against a quiet machine.
+the lines, one run under ``/usr/bin/time`` beside other runs 22.7, each code
+deck 5.6 and the bias settling 0.3. The figures below, from before the
+lines, were measured while the machine carried a load of 10 to 11 runnable
+processes on 8 cores, which inflates CPU time against a quiet machine.
 
 .. list-table:: CPU of the wake bench at tt
    :header-rows: 1

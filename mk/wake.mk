@@ -1,4 +1,4 @@
-# Wake bench at tt and its enable-time sweep, outside CI
+# The wake bench at tt, which signoff/lane.toml also runs in CI, and its enable-time sweep, outside CI
 
 WAKE_SWEEP_CONFIG := $(BUILD)/wake_sweep.toml
 WAKE_SWEEP_LOG := $(BUILD)/wake_sweep.log
@@ -7,14 +7,11 @@ WAKE_CELLS := "tx_mux2", "tx_sst", "pad_esd", "channel_12mm", "rx_front_end", "r
 
 .PHONY: wake wake-sweep
 
-# Run benches/wake.py at tt: bias settling from step 0, and the gated clock from step 13 through idle entry
-# at one code in each quadrant (about 23 CPU minutes, one ngspice run at a time)
+# Run the wake bench of signoff/lane.toml at tt: bias settling from step 0, and the gated clock from step 13
+# through idle entry at one code in each quadrant (11.5 CPU minutes, one ngspice run at a time)
 wake:
 	@mkdir -p $(BUILD)
-	{ cat signoff/lane.toml; \
-	  printf '\n[[bench]]\nname = "wake"\ncommand = "python3 benches/wake.py"\n'; \
-	  printf 'cell = [%s]\nminutes = 60\n' '$(WAKE_CELLS)'; } > $(BUILD)/wake.toml
-	signoff sim $(BUILD)/wake.toml wake --corner tt 2>&1 | tee $(BUILD)/wake.log
+	signoff sim signoff/lane.toml wake --corner tt 2>&1 | tee $(BUILD)/wake.log
 
 # Run benches/wake.py --sweep at tt: four codes, ten enable times across one clk_pi period, each from
 # wake step 13 through idle entry (about 3 CPU hours, two ngspice runs at a time)

@@ -58,8 +58,8 @@ and 8 mV sigma slicer offsets (Model page).
 | Front end's offset change from -40 to 125 C, sigma (project row) | at most 3 mV | 2.38 mV | tt, 40 mismatch samples | frontend | schematic |
 | Front end's smallest sink headroom, Vds less Vdsat (project row) | at least 50 mV | 59.3 mV (90.8 to 171.4 at the others) | ss_hot | frontend | schematic |
 | Trim threshold step from code 15 to 16, smallest slicer (project row) | at least 2.5 mV | 7.5 mV | tt | slicer | schematic |
-| Bias settled within 2 % after `bias_en` | at most 100 ns | 87.5 ns (outside CI, `make wake`) | tt | wake | schematic |
-| Gated clock pulses under 400 ps from step 13 through idle entry, codes 8, 24, 40, 56 | 0 | 0 (outside CI, `make wake`) | tt | wake | schematic |
+| Bias settled within 2 % after `bias_en` | at most 100 ns | 85.8 ns | tt | wake | schematic |
+| Gated clock pulses under 400 ps from step 13 through idle entry, codes 8, 24, 40, 56 | 0 | 0 | tt | wake | schematic |
 | Channel loss at 1 GHz, 100 ohm ports | 4.9 to 5.1 dB | 5.01 dB | tt | channel | schematic |
 | Channel's in-band differential impedance at 1 GHz (reported) | none | 219.5 ohm | tt | channel | schematic |
 | Pad and ESD capacitance at 0.6 V | 200 to 210 fF | 202.9 fF | tt | channel | schematic |
@@ -71,11 +71,9 @@ and 8 mV sigma slicer offsets (Model page).
 
 The energy stretch row is missed, 13.4 pJ/b against 12 pJ/b; the clock tree's
 offset lines take 1.4 pJ/b of it (Energy page). The jitter tolerance's stretch
-row, 0.5 UIpp, is met at ss_hot and missed at ss_cold (0.47 UIpp). The wake bench's figures come
-from one run of that bench at tt, made before the front end's resize and
-not made again since, outside CI (`make
-wake` runs it), because its 22.7 CPU minutes do not fit beside the lane in
-CI's 200 (CPU page); its two rows stand on the pending list.
+row, 0.5 UIpp, is met at ss_hot and missed at ss_cold (0.47 UIpp). The wake
+bench runs in CI; its figures come from `make wake` on 6fb839c, the same
+bench alone at tt (11.5 CPU minutes, Wake page).
 
 The lane ran at these codes, which the logic settled to on the model under
 the lane's own conditions (no sinusoidal jitter, drift or mismatch):
@@ -138,18 +136,17 @@ make test
 ```
 
 CI runs `bash .ci/run`, which installs what it uses, runs `make test` and
-prints its CPU and wall time. A clean clone of cea9729 took 224.6 CPU
-minutes and 45.4 minutes on 8 cores, with a 64-code interpolator run and a
-measurement run sharing the machine, which is over the 200 CPU minutes that
-CI is held to (CPU page, pending list).
+prints its CPU and wall time. A clean clone of 6fb839c took 111.1 CPU
+minutes and 21.8 minutes on 8 cores with nothing else on the machine, within
+the 200 CPU minutes that CI is held to (CPU page).
 
 `make lane CORNER=ss_cold` runs another corner. These make targets run
 outside CI and write their logs in `build/`: `make pi-sweep` (the interpolator
 at every corner, about 25 to 40 CPU minutes a corner), `make trim-samples`
 (the offset trim over 16 samples, as CI runs it), `make trim-ss-cold` (the same
 at ss_cold), `make trim-s5` (trimmed at one end of the temperature range and
-measured at the other, both ways), `make wake` (the wake bench at tt, about 23 CPU
-minutes), `make wake-sweep` (the enable time across 1 ns at each wake code,
+measured at the other, both ways), `make wake` (the wake bench of CI alone at
+tt, about 12 CPU minutes), `make wake-sweep` (the enable time across 1 ns at each wake code,
 about 3 CPU hours) and `make crossed` (every block deck at the crossed
 corners). `make model-params` measures
 the blocks at tt and writes `tests/cases/model_tt.params`, the parameters
