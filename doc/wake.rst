@@ -163,9 +163,10 @@ while pi_output_buffer left park (the first ``clk_pi`` edge came at 49.4 to
 after ``rxck_en`` fell, the odd outputs half a period after the even ones.
 
 In the clean-clone CI run of c9fd091, before the clock tree had its offset
-lines and before the front end's resize, the first ``ck_de`` pulse came two ``clk_pi`` edges sooner (59.194 to 59.951 ns) and the last
-pulse ended between 0.03 ns before and 1.2 ns after ``rxck_en`` fell, with
-the same whole pulses at each code. The lines delay the data slicers' clocks
+lines and before the front end's resize, the first ``ck_de`` pulse came two
+``clk_pi`` edges sooner (59.194 to 59.951 ns) and the last pulse ended
+between 0.03 ns before and 1.2 ns after ``rxck_en`` fell, with the same whole
+pulses at each code. The lines delay the data slicers' clocks
 and, by matched fixed lines, the error slicers' and the divider's, by 1.35 ns
 at ff_cold to 2.87 ns at ss_hot at the zero code (clock tree offset-line
 note); the bursts here moved by about 1.9 ns.

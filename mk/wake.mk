@@ -2,8 +2,8 @@
 
 WAKE_SWEEP_CONFIG := $(BUILD)/wake_sweep.toml
 WAKE_SWEEP_LOG := $(BUILD)/wake_sweep.log
-WAKE_CELLS := "tx_mux2", "tx_sst", "pad_esd", "channel_12mm", "rx_front_end", "rx_polyphase", "pi_input_buffer", \
-	"pi_core", "pi_output_buffer", "rx_clock_tree", "slicer", "rx_clock_divider", "bias"
+# the sweep bench takes the cell line of the wake bench in signoff/lane.toml, so the two lists stay one
+WAKE_CELL_LINE = awk '/^name = "wake"$$/ { on = 1 } on && /^cell = / { print; found = 1; exit } END { exit !found }' signoff/lane.toml
 
 .PHONY: wake wake-sweep
 
@@ -19,5 +19,5 @@ wake-sweep:
 	@mkdir -p $(BUILD)
 	{ cat signoff/lane.toml; \
 	  printf '\n[[bench]]\nname = "wake_sweep"\ncommand = "python3 benches/wake.py --sweep"\n'; \
-	  printf 'cell = [%s]\nminutes = 240\n' '$(WAKE_CELLS)'; } > $(WAKE_SWEEP_CONFIG)
+	  $(WAKE_CELL_LINE) || exit 1; printf 'minutes = 240\n'; } > $(WAKE_SWEEP_CONFIG)
 	signoff sim $(WAKE_SWEEP_CONFIG) wake_sweep --corner tt 2>&1 | tee $(WAKE_SWEEP_LOG)
