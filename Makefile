@@ -1,5 +1,9 @@
 # lastrack build and tests
 
+# fail a piped recipe where its first command fails, not only its last (tee)
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 CXX ?= g++
 CXXFLAGS ?= -O2 -std=c++17 -Wall -Wextra -Werror
 BUILD := build
